@@ -1,0 +1,301 @@
+aligner separation bound and the deadlock start, both aligners
+
+.include ../circuits/aligner.sp
+
+vsupply vdd 0 {vdd}
+
+* bench phases, 8 ghz with 12 ps edges through 100 ohm, and the phase buffers
+vph7 source7 0 pulse(0 {vdd} 109.375p 12p 12p 50.5p 125p)
+vph6 source6 0 pulse(0 {vdd} 93.75p 12p 12p 50.5p 125p)
+vph5 source5 0 pulse(0 {vdd} 78.125p 12p 12p 50.5p 125p)
+vph4 source4 0 pulse(0 {vdd} 62.5p 12p 12p 50.5p 125p)
+vph3 source3 0 pulse(0 {vdd} 46.875p 12p 12p 50.5p 125p)
+vph2 source2 0 pulse(0 {vdd} 31.25p 12p 12p 50.5p 125p)
+vph1 source1 0 pulse(0 {vdd} 15.625p 12p 12p 50.5p 125p)
+vph0 source0 0 pulse(0 {vdd} 0.0p 12p 12p 50.5p 125p)
+rph7 source7 ph7 100
+rph6 source6 ph6 100
+rph5 source5 ph5 100
+rph4 source4 ph4 100
+rph3 source3 ph3 100
+rph2 source2 ph2 100
+rph1 source1 ph1 100
+rph0 source0 ph0 100
+xbuffer7 ph7 c7 vdd 0 phase_buffer
+xbuffer6 ph6 c6 vdd 0 phase_buffer
+xbuffer5 ph5 c5 vdd 0 phase_buffer
+xbuffer4 ph4 c4 vdd 0 phase_buffer
+xbuffer3 ph3 c3 vdd 0 phase_buffer
+xbuffer2 ph2 c2 vdd 0 phase_buffer
+xbuffer1 ph1 c1 vdd 0 phase_buffer
+xbuffer0 ph0 c0 vdd 0 phase_buffer
+
+* data edges, buffered like the phases so that their timing holds at every corner; each edge comes
+* 15 ps after its phase, because the flops sample about 7 ps ahead of the din edge
+* to 2900 ps: rising edges after phase 3, falling edges after phase 5
+* from 2900 ps: rising edges after phase 1, falling edges after phase 5, four steps apart
+vdin dinsource 0 pwl(0 0 55.875p 0 67.875p {vdd} 212.125p {vdd} 224.125p 0 305.875p 0 317.875p {vdd} 462.125p {vdd} 474.125p 0 555.875p 0 567.875p {vdd} 712.125p {vdd} 724.125p 0 805.875p 0 817.875p {vdd} 962.125p {vdd} 974.125p 0 1055.88p 0 1067.88p {vdd} 1212.12p {vdd} 1224.12p 0 1305.88p 0 1317.88p {vdd} 1462.12p {vdd} 1474.12p 0 1555.88p 0 1567.88p {vdd} 1712.12p {vdd} 1724.12p 0 1805.88p 0 1817.88p {vdd} 1962.12p {vdd} 1974.12p 0 2055.88p 0 2067.88p {vdd} 2212.12p {vdd} 2224.12p 0 2305.88p 0 2317.88p {vdd} 2462.12p {vdd} 2474.12p 0 2555.88p 0 2567.88p {vdd} 2712.12p {vdd} 2724.12p 0 2805.88p 0 2817.88p {vdd} 2962.12p {vdd} 2974.12p 0 3024.62p 0 3036.62p {vdd} 3212.12p {vdd} 3224.12p 0 3274.62p 0 3286.62p {vdd} 3462.12p {vdd} 3474.12p 0 3524.62p 0 3536.62p {vdd} 3712.12p {vdd} 3724.12p 0 3774.62p 0 3786.62p {vdd} 3962.12p {vdd} 3974.12p 0 4024.62p 0 4036.62p {vdd} 4212.12p {vdd} 4224.12p 0 4274.62p 0 4286.62p {vdd} 4462.12p {vdd} 4474.12p 0 4524.62p 0 4536.62p {vdd} 4712.12p {vdd} 4724.12p 0 4774.62p 0 4786.62p {vdd} 4962.12p {vdd} 4974.12p 0 5024.62p 0 5036.62p {vdd} 5212.12p {vdd} 5224.12p 0 5274.62p 0 5286.62p {vdd} 5462.12p {vdd} 5474.12p 0 5524.62p 0 5536.62p {vdd} 5712.12p {vdd} 5724.12p 0)
+vdinb dinbsource 0 pwl(0 0 20p 0 32p {vdd} 55.875p {vdd} 67.875p 0 212.125p 0 224.125p {vdd} 305.875p {vdd} 317.875p 0 462.125p 0 474.125p {vdd} 555.875p {vdd} 567.875p 0 712.125p 0 724.125p {vdd} 805.875p {vdd} 817.875p 0 962.125p 0 974.125p {vdd} 1055.88p {vdd} 1067.88p 0 1212.12p 0 1224.12p {vdd} 1305.88p {vdd} 1317.88p 0 1462.12p 0 1474.12p {vdd} 1555.88p {vdd} 1567.88p 0 1712.12p 0 1724.12p {vdd} 1805.88p {vdd} 1817.88p 0 1962.12p 0 1974.12p {vdd} 2055.88p {vdd} 2067.88p 0 2212.12p 0 2224.12p {vdd} 2305.88p {vdd} 2317.88p 0 2462.12p 0 2474.12p {vdd} 2555.88p {vdd} 2567.88p 0 2712.12p 0 2724.12p {vdd} 2805.88p {vdd} 2817.88p 0 2962.12p 0 2974.12p {vdd} 3024.62p {vdd} 3036.62p 0 3212.12p 0 3224.12p {vdd} 3274.62p {vdd} 3286.62p 0 3462.12p 0 3474.12p {vdd} 3524.62p {vdd} 3536.62p 0 3712.12p 0 3724.12p {vdd} 3774.62p {vdd} 3786.62p 0 3962.12p 0 3974.12p {vdd} 4024.62p {vdd} 4036.62p 0 4212.12p 0 4224.12p {vdd} 4274.62p {vdd} 4286.62p 0 4462.12p 0 4474.12p {vdd} 4524.62p {vdd} 4536.62p 0 4712.12p 0 4724.12p {vdd} 4774.62p {vdd} 4786.62p 0 4962.12p 0 4974.12p {vdd} 5024.62p {vdd} 5036.62p 0 5212.12p 0 5224.12p {vdd} 5274.62p {vdd} 5286.62p 0 5462.12p 0 5474.12p {vdd} 5524.62p {vdd} 5536.62p 0 5712.12p 0 5724.12p {vdd})
+rdin dinsource dinbuffer 100
+rdinb dinbsource dinbbuffer 100
+xdinbuffer dinbuffer din vdd 0 phase_buffer
+xdinbbuffer dinbbuffer dinb vdd 0 phase_buffer
+
+* load: the deadlock start (rising 1, falling 7), then both at 3 for the bound case
+vload loadsource 0 pwl(0 {vdd} 390p {vdd} 410p 0 2890p 0 2910p {vdd} 3090p {vdd} 3110p 0)
+rload loadsource load 1k
+vlow low 0 0
+vhigh high 0 {vdd}
+vfirst first 0 pwl(0 {vdd} 2940p {vdd} 2960p 0)
+vsecond second 0 pwl(0 0 2940p 0 2960p {vdd})
+rprerising7 low prerising7 1k
+rprerising6 low prerising6 1k
+rprerising5 low prerising5 1k
+rprerising4 low prerising4 1k
+rprerising3 second prerising3 1k
+rprerising2 low prerising2 1k
+rprerising1 first prerising1 1k
+rprerising0 low prerising0 1k
+rprefalling7 first prefalling7 1k
+rprefalling6 low prefalling6 1k
+rprefalling5 low prefalling5 1k
+rprefalling4 low prefalling4 1k
+rprefalling3 second prefalling3 1k
+rprefalling2 low prefalling2 1k
+rprefalling1 low prefalling1 1k
+rprefalling0 low prefalling0 1k
+
+* offset 0101: both selects rotate by two, and the earlier one a step further
+roff3 low off3 1k
+roff2 high off2 1k
+roff1 low off1 1k
+roff0 high off0 1k
+rfollowrising low followrising 1k
+rfollowfalling high followfalling 1k
+
+* rising and falling aligners, wired as in the lane
+xrising din c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prerising7 prerising6 prerising5 prerising4 prerising3 prerising2 prerising1 prerising0
++ selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0 followrising ccrising ccrisingb selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0 vdd 0 aligner
+xfalling dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prefalling7 prefalling6 prefalling5 prefalling4 prefalling3 prefalling2 prefalling1 prefalling0
++ selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0 followfalling ccfalling ccfallingb selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0 vdd 0 aligner
+
+* interpolator input replicas and lane wire on each composed clock
+rccrising1 ccrising ccrisingdivider {8k*rscale}
+rccrising2 ccrisingdivider vdd {12k*rscale}
+cccrising1 ccrisingdivider 0 {2f*cscale}
+rccrising3 ccrisingdivider ccrisinggate {5k*rscale}
+cccrising2 ccrisinggate 0 {2f*cscale}
+cwccrising ccrising 0 {1f*wire_scale}
+rccrisingb1 ccrisingb ccrisingbdivider {8k*rscale}
+rccrisingb2 ccrisingbdivider vdd {12k*rscale}
+cccrisingb1 ccrisingbdivider 0 {2f*cscale}
+rccrisingb3 ccrisingbdivider ccrisingbgate {5k*rscale}
+cccrisingb2 ccrisingbgate 0 {2f*cscale}
+cwccrisingb ccrisingb 0 {1f*wire_scale}
+rccfalling1 ccfalling ccfallingdivider {8k*rscale}
+rccfalling2 ccfallingdivider vdd {12k*rscale}
+cccfalling1 ccfallingdivider 0 {2f*cscale}
+rccfalling3 ccfallingdivider ccfallinggate {5k*rscale}
+cccfalling2 ccfallinggate 0 {2f*cscale}
+cwccfalling ccfalling 0 {1f*wire_scale}
+rccfallingb1 ccfallingb ccfallingbdivider {8k*rscale}
+rccfallingb2 ccfallingbdivider vdd {12k*rscale}
+cccfallingb1 ccfallingbdivider 0 {2f*cscale}
+rccfallingb3 ccfallingbdivider ccfallingbgate {5k*rscale}
+cccfallingb2 ccfallingbgate 0 {2f*cscale}
+cwccfallingb ccfallingb 0 {1f*wire_scale}
+
+.control
+set num_threads=1
+* the operating point of two aligners with every latch undecided does not converge here, so the
+* run starts from zero (uic) and load sets the selects
+tran 1p 5600p uic
+
+* select indices and their circular separation wherever both are one-hot and load is low
+let half = 0.5*v(vdd)[0]
+let rising = 0*time
+let falling = 0*time
+let risingbits = 0*time
+let fallingbits = 0*time
+let rising = rising + 0*(v(selrising0) gt half)
+let risingbits = risingbits + (v(selrising0) gt half)
+let falling = falling + 0*(v(selfalling0) gt half)
+let fallingbits = fallingbits + (v(selfalling0) gt half)
+let rising = rising + 1*(v(selrising1) gt half)
+let risingbits = risingbits + (v(selrising1) gt half)
+let falling = falling + 1*(v(selfalling1) gt half)
+let fallingbits = fallingbits + (v(selfalling1) gt half)
+let rising = rising + 2*(v(selrising2) gt half)
+let risingbits = risingbits + (v(selrising2) gt half)
+let falling = falling + 2*(v(selfalling2) gt half)
+let fallingbits = fallingbits + (v(selfalling2) gt half)
+let rising = rising + 3*(v(selrising3) gt half)
+let risingbits = risingbits + (v(selrising3) gt half)
+let falling = falling + 3*(v(selfalling3) gt half)
+let fallingbits = fallingbits + (v(selfalling3) gt half)
+let rising = rising + 4*(v(selrising4) gt half)
+let risingbits = risingbits + (v(selrising4) gt half)
+let falling = falling + 4*(v(selfalling4) gt half)
+let fallingbits = fallingbits + (v(selfalling4) gt half)
+let rising = rising + 5*(v(selrising5) gt half)
+let risingbits = risingbits + (v(selrising5) gt half)
+let falling = falling + 5*(v(selfalling5) gt half)
+let fallingbits = fallingbits + (v(selfalling5) gt half)
+let rising = rising + 6*(v(selrising6) gt half)
+let risingbits = risingbits + (v(selrising6) gt half)
+let falling = falling + 6*(v(selfalling6) gt half)
+let fallingbits = fallingbits + (v(selfalling6) gt half)
+let rising = rising + 7*(v(selrising7) gt half)
+let risingbits = risingbits + (v(selrising7) gt half)
+let falling = falling + 7*(v(selfalling7) gt half)
+let fallingbits = fallingbits + (v(selfalling7) gt half)
+let valid = (risingbits eq 1)*(fallingbits eq 1)*(v(load) lt half)
+let apart = abs(rising - falling)
+let apart = apart - (apart gt 4)*(2*apart - 8)
+let max_separation = vecmax(apart*valid)
+
+* selects at the end of each case
+let endfirst = (time gt 2870e-12)*(time lt 2880e-12)
+let endsecond = time gt 5590e-12
+let deadlock_rising = vecmax(rising*endfirst)
+let deadlock_falling = vecmax(falling*endfirst)
+let bound_rising = vecmax(rising*endsecond)
+let bound_falling = vecmax(falling*endsecond)
+let released = (deadlock_rising eq 3)*(deadlock_falling eq 5)
+let bound_apart = abs(bound_rising - bound_falling)
+
+* composed clocks once each case has started, load edges left out
+let half = 0.5*v(vdd)[0]
+let first_missing_edges = 0
+let first_extra_edges = 0
+let first_rising_edges = 0
+let first_min_pulse_ps = 1000
+let first_min_period_ps = 1000
+let first_max_period_ps = 0
+foreach net ccrising ccfalling
+  let count = 1
+  let previous = 0
+  let going = 1
+  while going gt 0
+    let rise = -1
+    meas tran rise when v($net)=$&half rise=$&count from=700.0p to=2900.0p
+    if rise lt 0
+      let going = 0
+    else
+      let first_rising_edges = first_rising_edges + 1
+      let fall = -1
+      meas tran fall when v($net)=$&half fall=1 from=$&rise
+      if fall gt 0
+        let high = (fall - rise)*1e12
+        let first_min_pulse_ps = first_min_pulse_ps + (high - first_min_pulse_ps)*(high lt first_min_pulse_ps)
+      end
+      if previous gt 0
+        let period = (rise - previous)*1e12
+        let low = (rise - previous_fall)*1e12
+        let first_min_pulse_ps = first_min_pulse_ps + (low - first_min_pulse_ps)*(low lt first_min_pulse_ps)
+        let first_min_period_ps = first_min_period_ps + (period - first_min_period_ps)*(period lt first_min_period_ps)
+        let first_max_period_ps = first_max_period_ps + (period - first_max_period_ps)*(period gt first_max_period_ps)
+        let first_missing_edges = first_missing_edges + (period gt 187.5)*(floor(period/125 + 0.5) - 1)
+        let first_extra_edges = first_extra_edges + (period lt 62.5)
+      end
+      let previous = rise
+      let previous_fall = fall
+      let count = count + 1
+    end
+  end
+end
+let half = 0.5*v(vdd)[0]
+let second_missing_edges = 0
+let second_extra_edges = 0
+let second_rising_edges = 0
+let second_min_pulse_ps = 1000
+let second_min_period_ps = 1000
+let second_max_period_ps = 0
+foreach net ccrising ccfalling
+  let count = 1
+  let previous = 0
+  let going = 1
+  while going gt 0
+    let rise = -1
+    meas tran rise when v($net)=$&half rise=$&count from=3400.0p
+    if rise lt 0
+      let going = 0
+    else
+      let second_rising_edges = second_rising_edges + 1
+      let fall = -1
+      meas tran fall when v($net)=$&half fall=1 from=$&rise
+      if fall gt 0
+        let high = (fall - rise)*1e12
+        let second_min_pulse_ps = second_min_pulse_ps + (high - second_min_pulse_ps)*(high lt second_min_pulse_ps)
+      end
+      if previous gt 0
+        let period = (rise - previous)*1e12
+        let low = (rise - previous_fall)*1e12
+        let second_min_pulse_ps = second_min_pulse_ps + (low - second_min_pulse_ps)*(low lt second_min_pulse_ps)
+        let second_min_period_ps = second_min_period_ps + (period - second_min_period_ps)*(period lt second_min_period_ps)
+        let second_max_period_ps = second_max_period_ps + (period - second_max_period_ps)*(period gt second_max_period_ps)
+        let second_missing_edges = second_missing_edges + (period gt 187.5)*(floor(period/125 + 0.5) - 1)
+        let second_extra_edges = second_extra_edges + (period lt 62.5)
+      end
+      let previous = rise
+      let previous_fall = fall
+      let count = count + 1
+    end
+  end
+end
+let missing_edges = first_missing_edges + second_missing_edges
+let extra_edges = first_extra_edges + second_extra_edges
+let min_pulse_ps = first_min_pulse_ps + (second_min_pulse_ps - first_min_pulse_ps)*(second_min_pulse_ps lt first_min_pulse_ps)
+
+* interpolator inputs: distance from each rising composed-clock edge to the nearest falling one, in steps
+let input_separation_steps = 0
+let count = 1
+let going = 1
+while going gt 0
+  let rise = -1
+  meas tran rise when v(ccrising)=$&half rise=$&count from=700p to=2900p
+  if rise lt 0
+    let going = 0
+  else
+    let other = -1
+    let early = rise - 62.5e-12
+    meas tran other when v(ccfalling)=$&half rise=1 from=$&early
+    if other gt 0
+      let gap = abs(other - rise)*1e12/15.625
+      let input_separation_steps = input_separation_steps + (gap - input_separation_steps)*(gap gt input_separation_steps)
+    end
+    let count = count + 1
+  end
+end
+let count = 1
+let going = 1
+while going gt 0
+  let rise = -1
+  meas tran rise when v(ccrising)=$&half rise=$&count from=3400p
+  if rise lt 0
+    let going = 0
+  else
+    let other = -1
+    let early = rise - 62.5e-12
+    meas tran other when v(ccfalling)=$&half rise=1 from=$&early
+    if other gt 0
+      let gap = abs(other - rise)*1e12/15.625
+      let input_separation_steps = input_separation_steps + (gap - input_separation_steps)*(gap gt input_separation_steps)
+    end
+    let count = count + 1
+  end
+end
+
+print max_separation
+print deadlock_rising
+print deadlock_falling
+print released
+print bound_rising
+print bound_falling
+print input_separation_steps
+print missing_edges
+print extra_edges
+print min_pulse_ps
+.endc
+
+.end

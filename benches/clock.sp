@@ -1,0 +1,226 @@
+sampling clock duty and interpolator phase with held selects
+
+.include ../circuits/aligner.sp
+.include reference/clock_demux.sp
+
+* held select cases: the rising select sits on phase rising, the falling one on phase falling
+.param rising=3 falling=3
+
+* supplies, one source for each group to read its current
+vbuffer vdd_buffer 0 {vdd}
+valigner vdd_aligner 0 {vdd}
+vclock vdd_clock 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vreceiver vdd_receiver 0 {vdd}
+
+* bench phases, 8 ghz with 12 ps edges through 100 ohm
+vph7 source7 0 pulse(0 {vdd} 109.375p 12p 12p 50.5p 125p)
+vph6 source6 0 pulse(0 {vdd} 93.75p 12p 12p 50.5p 125p)
+vph5 source5 0 pulse(0 {vdd} 78.125p 12p 12p 50.5p 125p)
+vph4 source4 0 pulse(0 {vdd} 62.5p 12p 12p 50.5p 125p)
+vph3 source3 0 pulse(0 {vdd} 46.875p 12p 12p 50.5p 125p)
+vph2 source2 0 pulse(0 {vdd} 31.25p 12p 12p 50.5p 125p)
+vph1 source1 0 pulse(0 {vdd} 15.625p 12p 12p 50.5p 125p)
+vph0 source0 0 pulse(0 {vdd} 0 12p 12p 50.5p 125p)
+rph7 source7 ph7 100
+rph6 source6 ph6 100
+rph5 source5 ph5 100
+rph4 source4 ph4 100
+rph3 source3 ph3 100
+rph2 source2 ph2 100
+rph1 source1 ph1 100
+rph0 source0 ph0 100
+
+* phase buffers
+xbuffer7 ph7 c7 vdd_buffer 0 phase_buffer
+xbuffer6 ph6 c6 vdd_buffer 0 phase_buffer
+xbuffer5 ph5 c5 vdd_buffer 0 phase_buffer
+xbuffer4 ph4 c4 vdd_buffer 0 phase_buffer
+xbuffer3 ph3 c3 vdd_buffer 0 phase_buffer
+xbuffer2 ph2 c2 vdd_buffer 0 phase_buffer
+xbuffer1 ph1 c1 vdd_buffer 0 phase_buffer
+xbuffer0 ph0 c0 vdd_buffer 0 phase_buffer
+
+* quiet line, load asserted, offset 0000
+vlow code_low 0 0
+vhigh code_high 0 {vdd}
+rdin code_low din 1k
+rdinb code_high dinb 1k
+rload code_high load 1k
+rfollow code_high follow 1k
+roff3 code_low off3 1k
+roff2 code_low off2 1k
+roff1 code_low off1 1k
+roff0 code_low off0 1k
+
+* preset selects
+vprer7 presetr7 0 {rising == 7 ? vdd : 0}
+vprer6 presetr6 0 {rising == 6 ? vdd : 0}
+vprer5 presetr5 0 {rising == 5 ? vdd : 0}
+vprer4 presetr4 0 {rising == 4 ? vdd : 0}
+vprer3 presetr3 0 {rising == 3 ? vdd : 0}
+vprer2 presetr2 0 {rising == 2 ? vdd : 0}
+vprer1 presetr1 0 {rising == 1 ? vdd : 0}
+vprer0 presetr0 0 {rising == 0 ? vdd : 0}
+vpref7 presetf7 0 {falling == 7 ? vdd : 0}
+vpref6 presetf6 0 {falling == 6 ? vdd : 0}
+vpref5 presetf5 0 {falling == 5 ? vdd : 0}
+vpref4 presetf4 0 {falling == 4 ? vdd : 0}
+vpref3 presetf3 0 {falling == 3 ? vdd : 0}
+vpref2 presetf2 0 {falling == 2 ? vdd : 0}
+vpref1 presetf1 0 {falling == 1 ? vdd : 0}
+vpref0 presetf0 0 {falling == 0 ? vdd : 0}
+rprer7 presetr7 prer7 1k
+rprer6 presetr6 prer6 1k
+rprer5 presetr5 prer5 1k
+rprer4 presetr4 prer4 1k
+rprer3 presetr3 prer3 1k
+rprer2 presetr2 prer2 1k
+rprer1 presetr1 prer1 1k
+rprer0 presetr0 prer0 1k
+rpref7 presetf7 pref7 1k
+rpref6 presetf6 pref6 1k
+rpref5 presetf5 pref5 1k
+rpref4 presetf4 pref4 1k
+rpref3 presetf3 pref3 1k
+rpref2 presetf2 pref2 1k
+rpref1 presetf1 pref1 1k
+rpref0 presetf0 pref0 1k
+
+* rising and falling aligners, each the peer of the other
+xrising din c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0
++ self7 self6 self5 self4 self3 self2 self1 self0 code_low ccr ccrb
++ selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 vdd_aligner 0 aligner
+xfalling dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
++ selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 follow ccf ccfb
++ self7 self6 self5 self4 self3 self2 self1 self0 vdd_aligner 0 aligner
+
+* interpolator tail bias
+vvref vref_source 0 0.2
+rvref vref_source vref 1k
+xbias vref bias_ctle bias_interp vdd_bias 0 bias
+
+* interpolator and converter
+xinterpolator ccrb ccr ccfb ccf clkp clkn bias_interp vdd_clock 0 interpolator
+xconverter clkp clkn clk clkb vdd_clock 0 cml_to_cmos
+
+* sampler and demultiplexer on clk
+vdatap data_sourcep 0 0.455
+vdatan data_sourcen 0 0.445
+rdatap data_sourcep datap 1k
+rdatan data_sourcen datan 1k
+rtrim5 code_high trim5 1k
+rtrim4 code_low trim4 1k
+rtrim3 code_low trim3 1k
+rtrim2 code_low trim2 1k
+rtrim1 code_low trim1 1k
+rtrim0 code_low trim0 1k
+xsampler datap datan clk d db trim5 trim4 trim3 trim2 trim1 trim0 vdd_receiver 0 sampler
+xdemux d clk q3 q2 q1 q0 clk2g vdd_receiver 0 clock_demux
+
+* wire loads
+cw1 c7 0 {1f*wire_scale}
+cw2 c6 0 {1f*wire_scale}
+cw3 c5 0 {1f*wire_scale}
+cw4 c4 0 {1f*wire_scale}
+cw5 c3 0 {1f*wire_scale}
+cw6 c2 0 {1f*wire_scale}
+cw7 c1 0 {1f*wire_scale}
+cw8 c0 0 {1f*wire_scale}
+cw9 ccr 0 {1f*wire_scale}
+cw10 ccrb 0 {1f*wire_scale}
+cw11 ccf 0 {1f*wire_scale}
+cw12 ccfb 0 {1f*wire_scale}
+cw13 clkp 0 {1f*wire_scale}
+cw14 clkn 0 {1f*wire_scale}
+cw15 clk 0 {1f*wire_scale}
+cw16 clkb 0 {1f*wire_scale}
+cw17 bias_interp 0 {0.15f*wire_scale}
+cw18 d 0 {0.15f*wire_scale}
+cw19 db 0 {0.15f*wire_scale}
+
+* the converter's self-biased stage and the aligner keepers leave no isolated operating point, so
+* every node gets 10 Mohm to ground; that moves no bias by more than a few millivolts
+.options rshunt=1e7
+
+.control
+set num_threads=1
+
+* cases as rising and falling phase numbers; the first is the reference
+* results pass between cases in shell variables, because every tran opens a new plot
+set risings = ( 3 4 5 3 3 )
+set fallings = ( 3 3 3 4 5 )
+set worst_duty = 50
+set worst_error = 0
+set failed = 0
+set case = 0
+
+foreach rising $risings
+  let case = $case + 1
+  set case = "$&case"
+  set falling = $fallings[$case]
+  alterparam rising = $rising
+  alterparam falling = $falling
+  reset
+  tran 1p 1.2n
+
+  let step = 125p
+  let start = 0.9n
+  let half = 0.5*mean(v(vdd_clock))
+  let clk_rise = -1
+  let clk_fall = -1
+  let clk_next = -1
+  let rising_fall = -1
+  let falling_fall = -1
+  meas tran clk_rise when v(clk)=half td=start rise=1
+  meas tran clk_fall when v(clk)=half td=clk_rise fall=1
+  meas tran clk_next when v(clk)=half td=clk_fall rise=1
+  meas tran rising_fall when v(ccr)=half td=start fall=1
+  meas tran falling_fall when v(ccf)=half td=start fall=1
+  if clk_rise < 0 or clk_fall < 0 or clk_next < 0 or rising_fall < 0 or falling_fall < 0
+    set failed = 1
+  end
+
+  * duty at the sampler, worst distance from 50 percent over the cases
+  let duty = 100*(clk_fall - clk_rise)/(clk_next - clk_rise)
+  if abs(duty - 50) > abs($worst_duty - 50)
+    set worst_duty = "$&duty"
+  end
+
+  * clk delay from the mean of the two composed-clock falling edges, modulo one ui
+  let apart = falling_fall - rising_fall
+  let apart = apart - step*floor(apart/step + 0.5)
+  let delay = clk_rise - rising_fall - apart/2
+  let delay = delay - step*floor(delay/step)
+  if $case = 1
+    set reference = "$&delay"
+    meas tran clock_current avg i(vclock) from=start to=clk_next
+    meas tran buffer_current avg i(vbuffer) from=start to=clk_next
+    let clock_power = -1e6*clock_current*mean(v(vdd_clock))
+    let buffer_power = -1e6*buffer_current*mean(v(vdd_buffer))
+    set clock_power = "$&clock_power"
+    set buffer_power = "$&buffer_power"
+  end
+
+  * a fixed path delay is not error: the error is the change of that delay from the first
+  * case, where both selects are equal
+  let error = delay - $reference
+  let error = abs(error - step*floor(error/step + 0.5))/step
+  if error > $worst_error
+    set worst_error = "$&error"
+  end
+  echo case rising $rising falling $falling duty $&duty delay $&delay error $&error
+end
+
+if $failed = 0
+  echo duty_pct = $worst_duty
+  echo phase_error_ui = $worst_error
+  echo clock_power_uw = $clock_power
+  echo buffer_power_uw = $buffer_power
+else
+  echo a clock edge was not found, no figures
+end
+.endc
+
+
+.end

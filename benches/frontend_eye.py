@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""PRBS7 eye at the CTLE outputs through the transmitter model, channel, termination and both CTLE stages."""
+
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from channel import tx  # noqa: E402
+from modalyn import energy, eye, spice, waveform  # noqa: E402
+
+UI = tx.UI
+LEAD = 0.25e-9
+SETTLE_BITS = 20
+CHECKED_BITS = 127
+TAIL_BITS = 28
+TERM_CODE = 16
+VREF = 0.2
+EARLIEST, LATEST = 1.8e-9, 3.2e-9
+INNER = 0.013
+
+
+def deck(sent, stop):
+    code = [(TERM_CODE >> bit) & 1 for bit in range(4, -1, -1)]
+    lines = ["front end eye through the channel",
+             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT}/channel/channel.sp"',
+             tx.fragment(tx.levels(sent), LEAD, f"prbs7, {len(sent)} bits"),
+             "* supplies, reference and codes",
+             "vsupply vdd 0 {vdd}",
+             f"vvref vref_source 0 {VREF}",
+             "rvref vref_source vref 1k",
+             "rcal 0 cal_en 1k"]
+    for bit, level in zip(range(4, -1, -1), code):
+        lines += [f"vterm{bit} term{bit}_source 0 {{{level}*vdd}}", f"rterm{bit} term{bit}_source term{bit} 1k"]
+    lines += ["",
+              "* channel and front end",
+              "xchannel txp txn padp padn channel",
+              "xterm padp padn inp inn term4 term3 term2 term1 term0 vdd 0 rx_term",
+              "xbias vref bias_ctle bias_interp vdd 0 bias",
+              "xctle1 inp inn cal_en midp midn bias_ctle vdd 0 ctle",
+              "xctle2 midp midn 0 outp outn bias_ctle vdd 0 ctle",
+              "xlimiter outp outn din dinb vdd 0 limiter",
+              "",
+              "* sampler input pair, aligner din inputs and interpolator tails",
+              "csamplerp outp 0 {0.5f*cscale}",
+              "csamplern outn 0 {0.5f*cscale}",
+              "cdin din 0 6f",
+              "cdinb dinb 0 6f",
+              "cinterp bias_interp 0 2f",
+              "",
+              "* wire loads"]
+    for number, net in enumerate(("inp", "inn", "midp", "midn", "outp", "outn", "bias_ctle", "bias_interp"), 1):
+        lines.append(f"cw{number} {net} 0 {{0.15f*wire_scale}}")
+    lines += ["cw9 din 0 {1f*wire_scale}", "cw10 dinb 0 {1f*wire_scale}",
+              f".tran 1p {stop:.6g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata eye.dat v(midp) v(midn) v(outp) v(outn) v(din) v(dinb) i(vsupply)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    count = SETTLE_BITS + CHECKED_BITS + TAIL_BITS
+    sent = tx.prbs7(count)
+    stop = LEAD + count * UI
+    data = spice.simulate(deck(sent, stop), "eye")
+    time = data["time"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    first, last = SETTLE_BITS, SETTLE_BITS + CHECKED_BITS - 1
+    window = (LEAD + first * UI, LEAD + (first + CHECKED_BITS) * UI)
+
+    # eyes after each stage, opening at zero and width at plus and minus 13 mV
+    for name, positive, negative in (("", "outp", "outn"), ("stage1_", "midp", "midn")):
+        vdiff = data[f"v({positive})"] - data[f"v({negative})"]
+        span = (vdiff, sent, LEAD, UI, EARLIEST, LATEST, first, last)
+        opening = eye.eye(time, *span)
+        inner = eye.eye(time, *span, threshold=INNER)
+        print(f"{name}eye_height_mv = {opening['height'] * 1e3:.2f}")
+        print(f"{name}eye_width_ui = {opening['width']:.4f}")
+        print(f"{name}eye_width_13mv_ui = {inner['width']:.4f}")
+        print(f"{name}eye_delay_ps = {opening['delay'] * 1e12:.1f}")
+
+    # limiter edges over one pattern period
+    rises = waveform.crossings(time, data["v(din)"], vdd / 2, "rise")
+    inside = (rises >= window[0]) & (rises < window[1])
+    print(f"din_rising_edges = {int(inside.sum())}")
+
+    # front-end energy over the same bits
+    spent = energy.energy_per_bit(time, [(vdd, data["i(vsupply)"])], *window, 1 / UI)
+    print(f"energy_pj_per_bit = {spent:.4f}")
+    print(f"checked_bits = {CHECKED_BITS}")
+    print(f"term_code = {TERM_CODE}")
+
+
+if __name__ == "__main__":
+    main()

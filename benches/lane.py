@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""The whole receive lane on transistors: PRBS7 from the transmitter model through the channel to the demux nibbles."""
+
+import os
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from channel import tx  # noqa: E402
+from modalyn import bits, energy, eye, spice, waveform  # noqa: E402
+
+UI = 125e-12
+STEP = UI / 8
+LEAD = 0.25e-9
+RELEASE = 2.75e-9
+SETTLE_BITS = 16
+CHECKED_BITS = 127
+VREF = 0.2
+EARLIEST, LATEST = 1.5e-9, 3.0e-9
+PROBES = ["v(xlane.outp)", "v(xlane.outn)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(clk2g)", "v(xlane.clk)",
+          *(f"v(selr{k})" for k in range(7, -1, -1)), *(f"v(self{k})" for k in range(7, -1, -1)),
+          "i(vfe)", "i(vck)", "i(vrx)"]
+
+
+def codes(corner):
+    table = tomllib.loads((ROOT / "tests/cases/lane_codes.toml").read_text())
+    if corner not in table:
+        raise SystemExit(f"lane: tests/cases/lane_codes.toml has no codes for corner {corner}")
+    return table[corner]
+
+
+def bus(prefix, value, width):
+    return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width - 1, -1, -1)]
+
+
+def deck(corner, code, sent, stop):
+    static = [("cal_en", 0), *bus("term", code["term"], 5), *bus("trim", code["trim"], 6), *bus("off", code["offset"], 4),
+              *bus("prer", 1 << code["preset_rising"], 8), *bus("pref", 1 << code["preset_falling"], 8)]
+    lines = [f"lane at {corner}",
+             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT}/circuits/aligner.sp"',
+             f'.include "{ROOT}/circuits/lane.sp"',
+             f'.include "{ROOT}/channel/channel.sp"',
+             tx.fragment(tx.levels(sent), LEAD, "prbs7 for the lane"),
+             "",
+             "* supplies",
+             "vfe vdd_fe 0 {vdd}",
+             "vck vdd_ck 0 {vdd}",
+             "vrx vdd_rx 0 {vdd}",
+             "",
+             "* reference and codes",
+             f"vvref vref_source 0 {VREF}",
+             "rvref vref_source vref 1k"]
+    for name, level in static:
+        lines += [f"v{name} {name}_source 0 {{{level}*vdd}}", f"r{name} {name}_source {name} 1k"]
+    lines += ["", "* load held until data has arrived",
+              f"vload load_source 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + 20e-12:.4g} 0)",
+              "rload load_source load 1k", "", "* bench phases"]
+    for k in range(8):
+        lines += [f"vph{k} ph{k}_source 0 pulse(0 {{vdd}} {k * STEP:.6g} 12p 12p 50.5p 125p)", f"rph{k} ph{k}_source ph{k} 100"]
+    ports = ["padp", "padn", "vref", "cal_en", *(name for name, _ in static if name != "cal_en"),
+             "load", *(f"ph{k}" for k in range(7, -1, -1)), "q3", "q2", "q1", "q0", "clk2g",
+             *(f"selr{k}" for k in range(7, -1, -1)), *(f"self{k}" for k in range(7, -1, -1)), "vdd_fe", "vdd_ck", "vdd_rx", "0"]
+    lines += ["", "xchannel txp txn padp padn channel", "xlane " + " ".join(ports) + " lane",
+              *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),
+              "* the divider clocked by a self-biased converter has no isolated operating point, so every node",
+              "* gets 10 Mohm to ground; it moves no bias by more than a millivolt",
+              ".options rshunt=1e7",
+              f".tran 1p {stop:.6g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
+              "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code = codes(corner)
+    check_from = RELEASE + SETTLE_BITS * UI
+    stop = check_from + (CHECKED_BITS + 8) * UI
+    sent = tx.prbs7(int((stop - LEAD) / UI) + 8)
+    data = spice.simulate(deck(corner, code, sent, stop), "lane")
+    time = data["time"]
+
+    # recovered bits
+    late = time >= check_from
+    nibbles = [data[f"v(q{n})"][late] for n in range(4)]
+    received = bits.nibble_bits(time[late], nibbles, data["v(clk2g)"][late], vdd / 2)
+    result = bits.compare(received, sent, 0, CHECKED_BITS)
+
+    # eye at the ctle output
+    vdiff = data["v(xlane.outp)"] - data["v(xlane.outn)"]
+    first = int((check_from - LEAD - EARLIEST) / UI) + 1
+    last = int((stop - LEAD - LATEST) / UI) - 1
+    span = (vdiff, sent, LEAD, UI, EARLIEST, LATEST, first, last)
+    opening = eye.eye(time, *span)
+    inner = eye.eye(time, *span, threshold=0.013)
+
+    # sampling instant against the eye centre
+    strobes = waveform.crossings(time, data["v(xlane.clk)"], vdd / 2, "rise")
+    strobes = strobes[(strobes > check_from) & (strobes < check_from + CHECKED_BITS * UI)]
+    placement = ((strobes - LEAD - opening["delay"]) / UI + 0.5) % 1.0 - 0.5
+    if not len(placement):
+        raise SystemExit("lane: the sampling clock has no rising edge in the checked window")
+
+    # energy over the checked bits
+    window = (check_from, check_from + CHECKED_BITS * UI)
+    supplies = [(vdd, data[f"i({name})"]) for name in ("vfe", "vck", "vrx")]
+    spent = energy.energy_per_bit(time, supplies, *window, 1 / UI)
+
+    # selects at the end of the run
+    final = [waveform.sample(time, data[f"v(sel{side}{k})"], [time[-1]])[0] for side in "rf" for k in range(7, -1, -1)]
+    rising, falling = bits.onehot_index(final[:8], vdd / 2), bits.onehot_index(final[8:], vdd / 2)
+
+    print(f"errors = {result['errors']}")
+    print(f"checked_bits = {result['checked_bits']}")
+    print(f"eye_height_mv = {opening['height'] * 1e3:.2f}")
+    print(f"eye_width_ui = {opening['width']:.4f}")
+    print(f"eye_width_13mv_ui = {inner['width']:.4f}")
+    print(f"eye_bits = {last - first + 1}")
+    print(f"energy_pj_per_bit = {spent:.4f}")
+    for name in ("term", "trim", "offset", "preset_rising", "preset_falling"):
+        print(f"code_{name} = {code[name]}")
+    print(f"select_rising = {rising}")
+    print(f"select_falling = {falling}")
+    print(f"bit_lag = {result['lag']}")
+    print(f"sampling_phase_ui = {float(placement.mean()):.4f}")
+    print(f"sampling_phase_spread_ui = {float(placement.max() - placement.min()):.4f}")
+
+
+if __name__ == "__main__":
+    main()

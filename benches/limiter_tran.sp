@@ -1,0 +1,43 @@
+limiter edges and current from an 80 mvppd 1010 input at 8 gb/s
+
+vsupply vdd 0 {vdd}
+
+* ctle output as a thevenin source, 1010 pattern with 30 ps edges
+vsourcep sourcep 0 pulse({0.45-0.02} {0.45+0.02} 100p 30p 30p 95p 250p)
+vsourcen sourcen 0 pulse({0.45+0.02} {0.45-0.02} 100p 30p 30p 95p 250p)
+rsourcep sourcep inp {625*rscale}
+rsourcen sourcen inn {625*rscale}
+csourcep inp 0 {3f*cscale}
+csourcen inn 0 {3f*cscale}
+
+xlimiter inp inn din dinb vdd 0 limiter
+
+* aligner din inputs and wire
+cdin din 0 6f
+cdinb dinb 0 6f
+cw1 din 0 {1f*wire_scale}
+cw2 dinb 0 {1f*wire_scale}
+
+.tran 1p 25n
+
+* edges, 10 to 90 percent of vdd, once the input coupling has settled (tens of ns at ss)
+.meas tran din_rise_ps trig v(din) val='0.1*vdd' td=24.1n rise=1 targ v(din) val='0.9*vdd' td=24.1n rise=1
+.meas tran din_fall_ps trig v(din) val='0.9*vdd' td=24.1n fall=1 targ v(din) val='0.1*vdd' td=24.1n fall=1
+.meas tran dinb_rise_ps trig v(dinb) val='0.1*vdd' td=24.1n rise=1 targ v(dinb) val='0.9*vdd' td=24.1n rise=1
+.meas tran dinb_fall_ps trig v(dinb) val='0.9*vdd' td=24.1n fall=1 targ v(dinb) val='0.1*vdd' td=24.1n fall=1
+
+* delay from the input crossing and din against dinb
+.meas tran delay_rise trig par('v(inp)-v(inn)') val=0 td=24.1n rise=1 targ v(din) val='vdd/2' td=24.1n rise=1
+.meas tran delay_fall trig par('v(inp)-v(inn)') val=0 td=24.1n fall=1 targ v(din) val='vdd/2' td=24.1n fall=1
+.meas tran skew_rise trig v(din) val='vdd/2' td=24.1n rise=1 targ v(dinb) val='vdd/2' td=24.1n fall=1
+.meas tran din_mean_v avg v(din) from=23n to=25n
+.meas tran current_ua avg par('-i(vsupply)*1e6') from=23n to=25n
+
+.meas tran edge_max_ps param='max(max(din_rise_ps,din_fall_ps),max(dinb_rise_ps,dinb_fall_ps))*1e12'
+.meas tran delay_rise_ps param='delay_rise*1e12'
+.meas tran delay_fall_ps param='delay_fall*1e12'
+.meas tran skew_ps param='abs(skew_rise)*1e12'
+.meas tran duty_pct param='100*din_mean_v/vdd'
+.meas tran power_uw param='current_ua*vdd'
+
+.end

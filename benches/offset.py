@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+SEEDS = list(range(1, 26))
+
+DECK = """* sampler offset after trim, seed {seed}
+* ngspice keeps the first seed option it reads, so this one must come ahead of the header's
+.option seed={seed}
+.include {header}
+.include {netlist}
+.param mismatch=1
+.param vcm={{vdd-0.25}} ofs=0 inject={inject}
+.param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+
+vsup vdd 0 {{vdd}}
+vclk clks 0 pulse(0 {{vdd}} 100p 12p 12p 50.5p 125p)
+rclk clks clk 100
+cwclk clk 0 {{1f*wire_scale}}
+
+* inputs tied to the common mode through the ctle load resistors
+vp ps 0 {{vcm+(ofs+inject)/2}}
+vn ns 0 {{vcm-(ofs+inject)/2}}
+rp ps inp {{625*rscale}}
+rn ns inn {{625*rscale}}
+cwp inp 0 {{0.15f*wire_scale}}
+cwn inn 0 {{0.15f*wire_scale}}
+
+vb5 s5 0 {{vdd*b5}}
+vb4 s4 0 {{vdd*b4}}
+vb3 s3 0 {{vdd*b3}}
+vb2 s2 0 {{vdd*b2}}
+vb1 s1 0 {{vdd*b1}}
+vb0 s0 0 {{vdd*b0}}
+rb5 s5 trim5 1k
+rb4 s4 trim4 1k
+rb3 s3 trim3 1k
+rb2 s2 trim2 1k
+rb1 s1 trim1 1k
+rb0 s0 trim0 1k
+
+xdut inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 sampler
+
+* demux input stands in as a capacitor, the latch is buffered from the decision
+cq q 0 {{1.5f*cscale}}
+cqb qb 0 {{0.15f*wire_scale}}
+
+.control
+set num_threads=1
+let vddv = 0
+let qv = 0
+let u = 0
+let w = 0
+let trial = 0
+let bit = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let k = 0
+let raw = 0
+let residual = 0
+let failed = 0
+let x = 0
+let code = 0
+
+op
+let vddv = v(vdd)
+destroy all
+
+* binary search on the offset-binary code u = code + 32, msb first, keeping every bit that
+* leaves the decision low
+let u = 0
+let w = 32
+while w ge 1
+  let trial = u + w
+{apply_trial}
+  reset
+  tran 1p 220p
+  let qv = -1
+  meas tran qv find v(q) at=210p
+  if qv lt -0.5
+    let failed = 1
+  end
+  if qv lt vddv/2
+    let u = trial
+  end
+  destroy all
+  let w = w/2
+end
+
+* trip point at code 0, then at the code found
+let trial = 32
+{apply_trial}
+let lo = -0.08
+let hi = 0.08
+let k = 0
+while k lt 9
+  let mid = (lo+hi)/2
+  alterparam ofs = $&mid
+  reset
+  tran 1p 220p
+  let qv = -1
+  meas tran qv find v(q) at=210p
+  if qv lt -0.5
+    let failed = 1
+  end
+  if qv gt vddv/2
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let k = k + 1
+end
+let raw = -(lo+hi)/2
+
+let trial = u
+{apply_trial}
+let lo = -0.02
+let hi = 0.02
+let k = 0
+while k lt 10
+  let mid = (lo+hi)/2
+  alterparam ofs = $&mid
+  reset
+  tran 1p 220p
+  let qv = -1
+  meas tran qv find v(q) at=210p
+  if qv lt -0.5
+    let failed = 1
+  end
+  if qv gt vddv/2
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let k = k + 1
+end
+let residual = -(lo+hi)/2
+
+if failed gt 0
+  echo offset_failed seed={seed}
+else
+  let code = u - 32
+  let raw_mv = 1000*raw
+  let residual_mv = 1000*residual
+  echo offset_result seed={seed} code=$&code raw_mv=$&raw_mv residual_mv=$&residual_mv
+end
+.endc
+
+.end
+"""
+
+APPLY_TRIAL = """  let bit = floor(trial/32)
+  let x = 1 - bit
+  alterparam b5 = $&x
+  let x = floor(trial/16) - 2*floor(trial/32)
+  alterparam b4 = $&x
+  let x = floor(trial/8) - 2*floor(trial/16)
+  alterparam b3 = $&x
+  let x = floor(trial/4) - 2*floor(trial/8)
+  alterparam b2 = $&x
+  let x = floor(trial/2) - 2*floor(trial/4)
+  alterparam b1 = $&x
+  let x = trial - 2*floor(trial/2)
+  alterparam b0 = $&x"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT = re.compile(
+    r"^offset_result seed=(\d+) code=(" + NUMBER + r") raw_mv=(" + NUMBER + r") residual_mv=("
+    + NUMBER + r")\s*$",
+    re.MULTILINE,
+)
+FAILURES = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|offset_failed",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+def make_deck(seed, header, netlist, inject_mv=0.0):
+    text = DECK.replace("{apply_trial}", APPLY_TRIAL)
+    return text.format(seed=seed, header=header, netlist=netlist, inject=f"{inject_mv / 1000:.6g}")
+
+
+def parse_log(text, seed):
+    """Return (code, raw_mv, residual_mv) for one seed, or raise OffsetError."""
+    bad = FAILURES.search(text)
+    if bad:
+        raise OffsetError(f"seed {seed}: simulation failed ({bad.group(0).strip()})")
+    found = RESULT.findall(text)
+    if len(found) != 1:
+        raise OffsetError(f"seed {seed}: expected one offset_result line, found {len(found)}")
+    got_seed, code, raw_mv, residual_mv = found[0]
+    if int(got_seed) != seed:
+        raise OffsetError(f"seed {seed}: log belongs to seed {got_seed}")
+    code = float(code)
+    if code != int(code) or not -32 <= code <= 31:
+        raise OffsetError(f"seed {seed}: trim code {code} outside -32..31")
+    values = (int(code), float(raw_mv), float(residual_mv))
+    if not all(math.isfinite(v) for v in values[1:]):
+        raise OffsetError(f"seed {seed}: non-finite figure")
+    return values
+
+
+def summarise(results):
+    """results: {seed: (code, raw_mv, residual_mv)} -> figures."""
+    if not results:
+        raise OffsetError("no seeds ran")
+    worst_seed = max(results, key=lambda s: abs(results[s][2]))
+    raws = [r[1] for r in results.values()]
+    mean = sum(raws) / len(raws)
+    sigma = math.sqrt(sum((r - mean) ** 2 for r in raws) / max(len(raws) - 1, 1))
+    return {
+        "trimmed_mv": abs(results[worst_seed][2]),
+        "worst_seed": worst_seed,
+        "untrimmed_max_mv": max(abs(r) for r in raws),
+        "untrimmed_sigma_mv": sigma,
+        "codes_max": max(abs(r[0]) for r in results.values()),
+        "samples": len(results),
+    }
+
+
+def run_seed(seed, header, netlist, workdir, inject_mv=0.0):
+    deck = Path(workdir) / f"offset_{seed}.sp"
+    log = Path(workdir) / f"offset_{seed}.log"
+    deck.write_text(make_deck(seed, header, netlist, inject_mv))
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise OffsetError(f"seed {seed}: ngspice exited with {status}")
+    return parse_log(text, seed)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"offset: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    # ngspice reads .spiceinit from the run folder
+    init = Path(workdir) / ".spiceinit"
+    if not init.exists():
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        init.write_text("set num_threads=1\nset ng_nomodcheck\n"
+                        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+    results = {}
+    try:
+        for seed in SEEDS:
+            results[seed] = run_seed(seed, header, netlist, workdir)
+            code, raw, residual = results[seed]
+            print(f"seed {seed}: code {code}, untrimmed {raw:.2f} mV, trimmed {residual:.3f} mV")
+        figures = summarise(results)
+    except OffsetError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
