@@ -68,8 +68,8 @@ def deck(corner, code, sent, stop):
     lines += ["", "xchannel txp txn padp padn channel", "xlane " + " ".join(ports) + " lane",
               *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),
               "* the divider clocked by a self-biased converter has no isolated operating point, so every node",
-              "* gets 10 Mohm to ground; it moves no bias by more than a millivolt",
-              ".options rshunt=1e7",
+              "* gets 10 Mohm to ground and every device 100 pS of gmin; neither moves a bias by a millivolt",
+              ".options rshunt=1e7 gmin=1e-10",
               f".tran 1p {stop:.6g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
