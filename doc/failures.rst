@@ -14,8 +14,11 @@ point, every latch of the divider is half open, and the Johnson counter has no i
 solution for Newton to find.
 
 The lane deck gives every node 10 Mohm to ground (``.options rshunt=1e7``), which lets
-Newton find the operating point. The shunt moves no bias point by more than a millivolt.
-A converter or divider with a defined state at DC would remove the need for it.
+Newton find the operating point at tt, ss_hot and ff_cold. At ss_cold it still failed,
+with NaN on every node during gmin stepping, once the sampler tail grew from 12 to 20 fins.
+A gmin of 100 pS (``gmin=1e-10``) on top of the shunt converges at all four corners. Neither
+moves a bias point by more than a millivolt. A converter or divider with a defined state at
+DC would remove the need for both.
 
 Limiter too slow at the slow corner
 -----------------------------------
@@ -58,3 +61,125 @@ Edge measures counting from time zero
 A CTLE bench's trig and targ measures counted edges from the start of the run, before the
 input coupling had settled, and gave negative edge times. The measures now start after a
 delay (``td``) past the settling.
+
+Trim capacitors on the sampler's input-pair drains
+--------------------------------------------------
+
+MOS capacitors of 1 to 32 fins on the input-pair drains slowed integration to the whole
+clock-high phase, so small inputs never resolved. Their 1-fin drivers also let the sign
+bit's line bounce, which left it a quarter of its weight and made the code non-monotonic.
+The trim is now a small pair beside the input pair, with its gates driven from two R-2R
+ladders.
+
+Sampler SR latch on the regeneration nodes
+------------------------------------------
+
+An SR latch wired straight to the StrongARM outputs loaded them with a gate capacitance that
+depended on the held state, which gave tens of millivolts of hysteresis and a
+non-monotonic trip point at ff_cold. Inverters now buffer the latch.
+
+Slow NOR SR latch
+-----------------
+
+A NOR SR latch made q rise 55 ps after the clock, because of its series PMOS and the wait
+for qb. A NAND latch behind two inverters, with direct-clear devices, gives 24 to 40 ps.
+
+Dynamic divider with no operating point
+---------------------------------------
+
+A C2MOS divider and TSPC capture flops left floating nodes at DC, and ngspice found no
+operating point. The demultiplexer now uses static transmission-gate flops.
+
+Trim pair near threshold
+------------------------
+
+With its gates at about 0.35 V the trim pair sat near threshold, so the code steps ran from
+0.8 mV at the centre to 3.5 mV at the ends. A 60 kohm and 300 kohm divider lifts the gates to
+about 0.46 V, and the steps are now 2.4 to 2.6 mV.
+
+Sampler aperture
+----------------
+
+With a 4-fin lvt tail the aperture was 6.1 ps at tt. An slvt input pair (8 fins) and an
+slvt tail (20 fins) give 3.59 ps at ss_hot.
+
+ngspice control-language traps
+------------------------------
+
+In a .control block, ``let x = a > b`` is taken as output redirection, and ``vector(n)``
+holds 0 to n-1 rather than zeros. Both broke the first demultiplexer error count. The count
+now uses ``gt``, ``lt`` and ``0*vector(n)``.
+
+Interpolator with single-pole input shaping
+-------------------------------------------
+
+With one RC pole on each input the interpolator was 6 ps off its midpoint for inputs two
+steps apart at tt. Exponential edges are not symmetric, so the later input dominated. Two
+poles and a divider towards vdd bring the error to 2 to 3 ps.
+
+Interpolator pair gates at mid-rail
+-----------------------------------
+
+Pair gates at the CMOS mid-rail (0.35 V) left the tail in triode, and the tail current
+collapsed at the crossing. The input divider lifts the gates to about 0.5 V, and the pairs
+are slvt devices.
+
+Converter feedback too low
+--------------------------
+
+Lowering the converter's feedback resistors to 20 kohm to settle faster weakened the duty
+correction (53.2% against 52.3% from a 44% input) and added about 1 ps of interpolation
+error at two steps. The feedback stays at 40 kohm, with about 0.9 ns of settling in each
+clock bench case.
+
+Clock bench operating point at ss_cold
+--------------------------------------
+
+The clock bench, with both aligners and the self-biased converter, found no operating point
+at ss_cold. It uses the same ``rshunt`` as the lane deck.
+
+Slow rotator output
+-------------------
+
+Four pass gates in series with no output inverter gave selects with edges of about 100 ps.
+The old and the new select latch both sat near threshold, and both released. The rotator
+now restores its outputs with inverters.
+
+Merge delay spread over the phases
+----------------------------------
+
+The position of each phase in the merge stacks made its delay to cc differ by 3.1 ps rising
+and 5.0 ps falling over the eight phases. Every merge stack is now split into two halves of
+opposite order, and the spread is under 0.01 ps at tt.
+
+Aligner bench data edges
+------------------------
+
+Din edges placed half a step after a phase landed on the next phase, because the first
+column samples about 6 ps before the din edge. The benches place the edges 15 ps after
+their phase.
+
+Held select released by itself
+------------------------------
+
+When a select moved while its own latch was open, the old select counted as taken and
+released itself before the new one was taken, which lost an edge (a 235 ps period) in the
+aligner step bench at tt. Releasing the old select only once two or more latches hold a
+settled select cures it. That change and the two below are not yet in the committed
+aligner netlist, because the lane has not run with them.
+
+Half-captured select
+--------------------
+
+A select caught as its latch closed counted at a half value and released the old one. A
+held select now does not count from one step before its phase falls to two steps after.
+
+Slow peer path
+--------------
+
+The path from the peer aligner's din edge to this aligner's pointer register took about
+100 ps at tt (peer register 35 ps, window and selector 21 ps, move logic 29 ps, multiplexer),
+longer than the 94 ps low pulse of the bound bench, so the deadlock case did not release.
+Upsizing released it, but a stale peer value can still let the separation reach three
+steps for an instant. Registering the move decisions, or updating each aligner on the
+opposite din edge, is the fix.

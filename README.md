@@ -27,7 +27,46 @@ Every figure names the run that made it. "Schematic" means the transistor netlis
 circuits/ in ngspice; no layout exists, and wire loads are estimated (0.15 fF per net,
 1 fF per phase net).
 
-RESULTS_TABLE
+Whole lane, PRBS7 through the channel with 16 settling bits and 127 checked bits, from
+`signoff run signoff/lane.toml` (schematic, codes from tests/cases/lane_codes.toml, phase
+offset 0). The eye is the CTLE output's, over 123 bits. The sampling instant is the mean
+of the sampling clock's rising edges from the eye centre.
+
+| corner | errors | bits checked | eye height (mVppd) | eye width (UI) | width at +-13 mV (UI) | energy (pJ/bit) | selects (rising, falling) | sampling instant (UI) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 127 | 190.1 | 0.900 | 0.860 | 0.258 | 5, 5 | -0.34 |
+| ss_hot | 0 | 127 | 222.0 | 0.881 | 0.842 | 0.205 | 5, 6 | +0.23 |
+| ss_cold | 0 | 127 | 222.2 | 0.862 | 0.831 | 0.195 | 5, 5 | +0.20 |
+| ff_cold | 0 | 127 | 151.4 | 0.923 | 0.869 | 0.343 | 5, 4 | +0.41 |
+
+Block figures from the same run (schematic):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|
+| sampling clock duty (%), worst held case | 51.04 | 51.64 | 51.50 | 51.67 | clock |
+| interpolator phase error (UI), worst case | 0.020 | 0.019 | 0.018 | 0.007 | clock |
+| sampler offset after trim (mV), worst of 25 seeds | 2.40 | 2.09 | 2.44 | 2.52 | offset |
+| termination at code 16, R_diff (ohm) | 96.9 | 118.0 | 116.8 | 77.0 | term_ac |
+| return loss at code 16, 100 MHz to 4 GHz (dB) | 18.3 | 15.0 | 15.2 | 16.2 | term_ac |
+| CTLE peaking at 4 GHz over DC, stage 1 (dB) | 7.87 | 7.51 | 8.61 | 6.36 | ctle_ac |
+| CTLE output common mode (V) | 0.456 | 0.428 | 0.441 | 0.480 | frontend_op |
+| first-column flop settling after din (ps) | 26.0 | 37.1 | 42.9 | 21.4 | aligner_flop |
+
+The channel's SDD21 at 4 GHz is 14.00 dB with both pads (doc/channel_loss.png, made by
+channel/plot_loss.py from an ngspice ac run of the channel model). No figure comes from the
+budget model yet, because it is not built.
+
+With every wire load doubled, the worst interpolator phase error is 0.026 UI (ss_hot) and the
+worst duty 51.8% (clock bench at wire_scale 2, same run).
+
+Open items are listed in signoff/pending. Among them, the aligner's own benches still fail
+three cases: a select step loses one composed-clock edge at tt and ff_cold, the separation
+reaches three steps for an instant, and the deadlock start of the second review does not
+release at tt. The aligner samples the phases with one column of master-slave flops, not
+the two columns of the specification.
+
+The lane costs about 65 CPU minutes a corner (2389 devices over 21.6 ns at 1 ps steps), and
+a whole `signoff run` takes about 80 minutes on 8 cores.
 
 The lane is noiseless, as ngspice devices are in transient, so a clean count proves the
 bits that were checked and no error rate.
