@@ -1,19 +1,11 @@
 import numpy as np
 import pytest
 
+from channel.tx import prbs7
 from modalyn.bits import compare, nibble_bits, onehot_index
 
 VDD = 0.7
 NIBBLE = 500e-12
-
-
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def demux_outputs(bits, edge=20e-12):

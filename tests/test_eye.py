@@ -1,21 +1,13 @@
 import numpy as np
 import pytest
 
+from channel.tx import prbs7
 from modalyn.eye import eye
 
 UI = 125e-12
 T_FIRST = 200e-12
 SWING = 0.1
 ISI = 0.02
-
-
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def nrz(bits, centre, swing=SWING, isi=ISI):
