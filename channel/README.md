@@ -59,7 +59,7 @@ The pulse of one bit is an exact building block of the transmitted waveform, so 
 
 channel/tx.py writes the transmitter as a SPICE fragment for a testbench. Each leg is a PWL source behind 50 ohm with a 200 fF pad, and the pads are the nodes txp and txn. The source swings 0.9 Vppd open-circuit, which gives 0.45 Vppd at the pads into a matched 100 ohm load. The common mode is 0.35 V, which the coupling capacitors block. A 1 drives txp high.
 
-Edges are linear ramps with 25 ps from 20% to 80% (41.7 ps from 0% to 100%), centred on the bit boundaries. A change from or to the mid level takes the same time as a full transition, so every waveform is an exact sum of single-bit pulses. The sources sit at the mid level for the lead-in time, so the operating point settles the coupling capacitors at their working charge. The first edge starts at the end of the lead-in and is centred 20.8 ps later, and bit k is centred at lead + 20.8 ps + (k + 0.5) x 125 ps. After the last bit the sources hold its level.
+Edges are linear ramps with 25 ps from 20% to 80% (41.7 ps from 0% to 100%), centred on the bit boundaries. A change from or to the mid level takes the same time as a full transition, so every waveform is an exact sum of single-bit pulses. The sources sit at the mid level for a lead-in time, so the operating point settles the coupling capacitors at their working charge. The first edge starts when a lead-in ends and its centre comes 20.8 ps later, and bit k is centred at lead + 20.8 ps + (k + 0.5) x 125 ps. After the last bit the sources hold its level.
 
 The pattern is PRBS7 (x^7 + x^6 + 1) from the state 1111111, with each new bit the XOR of the two oldest state bits, shifted in at the bottom. It starts 0000001000001100001010001111.
 
