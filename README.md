@@ -39,6 +39,10 @@ of the sampling clock's rising edges from the eye centre.
 | ss_cold | 0 | 127 | 222.2 | 0.862 | 0.831 | 0.195 | 5, 5 | +0.20 |
 | ff_cold | 0 | 127 | 151.4 | 0.923 | 0.869 | 0.343 | 5, 4 | +0.41 |
 
+doc/lane_eye.png shows the CTLE-output eye of each corner over the same bits, with the
+sampling clock's rising edges folded onto it in red. benches/plot_eye.py drew it from the
+lane waveforms of that run.
+
 Block figures from the same run (schematic):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
