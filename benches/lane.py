@@ -68,20 +68,39 @@ def deck(corner, code, sent, stop):
     lines += ["", "xchannel txp txn padp padn channel", "xlane " + " ".join(ports) + " lane",
               *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),
               "* the divider clocked by a self-biased converter has no isolated operating point, so every node",
-              "* gets 10 Mohm to ground and every device 100 pS of gmin; neither moves a bias by a millivolt",
+              "* gets 10 Mohm to ground and every device 100 pS of gmin",
               ".options rshunt=1e7 gmin=1e-10",
               f".tran 1p {stop:.6g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def window():
+    """Start of the checked bits, end of the run, and the first and last bit of the eye."""
+    check_from = RELEASE + SETTLE_BITS * UI
+    stop = check_from + (CHECKED_BITS + 8) * UI
+    first = int((check_from - LEAD - EARLIEST) / UI) + 1
+    last = int((stop - LEAD - LATEST) / UI) - 1
+    return check_from, stop, first, last
+
+
+def transmitted(stop):
+    return tx.prbs7(int((stop - LEAD) / UI) + 8)
+
+
+def sampling_phase(time, clock, level, delay, check_from):
+    """Rising sampling-clock edges over the checked bits, in UI from the eye centre."""
+    strobes = waveform.crossings(time, clock, level, "rise")
+    strobes = strobes[(strobes > check_from) & (strobes < check_from + CHECKED_BITS * UI)]
+    return ((strobes - LEAD - delay) / UI + 0.5) % 1.0 - 0.5
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ["SIGNOFF_VDD"])
     code = codes(corner)
-    check_from = RELEASE + SETTLE_BITS * UI
-    stop = check_from + (CHECKED_BITS + 8) * UI
-    sent = tx.prbs7(int((stop - LEAD) / UI) + 8)
+    check_from, stop, first, last = window()
+    sent = transmitted(stop)
     data = spice.simulate(deck(corner, code, sent, stop), "lane")
     time = data["time"]
 
@@ -93,23 +112,19 @@ def main():
 
     # eye at the ctle output
     vdiff = data["v(xlane.outp)"] - data["v(xlane.outn)"]
-    first = int((check_from - LEAD - EARLIEST) / UI) + 1
-    last = int((stop - LEAD - LATEST) / UI) - 1
     span = (vdiff, sent, LEAD, UI, EARLIEST, LATEST, first, last)
     opening = eye.eye(time, *span)
     inner = eye.eye(time, *span, threshold=0.013)
 
     # sampling instant against the eye centre
-    strobes = waveform.crossings(time, data["v(xlane.clk)"], vdd / 2, "rise")
-    strobes = strobes[(strobes > check_from) & (strobes < check_from + CHECKED_BITS * UI)]
-    placement = ((strobes - LEAD - opening["delay"]) / UI + 0.5) % 1.0 - 0.5
+    placement = sampling_phase(time, data["v(xlane.clk)"], vdd / 2, opening["delay"], check_from)
     if not len(placement):
         raise SystemExit("lane: the sampling clock has no rising edge in the checked window")
 
     # energy over the checked bits
-    window = (check_from, check_from + CHECKED_BITS * UI)
+    checked = (check_from, check_from + CHECKED_BITS * UI)
     supplies = [(vdd, data[f"i({name})"]) for name in ("vfe", "vck", "vrx")]
-    spent = energy.energy_per_bit(time, supplies, *window, 1 / UI)
+    spent = energy.energy_per_bit(time, supplies, *checked, 1 / UI)
 
     # selects at the end of the run
     final = [waveform.sample(time, data[f"v(sel{side}{k})"], [time[-1]])[0] for side in "rf" for k in range(7, -1, -1)]

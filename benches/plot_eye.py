@@ -14,7 +14,6 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from channel import tx  # noqa: E402
 from modalyn import eye, waveform  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("lane", ROOT / "benches/lane.py")
@@ -26,11 +25,8 @@ def panel(axes, corner, path):
     data = waveform.read_wrdata(path)
     time = data["time"]
     vdiff = data["v(xlane.outp)"] - data["v(xlane.outn)"]
-    check_from = lane.RELEASE + lane.SETTLE_BITS * lane.UI
-    stop = check_from + (lane.CHECKED_BITS + 8) * lane.UI
-    sent = tx.prbs7(int((stop - lane.LEAD) / lane.UI) + 8)
-    first = int((check_from - lane.LEAD - lane.EARLIEST) / lane.UI) + 1
-    last = int((stop - lane.LEAD - lane.LATEST) / lane.UI) - 1
+    check_from, stop, first, last = lane.window()
+    sent = lane.transmitted(stop)
     opening = eye.eye(time, vdiff, sent, lane.LEAD, lane.UI, lane.EARLIEST, lane.LATEST, first, last)
 
     # two UI a trace, centred on the best sampling delay
@@ -40,10 +36,8 @@ def panel(axes, corner, path):
         axes.plot(offsets / lane.UI, 1e3 * waveform.sample(time, vdiff, centre + offsets), color="tab:blue", alpha=0.15, lw=0.8)
 
     # sampling clock edges folded onto the same axis
-    strobes = waveform.crossings(time, data["v(xlane.clk)"], float(data["v(xlane.clk)"].max()) / 2, "rise")
-    strobes = strobes[(strobes > check_from) & (strobes < stop - lane.UI)]
-    placement = ((strobes - lane.LEAD - opening["delay"]) / lane.UI + 0.5) % 1.0 - 0.5
-    for spot in placement:
+    clock = data["v(xlane.clk)"]
+    for spot in lane.sampling_phase(time, clock, float(clock.max()) / 2, opening["delay"], check_from):
         axes.axvline(spot, color="tab:red", alpha=0.2, lw=0.8)
     axes.set_title(f"{corner}: {1e3 * opening['height']:.0f} mVppd, {opening['width']:.2f} UI", fontsize=9)
     axes.set_xlabel("time from eye centre (UI)")

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 the requirements and the plan alone. Each finding below was shown with a failing case, and
 the plan was changed for each. A second reading of the plan added S1 to S4, which were
 entered here after the shortest simulation that would show each, where one could be run.
-Each "met" or "open" below is the outcome of ``signoff run signoff/lane.toml`` on this
-revision, on the schematic.
+Each "met" or "open" below is the outcome of the whole ``signoff run signoff/lane.toml``
+whose lane figures README.md gives, on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -16,9 +16,9 @@ solution for Newton to find.
 The lane deck gives every node 10 Mohm to ground (``.options rshunt=1e7``), which lets
 Newton find the operating point at tt, ss_hot and ff_cold. At ss_cold it still failed,
 with NaN on every node during gmin stepping, once the sampler tail grew from 12 to 20 fins.
-A gmin of 100 pS (``gmin=1e-10``) on top of the shunt converges at all four corners. Neither
-moves a bias point by more than a millivolt. A converter or divider with a defined state at
-DC would remove the need for both.
+A gmin of 100 pS (``gmin=1e-10``) on top of the shunt converges at all four corners. The
+shunt and gmin load every node of the lane, and their effect on the bias points has not been
+measured. A converter or divider with a defined state at DC would remove the need for both.
 
 Limiter too slow at the slow corner
 -----------------------------------
