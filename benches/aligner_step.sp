@@ -1,6 +1,7 @@
 aligner select steps swept across a phase period, both aligners
 
 .include ../circuits/aligner.sp
+.include ../circuits/aligners.sp
 
 vsupply vdd 0 {vdd}
 
@@ -40,8 +41,6 @@ roff3 low off3 1k
 roff2 low off2 1k
 roff1 low off1 1k
 roff0 low off0 1k
-rfollowrising low followrising 1k
-rfollowfalling high followfalling 1k
 
 * presets: the rising select steps 2 to 3 and back, the falling one 3 to 2 and back,
 * one step every 257.8125 ps, so the steps walk across the phase period in sixteenths
@@ -66,11 +65,11 @@ rprefalling1 low prefalling1 1k
 rprerising0 low prerising0 1k
 rprefalling0 low prefalling0 1k
 
-* rising and falling aligners, wired as in the lane
-xrising din c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prerising7 prerising6 prerising5 prerising4 prerising3 prerising2 prerising1 prerising0
-+ selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0 followrising ccrising ccrisingb selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0 vdd 0 aligner
-xfalling dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prefalling7 prefalling6 prefalling5 prefalling4 prefalling3 prefalling2 prefalling1 prefalling0
-+ selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0 followfalling ccfalling ccfallingb selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0 vdd 0 aligner
+* both aligners and their pair controller, wired as in the lane
+xaligners din dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prerising7 prerising6 prerising5 prerising4 prerising3 prerising2 prerising1 prerising0
++ prefalling7 prefalling6 prefalling5 prefalling4 prefalling3 prefalling2 prefalling1 prefalling0
++ ccrising ccrisingb ccfalling ccfallingb selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0
++ selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0 vdd 0 aligners
 
 * interpolator input replicas and lane wire on each composed clock
 rccrising1 ccrising ccrisingdivider {8k*rscale}

@@ -1,10 +1,11 @@
 sampling clock duty and interpolator phase with held selects
 
 .include ../circuits/aligner.sp
+.include ../circuits/aligners.sp
 .include reference/clock_demux.sp
 
 * held select cases: the rising select sits on phase rising, the falling one on phase falling
-.param rising=3 falling=3
+.param rising=3 falling=3 odd=0
 
 * supplies, one source for each group to read its current
 vbuffer vdd_buffer 0 {vdd}
@@ -47,11 +48,11 @@ vhigh code_high 0 {vdd}
 rdin code_low din 1k
 rdinb code_high dinb 1k
 rload code_high load 1k
-rfollow code_high follow 1k
 roff3 code_low off3 1k
 roff2 code_low off2 1k
 roff1 code_low off1 1k
-roff0 code_low off0 1k
+voffzero offzero 0 {odd == 1 ? vdd : 0}
+roff0 offzero off0 1k
 
 * preset selects
 vprer7 presetr7 0 {rising == 7 ? vdd : 0}
@@ -87,13 +88,11 @@ rpref2 presetf2 pref2 1k
 rpref1 presetf1 pref1 1k
 rpref0 presetf0 pref0 1k
 
-* rising and falling aligners, each the peer of the other
-xrising din c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0
-+ self7 self6 self5 self4 self3 self2 self1 self0 code_low ccr ccrb
-+ selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 vdd_aligner 0 aligner
-xfalling dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
-+ selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 follow ccf ccfb
-+ self7 self6 self5 self4 self3 self2 self1 self0 vdd_aligner 0 aligner
+* both aligners and their pair controller
+xaligners din dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0
++ pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
++ ccr ccrb ccf ccfb selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0
++ self7 self6 self5 self4 self3 self2 self1 self0 vdd_aligner 0 aligners
 
 * interpolator tail bias
 vvref vref_source 0 0.2
@@ -146,10 +145,12 @@ cw19 db 0 {0.15f*wire_scale}
 .control
 set num_threads=1
 
-* cases as rising and falling phase numbers; the first is the reference
+* cases as rising and falling phase numbers and the lowest offset bit; the first is the
+* reference, and the last two put the earlier select a step further with the pair two apart
 * results pass between cases in shell variables, because every tran opens a new plot
-set risings = ( 3 4 5 3 3 )
-set fallings = ( 3 3 3 4 5 )
+set risings = ( 3 4 5 3 3 3 5 )
+set fallings = ( 3 3 3 4 5 5 3 )
+set odds = ( 0 0 0 0 0 1 1 )
 set worst_duty = 50
 set worst_error = 0
 set failed = 0
@@ -159,8 +160,10 @@ foreach rising $risings
   let case = $case + 1
   set case = "$&case"
   set falling = $fallings[$case]
+  set odd = $odds[$case]
   alterparam rising = $rising
   alterparam falling = $falling
+  alterparam odd = $odd
   reset
   tran 1p 1.2n
 
@@ -209,7 +212,8 @@ foreach rising $risings
   if error > $worst_error
     set worst_error = "$&error"
   end
-  echo case rising $rising falling $falling duty $&duty delay $&delay error $&error
+  let inputs = abs(apart)/15.625p
+  echo case rising $rising falling $falling odd $odd inputs $&inputs steps duty $&duty delay $&delay error $&error
 end
 
 if $failed = 0

@@ -43,6 +43,7 @@ def deck(corner, code, sent, stop):
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/circuits/aligner.sp"',
+             f'.include "{ROOT}/circuits/aligners.sp"',
              f'.include "{ROOT}/circuits/lane.sp"',
              f'.include "{ROOT}/channel/channel.sp"',
              tx.fragment(tx.levels(sent), LEAD, "prbs7 for the lane"),

@@ -1,42 +1,57 @@
 .include devices.sp
-.subckt aligner_latch selectb taken phase after heldb settling vdd vss
+.subckt aligner_latch select takenb phase earlier earlierb phaseb heldb held targetb vdd vss
 
-* data: the rotated select, or the held one until the new select is taken
-xdatan1 data selectb dataf1 vss nrvt nfin=1 $ high threshold, lets go after the release term drops
-xdatan2 dataf1 heldb vss vss nlvt nfin=1 $ minimum
-xdatan3 dataf1 taken vss vss nlvt nfin=1 $ minimum
-xdatap1 data selectb vdd vdd plvt nfin=1 $ minimum
-xdatap2 dataf2 heldb vdd vdd plvt nfin=1 $ minimum
-xdatap3 data taken dataf2 vdd plvt nfin=1 $ minimum
-
-* latch, open while its own phase is high
-xphasebn phaseb phase vss vss nlvt nfin=1 $ two gates
+* phase complement, also the next latch's earlier phase
+xphasebn phaseb phase vss vss nlvt nfin=1 $ four gates
 xphasebp phaseb phase vdd vdd plvt nfin=1 $ matched to xphasebn
-xpassn data phase store vss nlvt nfin=1 $ minimum, the phase is high for half a ui
-xpassp data phaseb store vdd plvt nfin=1 $ matched to xpassn
-xheldbn heldb store vss vss nlvt nfin=2 $ gating, release and own hold
-xheldbp heldb store vdd vdd plvt nfin=2 $ matched to xheldbn
-xstorefp1 storef1 heldb vdd vdd plvt nfin=1 $ keeper, minimum
-xstorefp2 store phase storef1 vdd plvt nfin=1 $ keeper, minimum
-xstorefn2 store phaseb storef2 vss nlvt nfin=1 $ keeper, minimum
-xstorefn1 storef2 heldb vss vss nlvt nfin=1 $ keeper, minimum
 
-* settling: two steps after the phase falls, while a select caught as the latch closed may still
-* be resolving; it does not count as taken then, so the old select is not released on a half value
-* (after is the phase six steps on, which rises two steps after this one falls)
-xsettlingp1 settlingf phase vdd vdd plvt nfin=1 $ minimum
-xsettlingp2 settling after settlingf vdd plvt nfin=1 $ minimum
-xsettlingn1 settling phase vss vss nlvt nfin=1 $ minimum
-xsettlingn2 settling after vss vss nlvt nfin=1 $ minimum
+* data: the rotated select, or the held one until the new select is held
+xdatan1 datab select vss vss nlvt nfin=1 $ minimum
+xdatan2 datab held dataf1 vss nlvt nfin=1 $ minimum
+xdatan3 dataf1 takenb vss vss nlvt nfin=1 $ minimum
+xdatap1 datab select dataf2 vdd plvt nfin=1 $ minimum
+xdatap2 dataf2 held vdd vdd plvt nfin=1 $ minimum
+xdatap3 dataf2 takenb vdd vdd plvt nfin=1 $ minimum
+
+* first latch, open while its phase is low; it resolves while the phase is high
+xfirstn datab phaseb first vss nlvt nfin=1 $ minimum
+xfirstp datab phase first vdd plvt nfin=1 $ matched to xfirstn
+xfirstbn firstb first vss vss nlvt nfin=1 $ minimum
+xfirstbp firstb first vdd vdd plvt nfin=1 $ matched to xfirstbn
+xkeepn1 first phase keepf1 vss nlvt nfin=1 $ regenerative loop, minimum
+xkeepn2 keepf1 firstb vss vss nlvt nfin=1 $ as xkeepn1
+xkeepp1 first phaseb keepf2 vdd plvt nfin=1 $ as xkeepn1
+xkeepp2 keepf2 firstb vdd vdd plvt nfin=1 $ as xkeepn1
+
+* second latch, open while this phase and the one before are both high, so the gated phase
+* never changes while it is low; dynamic, it is rewritten every period
+xsecondp1 secondf1 phaseb vdd vdd plvt nfin=2 $ three in series, merge gates and the held inverter
+xsecondp2 secondf2 earlierb secondf1 vdd plvt nfin=2 $ as xsecondp1
+xsecondp3 heldb firstb secondf2 vdd plvt nfin=2 $ as xsecondp1
+xsecondn1 heldb firstb secondf3 vss nlvt nfin=2 $ as xsecondp1
+xsecondn2 secondf3 phase secondf4 vss nlvt nfin=2 $ as xsecondp1
+xsecondn3 secondf4 earlier vss vss nlvt nfin=2 $ as xsecondp1
+
+* held, and held on the rotated select
+xheldn held heldb vss vss nlvt nfin=1 $ three gates
+xheldp held heldb vdd vdd plvt nfin=1 $ matched to xheldn
+xtargetn1 targetb held targetf vss nlvt nfin=1 $ minimum
+xtargetn2 targetf select vss vss nlvt nfin=1 $ minimum
+xtargetp1 targetb held vdd vdd plvt nfin=1 $ minimum
+xtargetp2 targetb select vdd vdd plvt nfin=1 $ minimum
 
 * wire loads
-cw1 data vss {0.15f*wire_scale}
+cw1 datab vss {0.15f*wire_scale}
 cw2 dataf1 vss {0.15f*wire_scale}
 cw3 dataf2 vss {0.15f*wire_scale}
-cw4 phaseb vss {0.15f*wire_scale}
-cw5 store vss {0.15f*wire_scale}
-cw6 storef1 vss {0.15f*wire_scale}
-cw7 storef2 vss {0.15f*wire_scale}
-cw8 settlingf vss {0.15f*wire_scale}
+cw4 first vss {0.15f*wire_scale}
+cw5 firstb vss {0.15f*wire_scale}
+cw6 keepf1 vss {0.15f*wire_scale}
+cw7 keepf2 vss {0.15f*wire_scale}
+cw8 secondf1 vss {0.15f*wire_scale}
+cw9 secondf2 vss {0.15f*wire_scale}
+cw10 secondf3 vss {0.15f*wire_scale}
+cw11 secondf4 vss {0.15f*wire_scale}
+cw12 targetf vss {0.15f*wire_scale}
 
 .ends aligner_latch

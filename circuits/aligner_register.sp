@@ -1,33 +1,44 @@
 .include devices.sp
-.subckt aligner_register d q master masterb slave slaveb vdd vss
+.subckt aligner_register preset below above load loadb stay stayb up upb down downb
++ masteron masteronb slaveon slaveonb bit bitnext early late pointer pointerb vdd vss
 
-* master, open while master is high
-xinn d master hold vss nlvt nfin=1 $ minimum, d settles well ahead of the edge
-xinp d masterb hold vdd plvt nfin=1 $ matched to xinn
-xholdin holdb hold vss vss nlvt nfin=1 $ drives the slave gate only
-xholdip holdb hold vdd vdd plvt nfin=1 $ matched to xholdin
-xholdfp1 holdf1 holdb vdd vdd plvt nfin=1 $ keeper, minimum
-xholdfp2 hold master holdf1 vdd plvt nfin=1 $ keeper, minimum
-xholdfn2 hold masterb holdf2 vss nlvt nfin=1 $ keeper, minimum
-xholdfn1 holdf2 holdb vss vss nlvt nfin=1 $ keeper, minimum
+* next pointer bit; exactly one of load, stay, up and down is high
+xloadn preset load next vss nlvt nfin=1 $ minimum, static code
+xloadp preset loadb next vdd plvt nfin=1 $ matched to xloadn
+xstayn pointer stay next vss nlvt nfin=1 $ minimum
+xstayp pointer stayb next vdd plvt nfin=1 $ matched to xstayn
+xupn below up next vss nlvt nfin=1 $ minimum
+xupp below upb next vdd plvt nfin=1 $ matched to xupn
+xdownn above down next vss nlvt nfin=1 $ minimum
+xdownp above downb next vdd plvt nfin=1 $ matched to xdownn
 
-* slave, open while slave is high
-xslaven holdb slave store vss nlvt nfin=1 $ minimum
-xslavep holdb slaveb store vdd plvt nfin=1 $ matched to xslaven
-xoutn q store vss vss nlvt nfin=2 $ about ten gates, wire and the peer
-xoutp q store vdd vdd plvt nfin=2 $ matched to xoutn
-xstorefp1 storef1 q vdd vdd plvt nfin=1 $ keeper, minimum
-xstorefp2 store slave storef1 vdd plvt nfin=1 $ keeper, minimum
-xstorefn2 store slaveb storef2 vss nlvt nfin=1 $ keeper, minimum
-xstorefn1 storef2 q vss vss nlvt nfin=1 $ keeper, minimum
+* master, open while din is low or load is high; dynamic, rewritten on every din period
+xmastern next masteron master vss nlvt nfin=1 $ minimum
+xmasterp next masteronb master vdd plvt nfin=1 $ matched to xmastern
+xmasterin masterb master vss vss nlvt nfin=1 $ minimum
+xmasterip masterb master vdd vdd plvt nfin=1 $ matched to xmasterin
+
+* slave, open while din is high or load is high; static, the pointer may sit for a long time
+xslaven masterb slaveon pointerb vss nlvt nfin=1 $ minimum
+xslavep masterb slaveonb pointerb vdd plvt nfin=1 $ matched to xslaven
+xoutn pointer pointerb vss vss nlvt nfin=2 $ rotator, three mux inputs, controller taps and wire
+xoutp pointer pointerb vdd vdd plvt nfin=2 $ matched to xoutn
+xkeepn1 pointerb slaveonb keepf1 vss nlvt nfin=1 $ keeper, minimum
+xkeepn2 keepf1 pointer vss vss nlvt nfin=1 $ keeper, minimum
+xkeepp1 pointerb slaveon keepf2 vdd plvt nfin=1 $ keeper, minimum
+xkeepp2 keepf2 pointer vdd vdd plvt nfin=1 $ keeper, minimum
+
+* selector taps, on while the pointer is at this phase
+xearlyn bit pointer early vss nlvt nfin=1 $ minimum, one of eight on a shared node
+xearlyp bit pointerb early vdd plvt nfin=1 $ matched to xearlyn
+xlaten bitnext pointer late vss nlvt nfin=1 $ as xearlyn
+xlatep bitnext pointerb late vdd plvt nfin=1 $ as xearlyp
 
 * wire loads
-cw1 hold vss {0.15f*wire_scale}
-cw2 holdb vss {0.15f*wire_scale}
-cw3 holdf1 vss {0.15f*wire_scale}
-cw4 holdf2 vss {0.15f*wire_scale}
-cw5 store vss {0.15f*wire_scale}
-cw6 storef1 vss {0.15f*wire_scale}
-cw7 storef2 vss {0.15f*wire_scale}
+cw1 next vss {0.15f*wire_scale}
+cw2 master vss {0.15f*wire_scale}
+cw3 masterb vss {0.15f*wire_scale}
+cw4 keepf1 vss {0.15f*wire_scale}
+cw5 keepf2 vss {0.15f*wire_scale}
 
 .ends aligner_register

@@ -1,16 +1,6 @@
 .include devices.sp
-.subckt aligner_rotator pointer7 pointer6 pointer5 pointer4 pointer3 pointer2 pointer1 pointer0 off3 off2 off1 advance
-+ selectb7 selectb6 selectb5 selectb4 selectb3 selectb2 selectb1 selectb0 vdd vss
-
-* stage controls
-xoff1bn off1b off1 vss vss nlvt nfin=1 $ eight pass-gate gates, static
-xoff1bp off1b off1 vdd vdd plvt nfin=1 $ matched to xoff1bn
-xoff2bn off2b off2 vss vss nlvt nfin=1 $ eight pass-gate gates, static
-xoff2bp off2b off2 vdd vdd plvt nfin=1 $ matched to xoff2bn
-xoff3bn off3b off3 vss vss nlvt nfin=1 $ eight pass-gate gates, static
-xoff3bp off3b off3 vdd vdd plvt nfin=1 $ matched to xoff3bn
-xadvancebn advanceb advance vss vss nlvt nfin=1 $ eight pass-gate gates, static
-xadvancebp advanceb advance vdd vdd plvt nfin=1 $ matched to xadvancebn
+.subckt aligner_rotator pointer7 pointer6 pointer5 pointer4 pointer3 pointer2 pointer1 pointer0 off3 off3b off2 off2b off1 off1b advance advanceb
++ select7 select6 select5 select4 select3 select2 select1 select0 vdd vss
 
 * rotate up by 1 while off1 is high
 xone0an pointer0 off1b one0 vss nlvt nfin=1 $ minimum, the rotation changes seldom and the latches wait for it
@@ -114,96 +104,64 @@ xthree7ap two7 off3 three7 vdd plvt nfin=1 $ as xone0ap
 xthree7bn two3 off3 three7 vss nlvt nfin=1 $ as xone0an
 xthree7bp two3 off3b three7 vdd plvt nfin=1 $ as xone0ap
 
-* rotate up by 1 while advance is high
-xfour0an three0 advanceb four0 vss nlvt nfin=1 $ as xone0an
-xfour0ap three0 advance four0 vdd plvt nfin=1 $ as xone0ap
-xfour0bn three7 advance four0 vss nlvt nfin=1 $ as xone0an
-xfour0bp three7 advanceb four0 vdd plvt nfin=1 $ as xone0ap
-xfour1an three1 advanceb four1 vss nlvt nfin=1 $ as xone0an
-xfour1ap three1 advance four1 vdd plvt nfin=1 $ as xone0ap
-xfour1bn three0 advance four1 vss nlvt nfin=1 $ as xone0an
-xfour1bp three0 advanceb four1 vdd plvt nfin=1 $ as xone0ap
-xfour2an three2 advanceb four2 vss nlvt nfin=1 $ as xone0an
-xfour2ap three2 advance four2 vdd plvt nfin=1 $ as xone0ap
-xfour2bn three1 advance four2 vss nlvt nfin=1 $ as xone0an
-xfour2bp three1 advanceb four2 vdd plvt nfin=1 $ as xone0ap
-xfour3an three3 advanceb four3 vss nlvt nfin=1 $ as xone0an
-xfour3ap three3 advance four3 vdd plvt nfin=1 $ as xone0ap
-xfour3bn three2 advance four3 vss nlvt nfin=1 $ as xone0an
-xfour3bp three2 advanceb four3 vdd plvt nfin=1 $ as xone0ap
-xfour4an three4 advanceb four4 vss nlvt nfin=1 $ as xone0an
-xfour4ap three4 advance four4 vdd plvt nfin=1 $ as xone0ap
-xfour4bn three3 advance four4 vss nlvt nfin=1 $ as xone0an
-xfour4bp three3 advanceb four4 vdd plvt nfin=1 $ as xone0ap
-xfour5an three5 advanceb four5 vss nlvt nfin=1 $ as xone0an
-xfour5ap three5 advance four5 vdd plvt nfin=1 $ as xone0ap
-xfour5bn three4 advance four5 vss nlvt nfin=1 $ as xone0an
-xfour5bp three4 advanceb four5 vdd plvt nfin=1 $ as xone0ap
-xfour6an three6 advanceb four6 vss nlvt nfin=1 $ as xone0an
-xfour6ap three6 advance four6 vdd plvt nfin=1 $ as xone0ap
-xfour6bn three5 advance four6 vss nlvt nfin=1 $ as xone0an
-xfour6bp three5 advanceb four6 vdd plvt nfin=1 $ as xone0ap
-xfour7an three7 advanceb four7 vss nlvt nfin=1 $ as xone0an
-xfour7ap three7 advance four7 vdd plvt nfin=1 $ as xone0ap
-xfour7bn three6 advance four7 vss nlvt nfin=1 $ as xone0an
-xfour7bp three6 advanceb four7 vdd plvt nfin=1 $ as xone0ap
-
-
-* outputs, restored: a select edge slowed by the chain would sit near the latch and release
-* thresholds together and could release both the old and the new select
-xselectb0n selectb0 four0 vss vss nlvt nfin=1 $ three gates and wire
-xselectb0p selectb0 four0 vdd vdd plvt nfin=1 $ matched to xselectb0n
-xselectb1n selectb1 four1 vss vss nlvt nfin=1 $ three gates and wire
-xselectb1p selectb1 four1 vdd vdd plvt nfin=1 $ matched to xselectb1n
-xselectb2n selectb2 four2 vss vss nlvt nfin=1 $ three gates and wire
-xselectb2p selectb2 four2 vdd vdd plvt nfin=1 $ matched to xselectb2n
-xselectb3n selectb3 four3 vss vss nlvt nfin=1 $ three gates and wire
-xselectb3p selectb3 four3 vdd vdd plvt nfin=1 $ matched to xselectb3n
-xselectb4n selectb4 four4 vss vss nlvt nfin=1 $ three gates and wire
-xselectb4p selectb4 four4 vdd vdd plvt nfin=1 $ matched to xselectb4n
-xselectb5n selectb5 four5 vss vss nlvt nfin=1 $ three gates and wire
-xselectb5p selectb5 four5 vdd vdd plvt nfin=1 $ matched to xselectb5n
-xselectb6n selectb6 four6 vss vss nlvt nfin=1 $ three gates and wire
-xselectb6p selectb6 four6 vdd vdd plvt nfin=1 $ matched to xselectb6n
-xselectb7n selectb7 four7 vss vss nlvt nfin=1 $ three gates and wire
-xselectb7p selectb7 four7 vdd vdd plvt nfin=1 $ matched to xselectb7n
+* advance by 1 while this select is the earlier one and off0 is high
+xselect0an three0 advanceb select0 vss nlvt nfin=1 $ as xone0an
+xselect0ap three0 advance select0 vdd plvt nfin=1 $ as xone0ap
+xselect0bn three7 advance select0 vss nlvt nfin=1 $ as xone0an
+xselect0bp three7 advanceb select0 vdd plvt nfin=1 $ as xone0ap
+xselect1an three1 advanceb select1 vss nlvt nfin=1 $ as xone0an
+xselect1ap three1 advance select1 vdd plvt nfin=1 $ as xone0ap
+xselect1bn three0 advance select1 vss nlvt nfin=1 $ as xone0an
+xselect1bp three0 advanceb select1 vdd plvt nfin=1 $ as xone0ap
+xselect2an three2 advanceb select2 vss nlvt nfin=1 $ as xone0an
+xselect2ap three2 advance select2 vdd plvt nfin=1 $ as xone0ap
+xselect2bn three1 advance select2 vss nlvt nfin=1 $ as xone0an
+xselect2bp three1 advanceb select2 vdd plvt nfin=1 $ as xone0ap
+xselect3an three3 advanceb select3 vss nlvt nfin=1 $ as xone0an
+xselect3ap three3 advance select3 vdd plvt nfin=1 $ as xone0ap
+xselect3bn three2 advance select3 vss nlvt nfin=1 $ as xone0an
+xselect3bp three2 advanceb select3 vdd plvt nfin=1 $ as xone0ap
+xselect4an three4 advanceb select4 vss nlvt nfin=1 $ as xone0an
+xselect4ap three4 advance select4 vdd plvt nfin=1 $ as xone0ap
+xselect4bn three3 advance select4 vss nlvt nfin=1 $ as xone0an
+xselect4bp three3 advanceb select4 vdd plvt nfin=1 $ as xone0ap
+xselect5an three5 advanceb select5 vss nlvt nfin=1 $ as xone0an
+xselect5ap three5 advance select5 vdd plvt nfin=1 $ as xone0ap
+xselect5bn three4 advance select5 vss nlvt nfin=1 $ as xone0an
+xselect5bp three4 advanceb select5 vdd plvt nfin=1 $ as xone0ap
+xselect6an three6 advanceb select6 vss nlvt nfin=1 $ as xone0an
+xselect6ap three6 advance select6 vdd plvt nfin=1 $ as xone0ap
+xselect6bn three5 advance select6 vss nlvt nfin=1 $ as xone0an
+xselect6bp three5 advanceb select6 vdd plvt nfin=1 $ as xone0ap
+xselect7an three7 advanceb select7 vss nlvt nfin=1 $ as xone0an
+xselect7ap three7 advance select7 vdd plvt nfin=1 $ as xone0ap
+xselect7bn three6 advance select7 vss nlvt nfin=1 $ as xone0an
+xselect7bp three6 advanceb select7 vdd plvt nfin=1 $ as xone0ap
 
 * wire loads
-cw1 off1b vss {0.15f*wire_scale}
-cw2 off2b vss {0.15f*wire_scale}
-cw3 off3b vss {0.15f*wire_scale}
-cw4 advanceb vss {0.15f*wire_scale}
-cw5 one0 vss {0.15f*wire_scale}
-cw6 one1 vss {0.15f*wire_scale}
-cw7 one2 vss {0.15f*wire_scale}
-cw8 one3 vss {0.15f*wire_scale}
-cw9 one4 vss {0.15f*wire_scale}
-cw10 one5 vss {0.15f*wire_scale}
-cw11 one6 vss {0.15f*wire_scale}
-cw12 one7 vss {0.15f*wire_scale}
-cw13 two0 vss {0.15f*wire_scale}
-cw14 two1 vss {0.15f*wire_scale}
-cw15 two2 vss {0.15f*wire_scale}
-cw16 two3 vss {0.15f*wire_scale}
-cw17 two4 vss {0.15f*wire_scale}
-cw18 two5 vss {0.15f*wire_scale}
-cw19 two6 vss {0.15f*wire_scale}
-cw20 two7 vss {0.15f*wire_scale}
-cw21 three0 vss {0.15f*wire_scale}
-cw22 three1 vss {0.15f*wire_scale}
-cw23 three2 vss {0.15f*wire_scale}
-cw24 three3 vss {0.15f*wire_scale}
-cw25 three4 vss {0.15f*wire_scale}
-cw26 three5 vss {0.15f*wire_scale}
-cw27 three6 vss {0.15f*wire_scale}
-cw28 three7 vss {0.15f*wire_scale}
-cw29 four0 vss {0.15f*wire_scale}
-cw30 four1 vss {0.15f*wire_scale}
-cw31 four2 vss {0.15f*wire_scale}
-cw32 four3 vss {0.15f*wire_scale}
-cw33 four4 vss {0.15f*wire_scale}
-cw34 four5 vss {0.15f*wire_scale}
-cw35 four6 vss {0.15f*wire_scale}
-cw36 four7 vss {0.15f*wire_scale}
+cw1 one0 vss {0.15f*wire_scale}
+cw2 one1 vss {0.15f*wire_scale}
+cw3 one2 vss {0.15f*wire_scale}
+cw4 one3 vss {0.15f*wire_scale}
+cw5 one4 vss {0.15f*wire_scale}
+cw6 one5 vss {0.15f*wire_scale}
+cw7 one6 vss {0.15f*wire_scale}
+cw8 one7 vss {0.15f*wire_scale}
+cw9 two0 vss {0.15f*wire_scale}
+cw10 two1 vss {0.15f*wire_scale}
+cw11 two2 vss {0.15f*wire_scale}
+cw12 two3 vss {0.15f*wire_scale}
+cw13 two4 vss {0.15f*wire_scale}
+cw14 two5 vss {0.15f*wire_scale}
+cw15 two6 vss {0.15f*wire_scale}
+cw16 two7 vss {0.15f*wire_scale}
+cw17 three0 vss {0.15f*wire_scale}
+cw18 three1 vss {0.15f*wire_scale}
+cw19 three2 vss {0.15f*wire_scale}
+cw20 three3 vss {0.15f*wire_scale}
+cw21 three4 vss {0.15f*wire_scale}
+cw22 three5 vss {0.15f*wire_scale}
+cw23 three6 vss {0.15f*wire_scale}
+cw24 three7 vss {0.15f*wire_scale}
 
 .ends aligner_rotator

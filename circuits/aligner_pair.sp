@@ -1,0 +1,336 @@
+.include devices.sp
+.subckt aligner_pair din dinb load off3 off2 off1 off0 earlyr later earlyf latef
++ pr7 pr6 pr5 pr4 pr3 pr2 pr1 pr0 prb7 prb6 prb5 prb4 prb3 prb2 prb1 prb0
++ pf7 pf6 pf5 pf4 pf3 pf2 pf1 pf0
++ rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b
++ advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb vdd vss
+
+* first-column clocks, one pair for each data edge and equally loaded
+xrclkbn rclkb din vss vss nlvt nfin=4 $ eight first-column flops
+xrclkbp rclkb din vdd vdd plvt nfin=4 $ matched to xrclkbn
+xrclkn rclk rclkb vss vss nlvt nfin=4 $ as xrclkbn
+xrclkp rclk rclkb vdd vdd plvt nfin=4 $ as xrclkbp
+xfclkbn fclkb dinb vss vss nlvt nfin=4 $ as xrclkbn
+xfclkbp fclkb dinb vdd vdd plvt nfin=4 $ as xrclkbp
+xfclkn fclk fclkb vss vss nlvt nfin=4 $ as xrclkbn
+xfclkp fclk fclkb vdd vdd plvt nfin=4 $ as xrclkbp
+
+* update clock on rising din: second columns, filter and pointers of both aligners
+xupdatebn updateb din vss vss nlvt nfin=6 $ twenty second-column and filter flops
+xupdatebp updateb din vdd vdd plvt nfin=6 $ matched to xupdatebn
+xuclkn uclk updateb vss vss nlvt nfin=6 $ as xupdatebn, and the pointer clocks
+xuclkp uclk updateb vdd vdd plvt nfin=6 $ matched to xuclkn
+xlateclkn lateclk uclk vss vss nlvt nfin=1 $ delays the master clock, see below
+xlateclkp lateclk uclk vdd vdd plvt nfin=1 $ matched to xlateclkn
+
+* pointer clocks; load holds both latches open. The master opens one gate later than the
+* slave closes, so a settled next pointer cannot run through on the falling din edge
+xloadbn loadb load vss vss nlvt nfin=2 $ sixteen mux gates and four filter gates
+xloadbp loadb load vdd vdd plvt nfin=2 $ matched to xloadbn
+xslavebn1 slaveonb uclk vss vss nlvt nfin=3 $ sixteen slave and keeper gates
+xslavebn2 slaveonb load vss vss nlvt nfin=3 $ as xslavebn1
+xslavebp1 slavebf uclk vdd vdd plvt nfin=4 $ two in series
+xslavebp2 slaveonb load slavebf vdd plvt nfin=4 $ as xslavebp1
+xslaven slaveon slaveonb vss vss nlvt nfin=3 $ as xslavebn1
+xslavep slaveon slaveonb vdd vdd plvt nfin=3 $ matched to xslaven
+xmasterbn1 masteronb lateclk vss vss nlvt nfin=2 $ sixteen master gates
+xmasterbn2 masteronb load vss vss nlvt nfin=2 $ as xmasterbn1
+xmasterbp1 masterbf lateclk vdd vdd plvt nfin=3 $ two in series
+xmasterbp2 masteronb load masterbf vdd plvt nfin=3 $ as xmasterbp1
+xmastern masteron masteronb vss vss nlvt nfin=2 $ as xmasterbn1
+xmasterp masteron masteronb vdd vdd plvt nfin=2 $ matched to xmastern
+
+* wanted moves from the taps: late high wants up, early and late both low want down
+xwantdownrn1 wantdownr earlyr vss vss nlvt nfin=1 $ minimum
+xwantdownrn2 wantdownr later vss vss nlvt nfin=1 $ minimum
+xwantdownrp1 wantdownrf earlyr vdd vdd plvt nfin=1 $ minimum
+xwantdownrp2 wantdownr later wantdownrf vdd plvt nfin=1 $ minimum
+xwantdownfn1 wantdownf earlyf vss vss nlvt nfin=1 $ minimum
+xwantdownfn2 wantdownf latef vss vss nlvt nfin=1 $ minimum
+xwantdownfp1 wantdownff earlyf vdd vdd plvt nfin=1 $ minimum
+xwantdownfp2 wantdownf latef wantdownff vdd plvt nfin=1 $ minimum
+
+* last wants, dynamic flops on the update clock
+xlastuprn1 later updateb lastuprm vss nlvt nfin=1 $ minimum
+xlastuprp1 later uclk lastuprm vdd plvt nfin=1 $ minimum
+xlastuprn2 lastuprmb lastuprm vss vss nlvt nfin=1 $ minimum
+xlastuprp2 lastuprmb lastuprm vdd vdd plvt nfin=1 $ minimum
+xlastuprn3 lastuprmb uclk lastuprs vss nlvt nfin=1 $ minimum
+xlastuprp3 lastuprmb updateb lastuprs vdd plvt nfin=1 $ minimum
+xlastuprn4 lastupr lastuprs vss vss nlvt nfin=1 $ minimum
+xlastuprp4 lastupr lastuprs vdd vdd plvt nfin=1 $ minimum
+xlastdownrn1 wantdownr updateb lastdownrm vss nlvt nfin=1 $ minimum
+xlastdownrp1 wantdownr uclk lastdownrm vdd plvt nfin=1 $ minimum
+xlastdownrn2 lastdownrmb lastdownrm vss vss nlvt nfin=1 $ minimum
+xlastdownrp2 lastdownrmb lastdownrm vdd vdd plvt nfin=1 $ minimum
+xlastdownrn3 lastdownrmb uclk lastdownrs vss nlvt nfin=1 $ minimum
+xlastdownrp3 lastdownrmb updateb lastdownrs vdd plvt nfin=1 $ minimum
+xlastdownrn4 lastdownr lastdownrs vss vss nlvt nfin=1 $ minimum
+xlastdownrp4 lastdownr lastdownrs vdd vdd plvt nfin=1 $ minimum
+xlastupfn1 latef updateb lastupfm vss nlvt nfin=1 $ minimum
+xlastupfp1 latef uclk lastupfm vdd plvt nfin=1 $ minimum
+xlastupfn2 lastupfmb lastupfm vss vss nlvt nfin=1 $ minimum
+xlastupfp2 lastupfmb lastupfm vdd vdd plvt nfin=1 $ minimum
+xlastupfn3 lastupfmb uclk lastupfs vss nlvt nfin=1 $ minimum
+xlastupfp3 lastupfmb updateb lastupfs vdd plvt nfin=1 $ minimum
+xlastupfn4 lastupf lastupfs vss vss nlvt nfin=1 $ minimum
+xlastupfp4 lastupf lastupfs vdd vdd plvt nfin=1 $ minimum
+xlastdownfn1 wantdownf updateb lastdownfm vss nlvt nfin=1 $ minimum
+xlastdownfp1 wantdownf uclk lastdownfm vdd plvt nfin=1 $ minimum
+xlastdownfn2 lastdownfmb lastdownfm vss vss nlvt nfin=1 $ minimum
+xlastdownfp2 lastdownfmb lastdownfm vdd vdd plvt nfin=1 $ minimum
+xlastdownfn3 lastdownfmb uclk lastdownfs vss nlvt nfin=1 $ minimum
+xlastdownfp3 lastdownfmb updateb lastdownfs vdd plvt nfin=1 $ minimum
+xlastdownfn4 lastdownf lastdownfs vss vss nlvt nfin=1 $ minimum
+xlastdownfp4 lastdownf lastdownfs vdd vdd plvt nfin=1 $ minimum
+
+* filtered moves: the same want on two updates, none under load
+xwishuprbn1 wishuprb later wishuprf1 vss nlvt nfin=1 $ minimum
+xwishuprbn2 wishuprf1 lastupr wishuprf2 vss nlvt nfin=1 $ minimum
+xwishuprbn3 wishuprf2 loadb vss vss nlvt nfin=1 $ minimum
+xwishuprbp1 wishuprb later vdd vdd plvt nfin=1 $ minimum
+xwishuprbp2 wishuprb lastupr vdd vdd plvt nfin=1 $ minimum
+xwishuprbp3 wishuprb loadb vdd vdd plvt nfin=1 $ minimum
+xwishuprn wishupr wishuprb vss vss nlvt nfin=1 $ minimum
+xwishuprp wishupr wishuprb vdd vdd plvt nfin=1 $ minimum
+xwishdownrbn1 wishdownrb wantdownr wishdownrf1 vss nlvt nfin=1 $ minimum
+xwishdownrbn2 wishdownrf1 lastdownr wishdownrf2 vss nlvt nfin=1 $ minimum
+xwishdownrbn3 wishdownrf2 loadb vss vss nlvt nfin=1 $ minimum
+xwishdownrbp1 wishdownrb wantdownr vdd vdd plvt nfin=1 $ minimum
+xwishdownrbp2 wishdownrb lastdownr vdd vdd plvt nfin=1 $ minimum
+xwishdownrbp3 wishdownrb loadb vdd vdd plvt nfin=1 $ minimum
+xwishdownrn wishdownr wishdownrb vss vss nlvt nfin=1 $ minimum
+xwishdownrp wishdownr wishdownrb vdd vdd plvt nfin=1 $ minimum
+xwishupfbn1 wishupfb latef wishupff1 vss nlvt nfin=1 $ minimum
+xwishupfbn2 wishupff1 lastupf wishupff2 vss nlvt nfin=1 $ minimum
+xwishupfbn3 wishupff2 loadb vss vss nlvt nfin=1 $ minimum
+xwishupfbp1 wishupfb latef vdd vdd plvt nfin=1 $ minimum
+xwishupfbp2 wishupfb lastupf vdd vdd plvt nfin=1 $ minimum
+xwishupfbp3 wishupfb loadb vdd vdd plvt nfin=1 $ minimum
+xwishupfn wishupf wishupfb vss vss nlvt nfin=1 $ minimum
+xwishupfp wishupf wishupfb vdd vdd plvt nfin=1 $ minimum
+xwishdownfbn1 wishdownfb wantdownf wishdownff1 vss nlvt nfin=1 $ minimum
+xwishdownfbn2 wishdownff1 lastdownf wishdownff2 vss nlvt nfin=1 $ minimum
+xwishdownfbn3 wishdownff2 loadb vss vss nlvt nfin=1 $ minimum
+xwishdownfbp1 wishdownfb wantdownf vdd vdd plvt nfin=1 $ minimum
+xwishdownfbp2 wishdownfb lastdownf vdd vdd plvt nfin=1 $ minimum
+xwishdownfbp3 wishdownfb loadb vdd vdd plvt nfin=1 $ minimum
+xwishdownfn wishdownf wishdownfb vss vss nlvt nfin=1 $ minimum
+xwishdownfp wishdownf wishdownfb vdd vdd plvt nfin=1 $ minimum
+
+* separation of the falling pointer from the rising one: plus two, minus two and plus one
+xaheadtwo0n pf2 pr0 aheadtwo vss nlvt nfin=1 $ minimum, one of eight on a shared node
+xaheadtwo0p pf2 prb0 aheadtwo vdd plvt nfin=1 $ matched to xaheadtwo0n
+xaheadtwo1n pf3 pr1 aheadtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadtwo1p pf3 prb1 aheadtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadtwo2n pf4 pr2 aheadtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadtwo2p pf4 prb2 aheadtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadtwo3n pf5 pr3 aheadtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadtwo3p pf5 prb3 aheadtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadtwo4n pf6 pr4 aheadtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadtwo4p pf6 prb4 aheadtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadtwo5n pf7 pr5 aheadtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadtwo5p pf7 prb5 aheadtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadtwo6n pf0 pr6 aheadtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadtwo6p pf0 prb6 aheadtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadtwo7n pf1 pr7 aheadtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadtwo7p pf1 prb7 aheadtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xbehindtwo0n pf6 pr0 behindtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xbehindtwo0p pf6 prb0 behindtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xbehindtwo1n pf7 pr1 behindtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xbehindtwo1p pf7 prb1 behindtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xbehindtwo2n pf0 pr2 behindtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xbehindtwo2p pf0 prb2 behindtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xbehindtwo3n pf1 pr3 behindtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xbehindtwo3p pf1 prb3 behindtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xbehindtwo4n pf2 pr4 behindtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xbehindtwo4p pf2 prb4 behindtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xbehindtwo5n pf3 pr5 behindtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xbehindtwo5p pf3 prb5 behindtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xbehindtwo6n pf4 pr6 behindtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xbehindtwo6p pf4 prb6 behindtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xbehindtwo7n pf5 pr7 behindtwo vss nlvt nfin=1 $ as xaheadtwo0n
+xbehindtwo7p pf5 prb7 behindtwo vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadone0n pf1 pr0 aheadone vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadone0p pf1 prb0 aheadone vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadone1n pf2 pr1 aheadone vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadone1p pf2 prb1 aheadone vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadone2n pf3 pr2 aheadone vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadone2p pf3 prb2 aheadone vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadone3n pf4 pr3 aheadone vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadone3p pf4 prb3 aheadone vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadone4n pf5 pr4 aheadone vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadone4p pf5 prb4 aheadone vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadone5n pf6 pr5 aheadone vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadone5p pf6 prb5 aheadone vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadone6n pf7 pr6 aheadone vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadone6p pf7 prb6 aheadone vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadone7n pf0 pr7 aheadone vss nlvt nfin=1 $ as xaheadtwo0n
+xaheadone7p pf0 prb7 aheadone vdd plvt nfin=1 $ as xaheadtwo0p
+xaheadtwobn aheadtwob aheadtwo vss vss nlvt nfin=1 $ minimum
+xaheadtwobp aheadtwob aheadtwo vdd vdd plvt nfin=1 $ minimum
+xbehindtwobn behindtwob behindtwo vss vss nlvt nfin=1 $ minimum
+xbehindtwobp behindtwob behindtwo vdd vdd plvt nfin=1 $ minimum
+
+* rising aligner: its move is taken unless it would leave the falling one three steps behind
+xuprn1 upr wishuprb vss vss nlvt nfin=2 $ sixteen mux gates and the stay gate
+xuprn2 upr behindtwo vss vss nlvt nfin=2 $ as xuprn1
+xuprp1 uprf wishuprb vdd vdd plvt nfin=3 $ two in series
+xuprp2 upr behindtwo uprf vdd plvt nfin=3 $ as xuprp1
+xdownrn1 downr wishdownrb vss vss nlvt nfin=2 $ as xuprn1
+xdownrn2 downr aheadtwo vss vss nlvt nfin=2 $ as xuprn1
+xdownrp1 downrf wishdownrb vdd vdd plvt nfin=3 $ as xuprp1
+xdownrp2 downr aheadtwo downrf vdd plvt nfin=3 $ as xuprp1
+
+* falling aligner: pushed towards a refused rising move, else it moves with the rising one, or
+* alone when that keeps the bound and the rising one does not move the other way
+xupfbn1 upfb wishupr upff1 vss nlvt nfin=2 $ sixteen mux gates through xupfn
+xupfbn2 upff1 behindtwo vss vss nlvt nfin=2 $ as xupfbn1
+xupfbn3 upff1 wishupf vss vss nlvt nfin=2 $ as xupfbn1
+xupfbn4 upfb wishupf upff2 vss nlvt nfin=2 $ as xupfbn1
+xupfbn5 upff2 aheadtwob upff3 vss nlvt nfin=2 $ as xupfbn1
+xupfbn6 upff3 wishdownrb vss vss nlvt nfin=2 $ as xupfbn1
+xupfbp1 upff4 wishupr vdd vdd plvt nfin=2 $ as xupfbn1
+xupfbp2 upff5 behindtwo vdd vdd plvt nfin=2 $ as xupfbn1
+xupfbp3 upff4 wishupf upff5 vdd plvt nfin=2 $ as xupfbn1
+xupfbp4 upfb wishupf upff4 vdd plvt nfin=2 $ as xupfbn1
+xupfbp5 upfb aheadtwob upff4 vdd plvt nfin=2 $ as xupfbn1
+xupfbp6 upfb wishdownrb upff4 vdd plvt nfin=2 $ as xupfbn1
+xupfn upf upfb vss vss nlvt nfin=2 $ as xuprn1
+xupfp upf upfb vdd vdd plvt nfin=2 $ matched to xupfn
+xdownfbn1 downfb wishdownr downff1 vss nlvt nfin=2 $ as xupfbn1
+xdownfbn2 downff1 aheadtwo vss vss nlvt nfin=2 $ as xupfbn1
+xdownfbn3 downff1 wishdownf vss vss nlvt nfin=2 $ as xupfbn1
+xdownfbn4 downfb wishdownf downff2 vss nlvt nfin=2 $ as xupfbn1
+xdownfbn5 downff2 behindtwob downff3 vss nlvt nfin=2 $ as xupfbn1
+xdownfbn6 downff3 wishuprb vss vss nlvt nfin=2 $ as xupfbn1
+xdownfbp1 downff4 wishdownr vdd vdd plvt nfin=2 $ as xupfbn1
+xdownfbp2 downff5 aheadtwo vdd vdd plvt nfin=2 $ as xupfbn1
+xdownfbp3 downff4 wishdownf downff5 vdd plvt nfin=2 $ as xupfbn1
+xdownfbp4 downfb wishdownf downff4 vdd plvt nfin=2 $ as xupfbn1
+xdownfbp5 downfb behindtwob downff4 vdd plvt nfin=2 $ as xupfbn1
+xdownfbp6 downfb wishuprb downff4 vdd plvt nfin=2 $ as xupfbn1
+xdownfn downf downfb vss vss nlvt nfin=2 $ as xuprn1
+xdownfp downf downfb vdd vdd plvt nfin=2 $ matched to xdownfn
+
+* mux controls of both pointers
+xuprbn uprb upr vss vss nlvt nfin=2 $ sixteen mux gates
+xuprbp uprb upr vdd vdd plvt nfin=2 $ matched to xuprbn
+xdownrbn downrb downr vss vss nlvt nfin=2 $ as xuprbn
+xdownrbp downrb downr vdd vdd plvt nfin=2 $ as xuprbp
+xstayrbp1 stayrf1 upr vdd vdd plvt nfin=3 $ three in series
+xstayrbp2 stayrf2 downr stayrf1 vdd plvt nfin=3 $ as xstayrbp1
+xstayrbp3 stayr load stayrf2 vdd plvt nfin=3 $ as xstayrbp1
+xstayrbn1 stayr upr vss vss nlvt nfin=1 $ minimum
+xstayrbn2 stayr downr vss vss nlvt nfin=1 $ minimum
+xstayrbn3 stayr load vss vss nlvt nfin=1 $ minimum
+xstayrn stayrb stayr vss vss nlvt nfin=2 $ eight mux gates
+xstayrp stayrb stayr vdd vdd plvt nfin=2 $ matched to xstayrn
+xstayfbp1 stayff1 upf vdd vdd plvt nfin=3 $ three in series
+xstayfbp2 stayff2 downf stayff1 vdd plvt nfin=3 $ as xstayfbp1
+xstayfbp3 stayf load stayff2 vdd plvt nfin=3 $ as xstayfbp1
+xstayfbn1 stayf upf vss vss nlvt nfin=1 $ minimum
+xstayfbn2 stayf downf vss vss nlvt nfin=1 $ minimum
+xstayfbn3 stayf load vss vss nlvt nfin=1 $ minimum
+xstayfn stayfb stayf vss vss nlvt nfin=2 $ eight mux gates
+xstayfp stayfb stayf vdd vdd plvt nfin=2 $ matched to xstayfn
+
+* lowest offset bit: advance the earlier select, the falling one when the two are equal
+xlatern1 laterb aheadtwo vss vss nlvt nfin=1 $ minimum
+xlatern2 laterb aheadone vss vss nlvt nfin=1 $ minimum
+xlaterp1 laterf aheadtwo vdd vdd plvt nfin=1 $ minimum
+xlaterp2 laterb aheadone laterf vdd plvt nfin=1 $ minimum
+xlateron laterpos laterb vss vss nlvt nfin=1 $ minimum
+xlaterop laterpos laterb vdd vdd plvt nfin=1 $ minimum
+xoff0bn off0b off0 vss vss nlvt nfin=1 $ static
+xoff0bp off0b off0 vdd vdd plvt nfin=1 $ static
+xadvrn1 advr off0b vss vss nlvt nfin=1 $ eight rotator gates, static most of the time
+xadvrn2 advr laterb vss vss nlvt nfin=1 $ as xadvrn1
+xadvrp1 advrf off0b vdd vdd plvt nfin=2 $ two in series
+xadvrp2 advr laterb advrf vdd plvt nfin=2 $ as xadvrp1
+xadvfn1 advf off0b vss vss nlvt nfin=1 $ as xadvrn1
+xadvfn2 advf laterpos vss vss nlvt nfin=1 $ as xadvrn1
+xadvfp1 advff off0b vdd vdd plvt nfin=2 $ as xadvrp1
+xadvfp2 advf laterpos advff vdd plvt nfin=2 $ as xadvrp1
+xadvrbn advrb advr vss vss nlvt nfin=1 $ eight rotator gates
+xadvrbp advrb advr vdd vdd plvt nfin=1 $ matched to xadvrbn
+xadvfbn advfb advf vss vss nlvt nfin=1 $ as xadvrbn
+xadvfbp advfb advf vdd vdd plvt nfin=1 $ as xadvrbp
+
+* offset complements for both rotators
+xoff1bn off1b off1 vss vss nlvt nfin=1 $ sixteen rotator gates, static
+xoff1bp off1b off1 vdd vdd plvt nfin=1 $ matched to xoff1bn
+xoff2bn off2b off2 vss vss nlvt nfin=1 $ as xoff1bn
+xoff2bp off2b off2 vdd vdd plvt nfin=1 $ as xoff1bp
+xoff3bn off3b off3 vss vss nlvt nfin=1 $ as xoff1bn
+xoff3bp off3b off3 vdd vdd plvt nfin=1 $ as xoff1bp
+
+* wire loads
+cw1 lateclk vss {0.15f*wire_scale}
+cw2 slavebf vss {0.15f*wire_scale}
+cw3 masterbf vss {0.15f*wire_scale}
+cw4 wantdownr vss {0.15f*wire_scale}
+cw5 wantdownrf vss {0.15f*wire_scale}
+cw6 wantdownf vss {0.15f*wire_scale}
+cw7 wantdownff vss {0.15f*wire_scale}
+cw8 lastuprm vss {0.15f*wire_scale}
+cw9 lastuprmb vss {0.15f*wire_scale}
+cw10 lastuprs vss {0.15f*wire_scale}
+cw11 lastupr vss {0.15f*wire_scale}
+cw12 lastdownrm vss {0.15f*wire_scale}
+cw13 lastdownrmb vss {0.15f*wire_scale}
+cw14 lastdownrs vss {0.15f*wire_scale}
+cw15 lastdownr vss {0.15f*wire_scale}
+cw16 lastupfm vss {0.15f*wire_scale}
+cw17 lastupfmb vss {0.15f*wire_scale}
+cw18 lastupfs vss {0.15f*wire_scale}
+cw19 lastupf vss {0.15f*wire_scale}
+cw20 lastdownfm vss {0.15f*wire_scale}
+cw21 lastdownfmb vss {0.15f*wire_scale}
+cw22 lastdownfs vss {0.15f*wire_scale}
+cw23 lastdownf vss {0.15f*wire_scale}
+cw24 wishuprb vss {0.15f*wire_scale}
+cw25 wishuprf1 vss {0.15f*wire_scale}
+cw26 wishuprf2 vss {0.15f*wire_scale}
+cw27 wishupr vss {0.15f*wire_scale}
+cw28 wishdownrb vss {0.15f*wire_scale}
+cw29 wishdownrf1 vss {0.15f*wire_scale}
+cw30 wishdownrf2 vss {0.15f*wire_scale}
+cw31 wishdownr vss {0.15f*wire_scale}
+cw32 wishupfb vss {0.15f*wire_scale}
+cw33 wishupff1 vss {0.15f*wire_scale}
+cw34 wishupff2 vss {0.15f*wire_scale}
+cw35 wishupf vss {0.15f*wire_scale}
+cw36 wishdownfb vss {0.15f*wire_scale}
+cw37 wishdownff1 vss {0.15f*wire_scale}
+cw38 wishdownff2 vss {0.15f*wire_scale}
+cw39 wishdownf vss {0.15f*wire_scale}
+cw40 aheadtwo vss {0.15f*wire_scale}
+cw41 behindtwo vss {0.15f*wire_scale}
+cw42 aheadone vss {0.15f*wire_scale}
+cw43 aheadtwob vss {0.15f*wire_scale}
+cw44 behindtwob vss {0.15f*wire_scale}
+cw45 uprf vss {0.15f*wire_scale}
+cw46 downrf vss {0.15f*wire_scale}
+cw47 upff1 vss {0.15f*wire_scale}
+cw48 upff2 vss {0.15f*wire_scale}
+cw49 upff3 vss {0.15f*wire_scale}
+cw50 upff4 vss {0.15f*wire_scale}
+cw51 upff5 vss {0.15f*wire_scale}
+cw52 downff1 vss {0.15f*wire_scale}
+cw53 downff2 vss {0.15f*wire_scale}
+cw54 downff3 vss {0.15f*wire_scale}
+cw55 downff4 vss {0.15f*wire_scale}
+cw56 downff5 vss {0.15f*wire_scale}
+cw57 stayrf1 vss {0.15f*wire_scale}
+cw58 stayrf2 vss {0.15f*wire_scale}
+cw59 stayff1 vss {0.15f*wire_scale}
+cw60 stayff2 vss {0.15f*wire_scale}
+cw61 laterb vss {0.15f*wire_scale}
+cw62 laterf vss {0.15f*wire_scale}
+cw63 laterpos vss {0.15f*wire_scale}
+cw64 off0b vss {0.15f*wire_scale}
+cw65 advrf vss {0.15f*wire_scale}
+cw66 advff vss {0.15f*wire_scale}
+
+.ends aligner_pair
