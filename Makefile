@@ -2,9 +2,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/lane.toml
 
-.PHONY: check build test signoff pending lane
+.PHONY: check deps build test signoff pending lane
 
-check: build test signoff pending
+check: deps build test signoff pending
+
+# the two entry points install what they import, so a fresh machine needs nothing else
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 build:
 	$(PYTHON) channel/fit.py --check
@@ -19,5 +23,5 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-lane:
+lane: deps
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt

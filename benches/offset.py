@@ -248,6 +248,7 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = os.environ["SIGNOFF_DIR"]
+        pdk = os.environ["PDK_ROOT"]
     except KeyError as missing:
         print(f"offset: {missing.args[0]} is not set", file=sys.stderr)
         return 2
@@ -255,7 +256,6 @@ def main():
     # ngspice reads .spiceinit from the run folder
     init = Path(workdir) / ".spiceinit"
     if not init.exists():
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         init.write_text("set num_threads=1\nset ng_nomodcheck\n"
                         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 

@@ -113,7 +113,7 @@ def test_no_seeds_fails():
 
 # deck against a known injected offset
 
-HEADER = """.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+HEADER = """.include {pdk}/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1.0 cscale=1.0 wire_scale=1.0
 .temp 25
 """
@@ -126,12 +126,12 @@ def test_injected_offset_is_found_and_trimmed(tmp_path, inject_mv):
     # search keeps the last code whose decision stays low, which leaves at most one step (about
     # 2.3 mV) below zero.
     assert shutil.which("ngspice"), "ngspice is needed for this test"
-    (tmp_path / "header.sp").write_text(HEADER)
+    (tmp_path / "header.sp").write_text(HEADER.format(pdk=os.environ["PDK_ROOT"]))
     netlist = tmp_path / "cells.sp"
     netlist.write_text((ROOT / "circuits" / "sampler.sp").read_text().replace(
         ".include devices.sp", f".include {ROOT / 'circuits' / 'devices.sp'}"))
     (tmp_path / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+        "set num_threads=1\nset ng_nomodcheck\nosdi " + os.environ["PDK_ROOT"] + "/asap7/models/osdi/bsimcmg.osdi\n")
     deck = offset.make_deck(1, tmp_path / "header.sp", netlist, inject_mv)
     deck = deck.replace(".param mismatch=1", ".param mismatch=0")
     (tmp_path / "deck.sp").write_text(deck)

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # which the offset bench includes after its own.
 DECK = """* two-instance mismatch draw
 .option seed={seed}
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include {pdk}/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .include {devices}
 .param mismatch={mismatch} vg=0.4
@@ -38,9 +39,10 @@ echo draw_again $&i(va) $&i(vb)
 def currents(tmp_path, seed, mismatch=1):
     assert shutil.which("ngspice"), "ngspice is needed for this test"
     (tmp_path / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+        "set num_threads=1\nset ng_nomodcheck\nosdi " + os.environ["PDK_ROOT"] + "/asap7/models/osdi/bsimcmg.osdi\n")
     (tmp_path / "deck.sp").write_text(
-        DECK.format(devices=ROOT / "circuits" / "devices.sp", seed=seed, mismatch=mismatch))
+        DECK.format(devices=ROOT / "circuits" / "devices.sp", seed=seed, mismatch=mismatch,
+                    pdk=os.environ["PDK_ROOT"]))
     out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
                          text=True, check=True).stdout
     found = {}
