@@ -285,6 +285,24 @@ while going gt 0
   end
 end
 
+* select changes once the bound case has settled, about two updates after its load
+let half = 0.5*v(vdd)[0]
+let bound_moves = 0
+foreach net selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0 selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0
+  let count = 1
+  let going = 1
+  while going gt 0
+    let cross = -1
+    meas tran cross when v($net)=$&half cross=$&count from=4000p to=5600p
+    if cross lt 0
+      let going = 0
+    else
+      let bound_moves = bound_moves + 1
+      let count = count + 1
+    end
+  end
+end
+
 print max_separation
 print deadlock_rising
 print deadlock_falling
@@ -295,6 +313,7 @@ print input_separation_steps
 print missing_edges
 print extra_edges
 print min_pulse_ps
+print bound_moves
 .endc
 
 .end
