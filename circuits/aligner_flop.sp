@@ -6,8 +6,8 @@ xmastern d clkb master vss nlvt nfin=2 $ fast capture of a phase edge
 xmasterp d clk master vdd plvt nfin=2 $ matched to xmastern
 xmasterin masterb master vss vss nlvt nfin=1 $ drives the slave pass gate only
 xmasterip masterb master vdd vdd plvt nfin=1 $ matched to xmasterin
-xkeepn master masterb vss vss nrvt nfin=1 $ weak regenerative keeper, the phase buffer overdrives it
-xkeepp master masterb vdd vdd prvt nfin=1 $ matched to xkeepn
+xkeepn master masterb vss vss nlvt nfin=1 $ regenerative keeper, lvt because rvt near threshold at mid-rail settled in 59 ps at ss_hot
+xkeepp master masterb vdd vdd plvt nfin=1 $ matched to xkeepn, still overdriven by the phase buffer
 
 * slave, open while clk is high; dynamic, the node is rewritten on every data edge
 xslaven masterb clk slave vss nlvt nfin=1 $ minimum, the slave has the whole pulse

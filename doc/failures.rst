@@ -110,6 +110,10 @@ In a .control block, ``let x = a > b`` is taken as output redirection, and ``vec
 holds 0 to n-1 rather than zeros. Both broke the first demultiplexer error count. The count
 now uses ``gt``, ``lt`` and ``0*vector(n)``.
 
+``let`` makes its vector in the current plot, and every transient makes a new plot, so the
+first swept flop bench lost its results between runs. A scalar also cannot be indexed. The
+bench keeps one vector element a run in the constants plot (``setplot const``).
+
 Interpolator with single-pole input shaping
 -------------------------------------------
 
@@ -183,3 +187,15 @@ longer than the 94 ps low pulse of the bound bench, so the deadlock case did not
 Upsizing released it, but a stale peer value can still let the separation reach three
 steps for an instant. Registering the move decisions, or updating each aligner on the
 opposite din edge, is the fix.
+
+First-column flop slow to resolve at ss_hot
+-------------------------------------------
+
+With rvt keepers of one fin, the first-column flop took 58.7 ps after the din edge to settle
+at ss_hot for the last phase edge taken before its capture flip, against a limit of 56 ps.
+At 0.665 V the rvt keepers sit near threshold at mid-rail and held the master's lead so
+weakly that feedthrough from the closing pass gate pulled it back from 110 mV to 30 mV, and
+the master needed another 30 ps to resolve. With lvt keepers of the same size the master
+regenerates from where the pass gate closed, and the latest settling at ss_hot is 44.7 ps. A
+phase edge through 100 ohm still overwrites them, and the capture window stays at 1 to 2 ps
+at every corner.
