@@ -32,23 +32,24 @@ xbuffer1 ph1 c1 vdd 0 phase_buffer
 xbuffer0 ph0 c0 vdd 0 phase_buffer
 
 * data edges, buffered like the phases so that their timing holds at every corner; each edge comes
-* 15 ps after its phase, because the flops sample about 7 ps ahead of the din edge
-* to 2900 ps: rising edges after phase 3, falling edges after phase 5
-* from 2900 ps: rising edges after phase 1, falling edges after phase 5, four steps apart
-vdin dinsource 0 pwl(0 0 55.875p 0 67.875p {vdd} 212.125p {vdd} 224.125p 0 305.875p 0 317.875p {vdd} 462.125p {vdd} 474.125p 0 555.875p 0 567.875p {vdd} 712.125p {vdd} 724.125p 0 805.875p 0 817.875p {vdd} 962.125p {vdd} 974.125p 0 1055.88p 0 1067.88p {vdd} 1212.12p {vdd} 1224.12p 0 1305.88p 0 1317.88p {vdd} 1462.12p {vdd} 1474.12p 0 1555.88p 0 1567.88p {vdd} 1712.12p {vdd} 1724.12p 0 1805.88p 0 1817.88p {vdd} 1962.12p {vdd} 1974.12p 0 2055.88p 0 2067.88p {vdd} 2212.12p {vdd} 2224.12p 0 2305.88p 0 2317.88p {vdd} 2462.12p {vdd} 2474.12p 0 2555.88p 0 2567.88p {vdd} 2712.12p {vdd} 2724.12p 0 2805.88p 0 2817.88p {vdd} 2962.12p {vdd} 2974.12p 0 3024.62p 0 3036.62p {vdd} 3212.12p {vdd} 3224.12p 0 3274.62p 0 3286.62p {vdd} 3462.12p {vdd} 3474.12p 0 3524.62p 0 3536.62p {vdd} 3712.12p {vdd} 3724.12p 0 3774.62p 0 3786.62p {vdd} 3962.12p {vdd} 3974.12p 0 4024.62p 0 4036.62p {vdd} 4212.12p {vdd} 4224.12p 0 4274.62p 0 4286.62p {vdd} 4462.12p {vdd} 4474.12p 0 4524.62p 0 4536.62p {vdd} 4712.12p {vdd} 4724.12p 0 4774.62p 0 4786.62p {vdd} 4962.12p {vdd} 4974.12p 0 5024.62p 0 5036.62p {vdd} 5212.12p {vdd} 5224.12p 0 5274.62p 0 5286.62p {vdd} 5462.12p {vdd} 5474.12p 0 5524.62p 0 5536.62p {vdd} 5712.12p {vdd} 5724.12p 0)
-vdinb dinbsource 0 pwl(0 0 20p 0 32p {vdd} 55.875p {vdd} 67.875p 0 212.125p 0 224.125p {vdd} 305.875p {vdd} 317.875p 0 462.125p 0 474.125p {vdd} 555.875p {vdd} 567.875p 0 712.125p 0 724.125p {vdd} 805.875p {vdd} 817.875p 0 962.125p 0 974.125p {vdd} 1055.88p {vdd} 1067.88p 0 1212.12p 0 1224.12p {vdd} 1305.88p {vdd} 1317.88p 0 1462.12p 0 1474.12p {vdd} 1555.88p {vdd} 1567.88p 0 1712.12p 0 1724.12p {vdd} 1805.88p {vdd} 1817.88p 0 1962.12p 0 1974.12p {vdd} 2055.88p {vdd} 2067.88p 0 2212.12p 0 2224.12p {vdd} 2305.88p {vdd} 2317.88p 0 2462.12p 0 2474.12p {vdd} 2555.88p {vdd} 2567.88p 0 2712.12p 0 2724.12p {vdd} 2805.88p {vdd} 2817.88p 0 2962.12p 0 2974.12p {vdd} 3024.62p {vdd} 3036.62p 0 3212.12p 0 3224.12p {vdd} 3274.62p {vdd} 3286.62p 0 3462.12p 0 3474.12p {vdd} 3524.62p {vdd} 3536.62p 0 3712.12p 0 3724.12p {vdd} 3774.62p {vdd} 3786.62p 0 3962.12p 0 3974.12p {vdd} 4024.62p {vdd} 4036.62p 0 4212.12p 0 4224.12p {vdd} 4274.62p {vdd} 4286.62p 0 4462.12p 0 4474.12p {vdd} 4524.62p {vdd} 4536.62p 0 4712.12p 0 4724.12p {vdd} 4774.62p {vdd} 4786.62p 0 4962.12p 0 4974.12p {vdd} 5024.62p {vdd} 5036.62p 0 5212.12p 0 5224.12p {vdd} 5274.62p {vdd} 5286.62p 0 5462.12p 0 5474.12p {vdd} 5524.62p {vdd} 5536.62p 0 5712.12p 0 5724.12p {vdd})
+* 10 ps after its phase, because the first column samples 2 to 4 ps ahead of the din edge, and
+* that puts the capture half a step past the phase
+* to 3400 ps: rising edges after phase 3, falling edges after phase 5
+* from 3400 ps: rising edges after phase 1, falling edges after phase 5, four steps apart
+vdin dinsource 0 pwl(0 0 50.875p 0 62.875p {vdd} 207.125p {vdd} 219.125p 0 300.875p 0 312.875p {vdd} 457.125p {vdd} 469.125p 0 550.875p 0 562.875p {vdd} 707.125p {vdd} 719.125p 0 800.875p 0 812.875p {vdd} 957.125p {vdd} 969.125p 0 1050.88p 0 1062.88p {vdd} 1207.12p {vdd} 1219.12p 0 1300.88p 0 1312.88p {vdd} 1457.12p {vdd} 1469.12p 0 1550.88p 0 1562.88p {vdd} 1707.12p {vdd} 1719.12p 0 1800.88p 0 1812.88p {vdd} 1957.12p {vdd} 1969.12p 0 2050.88p 0 2062.88p {vdd} 2207.12p {vdd} 2219.12p 0 2300.88p 0 2312.88p {vdd} 2457.12p {vdd} 2469.12p 0 2550.88p 0 2562.88p {vdd} 2707.12p {vdd} 2719.12p 0 2800.88p 0 2812.88p {vdd} 2957.12p {vdd} 2969.12p 0 3050.88p 0 3062.88p {vdd} 3207.12p {vdd} 3219.12p 0 3300.88p 0 3312.88p {vdd} 3457.12p {vdd} 3469.12p 0 3519.62p 0 3531.62p {vdd} 3707.12p {vdd} 3719.12p 0 3769.62p 0 3781.62p {vdd} 3957.12p {vdd} 3969.12p 0 4019.62p 0 4031.62p {vdd} 4207.12p {vdd} 4219.12p 0 4269.62p 0 4281.62p {vdd} 4457.12p {vdd} 4469.12p 0 4519.62p 0 4531.62p {vdd} 4707.12p {vdd} 4719.12p 0 4769.62p 0 4781.62p {vdd} 4957.12p {vdd} 4969.12p 0 5019.62p 0 5031.62p {vdd} 5207.12p {vdd} 5219.12p 0 5269.62p 0 5281.62p {vdd} 5457.12p {vdd} 5469.12p 0 5519.62p 0 5531.62p {vdd} 5707.12p {vdd} 5719.12p 0 5769.62p 0 5781.62p {vdd} 5957.12p {vdd} 5969.12p 0 6019.62p 0 6031.62p {vdd} 6207.12p {vdd} 6219.12p 0 6269.62p 0 6281.62p {vdd} 6457.12p {vdd} 6469.12p 0 6519.62p 0 6531.62p {vdd} 6707.12p {vdd} 6719.12p 0 6769.62p 0 6781.62p {vdd} 6957.12p {vdd} 6969.12p 0 7019.62p 0 7031.62p {vdd})
+vdinb dinbsource 0 pwl(0 0 15p 0 27p {vdd} 50.875p {vdd} 62.875p 0 207.125p 0 219.125p {vdd} 300.875p {vdd} 312.875p 0 457.125p 0 469.125p {vdd} 550.875p {vdd} 562.875p 0 707.125p 0 719.125p {vdd} 800.875p {vdd} 812.875p 0 957.125p 0 969.125p {vdd} 1050.88p {vdd} 1062.88p 0 1207.12p 0 1219.12p {vdd} 1300.88p {vdd} 1312.88p 0 1457.12p 0 1469.12p {vdd} 1550.88p {vdd} 1562.88p 0 1707.12p 0 1719.12p {vdd} 1800.88p {vdd} 1812.88p 0 1957.12p 0 1969.12p {vdd} 2050.88p {vdd} 2062.88p 0 2207.12p 0 2219.12p {vdd} 2300.88p {vdd} 2312.88p 0 2457.12p 0 2469.12p {vdd} 2550.88p {vdd} 2562.88p 0 2707.12p 0 2719.12p {vdd} 2800.88p {vdd} 2812.88p 0 2957.12p 0 2969.12p {vdd} 3050.88p {vdd} 3062.88p 0 3207.12p 0 3219.12p {vdd} 3300.88p {vdd} 3312.88p 0 3457.12p 0 3469.12p {vdd} 3519.62p {vdd} 3531.62p 0 3707.12p 0 3719.12p {vdd} 3769.62p {vdd} 3781.62p 0 3957.12p 0 3969.12p {vdd} 4019.62p {vdd} 4031.62p 0 4207.12p 0 4219.12p {vdd} 4269.62p {vdd} 4281.62p 0 4457.12p 0 4469.12p {vdd} 4519.62p {vdd} 4531.62p 0 4707.12p 0 4719.12p {vdd} 4769.62p {vdd} 4781.62p 0 4957.12p 0 4969.12p {vdd} 5019.62p {vdd} 5031.62p 0 5207.12p 0 5219.12p {vdd} 5269.62p {vdd} 5281.62p 0 5457.12p 0 5469.12p {vdd} 5519.62p {vdd} 5531.62p 0 5707.12p 0 5719.12p {vdd} 5769.62p {vdd} 5781.62p 0 5957.12p 0 5969.12p {vdd} 6019.62p {vdd} 6031.62p 0 6207.12p 0 6219.12p {vdd} 6269.62p {vdd} 6281.62p 0 6457.12p 0 6469.12p {vdd} 6519.62p {vdd} 6531.62p 0 6707.12p 0 6719.12p {vdd} 6769.62p {vdd} 6781.62p 0 6957.12p 0 6969.12p {vdd} 7019.62p {vdd} 7031.62p 0)
 rdin dinsource dinbuffer 100
 rdinb dinbsource dinbbuffer 100
 xdinbuffer dinbuffer din vdd 0 phase_buffer
 xdinbbuffer dinbbuffer dinb vdd 0 phase_buffer
 
 * load: the deadlock start (rising 1, falling 7), then both at 3 for the bound case
-vload loadsource 0 pwl(0 {vdd} 390p {vdd} 410p 0 2890p 0 2910p {vdd} 3090p {vdd} 3110p 0)
+vload loadsource 0 pwl(0 {vdd} 390p {vdd} 410p 0 3390p 0 3410p {vdd} 3590p {vdd} 3610p 0)
 rload loadsource load 1k
 vlow low 0 0
 vhigh high 0 {vdd}
-vfirst first 0 pwl(0 {vdd} 2940p {vdd} 2960p 0)
-vsecond second 0 pwl(0 0 2940p 0 2960p {vdd})
+vfirst first 0 pwl(0 {vdd} 3440p {vdd} 3460p 0)
+vsecond second 0 pwl(0 0 3440p 0 3460p {vdd})
 rprerising7 low prerising7 1k
 rprerising6 low prerising6 1k
 rprerising5 low prerising5 1k
@@ -108,7 +109,7 @@ cwccfallingb ccfallingb 0 {1f*wire_scale}
 set num_threads=1
 * the operating point of two aligners with every latch undecided does not converge here, so the
 * run starts from zero (uic) and load sets the selects
-tran 1p 5600p uic
+tran 1p 7100p uic
 
 * select indices and their circular separation wherever both are one-hot and load is low
 let half = 0.5*v(vdd)[0]
@@ -154,8 +155,8 @@ let apart = apart - (apart gt 4)*(2*apart - 8)
 let max_separation = vecmax(apart*valid)
 
 * selects at the end of each case
-let endfirst = (time gt 2870e-12)*(time lt 2880e-12)
-let endsecond = time gt 5590e-12
+let endfirst = (time gt 3370e-12)*(time lt 3380e-12)
+let endsecond = time gt 7090e-12
 let deadlock_rising = vecmax(rising*endfirst)
 let deadlock_falling = vecmax(falling*endfirst)
 let bound_rising = vecmax(rising*endsecond)
@@ -177,7 +178,7 @@ foreach net ccrising ccfalling
   let going = 1
   while going gt 0
     let rise = -1
-    meas tran rise when v($net)=$&half rise=$&count from=700.0p to=2900.0p
+    meas tran rise when v($net)=$&half rise=$&count from=700.0p to=3400.0p
     if rise lt 0
       let going = 0
     else
@@ -216,7 +217,7 @@ foreach net ccrising ccfalling
   let going = 1
   while going gt 0
     let rise = -1
-    meas tran rise when v($net)=$&half rise=$&count from=3400.0p
+    meas tran rise when v($net)=$&half rise=$&count from=3900.0p
     if rise lt 0
       let going = 0
     else
@@ -252,7 +253,7 @@ let count = 1
 let going = 1
 while going gt 0
   let rise = -1
-  meas tran rise when v(ccrising)=$&half rise=$&count from=700p to=2900p
+  meas tran rise when v(ccrising)=$&half rise=$&count from=700p to=3400p
   if rise lt 0
     let going = 0
   else
@@ -270,7 +271,7 @@ let count = 1
 let going = 1
 while going gt 0
   let rise = -1
-  meas tran rise when v(ccrising)=$&half rise=$&count from=3400p
+  meas tran rise when v(ccrising)=$&half rise=$&count from=3900p
   if rise lt 0
     let going = 0
   else
@@ -285,7 +286,7 @@ while going gt 0
   end
 end
 
-* select changes once the bound case has settled, about two updates after its load
+* select changes once the bound case has settled, six updates after its last move at tt
 let half = 0.5*v(vdd)[0]
 let bound_moves = 0
 foreach net selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0 selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0
@@ -293,7 +294,7 @@ foreach net selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 se
   let going = 1
   while going gt 0
     let cross = -1
-    meas tran cross when v($net)=$&half cross=$&count from=4000p to=5600p
+    meas tran cross when v($net)=$&half cross=$&count from=5600p to=7100p
     if cross lt 0
       let going = 0
     else

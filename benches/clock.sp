@@ -7,10 +7,11 @@ sampling clock duty and interpolator phase with held selects
 * held select cases: the rising select sits on phase rising, the falling one on phase falling
 .param rising=3 falling=3 odd=0
 
-* supplies, one source for each group to read its current
-vbuffer vdd_buffer 0 {vdd}
-valigner vdd_aligner 0 {vdd}
-vclock vdd_clock 0 {vdd}
+* supplies, one source for each group to read its current; the clock supplies ramp up from zero,
+* so the operating point has a quiet clock path and no latch sits at its trip point
+vbuffer vdd_buffer 0 pwl(0 0 50p {vdd})
+valigner vdd_aligner 0 pwl(0 0 50p {vdd})
+vclock vdd_clock 0 pwl(0 0 50p {vdd})
 vbias vdd_bias 0 {vdd}
 vreceiver vdd_receiver 0 {vdd}
 
@@ -169,7 +170,9 @@ foreach rising $risings
 
   let step = 125p
   let start = 0.9n
-  let half = 0.5*mean(v(vdd_clock))
+  let last = length(time) - 1
+  let supply = v(vdd_clock)[last]
+  let half = 0.5*supply
   let clk_rise = -1
   let clk_fall = -1
   let clk_next = -1
@@ -199,8 +202,8 @@ foreach rising $risings
     set reference = "$&delay"
     meas tran clock_current avg i(vclock) from=start to=clk_next
     meas tran buffer_current avg i(vbuffer) from=start to=clk_next
-    let clock_power = -1e6*clock_current*mean(v(vdd_clock))
-    let buffer_power = -1e6*buffer_current*mean(v(vdd_buffer))
+    let clock_power = -1e6*clock_current*supply
+    let buffer_power = -1e6*buffer_current*supply
     set clock_power = "$&clock_power"
     set buffer_power = "$&buffer_power"
   end

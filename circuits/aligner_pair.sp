@@ -5,15 +5,20 @@
 + rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b
 + advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb vdd vss
 
-* first-column clocks, one pair for each data edge and equally loaded
-xrclkbn rclkb din vss vss nlvt nfin=4 $ eight first-column flops
-xrclkbp rclkb din vdd vdd plvt nfin=4 $ matched to xrclkbn
-xrclkn rclk rclkb vss vss nlvt nfin=4 $ as xrclkbn
-xrclkp rclk rclkb vdd vdd plvt nfin=4 $ as xrclkbp
-xfclkbn fclkb dinb vss vss nlvt nfin=4 $ as xrclkbn
-xfclkbp fclkb dinb vdd vdd plvt nfin=4 $ as xrclkbp
-xfclkn fclk fclkb vss vss nlvt nfin=4 $ as xrclkbn
-xfclkp fclk fclkb vdd vdd plvt nfin=4 $ as xrclkbp
+* first-column clocks, one pair for each data edge and equally loaded. Load stops both, so an
+* idle line at the limiter's trip point leaves no regenerative flop half open
+xrclkbn1 rclkb din rclkbf vss nlvt nfin=6 $ eight first-column flops, two in series
+xrclkbn2 rclkbf loadb vss vss nlvt nfin=6 $ as xrclkbn1
+xrclkbp1 rclkb din vdd vdd plvt nfin=4 $ eight first-column flops
+xrclkbp2 rclkb loadb vdd vdd plvt nfin=1 $ holds the clock still under load
+xrclkn rclk rclkb vss vss nlvt nfin=4 $ eight first-column flops
+xrclkp rclk rclkb vdd vdd plvt nfin=4 $ matched to xrclkn
+xfclkbn1 fclkb dinb fclkbf vss nlvt nfin=6 $ as xrclkbn1
+xfclkbn2 fclkbf loadb vss vss nlvt nfin=6 $ as xrclkbn1
+xfclkbp1 fclkb dinb vdd vdd plvt nfin=4 $ as xrclkbp1
+xfclkbp2 fclkb loadb vdd vdd plvt nfin=1 $ as xrclkbp2
+xfclkn fclk fclkb vss vss nlvt nfin=4 $ as xrclkn
+xfclkp fclk fclkb vdd vdd plvt nfin=4 $ as xrclkp
 
 * update clock on rising din: second columns, filter and pointers of both aligners
 xupdatebn updateb din vss vss nlvt nfin=6 $ twenty second-column and filter flops
@@ -40,19 +45,36 @@ xmasterbp2 masteronb load masterbf vdd plvt nfin=3 $ as xmasterbp1
 xmastern masteron masteronb vss vss nlvt nfin=2 $ as xmasterbn1
 xmasterp masteron masteronb vdd vdd plvt nfin=2 $ matched to xmastern
 
-* wanted moves from the taps: late high wants up, early and late both low want down
+* wanted moves from the taps: late high wants up, early and late both low want down; none under
+* load, so the first update after load remembers no want from before it
+xlatebrn latebr later vss vss nlvt nfin=1 $ minimum
+xlatebrp latebr later vdd vdd plvt nfin=1 $ minimum
+xwantuprn1 wantupr latebr vss vss nlvt nfin=1 $ minimum
+xwantuprn2 wantupr load vss vss nlvt nfin=1 $ minimum
+xwantuprp1 wantuprf latebr vdd vdd plvt nfin=1 $ minimum
+xwantuprp2 wantupr load wantuprf vdd plvt nfin=1 $ minimum
 xwantdownrn1 wantdownr earlyr vss vss nlvt nfin=1 $ minimum
 xwantdownrn2 wantdownr later vss vss nlvt nfin=1 $ minimum
-xwantdownrp1 wantdownrf earlyr vdd vdd plvt nfin=1 $ minimum
-xwantdownrp2 wantdownr later wantdownrf vdd plvt nfin=1 $ minimum
+xwantdownrn3 wantdownr load vss vss nlvt nfin=1 $ minimum
+xwantdownrp1 wantdownrf1 earlyr vdd vdd plvt nfin=1 $ minimum
+xwantdownrp2 wantdownrf2 later wantdownrf1 vdd plvt nfin=1 $ minimum
+xwantdownrp3 wantdownr load wantdownrf2 vdd plvt nfin=1 $ minimum
+xlatebfn latebf latef vss vss nlvt nfin=1 $ minimum
+xlatebfp latebf latef vdd vdd plvt nfin=1 $ minimum
+xwantupfn1 wantupf latebf vss vss nlvt nfin=1 $ minimum
+xwantupfn2 wantupf load vss vss nlvt nfin=1 $ minimum
+xwantupfp1 wantupff latebf vdd vdd plvt nfin=1 $ minimum
+xwantupfp2 wantupf load wantupff vdd plvt nfin=1 $ minimum
 xwantdownfn1 wantdownf earlyf vss vss nlvt nfin=1 $ minimum
 xwantdownfn2 wantdownf latef vss vss nlvt nfin=1 $ minimum
-xwantdownfp1 wantdownff earlyf vdd vdd plvt nfin=1 $ minimum
-xwantdownfp2 wantdownf latef wantdownff vdd plvt nfin=1 $ minimum
+xwantdownfn3 wantdownf load vss vss nlvt nfin=1 $ minimum
+xwantdownfp1 wantdownff1 earlyf vdd vdd plvt nfin=1 $ minimum
+xwantdownfp2 wantdownff2 latef wantdownff1 vdd plvt nfin=1 $ minimum
+xwantdownfp3 wantdownf load wantdownff2 vdd plvt nfin=1 $ minimum
 
 * last wants, dynamic flops on the update clock
-xlastuprn1 later updateb lastuprm vss nlvt nfin=1 $ minimum
-xlastuprp1 later uclk lastuprm vdd plvt nfin=1 $ minimum
+xlastuprn1 wantupr updateb lastuprm vss nlvt nfin=1 $ minimum
+xlastuprp1 wantupr uclk lastuprm vdd plvt nfin=1 $ minimum
 xlastuprn2 lastuprmb lastuprm vss vss nlvt nfin=1 $ minimum
 xlastuprp2 lastuprmb lastuprm vdd vdd plvt nfin=1 $ minimum
 xlastuprn3 lastuprmb uclk lastuprs vss nlvt nfin=1 $ minimum
@@ -67,8 +89,8 @@ xlastdownrn3 lastdownrmb uclk lastdownrs vss nlvt nfin=1 $ minimum
 xlastdownrp3 lastdownrmb updateb lastdownrs vdd plvt nfin=1 $ minimum
 xlastdownrn4 lastdownr lastdownrs vss vss nlvt nfin=1 $ minimum
 xlastdownrp4 lastdownr lastdownrs vdd vdd plvt nfin=1 $ minimum
-xlastupfn1 latef updateb lastupfm vss nlvt nfin=1 $ minimum
-xlastupfp1 latef uclk lastupfm vdd plvt nfin=1 $ minimum
+xlastupfn1 wantupf updateb lastupfm vss nlvt nfin=1 $ minimum
+xlastupfp1 wantupf uclk lastupfm vdd plvt nfin=1 $ minimum
 xlastupfn2 lastupfmb lastupfm vss vss nlvt nfin=1 $ minimum
 xlastupfp2 lastupfmb lastupfm vdd vdd plvt nfin=1 $ minimum
 xlastupfn3 lastupfmb uclk lastupfs vss nlvt nfin=1 $ minimum
@@ -84,37 +106,29 @@ xlastdownfp3 lastdownfmb updateb lastdownfs vdd plvt nfin=1 $ minimum
 xlastdownfn4 lastdownf lastdownfs vss vss nlvt nfin=1 $ minimum
 xlastdownfp4 lastdownf lastdownfs vdd vdd plvt nfin=1 $ minimum
 
-* filtered moves: the same want on two updates, none under load
-xwishuprbn1 wishuprb later wishuprf1 vss nlvt nfin=1 $ minimum
-xwishuprbn2 wishuprf1 lastupr wishuprf2 vss nlvt nfin=1 $ minimum
-xwishuprbn3 wishuprf2 loadb vss vss nlvt nfin=1 $ minimum
-xwishuprbp1 wishuprb later vdd vdd plvt nfin=1 $ minimum
+* filtered moves: the same want on two updates
+xwishuprbn1 wishuprb wantupr wishuprf1 vss nlvt nfin=1 $ minimum
+xwishuprbn2 wishuprf1 lastupr vss vss nlvt nfin=1 $ minimum
+xwishuprbp1 wishuprb wantupr vdd vdd plvt nfin=1 $ minimum
 xwishuprbp2 wishuprb lastupr vdd vdd plvt nfin=1 $ minimum
-xwishuprbp3 wishuprb loadb vdd vdd plvt nfin=1 $ minimum
 xwishuprn wishupr wishuprb vss vss nlvt nfin=1 $ minimum
 xwishuprp wishupr wishuprb vdd vdd plvt nfin=1 $ minimum
 xwishdownrbn1 wishdownrb wantdownr wishdownrf1 vss nlvt nfin=1 $ minimum
-xwishdownrbn2 wishdownrf1 lastdownr wishdownrf2 vss nlvt nfin=1 $ minimum
-xwishdownrbn3 wishdownrf2 loadb vss vss nlvt nfin=1 $ minimum
+xwishdownrbn2 wishdownrf1 lastdownr vss vss nlvt nfin=1 $ minimum
 xwishdownrbp1 wishdownrb wantdownr vdd vdd plvt nfin=1 $ minimum
 xwishdownrbp2 wishdownrb lastdownr vdd vdd plvt nfin=1 $ minimum
-xwishdownrbp3 wishdownrb loadb vdd vdd plvt nfin=1 $ minimum
 xwishdownrn wishdownr wishdownrb vss vss nlvt nfin=1 $ minimum
 xwishdownrp wishdownr wishdownrb vdd vdd plvt nfin=1 $ minimum
-xwishupfbn1 wishupfb latef wishupff1 vss nlvt nfin=1 $ minimum
-xwishupfbn2 wishupff1 lastupf wishupff2 vss nlvt nfin=1 $ minimum
-xwishupfbn3 wishupff2 loadb vss vss nlvt nfin=1 $ minimum
-xwishupfbp1 wishupfb latef vdd vdd plvt nfin=1 $ minimum
+xwishupfbn1 wishupfb wantupf wishupff1 vss nlvt nfin=1 $ minimum
+xwishupfbn2 wishupff1 lastupf vss vss nlvt nfin=1 $ minimum
+xwishupfbp1 wishupfb wantupf vdd vdd plvt nfin=1 $ minimum
 xwishupfbp2 wishupfb lastupf vdd vdd plvt nfin=1 $ minimum
-xwishupfbp3 wishupfb loadb vdd vdd plvt nfin=1 $ minimum
 xwishupfn wishupf wishupfb vss vss nlvt nfin=1 $ minimum
 xwishupfp wishupf wishupfb vdd vdd plvt nfin=1 $ minimum
 xwishdownfbn1 wishdownfb wantdownf wishdownff1 vss nlvt nfin=1 $ minimum
-xwishdownfbn2 wishdownff1 lastdownf wishdownff2 vss nlvt nfin=1 $ minimum
-xwishdownfbn3 wishdownff2 loadb vss vss nlvt nfin=1 $ minimum
+xwishdownfbn2 wishdownff1 lastdownf vss vss nlvt nfin=1 $ minimum
 xwishdownfbp1 wishdownfb wantdownf vdd vdd plvt nfin=1 $ minimum
 xwishdownfbp2 wishdownfb lastdownf vdd vdd plvt nfin=1 $ minimum
-xwishdownfbp3 wishdownfb loadb vdd vdd plvt nfin=1 $ minimum
 xwishdownfn wishdownf wishdownfb vss vss nlvt nfin=1 $ minimum
 xwishdownfp wishdownf wishdownfb vdd vdd plvt nfin=1 $ minimum
 
@@ -266,71 +280,77 @@ xoff3bn off3b off3 vss vss nlvt nfin=1 $ as xoff1bn
 xoff3bp off3b off3 vdd vdd plvt nfin=1 $ as xoff1bp
 
 * wire loads
-cw1 lateclk vss {0.15f*wire_scale}
-cw2 slavebf vss {0.15f*wire_scale}
-cw3 masterbf vss {0.15f*wire_scale}
-cw4 wantdownr vss {0.15f*wire_scale}
-cw5 wantdownrf vss {0.15f*wire_scale}
-cw6 wantdownf vss {0.15f*wire_scale}
-cw7 wantdownff vss {0.15f*wire_scale}
-cw8 lastuprm vss {0.15f*wire_scale}
-cw9 lastuprmb vss {0.15f*wire_scale}
-cw10 lastuprs vss {0.15f*wire_scale}
-cw11 lastupr vss {0.15f*wire_scale}
-cw12 lastdownrm vss {0.15f*wire_scale}
-cw13 lastdownrmb vss {0.15f*wire_scale}
-cw14 lastdownrs vss {0.15f*wire_scale}
-cw15 lastdownr vss {0.15f*wire_scale}
-cw16 lastupfm vss {0.15f*wire_scale}
-cw17 lastupfmb vss {0.15f*wire_scale}
-cw18 lastupfs vss {0.15f*wire_scale}
-cw19 lastupf vss {0.15f*wire_scale}
-cw20 lastdownfm vss {0.15f*wire_scale}
-cw21 lastdownfmb vss {0.15f*wire_scale}
-cw22 lastdownfs vss {0.15f*wire_scale}
-cw23 lastdownf vss {0.15f*wire_scale}
-cw24 wishuprb vss {0.15f*wire_scale}
-cw25 wishuprf1 vss {0.15f*wire_scale}
-cw26 wishuprf2 vss {0.15f*wire_scale}
-cw27 wishupr vss {0.15f*wire_scale}
-cw28 wishdownrb vss {0.15f*wire_scale}
-cw29 wishdownrf1 vss {0.15f*wire_scale}
-cw30 wishdownrf2 vss {0.15f*wire_scale}
-cw31 wishdownr vss {0.15f*wire_scale}
-cw32 wishupfb vss {0.15f*wire_scale}
-cw33 wishupff1 vss {0.15f*wire_scale}
-cw34 wishupff2 vss {0.15f*wire_scale}
-cw35 wishupf vss {0.15f*wire_scale}
-cw36 wishdownfb vss {0.15f*wire_scale}
-cw37 wishdownff1 vss {0.15f*wire_scale}
-cw38 wishdownff2 vss {0.15f*wire_scale}
-cw39 wishdownf vss {0.15f*wire_scale}
-cw40 aheadtwo vss {0.15f*wire_scale}
-cw41 behindtwo vss {0.15f*wire_scale}
-cw42 aheadone vss {0.15f*wire_scale}
-cw43 aheadtwob vss {0.15f*wire_scale}
-cw44 behindtwob vss {0.15f*wire_scale}
-cw45 uprf vss {0.15f*wire_scale}
-cw46 downrf vss {0.15f*wire_scale}
-cw47 upff1 vss {0.15f*wire_scale}
-cw48 upff2 vss {0.15f*wire_scale}
-cw49 upff3 vss {0.15f*wire_scale}
-cw50 upff4 vss {0.15f*wire_scale}
-cw51 upff5 vss {0.15f*wire_scale}
-cw52 downff1 vss {0.15f*wire_scale}
-cw53 downff2 vss {0.15f*wire_scale}
-cw54 downff3 vss {0.15f*wire_scale}
-cw55 downff4 vss {0.15f*wire_scale}
-cw56 downff5 vss {0.15f*wire_scale}
-cw57 stayrf1 vss {0.15f*wire_scale}
-cw58 stayrf2 vss {0.15f*wire_scale}
-cw59 stayff1 vss {0.15f*wire_scale}
-cw60 stayff2 vss {0.15f*wire_scale}
-cw61 laterb vss {0.15f*wire_scale}
-cw62 laterf vss {0.15f*wire_scale}
-cw63 laterpos vss {0.15f*wire_scale}
-cw64 off0b vss {0.15f*wire_scale}
-cw65 advrf vss {0.15f*wire_scale}
-cw66 advff vss {0.15f*wire_scale}
+cw1 rclkbf vss {0.15f*wire_scale}
+cw2 fclkbf vss {0.15f*wire_scale}
+cw3 lateclk vss {0.15f*wire_scale}
+cw4 slavebf vss {0.15f*wire_scale}
+cw5 masterbf vss {0.15f*wire_scale}
+cw6 latebr vss {0.15f*wire_scale}
+cw7 wantupr vss {0.15f*wire_scale}
+cw8 wantuprf vss {0.15f*wire_scale}
+cw9 wantdownr vss {0.15f*wire_scale}
+cw10 wantdownrf1 vss {0.15f*wire_scale}
+cw11 wantdownrf2 vss {0.15f*wire_scale}
+cw12 latebf vss {0.15f*wire_scale}
+cw13 wantupf vss {0.15f*wire_scale}
+cw14 wantupff vss {0.15f*wire_scale}
+cw15 wantdownf vss {0.15f*wire_scale}
+cw16 wantdownff1 vss {0.15f*wire_scale}
+cw17 wantdownff2 vss {0.15f*wire_scale}
+cw18 lastuprm vss {0.15f*wire_scale}
+cw19 lastuprmb vss {0.15f*wire_scale}
+cw20 lastuprs vss {0.15f*wire_scale}
+cw21 lastupr vss {0.15f*wire_scale}
+cw22 lastdownrm vss {0.15f*wire_scale}
+cw23 lastdownrmb vss {0.15f*wire_scale}
+cw24 lastdownrs vss {0.15f*wire_scale}
+cw25 lastdownr vss {0.15f*wire_scale}
+cw26 lastupfm vss {0.15f*wire_scale}
+cw27 lastupfmb vss {0.15f*wire_scale}
+cw28 lastupfs vss {0.15f*wire_scale}
+cw29 lastupf vss {0.15f*wire_scale}
+cw30 lastdownfm vss {0.15f*wire_scale}
+cw31 lastdownfmb vss {0.15f*wire_scale}
+cw32 lastdownfs vss {0.15f*wire_scale}
+cw33 lastdownf vss {0.15f*wire_scale}
+cw34 wishuprb vss {0.15f*wire_scale}
+cw35 wishuprf1 vss {0.15f*wire_scale}
+cw36 wishupr vss {0.15f*wire_scale}
+cw37 wishdownrb vss {0.15f*wire_scale}
+cw38 wishdownrf1 vss {0.15f*wire_scale}
+cw39 wishdownr vss {0.15f*wire_scale}
+cw40 wishupfb vss {0.15f*wire_scale}
+cw41 wishupff1 vss {0.15f*wire_scale}
+cw42 wishupf vss {0.15f*wire_scale}
+cw43 wishdownfb vss {0.15f*wire_scale}
+cw44 wishdownff1 vss {0.15f*wire_scale}
+cw45 wishdownf vss {0.15f*wire_scale}
+cw46 aheadtwo vss {0.15f*wire_scale}
+cw47 behindtwo vss {0.15f*wire_scale}
+cw48 aheadone vss {0.15f*wire_scale}
+cw49 aheadtwob vss {0.15f*wire_scale}
+cw50 behindtwob vss {0.15f*wire_scale}
+cw51 uprf vss {0.15f*wire_scale}
+cw52 downrf vss {0.15f*wire_scale}
+cw53 upff1 vss {0.15f*wire_scale}
+cw54 upff2 vss {0.15f*wire_scale}
+cw55 upff3 vss {0.15f*wire_scale}
+cw56 upff4 vss {0.15f*wire_scale}
+cw57 upff5 vss {0.15f*wire_scale}
+cw58 downff1 vss {0.15f*wire_scale}
+cw59 downff2 vss {0.15f*wire_scale}
+cw60 downff3 vss {0.15f*wire_scale}
+cw61 downff4 vss {0.15f*wire_scale}
+cw62 downff5 vss {0.15f*wire_scale}
+cw63 stayrf1 vss {0.15f*wire_scale}
+cw64 stayrf2 vss {0.15f*wire_scale}
+cw65 stayff1 vss {0.15f*wire_scale}
+cw66 stayff2 vss {0.15f*wire_scale}
+cw67 laterb vss {0.15f*wire_scale}
+cw68 laterf vss {0.15f*wire_scale}
+cw69 laterpos vss {0.15f*wire_scale}
+cw70 off0b vss {0.15f*wire_scale}
+cw71 advrf vss {0.15f*wire_scale}
+cw72 advff vss {0.15f*wire_scale}
 
 .ends aligner_pair

@@ -169,14 +169,17 @@ Held select released by itself
 When a select moved while its own latch was open, the old select counted as taken and
 released itself before the new one was taken, which lost an edge (a 235 ps period) in the
 aligner step bench at tt. Releasing the old select only once two or more latches hold a
-settled select cures it. That change and the two below are not yet in the committed
-aligner netlist, because the lane has not run with them.
+settled select cures it. The rebuilt aligner goes further: the old select is let go only
+through its own first latch, and only once some latch holds the rotated select, so a select
+can no longer release itself.
 
 Half-captured select
 --------------------
 
-A select caught as its latch closed counted at a half value and released the old one. A
-held select now does not count from one step before its phase falls to two steps after.
+A select caught as its latch closed counted at a half value and released the old one. In the
+rebuilt aligner the first latch of each phase regenerates while its phase is high, and the
+second latch passes it only while that phase and the one before are both high, so a select
+caught at the closing edge is resolved before it can gate its phase.
 
 Slow peer path
 --------------
@@ -185,8 +188,9 @@ The path from the peer aligner's din edge to this aligner's pointer register too
 100 ps at tt (peer register 35 ps, window and selector 21 ps, move logic 29 ps, multiplexer),
 longer than the 94 ps low pulse of the bound bench, so the deadlock case did not release.
 Upsizing released it, but a stale peer value can still let the separation reach three
-steps for an instant. Registering the move decisions, or updating each aligner on the
-opposite din edge, is the fix.
+steps for an instant. The rebuilt aligners share one pair controller on rising din, which
+reads both second columns and both pointers from registers on that same clock and has a
+whole din period to decide, so no move is decided on a peer value that is still changing.
 
 First-column flop slow to resolve at ss_hot
 -------------------------------------------
@@ -199,3 +203,38 @@ the master needed another 30 ps to resolve. With lvt keepers of the same size th
 regenerates from where the pass gate closed, and the latest settling at ss_hot is 44.7 ps. A
 phase edge through 100 ohm still overwrites them, and the capture window stays at 1 to 2 ps
 at every corner.
+
+Operating point of the lane with the rebuilt aligners
+-----------------------------------------------------
+
+With the rebuilt aligners the lane's operating point failed at tt, through gmin stepping,
+source stepping and the transient ramp, with the same shunt and gmin that had carried the
+first aligners. The aligners alone converge through gmin stepping, and the lane without the
+sampler and the demultiplexer through source stepping, so the failure comes from solving the
+aligners together with a clock path whose self-biased converter holds the sampling clock at
+its trip point at DC, where the sampler and the divider have no isolated solution. Neither
+more iterations, more gmin or source steps, KLU, a smaller charge tolerance nor node sets on
+the converter and the divider helped.
+
+The lane and the clock bench now start the clock supply (phase buffers, aligners,
+interpolator and converter) from zero and ramp it to vdd in 50 ps. At the operating point the
+clock path is then unpowered and the sampling clock is low, so the sampler and the divider
+have a defined state, and the lane converges through gmin stepping in about 40 s. The clock
+bench gives the same duty and phase error as before within 0.07 points and 0.0005 UI at tt.
+The pair controller also stops both first-column clocks while load is high, so an idle line
+at the limiter's trip point leaves no regenerative flop half open.
+
+Bound bench too short after the rebuild
+---------------------------------------
+
+The rebuilt first column samples 2 to 4 ps ahead of the din edge, where the first one sampled
+about 7 ps ahead, so data edges 15 ps after their phase were captured only 2.6 ps before the
+next phase. They now come 10 ps after their phase, half a step past it at the capture. With
+that alone the deadlock start still reached only 3 and 4 by the end of its case at tt, ss_hot
+and ff_cold, because the wants are cleared under load and the first move waits one more
+update. In the bound case, eight select-line changes fell inside the window that counted
+them (4.0 to 5.6 ns) at every corner: the four moves of the pair walking to the bound, a
+refused rising move pushing the falling select back and the rising select then taking its
+step, twice. The deadlock case now runs 500 ps longer and the bound case 1 ns longer, with
+the window six updates after the last move. The deadlock start then releases and the bound
+case makes no select change in the window at all four corners.
