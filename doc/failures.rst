@@ -233,8 +233,9 @@ next phase. They now come 10 ps after their phase, half a step past it at the ca
 that alone the deadlock start still reached only 3 and 4 by the end of its case at tt, ss_hot
 and ff_cold, because the wants are cleared under load and the first move waits one more
 update. In the bound case, eight select-line changes fell inside the window that counted
-them (4.0 to 5.6 ns) at every corner: the four moves of the pair walking to the bound, a
-refused rising move pushing the falling select back and the rising select then taking its
-step, twice. The deadlock case now runs 500 ps longer and the bound case 1 ns longer, with
-the window six updates after the last move. The deadlock start then releases and the bound
-case makes no select change in the window at all four corners.
+them (4.0 to 5.6 ns) at every corner, while the selects still ended at 1 and 3 as intended:
+a refused rising move pushes the falling select back before the rising one takes its step,
+so the walk to the bound takes more updates than the window allowed. The deadlock case now
+runs 500 ps longer and the bound case 1 ns longer, with the window from 5.6 to 7.1 ns. The
+deadlock start then releases and the bound case makes no select change in the window at all
+four corners.
