@@ -12,13 +12,17 @@ xupp below upb next vdd plvt nfin=1 $ matched to xupn
 xdownn above down next vss nlvt nfin=1 $ minimum
 xdownp above downb next vdd plvt nfin=1 $ matched to xdownn
 
-* master, open while din is low or load is high; dynamic, rewritten on every din period
+* master, open while din is low or load is high; static, because din can stop high on an idle line
 xmastern next masteron master vss nlvt nfin=1 $ minimum
 xmasterp next masteronb master vdd plvt nfin=1 $ matched to xmastern
 xmasterin masterb master vss vss nlvt nfin=1 $ minimum
 xmasterip masterb master vdd vdd plvt nfin=1 $ matched to xmasterin
+xholdn1 master masteronb holdf1 vss nlvt nfin=1 $ keeper, minimum
+xholdn2 holdf1 masterb vss vss nlvt nfin=1 $ keeper, minimum
+xholdp1 master masteron holdf2 vdd plvt nfin=1 $ keeper, minimum
+xholdp2 holdf2 masterb vdd vdd plvt nfin=1 $ keeper, minimum
 
-* slave, open while din is high or load is high; static, the pointer may sit for a long time
+* slave, open while din is high or load is high; static, as the master
 xslaven masterb slaveon pointerb vss nlvt nfin=1 $ minimum
 xslavep masterb slaveonb pointerb vdd plvt nfin=1 $ matched to xslaven
 xoutn pointer pointerb vss vss nlvt nfin=2 $ rotator, three mux inputs, controller taps and wire
@@ -40,5 +44,7 @@ cw2 master vss {0.15f*wire_scale}
 cw3 masterb vss {0.15f*wire_scale}
 cw4 keepf1 vss {0.15f*wire_scale}
 cw5 keepf2 vss {0.15f*wire_scale}
+cw6 holdf1 vss {0.15f*wire_scale}
+cw7 holdf2 vss {0.15f*wire_scale}
 
 .ends aligner_register
