@@ -148,7 +148,26 @@ def netlist(parts):
         "xlegn txn rxn channel_leg",
         ".ends channel",
         "",
+        f"* the same channel without its pure delay of {n(DELAY)}s, which shifts every bit alike;",
+        "* a deck that leaves the delay out of its simulated time takes this one",
+        ".subckt channel_undelayed txp txn rxp rxn",
+        "xlegp txp rxp channel_leg_undelayed",
+        "xlegn txn rxn channel_leg_undelayed",
+        ".ends channel_undelayed",
+        "",
         ".subckt channel_leg tx rx",
+        f"xline tx s{SECTIONS} channel_line",
+        "* line delay, taken out of the loss fit",
+        f"tdelay s{SECTIONS} 0 via2 0 z0={n(Z0)} td={n(DELAY)} rel=10",
+        "xvia via2 rx channel_via",
+        ".ends channel_leg",
+        "",
+        ".subckt channel_leg_undelayed tx rx",
+        f"xline tx s{SECTIONS} channel_line",
+        f"xvia s{SECTIONS} rx channel_via",
+        ".ends channel_leg_undelayed",
+        "",
+        f".subckt channel_line tx s{SECTIONS}",
         f"ccouple tx via1 {n(COUPLING_C)}",
         "",
     ]
@@ -158,8 +177,7 @@ def netlist(parts):
                 f"lvia{index}a {start} barrel{index} {n(VIA_L)}",
                 f"cvia{index} barrel{index} 0 {n(VIA_C)}",
                 f"cstub{index} barrel{index} 0 {n(STUB_C)}",
-                f"lvia{index}b barrel{index} {end} {n(VIA_L)}",
-                ""]
+                f"lvia{index}b barrel{index} {end} {n(VIA_L)}"]
 
     def shunt_lines(node, half):
         scale = 2 if half else 1
@@ -169,7 +187,7 @@ def netlist(parts):
             out.append(f"cg{node}_{k + 1} g{node}_{k + 1} 0 {n(parts['shunt_c'][k] / scale)}")
         return out
 
-    lines += via_lines(1, "via1", "line")
+    lines += via_lines(1, "via1", "line") + [""]
     lines += ["* loss ladder", f"rdc line s0 {n(RDC)}", "* half shunt"]
     lines += shunt_lines(0, True)
     for section in range(1, SECTIONS + 1):
@@ -181,12 +199,9 @@ def netlist(parts):
         if section == SECTIONS:
             lines.append("* half shunt")
         lines += shunt_lines(section, section == SECTIONS)
-    lines += ["",
-              "* line delay, taken out of the loss fit",
-              f"tdelay s{SECTIONS} 0 via2 0 z0={n(Z0)} td={n(DELAY)} rel=10",
-              ""]
+    lines += [".ends channel_line", "", ".subckt channel_via via2 rx"]
     lines += via_lines(2, "via2", "rx")
-    lines += [".ends channel_leg"]
+    lines += [".ends channel_via"]
     return "\n".join(lines) + "\n"
 
 

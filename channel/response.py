@@ -8,7 +8,7 @@ NETLIST = Path(__file__).resolve().with_name("channel.sp")
 RX_PAD_C = 200e-15
 RX_R = 50.0
 
-RECEIVER = f"""xchannel txp txn rxp rxn channel
+RECEIVER = f"""xchannel txp txn rxp rxn {{channel}}
 crxp rxp 0 {spice.format_value(RX_PAD_C)}
 crxn rxn 0 {spice.format_value(RX_PAD_C)}
 rrxp rxp 0 {spice.format_value(RX_R)}
@@ -52,7 +52,7 @@ def s21(freqs, netlist=NETLIST):
         f"rtxp srcp txp {spice.format_value(tx.SOURCE_R)}",
         f"rtxn srcn txn {spice.format_value(tx.SOURCE_R)}",
         f"ctxp txp 0 {spice.format_value(tx.PAD_C)}", f"ctxn txn 0 {spice.format_value(tx.PAD_C)}",
-        RECEIVER, ".control", "set num_threads=1", *sweep, ".endc", ".end", ""])
+        RECEIVER.format(channel="channel"), ".control", "set num_threads=1", *sweep, ".endc", ".end", ""])
     data = spice.table(spice.run(deck, ["s21.txt"])["s21.txt"], 5)
     if data.shape[0] != freqs.size or not np.allclose(data[:, 0], freqs, rtol=1e-6, atol=0):
         raise RuntimeError("ngspice returned other frequencies than asked for")
@@ -61,13 +61,15 @@ def s21(freqs, netlist=NETLIST):
     return 2 * (rxp - rxn)
 
 
-def pulse_response(lead=1e-9, stop=12e-9, step=1e-12, netlist=NETLIST):
-    """Differential receive-pad voltage for one bit from the mid level, in transient."""
+def pulse_response(lead=1e-9, stop=12e-9, step=1e-12, netlist=NETLIST, channel="channel"):
+    """Differential receive-pad voltage for one bit from the mid level, in transient.
+
+    channel names the subcircuit: channel, or channel_undelayed without the line's pure delay."""
     if not 0 < step < stop or lead < 0:
         raise ValueError("need 0 < step < stop and a lead-in of zero or more")
     deck = "\n".join([
         "channel pulse response", channel_text(netlist),
-        tx.fragment([1, 0], lead, "single bit"), RECEIVER,
+        tx.fragment([1, 0], lead, "single bit"), RECEIVER.format(channel=channel),
         ".control", "set num_threads=1", f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
         "linearize v(rxp) v(rxn)", "set wr_singlescale", "wrdata pulse.txt v(rxp) v(rxn)",
         ".endc", ".end", ""])

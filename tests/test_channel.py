@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from channel import response  # noqa: E402
+from channel import fit, response  # noqa: E402
 
 NETLIST = ROOT / "channel" / "channel.sp"
 LEAD = 1e-9
@@ -77,6 +77,16 @@ def test_pulse_is_positive_and_delayed(transient):
     assert voltage.max() > 0.05
     assert 1.9e-9 < peak - LEAD < 2.4e-9
     assert np.max(np.abs(voltage[time < LEAD + 1.8e-9])) < 1e-3
+
+
+def test_undelayed_channel_is_the_same_pulse_earlier(transient):
+    time, voltage = transient
+    early_time, early = response.pulse_response(lead=LEAD, stop=STOP - fit.DELAY, step=1e-12,
+                                                channel="channel_undelayed")
+    assert mismatch(early_time + fit.DELAY, early, time, voltage) < 0.01
+
+    # the undelayed pulse is not the delayed one
+    assert mismatch(early_time, early, time, voltage) > 0.5
 
 
 def test_missing_or_garbled_netlist(tmp_path):

@@ -23,6 +23,8 @@ The element values are fixed board values and are not scaled by rscale or cscale
 | txp, txn | transmitter pads |
 | rxp, rxn | receiver pads |
 
+channel/channel.sp also holds channel_undelayed, the same channel without the lossless line, with the same ports. The line's delay shifts every bit alike, so a deck in which it would only be simulated time with no data in it, such as the transistor lane, takes channel_undelayed and counts its times from the transmitter without the 2.001 ns.
+
 channel/fit.py holds the board constants, fits the ladder and writes channel/channel.sp. `python3 channel/fit.py --check` regenerates the netlist in memory and fails when the committed file differs from it by more than 0.2% in any value.
 
 ### Figures
@@ -50,7 +52,7 @@ channel/response.py gives the figures to the budget model.
 | function | returns |
 |---|---|
 | `s21(freqs)` | complex SDD21 at the given frequencies from an ngspice ac run, with the pads and references above |
-| `pulse_response(lead, stop, step)` | time and differential receive-pad voltage for one bit from the mid level, from an ngspice transient |
+| `pulse_response(lead, stop, step, channel)` | time and differential receive-pad voltage for one bit from the mid level, from an ngspice transient of `channel` (default) or `channel_undelayed` |
 | `pulse_by_ifft(lead, window, fmax)` | the same pulse from an inverse FFT of `s21` |
 
 The pulse of one bit is an exact building block of the transmitted waveform, so the response to any pattern is the sum of shifted pulses, one per bit with sign plus or minus one.
@@ -71,4 +73,4 @@ python3 channel/tx.py --bits 170 --lead 0.5n --out tx.sp --sequence bits.txt
 
 ## Tests
 
-tests/test_channel.py and tests/test_tx.py run in about ten seconds together. The channel test compares the transient pulse with the inverse FFT of SDD21 and requires agreement within 2% of the peak at every time step. It also requires that a doubled or negated SDD21 misses by more than 20%, that the loss at 4 GHz is 14 +- 0.5 dB, and that a missing or broken netlist fails. The transmitter test checks the PRBS7 period of 127, its 64 ones, its longest runs and its first bits, and the PWL levels, polarity, edges and timing, with a halved swing and swapped legs as cases that must fail. It also runs the fragment into 100 ohm in ngspice and measures 0.45 Vppd at the pads.
+tests/test_channel.py and tests/test_tx.py run in about ten seconds together. The channel test compares the transient pulse with the inverse FFT of SDD21 and requires agreement within 2% of the peak at every time step. It requires the pulse through channel_undelayed, moved by the line's delay, to match the pulse through the channel within 1% of the peak. It also requires that a doubled or negated SDD21 misses by more than 20%, that the loss at 4 GHz is 14 +- 0.5 dB, and that a missing or broken netlist fails. The transmitter test checks the PRBS7 period of 127, its 64 ones, its longest runs and its first bits, and the PWL levels, polarity, edges and timing, with a halved swing and swapped legs as cases that must fail. It also runs the fragment into 100 ohm in ngspice and measures 0.45 Vppd at the pads.
