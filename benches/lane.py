@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 import tomllib
 
@@ -15,11 +16,14 @@ from modalyn import bits, energy, eye, spice, waveform  # noqa: E402
 UI = 125e-12
 STEP = UI / 8
 LEAD = 0.25e-9
-RELEASE = 2.75e-9
+# the channel's pure delay (2 ns, the lossless line of channel/channel.sp) shifts every bit alike,
+# so the deck takes the channel without it and the data reaches the pads right after the lead-in
+RELEASE = 0.75e-9
 SETTLE_BITS = 16
 CHECKED_BITS = 127
 VREF = 0.2
-EARLIEST, LATEST = 1.5e-9, 3.0e-9
+# delay from a transmitted bit to its eye centre at the ctle output, searched over
+EARLIEST, LATEST = 0.0, 1.5e-9
 PROBES = ["v(xlane.outp)", "v(xlane.outn)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(clk2g)", "v(xlane.clk)",
           *(f"v(selr{k})" for k in range(7, -1, -1)), *(f"v(self{k})" for k in range(7, -1, -1)),
           "i(vfe)", "i(vck)", "i(vrx)"]
@@ -65,7 +69,7 @@ def deck(corner, code, sent, stop):
     ports = ["padp", "padn", "vref", "cal_en", *(name for name, _ in static if name != "cal_en"),
              "load", *(f"ph{k}" for k in range(7, -1, -1)), "q3", "q2", "q1", "q0", "clk2g",
              *(f"selr{k}" for k in range(7, -1, -1)), *(f"self{k}" for k in range(7, -1, -1)), "vdd_fe", "vdd_ck", "vdd_rx", "0"]
-    lines += ["", "xchannel txp txn padp padn channel", "xlane " + " ".join(ports) + " lane",
+    lines += ["", "xchannel txp txn padp padn channel_undelayed", "xlane " + " ".join(ports) + " lane",
               *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),
               "* the divider clocked by a self-biased converter has no isolated operating point, so every node",
               "* gets 10 Mohm to ground and every device 100 pS of gmin",
@@ -101,7 +105,10 @@ def main():
     code = codes(corner)
     check_from, stop, first, last = window()
     sent = transmitted(stop)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = spice.simulate(deck(corner, code, sent, stop), "lane")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     time = data["time"]
 
     # recovered bits
@@ -144,6 +151,7 @@ def main():
     print(f"bit_lag = {result['lag']}")
     print(f"sampling_phase_ui = {float(placement.mean()):.4f}")
     print(f"sampling_phase_spread_ui = {float(placement.max() - placement.min()):.4f}")
+    print(f"lane_cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":
