@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The whole receive lane on transistors: PRBS7 from the transmitter model through the channel to the demux nibbles."""
 
+import math
 import os
 import pathlib
 import resource
@@ -22,6 +23,10 @@ RELEASE = 0.75e-9
 SETTLE_BITS = 16
 CHECKED_BITS = 127
 VREF = 0.2
+# bench phases: one smooth shape with no corners, so the eight sources set no breakpoints; the
+# 10-90% edge is 9.6 ps as on a 12 ps ramp, phase k crosses mid-rail upwards at k*STEP + 6 ps, and
+# each phase holds 0 V up to the flat bottom before its first rise, so all of them start low
+SHARPNESS = 4.6
 # delay from a transmitted bit to its eye centre at the ctle output, searched over
 EARLIEST, LATEST = 0.0, 1.5e-9
 PROBES = ["v(xlane.outp)", "v(xlane.outn)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(clk2g)", "v(xlane.clk)",
@@ -65,7 +70,10 @@ def deck(corner, code, sent, stop):
               f"vload load_source 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + 20e-12:.4g} 0)",
               "rload load_source load 1k", "", "* bench phases"]
     for k in range(8):
-        lines += [f"vph{k} ph{k}_source 0 pulse(0 {{vdd}} {k * STEP:.6g} 12p 12p 50.5p 125p)", f"rph{k} ph{k}_source ph{k} 100"]
+        rise = k * STEP + 6e-12
+        shape = f"tanh({SHARPNESS}*sin({2 * math.pi / UI:.10g}*(time-{rise:.6g})))/{math.tanh(SHARPNESS):.10g}"
+        lines += [f"bph{k} ph{k}_source 0 v=time < {rise - UI / 4:.6g} ? 0 : {{vdd}}/2*(1+{shape})",
+                  f"rph{k} ph{k}_source ph{k} 100"]
     ports = ["padp", "padn", "vref", "cal_en", *(name for name, _ in static if name != "cal_en"),
              "load", *(f"ph{k}" for k in range(7, -1, -1)), "q3", "q2", "q1", "q0", "clk2g",
              *(f"selr{k}" for k in range(7, -1, -1)), *(f"self{k}" for k in range(7, -1, -1)), "vdd_fe", "vdd_ck", "vdd_rx", "0"]
@@ -74,7 +82,11 @@ def deck(corner, code, sent, stop):
               "* the divider clocked by a self-biased converter has no isolated operating point, so every node",
               "* gets 10 Mohm to ground and every device 100 pS of gmin",
               ".options rshunt=1e7 gmin=1e-10",
-              f".tran 1p {stop:.6g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
+              "* the default charge tolerance (10 fC) is far above the charge of a lane node (0.1 fC on a",
+              "* 0.15 fF wire load), and with it the truncation error never shortens the step where the",
+              "* sampler regenerates (doc/failures.rst)",
+              ".options klu chgtol=1e-16",
+              f".tran 5p {stop:.6g} 0 3p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -20,6 +20,44 @@ A gmin of 100 pS (``gmin=1e-10``) on top of the shunt converges at all four corn
 shunt and gmin load every node of the lane, and their effect on the bias points has not been
 measured. A converter or divider with a defined state at DC would remove the need for both.
 
+Those two changes alone do not do it. Without the shunt and with the default gmin, the
+operating point still failed at tt, with the sparse solver and with KLU, when the divider
+was held by a reset from load (NOR gates in the master and slave loops of both flops) and
+the converter's gates had 1 Mohm from its inputs beside the coupling capacitors. Neither
+change is in the netlists. The time-step failure at the sampler below is a separate matter.
+
+Lane transient stopped at the sampler with longer time steps
+-------------------------------------------------------------
+
+With KLU and a 5 ps maximum step, the lane deck cut to 4 ns at tt stopped with 'timestep too
+small' at 2.61 ns; with gear integration it stopped at 0.86 ns, and with a 3 ps maximum step
+and bench phases without breakpoints at 3.61 ns. The sparse solver stopped at the same
+instant as KLU. Each time the sampling clock was rising, the sampler's tail had just switched
+on and its drain nodes had fallen by 0.2 to 0.4 V in one step of 2 to 3 ps, where its latch
+starts to regenerate with a time constant of a few picoseconds. Newton did not converge over
+the next step, and no retry converged, down to steps of 1e-23 s; the node that ngspice
+names, vref, is only the first node that the failed solution reaches. With 2 fF more on the
+sampler's four internal nodes the 5 ps run passed, so the converter, whose edge coincides,
+is not the cause. ngspice's default charge tolerance (chgtol, 10 fC) is far above the
+charges of these nodes (0.1 to 0.5 fC), so the truncation error never shortened the step and
+only the maximum step and the source breakpoints set it: the 3 ps runs with pulse phases
+passed because the phase corners happened to keep the steps short near the sampling clock.
+
+The lane deck sets ``chgtol=1e-16``, the charge of one 0.15 fF wire load at 0.7 V, so the
+truncation error sets the step across the regeneration. With it, the same cut deck passes
+with a 3 ps and with a 5 ps maximum step and with phases that have no breakpoints. The
+sampler is unchanged, because a slower latch would be a weaker design.
+
+Smooth bench phases high at the operating point
+-----------------------------------------------
+
+Bench phases made of one smooth periodic shape, to rid the lane of their breakpoints, stood
+at their running levels at time zero, four of them high. With them the lane's operating point
+failed at ff_cold under KLU (gmin and source stepping both failed), where pulse phases, all
+low at time zero, converge. Each phase now holds 0 V up to the flat bottom before its first
+rise, where the shape is 0 V with no slope, so all eight start low as the pulses did, and the
+operating point converges.
+
 Limiter too slow at the slow corner
 -----------------------------------
 
