@@ -24,8 +24,9 @@ SETTLE_BITS = 16
 CHECKED_BITS = 127
 VREF = 0.2
 # bench phases: one smooth shape with no corners, so the eight sources set no breakpoints; the
-# 10-90% edge is 9.6 ps as on a 12 ps ramp, phase k crosses mid-rail upwards at k*STEP + 6 ps, and
-# each phase holds 0 V up to the flat bottom before its first rise, so all of them start low
+# 10-90% edge is 9.6 ps as on a 12 ps ramp, and phase k crosses mid-rail upwards at k*STEP + 6 ps
+# plus whole UI. Each phase holds 0 V up to a flat bottom of the shape, the first one after time
+# zero, so all of them stand at exactly 0 V at the operating point, as the pulses did.
 SHARPNESS = 4.6
 # delay from a transmitted bit to its eye centre at the ctle output, searched over
 EARLIEST, LATEST = 0.0, 1.5e-9
@@ -71,8 +72,9 @@ def deck(corner, code, sent, stop):
               "rload load_source load 1k", "", "* bench phases"]
     for k in range(8):
         rise = k * STEP + 6e-12
+        bottom = (rise - UI / 4) % UI
         shape = f"tanh({SHARPNESS}*sin({2 * math.pi / UI:.10g}*(time-{rise:.6g})))/{math.tanh(SHARPNESS):.10g}"
-        lines += [f"bph{k} ph{k}_source 0 v=time < {rise - UI / 4:.6g} ? 0 : {{vdd}}/2*(1+{shape})",
+        lines += [f"bph{k} ph{k}_source 0 v=time < {bottom:.6g} ? 0 : {{vdd}}/2*(1+{shape})",
                   f"rph{k} ph{k}_source ph{k} 100"]
     ports = ["padp", "padn", "vref", "cal_en", *(name for name, _ in static if name != "cal_en"),
              "load", *(f"ph{k}" for k in range(7, -1, -1)), "q3", "q2", "q1", "q0", "clk2g",

@@ -53,10 +53,12 @@ Smooth bench phases high at the operating point
 
 Bench phases made of one smooth periodic shape, to rid the lane of their breakpoints, stood
 at their running levels at time zero, four of them high. With them the lane's operating point
-failed at ff_cold under KLU (gmin and source stepping both failed), where pulse phases, all
-low at time zero, converge. Each phase now holds 0 V up to the flat bottom before its first
-rise, where the shape is 0 V with no slope, so all eight start low as the pulses did, and the
-operating point converges.
+failed at ff_cold under KLU (gmin and source stepping both failed), where pulse phases, all at
+0 V at time zero, converge. Holding each phase at 0 V up to the flat bottom before its first
+rise still left the first phase at 43 mV at time zero, and with the phases moved 1.4 ps
+earlier (77 mV) the operating point failed at tt. Each phase now holds 0 V up to a flat bottom
+of its shape after time zero, where the shape is 0 V with no slope, so all eight stand at
+exactly 0 V at the operating point, and it converges at all four corners under KLU.
 
 Limiter too slow at the slow corner
 -----------------------------------
