@@ -69,8 +69,13 @@ reaches three steps for an instant, and the deadlock start of the second review 
 release at tt. The aligner samples the phases with one column of master-slave flops, not
 the two columns of the specification.
 
-The lane costs about 65 CPU minutes a corner (2389 devices over 21.6 ns at 1 ps steps), and
-a whole `signoff run` takes about 80 minutes on 8 cores.
+The lane at tt took 1158 CPU seconds, about 19 CPU minutes (lane_cpu_s from
+`signoff sim signoff/lane.toml lane --corner tt`, on a shared machine; an earlier run of the
+same deck took 1022 s). It simulates 19.6 ns with KLU, a maximum step of 3 ps with a charge
+tolerance of 0.1 fC, bench phases without breakpoints, and the channel's 2 ns delay left out.
+The same run's figures at tt equal the table's row within 0.2 mV and 0.02 UI. With 1 ps steps
+the lane cost about 65 CPU minutes a corner. The other corners and a whole `signoff run` have
+not been timed with these settings.
 
 The lane is noiseless, as ngspice devices are in transient, so a clean count proves the
 bits that were checked and no error rate.
