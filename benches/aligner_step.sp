@@ -97,11 +97,15 @@ rccfallingb3 ccfallingbdivider ccfallingbgate {5k*rscale}
 cccfallingb2 ccfallingbgate 0 {2f*cscale}
 cwccfallingb ccfallingb 0 {1f*wire_scale}
 
+* KLU, and a charge tolerance near the charge of a wire load so the truncation error sets the
+* step at every latch edge
+.options klu chgtol=1e-16
+
 .control
 set num_threads=1
 * the operating point of two aligners with every latch undecided converges poorly here, so the
 * run starts from zero (uic) and load sets the selects
-tran 1p 4675p uic
+tran 5p 4675p 0 3p uic
 
 * counter check on a bench phase, whose answer is known: no missing or extra edge, 125 ps
 let half = 0.5*v(vdd)[0]

@@ -4,8 +4,10 @@ sampling clock duty and interpolator phase with held selects
 .include ../circuits/aligners.sp
 .include reference/clock_demux.sp
 
-* held select cases: the rising select sits on phase rising, the falling one on phase falling
-.param rising=3 falling=3 odd=0
+* held select cases, one after another: the first runs to 1.2 ns and each of the others for 1 ns;
+* as rising and falling phase numbers and the lowest offset bit they are 3 3 0, 4 3 0, 5 3 0,
+* 3 4 0, 3 5 0, 3 5 1 and 5 3 1, so the last two put the earlier select a step further with the
+* pair two apart
 
 * supplies, one source for each group to read its current; the clock supplies ramp up from zero,
 * so the operating point has a quiet clock path and no latch sits at its trip point
@@ -52,26 +54,26 @@ rload code_high load 1k
 roff3 code_low off3 1k
 roff2 code_low off2 1k
 roff1 code_low off1 1k
-voffzero offzero 0 {odd == 1 ? vdd : 0}
+voffzero offzero 0 pwl(0 0 5180p 0 5200p {vdd})
 roff0 offzero off0 1k
 
 * preset selects
-vprer7 presetr7 0 {rising == 7 ? vdd : 0}
-vprer6 presetr6 0 {rising == 6 ? vdd : 0}
-vprer5 presetr5 0 {rising == 5 ? vdd : 0}
-vprer4 presetr4 0 {rising == 4 ? vdd : 0}
-vprer3 presetr3 0 {rising == 3 ? vdd : 0}
-vprer2 presetr2 0 {rising == 2 ? vdd : 0}
-vprer1 presetr1 0 {rising == 1 ? vdd : 0}
-vprer0 presetr0 0 {rising == 0 ? vdd : 0}
-vpref7 presetf7 0 {falling == 7 ? vdd : 0}
-vpref6 presetf6 0 {falling == 6 ? vdd : 0}
-vpref5 presetf5 0 {falling == 5 ? vdd : 0}
-vpref4 presetf4 0 {falling == 4 ? vdd : 0}
-vpref3 presetf3 0 {falling == 3 ? vdd : 0}
-vpref2 presetf2 0 {falling == 2 ? vdd : 0}
-vpref1 presetf1 0 {falling == 1 ? vdd : 0}
-vpref0 presetf0 0 {falling == 0 ? vdd : 0}
+vprer7 presetr7 0 0
+vprer6 presetr6 0 0
+vprer5 presetr5 0 pwl(0 0 2180p 0 2200p {vdd} 3180p {vdd} 3200p 0 6180p 0 6200p {vdd})
+vprer4 presetr4 0 pwl(0 0 1180p 0 1200p {vdd} 2180p {vdd} 2200p 0)
+vprer3 presetr3 0 pwl(0 {vdd} 1180p {vdd} 1200p 0 3180p 0 3200p {vdd} 6180p {vdd} 6200p 0)
+vprer2 presetr2 0 0
+vprer1 presetr1 0 0
+vprer0 presetr0 0 0
+vpref7 presetf7 0 0
+vpref6 presetf6 0 0
+vpref5 presetf5 0 pwl(0 0 4180p 0 4200p {vdd} 6180p {vdd} 6200p 0)
+vpref4 presetf4 0 pwl(0 0 3180p 0 3200p {vdd} 4180p {vdd} 4200p 0)
+vpref3 presetf3 0 pwl(0 {vdd} 3180p {vdd} 3200p 0 6180p 0 6200p {vdd})
+vpref2 presetf2 0 0
+vpref1 presetf1 0 0
+vpref0 presetf0 0 0
 rprer7 presetr7 prer7 1k
 rprer6 presetr6 prer6 1k
 rprer5 presetr5 prer5 1k
@@ -143,46 +145,44 @@ cw19 db 0 {0.15f*wire_scale}
 * every node gets 10 Mohm to ground; that moves no bias by more than a few millivolts
 .options rshunt=1e7
 
+* KLU, and a charge tolerance near the charge of a wire load so the truncation error sets the
+* step at every clock edge
+.options klu chgtol=1e-16
+
 .control
 set num_threads=1
+tran 2p 7.2n 0 2p
 
-* cases as rising and falling phase numbers and the lowest offset bit; the first is the
-* reference, and the last two put the earlier select a step further with the pair two apart
-* results pass between cases in shell variables, because every tran opens a new plot
+* each case is measured from 0.7 ns after its start, once the converter's bias has settled
+set starts = ( 0.9n 1.9n 2.9n 3.9n 4.9n 5.9n 6.9n )
 set risings = ( 3 4 5 3 3 3 5 )
 set fallings = ( 3 3 3 4 5 5 3 )
 set odds = ( 0 0 0 0 0 1 1 )
+let step = 125p
+let last = length(time) - 1
+let supply = v(vdd_clock)[last]
+let half = 0.5*supply
 set worst_duty = 50
 set worst_error = 0
 set failed = 0
 set case = 0
 
-foreach rising $risings
+foreach start $starts
   let case = $case + 1
   set case = "$&case"
+  set rising = $risings[$case]
   set falling = $fallings[$case]
   set odd = $odds[$case]
-  alterparam rising = $rising
-  alterparam falling = $falling
-  alterparam odd = $odd
-  reset
-  tran 1p 1.2n
-
-  let step = 125p
-  let start = 0.9n
-  let last = length(time) - 1
-  let supply = v(vdd_clock)[last]
-  let half = 0.5*supply
   let clk_rise = -1
   let clk_fall = -1
   let clk_next = -1
   let rising_fall = -1
   let falling_fall = -1
-  meas tran clk_rise when v(clk)=half td=start rise=1
+  meas tran clk_rise when v(clk)=half td=$start rise=1
   meas tran clk_fall when v(clk)=half td=clk_rise fall=1
   meas tran clk_next when v(clk)=half td=clk_fall rise=1
-  meas tran rising_fall when v(ccr)=half td=start fall=1
-  meas tran falling_fall when v(ccf)=half td=start fall=1
+  meas tran rising_fall when v(ccr)=half td=$start fall=1
+  meas tran falling_fall when v(ccf)=half td=$start fall=1
   if clk_rise < 0 or clk_fall < 0 or clk_next < 0 or rising_fall < 0 or falling_fall < 0
     set failed = 1
   end
@@ -200,8 +200,8 @@ foreach rising $risings
   let delay = delay - step*floor(delay/step)
   if $case = 1
     set reference = "$&delay"
-    meas tran clock_current avg i(vclock) from=start to=clk_next
-    meas tran buffer_current avg i(vbuffer) from=start to=clk_next
+    meas tran clock_current avg i(vclock) from=$start to=clk_next
+    meas tran buffer_current avg i(vbuffer) from=$start to=clk_next
     let clock_power = -1e6*clock_current*supply
     let buffer_power = -1e6*buffer_current*supply
     set clock_power = "$&clock_power"

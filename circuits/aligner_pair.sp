@@ -5,18 +5,14 @@
 + rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b
 + advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb vdd vss
 
-* first-column clocks, one pair for each data edge and equally loaded. Load stops both, so an
-* idle line at the limiter's trip point leaves no regenerative flop half open
-xrclkbn1 rclkb din rclkbf vss nlvt nfin=6 $ eight first-column flops, two in series
-xrclkbn2 rclkbf loadb vss vss nlvt nfin=6 $ as xrclkbn1
-xrclkbp1 rclkb din vdd vdd plvt nfin=4 $ eight first-column flops
-xrclkbp2 rclkb loadb vdd vdd plvt nfin=1 $ holds the clock still under load
+* first-column clocks, one pair for each data edge and equally loaded; they run under load too,
+* so both columns hold fresh edges when load is released
+xrclkbn rclkb din vss vss nlvt nfin=4 $ eight first-column flops
+xrclkbp rclkb din vdd vdd plvt nfin=4 $ matched to xrclkbn
 xrclkn rclk rclkb vss vss nlvt nfin=4 $ eight first-column flops
 xrclkp rclk rclkb vdd vdd plvt nfin=4 $ matched to xrclkn
-xfclkbn1 fclkb dinb fclkbf vss nlvt nfin=6 $ as xrclkbn1
-xfclkbn2 fclkbf loadb vss vss nlvt nfin=6 $ as xrclkbn1
-xfclkbp1 fclkb dinb vdd vdd plvt nfin=4 $ as xrclkbp1
-xfclkbp2 fclkb loadb vdd vdd plvt nfin=1 $ as xrclkbp2
+xfclkbn fclkb dinb vss vss nlvt nfin=4 $ as xrclkbn
+xfclkbp fclkb dinb vdd vdd plvt nfin=4 $ as xrclkbp
 xfclkn fclk fclkb vss vss nlvt nfin=4 $ as xrclkn
 xfclkp fclk fclkb vdd vdd plvt nfin=4 $ as xrclkp
 
@@ -280,77 +276,75 @@ xoff3bn off3b off3 vss vss nlvt nfin=1 $ as xoff1bn
 xoff3bp off3b off3 vdd vdd plvt nfin=1 $ as xoff1bp
 
 * wire loads
-cw1 rclkbf vss {0.15f*wire_scale}
-cw2 fclkbf vss {0.15f*wire_scale}
-cw3 lateclk vss {0.15f*wire_scale}
-cw4 slavebf vss {0.15f*wire_scale}
-cw5 masterbf vss {0.15f*wire_scale}
-cw6 latebr vss {0.15f*wire_scale}
-cw7 wantupr vss {0.15f*wire_scale}
-cw8 wantuprf vss {0.15f*wire_scale}
-cw9 wantdownr vss {0.15f*wire_scale}
-cw10 wantdownrf1 vss {0.15f*wire_scale}
-cw11 wantdownrf2 vss {0.15f*wire_scale}
-cw12 latebf vss {0.15f*wire_scale}
-cw13 wantupf vss {0.15f*wire_scale}
-cw14 wantupff vss {0.15f*wire_scale}
-cw15 wantdownf vss {0.15f*wire_scale}
-cw16 wantdownff1 vss {0.15f*wire_scale}
-cw17 wantdownff2 vss {0.15f*wire_scale}
-cw18 lastuprm vss {0.15f*wire_scale}
-cw19 lastuprmb vss {0.15f*wire_scale}
-cw20 lastuprs vss {0.15f*wire_scale}
-cw21 lastupr vss {0.15f*wire_scale}
-cw22 lastdownrm vss {0.15f*wire_scale}
-cw23 lastdownrmb vss {0.15f*wire_scale}
-cw24 lastdownrs vss {0.15f*wire_scale}
-cw25 lastdownr vss {0.15f*wire_scale}
-cw26 lastupfm vss {0.15f*wire_scale}
-cw27 lastupfmb vss {0.15f*wire_scale}
-cw28 lastupfs vss {0.15f*wire_scale}
-cw29 lastupf vss {0.15f*wire_scale}
-cw30 lastdownfm vss {0.15f*wire_scale}
-cw31 lastdownfmb vss {0.15f*wire_scale}
-cw32 lastdownfs vss {0.15f*wire_scale}
-cw33 lastdownf vss {0.15f*wire_scale}
-cw34 wishuprb vss {0.15f*wire_scale}
-cw35 wishuprf1 vss {0.15f*wire_scale}
-cw36 wishupr vss {0.15f*wire_scale}
-cw37 wishdownrb vss {0.15f*wire_scale}
-cw38 wishdownrf1 vss {0.15f*wire_scale}
-cw39 wishdownr vss {0.15f*wire_scale}
-cw40 wishupfb vss {0.15f*wire_scale}
-cw41 wishupff1 vss {0.15f*wire_scale}
-cw42 wishupf vss {0.15f*wire_scale}
-cw43 wishdownfb vss {0.15f*wire_scale}
-cw44 wishdownff1 vss {0.15f*wire_scale}
-cw45 wishdownf vss {0.15f*wire_scale}
-cw46 aheadtwo vss {0.15f*wire_scale}
-cw47 behindtwo vss {0.15f*wire_scale}
-cw48 aheadone vss {0.15f*wire_scale}
-cw49 aheadtwob vss {0.15f*wire_scale}
-cw50 behindtwob vss {0.15f*wire_scale}
-cw51 uprf vss {0.15f*wire_scale}
-cw52 downrf vss {0.15f*wire_scale}
-cw53 upff1 vss {0.15f*wire_scale}
-cw54 upff2 vss {0.15f*wire_scale}
-cw55 upff3 vss {0.15f*wire_scale}
-cw56 upff4 vss {0.15f*wire_scale}
-cw57 upff5 vss {0.15f*wire_scale}
-cw58 downff1 vss {0.15f*wire_scale}
-cw59 downff2 vss {0.15f*wire_scale}
-cw60 downff3 vss {0.15f*wire_scale}
-cw61 downff4 vss {0.15f*wire_scale}
-cw62 downff5 vss {0.15f*wire_scale}
-cw63 stayrf1 vss {0.15f*wire_scale}
-cw64 stayrf2 vss {0.15f*wire_scale}
-cw65 stayff1 vss {0.15f*wire_scale}
-cw66 stayff2 vss {0.15f*wire_scale}
-cw67 laterb vss {0.15f*wire_scale}
-cw68 laterf vss {0.15f*wire_scale}
-cw69 laterpos vss {0.15f*wire_scale}
-cw70 off0b vss {0.15f*wire_scale}
-cw71 advrf vss {0.15f*wire_scale}
-cw72 advff vss {0.15f*wire_scale}
+cw1 lateclk vss {0.15f*wire_scale}
+cw2 slavebf vss {0.15f*wire_scale}
+cw3 masterbf vss {0.15f*wire_scale}
+cw4 latebr vss {0.15f*wire_scale}
+cw5 wantupr vss {0.15f*wire_scale}
+cw6 wantuprf vss {0.15f*wire_scale}
+cw7 wantdownr vss {0.15f*wire_scale}
+cw8 wantdownrf1 vss {0.15f*wire_scale}
+cw9 wantdownrf2 vss {0.15f*wire_scale}
+cw10 latebf vss {0.15f*wire_scale}
+cw11 wantupf vss {0.15f*wire_scale}
+cw12 wantupff vss {0.15f*wire_scale}
+cw13 wantdownf vss {0.15f*wire_scale}
+cw14 wantdownff1 vss {0.15f*wire_scale}
+cw15 wantdownff2 vss {0.15f*wire_scale}
+cw16 lastuprm vss {0.15f*wire_scale}
+cw17 lastuprmb vss {0.15f*wire_scale}
+cw18 lastuprs vss {0.15f*wire_scale}
+cw19 lastupr vss {0.15f*wire_scale}
+cw20 lastdownrm vss {0.15f*wire_scale}
+cw21 lastdownrmb vss {0.15f*wire_scale}
+cw22 lastdownrs vss {0.15f*wire_scale}
+cw23 lastdownr vss {0.15f*wire_scale}
+cw24 lastupfm vss {0.15f*wire_scale}
+cw25 lastupfmb vss {0.15f*wire_scale}
+cw26 lastupfs vss {0.15f*wire_scale}
+cw27 lastupf vss {0.15f*wire_scale}
+cw28 lastdownfm vss {0.15f*wire_scale}
+cw29 lastdownfmb vss {0.15f*wire_scale}
+cw30 lastdownfs vss {0.15f*wire_scale}
+cw31 lastdownf vss {0.15f*wire_scale}
+cw32 wishuprb vss {0.15f*wire_scale}
+cw33 wishuprf1 vss {0.15f*wire_scale}
+cw34 wishupr vss {0.15f*wire_scale}
+cw35 wishdownrb vss {0.15f*wire_scale}
+cw36 wishdownrf1 vss {0.15f*wire_scale}
+cw37 wishdownr vss {0.15f*wire_scale}
+cw38 wishupfb vss {0.15f*wire_scale}
+cw39 wishupff1 vss {0.15f*wire_scale}
+cw40 wishupf vss {0.15f*wire_scale}
+cw41 wishdownfb vss {0.15f*wire_scale}
+cw42 wishdownff1 vss {0.15f*wire_scale}
+cw43 wishdownf vss {0.15f*wire_scale}
+cw44 aheadtwo vss {0.15f*wire_scale}
+cw45 behindtwo vss {0.15f*wire_scale}
+cw46 aheadone vss {0.15f*wire_scale}
+cw47 aheadtwob vss {0.15f*wire_scale}
+cw48 behindtwob vss {0.15f*wire_scale}
+cw49 uprf vss {0.15f*wire_scale}
+cw50 downrf vss {0.15f*wire_scale}
+cw51 upff1 vss {0.15f*wire_scale}
+cw52 upff2 vss {0.15f*wire_scale}
+cw53 upff3 vss {0.15f*wire_scale}
+cw54 upff4 vss {0.15f*wire_scale}
+cw55 upff5 vss {0.15f*wire_scale}
+cw56 downff1 vss {0.15f*wire_scale}
+cw57 downff2 vss {0.15f*wire_scale}
+cw58 downff3 vss {0.15f*wire_scale}
+cw59 downff4 vss {0.15f*wire_scale}
+cw60 downff5 vss {0.15f*wire_scale}
+cw61 stayrf1 vss {0.15f*wire_scale}
+cw62 stayrf2 vss {0.15f*wire_scale}
+cw63 stayff1 vss {0.15f*wire_scale}
+cw64 stayff2 vss {0.15f*wire_scale}
+cw65 laterb vss {0.15f*wire_scale}
+cw66 laterf vss {0.15f*wire_scale}
+cw67 laterpos vss {0.15f*wire_scale}
+cw68 off0b vss {0.15f*wire_scale}
+cw69 advrf vss {0.15f*wire_scale}
+cw70 advff vss {0.15f*wire_scale}
 
 .ends aligner_pair

@@ -24,16 +24,16 @@ whose lane figures README.md gives, on the schematic.
      - serious
      - A select move that would put the two pointers more than two steps apart is not
        taken.
-     - aligner_bound bench (separation never above 2), which still reaches 3 steps for an
-       instant at every corner and is listed as open; clock bench at 0, 1 and 2 steps, met
+     - aligner_bound bench at every corner (separation never above 2), met; clock bench at
+       0, 1 and 2 steps, met
    * - R2
      - A select that changes asynchronously to the phases cuts a runt pulse into the
        composed clock; a two-step move has no safe window.
      - serious
      - Each select bit passes a latch that is transparent only while its own phase is
        high, and the pointer moves one step per update.
-     - aligner_step bench (one rising edge per UI with the select stepped across a
-       phase period), which still loses one edge at tt and ff_cold and is listed as open
+     - aligner_step bench at every corner (one rising edge per UI with the select stepped
+       across a phase period), met
    * - R3
      - A fixed tail current into a load resistor with 20% spread moves the CTLE output
        common mode 88 mV below the limiter's trip point at ss.
@@ -72,7 +72,7 @@ whose lane figures README.md gives, on the schematic.
    * - R9
      - Rotating both selects moves their mean a full step.
      - moderate
-     - A 4-bit offset whose lowest bit rotates one select only.
+     - A 4-bit offset whose lowest bit advances one select only (see S4).
      - aligner rotator in the lane; the logic's sweep is not built yet
    * - R10
      - The first flop column has under one UI to resolve for an isolated 1.
@@ -89,17 +89,16 @@ whose lane figures README.md gives, on the schematic.
      - With the rising pointer at 1, the falling at 7 and the data edges at phases 3
        and 5, both moves break the bound and are refused for ever.
      - serious
-     - In the falling aligner a move that the bound refuses becomes a step towards the
-       rising pointer.
-     - aligner_bound bench, deadlock start, which releases at ss_hot, ss_cold and
-       ff_cold but not at tt, and is listed as open
+     - Where the bound refuses a rising move, the pair controller pushes the falling
+       pointer one step towards it.
+     - aligner_bound bench, deadlock start, releases at every corner, met
    * - S2
      - A step to the earlier phase deselects the old phase at once while the new latch
        is still closed, so the composed clock misses a low pulse.
      - serious
      - Make before break: the old select is held until the new phase's latch has taken
        its select.
-     - aligner_step bench, steps down, listed as open with R2
+     - aligner_step bench, steps down, met at every corner
    * - S3
      - An idle line gives all-zero decisions, which a PRBS7 checker seeded from the
        received bits accepts, so training passes without data.
@@ -113,5 +112,110 @@ whose lane figures README.md gives, on the schematic.
      - serious
      - The lowest bit advances whichever rotated select is earlier, the falling one if
        they are equal.
-     - built into the aligner's rotator but not yet simulated; a clock bench case with an
-       odd offset is listed as not built
+     - clock bench cases with the lowest bit set and the pair two apart (interpolator
+       inputs one step apart), met at every corner; aligner_bound at offset 0101
+       (inputs at most 2.2 steps apart), met
+
+The first whole lane was then reviewed by reading its netlists and rerunning its benches,
+which gave R12 to R21, and a second reading of the revised plan gave R22 to R25. The aligner
+was rebuilt for R12, R13, R22 and R23: two flop columns, one pair controller on rising din
+for both aligners, and two select latches a phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R12
+     - The separation bound was decided on a peer pointer that arrived about 100 ps after
+       the peer's edge, so the separation reached three steps, the deadlock start did not
+       release at tt, and the falling select toggled at the bound.
+     - serious
+     - One pair controller decides both moves on rising din from the second columns and
+       both pointers, all registers of that clock, with a whole din period to settle. A
+       refused rising move pushes the falling pointer towards it; a refused falling move
+       pushes nothing, and opposite moves that would break the bound are not taken together.
+     - aligner_bound at every corner: separation at most 2, deadlock start released, no
+       select change once the pair sits at the bound (row aligner_bound_still), met
+   * - R13
+     - A select that moved while its own latch was open released itself before the new
+       one was held, and a half-captured select cut a 32 ps pulse.
+     - serious
+     - Each select passes a latch open while its phase is low and one open while it and the
+       phase before are high. The old select is let go through its own first latch once a
+       latch holds the rotated select.
+     - aligner_step at every corner: no missing or extra edge, narrowest pulse 40 ps or
+       more, met
+   * - R14
+     - The sampling instant is set by an uncompensated clock-path latency.
+     - serious
+     - Training on the model at each corner.
+     - not built yet (logic and model); the lane runs at offset 0 (lane_offset_centring in
+       signoff/pending)
+   * - R15
+     - The lane cost about 65 CPU minutes a corner.
+     - serious
+     - KLU, a 3 ps maximum step with a charge tolerance of 0.1 fC, bench phases without
+       breakpoints, the channel's pure delay left out, and smaller aligners. The 5 ps step
+       failure was in the sampler's regeneration, where the default charge tolerance let the
+       step run past it.
+     - lane_cpu_s printed by the lane bench at every corner
+   * - R16
+     - CTLE boost spread and gain above Nyquist.
+     - moderate
+     - Not built yet (lower zero, load pole, capacitor trim).
+     - none yet
+   * - R17
+     - The bias loop holds I times R only to -12%.
+     - moderate
+     - Not built yet.
+     - none yet
+   * - R18
+     - The termination trim is lopsided at ff_cold.
+     - moderate
+     - Not built yet.
+     - none yet
+   * - R19
+     - The lane needs 10 Mohm shunts and 100 pS of gmin for its operating point.
+     - moderate
+     - In part: the lane and the clock bench ramp the clock supply from zero, so the
+       operating point has a quiet clock path. The shunts and gmin stay.
+     - none yet; the lane deck still sets rshunt and gmin
+   * - R20
+     - Sampler kickback, untested trim steps, demux p1 sizing.
+     - moderate
+     - Not built yet.
+     - none yet
+   * - R21
+     - make lane and make check fail on a fresh machine with an empty HOME.
+     - moderate
+     - The Makefile installs the Python packages for both; tests and benches take the
+       models from $PDK_ROOT.
+     - .ci/run on a clean clone
+   * - R22
+     - An odd offset can put the interpolator inputs three steps apart.
+     - serious
+     - The pair controller advances the earlier rotated select for the lowest offset bit,
+       the falling one when they are equal, so the rotated selects are never farther apart
+       than the pointers.
+     - clock bench cases with the lowest bit set and the pair two apart, aligner_bound at
+       offset 0101, met
+   * - R23
+     - The release could arrive in the closing window and cut a runt.
+     - serious
+     - The release enters through the old select's first latch and acts in its next window.
+     - aligner_step at every corner, met
+   * - R24
+     - Centring needs a model error budget.
+     - serious
+     - Not built yet (model).
+     - none yet
+   * - R25
+     - CPU and CI budgets did not add up.
+     - serious
+     - Budgets by part; see README.md for the counts and the CI time of the last whole run.
+     - lane_cpu_s at every corner; CI time

@@ -261,8 +261,17 @@ interpolator and converter) from zero and ramp it to vdd in 50 ps. At the operat
 clock path is then unpowered and the sampling clock is low, so the sampler and the divider
 have a defined state, and the lane converges through gmin stepping in about 40 s. The clock
 bench gives the same duty and phase error as before within 0.07 points and 0.0005 UI at tt.
-The pair controller also stops both first-column clocks while load is high, so an idle line
-at the limiter's trip point leaves no regenerative flop half open.
+
+Selects moved by stale edges after load
+---------------------------------------
+
+With the first-column clocks stopped under load, the lane at tt (presets 5 and 5, which are
+where the loop settles) moved both selects to 6 and 7 and back to 5 within 2.7 ns of load
+release, and two of those moves fell among the checked bits, which spread the sampling
+instant over 0.25 UI. For two updates after release the second columns held the edges of
+before load (here the state at the operating point), and the wants built from them agreed
+with each other. The first-column clocks now run under load, so both columns hold fresh
+edges when load is released, and the wants stay cleared under load as before.
 
 Bound bench too short after the rebuild
 ---------------------------------------
