@@ -90,7 +90,8 @@ def deck(corner, code, sent, stop):
               "* 0.15 fF wire load), and with it the truncation error never shortens the step where the",
               "* sampler regenerates (doc/failures.rst)",
               ".options klu chgtol=1e-16",
-              f".tran 5p {stop:.6g} 0 3p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
+              "* a 3 ps maximum step stopped with 'timestep too small' at ss_cold and ff_cold (doc/failures.rst)",
+              f".tran 5p {stop:.6g} 0 2p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -262,16 +262,28 @@ clock path is then unpowered and the sampling clock is low, so the sampler and t
 have a defined state, and the lane converges through gmin stepping in about 40 s. The clock
 bench gives the same duty and phase error as before within 0.07 points and 0.0005 UI at tt.
 
-Selects moved by stale edges after load
----------------------------------------
+Selects moving after load release
+---------------------------------
 
-With the first-column clocks stopped under load, the lane at tt (presets 5 and 5, which are
-where the loop settles) moved both selects to 6 and 7 and back to 5 within 2.7 ns of load
-release, and two of those moves fell among the checked bits, which spread the sampling
-instant over 0.25 UI. For two updates after release the second columns held the edges of
-before load (here the state at the operating point), and the wants built from them agreed
-with each other. The first-column clocks now run under load, so both columns hold fresh
-edges when load is released, and the wants stay cleared under load as before.
+In the lane at tt, with presets 5 and 5, both selects moved after load was released at
+0.75 ns: the rising one to 6, 7, 6 and back to 5 by 3.4 ns, the falling one to 6 and back to
+5 by 2.65 ns. Two of those moves fall among the first checked bits, so the sampling instant
+spreads over 0.19 to 0.25 UI, though no bit is in error. With the first-column clocks stopped
+under load, the second columns held edges from before load for two updates after release,
+so the first-column clocks now run under load. The lane moved the selects the same way
+afterwards, so stale edges are not the cause, and the cause is not yet analysed. The moves
+are listed in signoff/pending.
+
+Lane with a 5 ps maximum step
+-----------------------------
+
+With the charge tolerance of 0.1 fC, a 5 ps maximum step passes the lane cut to 4 ns, but
+the whole lane at tt stopped with 'timestep too small' at 10.67 ns. With 3 ps, the whole lane
+passed at tt and ss_hot but stopped the same way at ss_cold (1.4486 ns, as the sampling
+clock fell) and at ff_cold (18.42 ns). At ss_cold the lane cut at 1.7 ns stopped at the same
+instant with 2.5 ps, and with 3 ps and a charge tolerance of 0.01 fC, and passed with 2 ps.
+No node was regenerating there, and the cause is not yet found. The lane runs with a 2 ps
+maximum step, at about a third more CPU time.
 
 Bound bench too short after the rebuild
 ---------------------------------------
