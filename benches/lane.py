@@ -90,7 +90,9 @@ def deck(corner, code, sent, stop):
               "* 0.15 fF wire load), and with it the truncation error never shortens the step where the",
               "* sampler regenerates (doc/failures.rst)",
               ".options klu chgtol=1e-16",
-              "* a 3 ps maximum step stopped with 'timestep too small' at ss_cold and ff_cold (doc/failures.rst)",
+              "* trapezoidal integration stopped with 'timestep too small' at ss_cold and ff_cold, with a 3 ps",
+              "* and with a 2 ps maximum step, where gear integration runs through (doc/failures.rst)",
+              ".options method=gear",
               f".tran 5p {stop:.6g} 0 2p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"

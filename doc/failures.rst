@@ -281,9 +281,11 @@ With the charge tolerance of 0.1 fC, a 5 ps maximum step passes the lane cut to 
 the whole lane at tt stopped with 'timestep too small' at 10.67 ns. With 3 ps, the whole lane
 passed at tt and ss_hot but stopped the same way at ss_cold (1.4486 ns, as the sampling
 clock fell) and at ff_cold (18.42 ns). At ss_cold the lane cut at 1.7 ns stopped at the same
-instant with 2.5 ps, and with 3 ps and a charge tolerance of 0.01 fC, and passed with 2 ps.
-No node was regenerating there, and the cause is not yet found. The lane runs with a 2 ps
-maximum step, at about a third more CPU time.
+instant with 2.5 ps, and with 3 ps and a charge tolerance of 0.01 fC, and passed with 2 ps,
+but the whole lane at ff_cold then stopped at 1.39 ns with 2 ps. No node was regenerating at
+the ss_cold instant, and the cause in the circuit is not found. With gear integration and a
+2 ps maximum step, both cut decks run through the instants where trapezoidal integration
+stopped, and the lane now uses them.
 
 Bound bench too short after the rebuild
 ---------------------------------------

@@ -18,8 +18,41 @@ II.B), scaled from 1 Gb/s to 8 Gb/s.
  50 ohm      14 dB at 4 GHz                               |                   ^ clk
                                                           +-- limiter -- din --+-- rising aligner --- ccr --+
                                                                          dinb -+-- falling aligner -- ccf --+-- interpolator -- cml_to_cmos
+                                                                               +-- pair controller (moves both, on rising din)
  bench phases ph7..ph0, 8 GHz -- phase_buffer x8 -- c7..c0 ---------------------^
 ```
+
+## Clock recovery
+
+Each aligner samples the eight phases on its own data edge with a first column of flops,
+whose masters regenerate during the data pulse, and samples that column again on rising din
+with a second column. One pair controller, clocked on rising din, reads both second columns
+at each aligner's pointer (an early and a late tap) and both one-hot pointers, all from
+registers of that clock, so it has a whole din period to decide. A pointer moves one step
+when two updates in a row want the same direction. A move that would put the pointers more
+than two steps apart is not taken. A refused rising move pushes the falling pointer one step
+towards it, and a refused falling move pushes nothing. The upper three bits of the 4-bit
+phase offset rotate both pointers, and its lowest bit advances the earlier rotated select
+(the falling one where they are equal), so the interpolator's inputs are never farther apart
+than the pointers.
+
+Each rotated select passes two latches in its own phase's domain. The first is open while
+the phase is low and regenerates while it is high, and the second is open while the phase
+and the one before it are both high, so a select changes only while the phase it gates is
+high. The old select is let go through its own first latch once a latch holds the new one,
+so for one period two adjacent phases are selected. Load holds both pointers at their
+presets and clears the wants.
+
+| part | transistors | plan's budget |
+|---|---|---|
+| aligner, each (circuits/aligner.sp) | 812 | 800 |
+| pair controller (circuits/aligner_pair.sp) | 242 | 150 |
+| whole lane (circuits/lane.sp) | 2171 | about 2000 |
+
+The counts are instances of the device wrappers in circuits/, counted through the
+hierarchy. The aligner is 12 over its budget since its pointer register gained a keeper in
+the master (32 devices), after the lane lost both pointers when din stayed high for seven
+bits against the deck's 10 Mohm shunts.
 
 ## Results
 
