@@ -88,10 +88,10 @@ def deck(corner, code, sent, stop):
               ".options rshunt=1e7 gmin=1e-10",
               "* the default charge tolerance (10 fC) is far above the charge of a lane node (0.1 fC on a",
               "* 0.15 fF wire load), and with it the truncation error never shortens the step where the",
-              "* sampler regenerates (doc/failures.rst)",
+              "* sampler regenerates",
               ".options klu chgtol=1e-16",
               "* trapezoidal integration stopped with 'timestep too small' at ss_cold and ff_cold, with a 3 ps",
-              "* and with a 2 ps maximum step, where gear integration runs through (doc/failures.rst)",
+              "* and with a 2 ps maximum step, where gear integration runs through",
               ".options method=gear",
               f".tran 5p {stop:.6g} 0 2p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]

@@ -149,7 +149,8 @@ for both aligners, and two select latches a phase.
        phase before are high. The old select is let go through its own first latch once a
        latch holds the rotated select.
      - aligner_step at every corner: no missing or extra edge, narrowest pulse 40 ps or
-       more, met
+       more, met. In the lane at ss_cold the sampling clock loses an edge about 0.1 ns after
+       a select move, so the handover is open at the interpolator (signoff/pending)
    * - R14
      - The sampling instant is set by an uncompensated clock-path latency.
      - serious
@@ -159,10 +160,11 @@ for both aligners, and two select latches a phase.
    * - R15
      - The lane cost about 65 CPU minutes a corner.
      - serious
-     - KLU, a 3 ps maximum step with a charge tolerance of 0.1 fC, bench phases without
-       breakpoints, the channel's pure delay left out, and smaller aligners. The 5 ps step
-       failure was in the sampler's regeneration, where the default charge tolerance let the
-       step run past it.
+     - KLU, gear integration with a 2 ps maximum step and a charge tolerance of 0.1 fC,
+       bench phases without breakpoints, the channel's pure delay left out, and smaller
+       aligners. The 5 ps step failure was in the sampler's regeneration, where the default
+       charge tolerance let the step run past it. Trapezoidal integration still stopped at
+       ss_cold and ff_cold with 2 and 3 ps steps, and the cause in the circuit is not found.
      - lane_cpu_s printed by the lane bench at every corner
    * - R16
      - CTLE boost spread and gain above Nyquist.

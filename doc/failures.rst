@@ -302,3 +302,15 @@ so the walk to the bound takes more updates than the window allowed. The deadloc
 runs 500 ps longer and the bound case 1 ns longer, with the window from 5.6 to 7.1 ns. The
 deadlock start then releases and the bound case makes no select change in the window at all
 four corners.
+
+Sampling clock edges lost after select moves at ss_cold
+-------------------------------------------------------
+
+The lane at ss_cold (gear integration, 2 ps maximum step) counted 37 errors in 127 bits. Both
+selects moved between 5 and 6 all through the run, and the sampling clock lost an edge (a
+period of 238 to 240 ps) at 3.03, 3.52, 9.52 and 14.77 ns, each about 0.1 ns after a select
+move, so the divider slipped a bit each time. In the step bench at ss_cold the composed
+clocks keep exactly one rising edge a period through every move, so the edge is lost after
+them, in the interpolator or the converter, which see one composed clock with a high pulse
+shortened to about 50 ps for the period in which two adjacent phases are selected. The
+first lane had no error at ss_cold. Not mended yet.

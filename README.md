@@ -58,19 +58,31 @@ bits against the deck's 10 Mohm shunts.
 
 Every figure names the run that made it. "Schematic" means the transistor netlists of
 circuits/ in ngspice; no layout exists, and wire loads are estimated (0.15 fF per net,
-1 fF per phase net).
+1 fF per phase net). The run below is `bash .ci/run` on a clean clone of commit c23f9ce with
+an empty HOME (`signoff run signoff/lane.toml`, schematic, 8 cores).
 
-Whole lane, PRBS7 through the channel with 16 settling bits and 127 checked bits, from
-`signoff run signoff/lane.toml` (schematic, codes from tests/cases/lane_codes.toml, phase
-offset 0). The eye is the CTLE output's, over 123 bits. The sampling instant is the mean
-of the sampling clock's rising edges from the eye centre.
+Whole lane, PRBS7 through the channel with 16 settling bits and 127 checked bits, codes from
+tests/cases/lane_codes.toml (phase offset 0, presets 5 and 5). The eye is the CTLE output's,
+over 122 bits. The sampling instant is the mean of the sampling clock's rising edges from the
+eye centre, and its spread the distance between the earliest and the latest. The selects are
+the pointers at the end of the run.
 
-| corner | errors | bits checked | eye height (mVppd) | eye width (UI) | width at +-13 mV (UI) | energy (pJ/bit) | selects (rising, falling) | sampling instant (UI) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 127 | 190.1 | 0.900 | 0.860 | 0.258 | 5, 5 | -0.34 |
-| ss_hot | 0 | 127 | 222.0 | 0.881 | 0.842 | 0.205 | 5, 6 | +0.23 |
-| ss_cold | 0 | 127 | 222.2 | 0.862 | 0.831 | 0.195 | 5, 5 | +0.20 |
-| ff_cold | 0 | 127 | 151.4 | 0.923 | 0.869 | 0.343 | 5, 4 | +0.41 |
+| corner | errors | bits checked | eye height (mVppd) | eye width (UI) | width at +-13 mV (UI) | energy (pJ/bit) | selects (rising, falling) | sampling instant (UI) | spread (UI) | lane CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 127 | 189.9 | 0.899 | 0.859 | 0.248 | 5, 5 | -0.34 | 0.19 | 2099 |
+| ss_hot | 0 | 127 | 221.7 | 0.880 | 0.841 | 0.197 | 6, 6 | +0.22 | 0.15 | 1542 |
+| ss_cold | 37 | 127 | 222.5 | 0.861 | 0.830 | 0.185 | 5, 6 | +0.22 | 0.20 | 2034 |
+| ff_cold | 0 | 127 | 152.1 | 0.923 | 0.869 | 0.331 | 5, 5 | about +0.45 | see below | 2583 |
+
+At ss_cold the sampling clock lost an edge about 0.1 ns after four of the select moves, and
+the divider slipped a bit each time (Design failures, on the edges lost after select moves);
+the first lane had no error at any corner. After load is released the selects move away from
+their presets and back (at tt: rising 6, 7, 6, 5 and falling 6, 5 by 3.4 ns), and at ss_hot and
+ss_cold the rising select keeps moving between 5, 6 and 7 through the run, which makes the
+spread. At ff_cold the instants sit about 0.45 UI after the eye centre, at the eye's edge,
+and some of them wrap to -0.5 UI, so the printed spread (1.0 UI) and mean (+0.39 UI) are not
+meaningful there; the eye plot shows them. The CPU seconds are those of each corner's ngspice
+run while the whole sign-off shared the machine's 8 cores.
 
 doc/lane_eye.png shows the CTLE-output eye of each corner over the same bits, with the
 sampling clock's rising edges folded onto it in red. benches/plot_eye.py drew it from the
@@ -80,35 +92,32 @@ Block figures from the same run (schematic):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| sampling clock duty (%), worst held case | 51.04 | 51.64 | 51.50 | 51.67 | clock |
-| interpolator phase error (UI), worst case | 0.020 | 0.019 | 0.018 | 0.007 | clock |
+| sampling clock duty (%), worst held case | 51.06 | 51.53 | 51.43 | 51.68 | clock |
+| interpolator phase error (UI), worst case | 0.022 | 0.020 | 0.016 | 0.008 | clock |
+| narrowest composed-clock pulse while the selects step (ps) | 50.7 | 53.5 | 51.5 | 49.7 | aligner_step |
+| largest select separation (steps); deadlock start released | 2; yes | 2; yes | 2; yes | 2; yes | aligner_bound |
+| first-column flop settling after din (ps) | 27.3 | 44.4 | 37.7 | 24.0 | aligner_flop |
 | sampler offset after trim (mV), worst of 25 seeds | 2.40 | 2.09 | 2.44 | 2.52 | offset |
-| termination at code 16, R_diff (ohm) | 96.9 | 118.0 | 116.8 | 77.0 | term_ac |
 | return loss at code 16, 100 MHz to 4 GHz (dB) | 18.3 | 15.0 | 15.2 | 16.2 | term_ac |
 | CTLE peaking at 4 GHz over DC, stage 1 (dB) | 7.87 | 7.51 | 8.61 | 6.36 | ctle_ac |
 | CTLE output common mode (V) | 0.456 | 0.428 | 0.441 | 0.480 | frontend_op |
-| first-column flop settling after din (ps) | 26.0 | 37.1 | 42.9 | 21.4 | aligner_flop |
 
 The channel's SDD21 at 4 GHz is 14.00 dB with both pads (doc/channel_loss.png, made by
 channel/plot_loss.py from an ngspice ac run of the channel model). No figure comes from the
 budget model yet, because it is not built.
 
-With every wire load doubled, the worst interpolator phase error is 0.026 UI (ss_hot) and the
-worst duty 51.8% (clock bench at wire_scale 2, same run).
+With every wire load doubled, the clock bench of that run reads a worst phase error of
+0.058 UI and a worst duty of 40.8%, both at ss_hot. Those worst cases follow a two-step jump
+of a preset in the bench's sequence, and the same cases read 0.021 UI and 48.5% at ss_hot when
+each was measured after its own operating point (`signoff sim` of the earlier deck), so the
+bench's figure at doubled wires is not yet trusted (signoff/pending).
 
-Open items are listed in signoff/pending. Among them, the aligner's own benches still fail
-three cases: a select step loses one composed-clock edge at tt and ff_cold, the separation
-reaches three steps for an instant, and the deadlock start of the second review does not
-release at tt. The aligner samples the phases with one column of master-slave flops, not
-the two columns of the specification.
-
-The lane at tt took 1158 CPU seconds, about 19 CPU minutes (lane_cpu_s from
-`signoff sim signoff/lane.toml lane --corner tt`, on a shared machine; an earlier run of the
-same deck took 1022 s). It simulates 19.6 ns with KLU, a maximum step of 3 ps with a charge
-tolerance of 0.1 fC, bench phases without breakpoints, and the channel's 2 ns delay left out.
-The same run's figures at tt equal the table's row within 0.2 mV and 0.02 UI. With 1 ps steps
-the lane cost about 65 CPU minutes a corner. The other corners and a whole `signoff run` have
-not been timed with these settings.
+The lane simulates 19.6 ns with KLU, gear integration with a maximum step of 2 ps and a
+charge tolerance of 0.1 fC, bench phases without breakpoints, and the channel's 2 ns delay
+left out. The whole `.ci/run` took 45 minutes (2654 s in `signoff run`) on 8 cores. It ended
+SIGNOFF FAIL on one item, prbs_errors at ss_cold. That row has since been listed in
+signoff/pending as a regression, so the same run would end SIGNOFF OPEN; the whole run was not
+repeated after that change. Open items are listed in signoff/pending.
 
 The lane is noiseless, as ngspice devices are in transient, so a clean count proves the
 bits that were checked and no error rate.
