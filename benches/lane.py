@@ -18,7 +18,7 @@ UI = 125e-12
 STEP = UI / 8
 LEAD = 0.25e-9
 # the channel's pure delay (2 ns, the lossless line of channel/channel.sp) shifts every bit alike,
-# so the deck takes the channel without it and the data reaches the pads right after the lead-in
+# so the deck takes the channel without it and the data reaches the pads right after LEAD
 RELEASE = 0.75e-9
 SETTLE_BITS = 16
 CHECKED_BITS = 127
