@@ -5,8 +5,9 @@ sampling clock duty and interpolator phase with held selects
 .include reference/clock_demux.sp
 
 * held select cases, one after another: the first runs to 1.2 ns and each of the others for 1 ns;
-* as rising and falling phase numbers and the lowest offset bit they are 3 3 0, 4 3 0, 5 3 0,
-* 3 4 0, 3 5 0, 3 5 1 and 5 3 1, so the last two put the earlier select a step further with the
+* as rising and falling phase numbers and the lowest offset bit they are 3 3 0, 3 4 0, 3 5 0,
+* 3 5 1, 3 4 0, 4 3 0, 5 3 0 and 5 3 1, an order in which no rotated select moves more than a
+* step, and the two with the lowest bit set put the earlier select a step further with the
 * pair two apart
 
 * supplies, one source for each group to read its current; the clock supplies ramp up from zero,
@@ -54,23 +55,23 @@ rload code_high load 1k
 roff3 code_low off3 1k
 roff2 code_low off2 1k
 roff1 code_low off1 1k
-voffzero offzero 0 pwl(0 0 5180p 0 5200p {vdd})
+voffzero offzero 0 pwl(0 0 3180p 0 3200p {vdd} 4180p {vdd} 4200p 0 7180p 0 7200p {vdd})
 roff0 offzero off0 1k
 
 * preset selects
 vprer7 presetr7 0 0
 vprer6 presetr6 0 0
-vprer5 presetr5 0 pwl(0 0 2180p 0 2200p {vdd} 3180p {vdd} 3200p 0 6180p 0 6200p {vdd})
-vprer4 presetr4 0 pwl(0 0 1180p 0 1200p {vdd} 2180p {vdd} 2200p 0)
-vprer3 presetr3 0 pwl(0 {vdd} 1180p {vdd} 1200p 0 3180p 0 3200p {vdd} 6180p {vdd} 6200p 0)
+vprer5 presetr5 0 pwl(0 0 6180p 0 6200p {vdd})
+vprer4 presetr4 0 pwl(0 0 5180p 0 5200p {vdd} 6180p {vdd} 6200p 0)
+vprer3 presetr3 0 pwl(0 {vdd} 5180p {vdd} 5200p 0)
 vprer2 presetr2 0 0
 vprer1 presetr1 0 0
 vprer0 presetr0 0 0
 vpref7 presetf7 0 0
 vpref6 presetf6 0 0
-vpref5 presetf5 0 pwl(0 0 4180p 0 4200p {vdd} 6180p {vdd} 6200p 0)
-vpref4 presetf4 0 pwl(0 0 3180p 0 3200p {vdd} 4180p {vdd} 4200p 0)
-vpref3 presetf3 0 pwl(0 {vdd} 3180p {vdd} 3200p 0 6180p 0 6200p {vdd})
+vpref5 presetf5 0 pwl(0 0 2180p 0 2200p {vdd} 4180p {vdd} 4200p 0)
+vpref4 presetf4 0 pwl(0 0 1180p 0 1200p {vdd} 2180p {vdd} 2200p 0 4180p 0 4200p {vdd} 5180p {vdd} 5200p 0)
+vpref3 presetf3 0 pwl(0 {vdd} 1180p {vdd} 1200p 0 5180p 0 5200p {vdd})
 vpref2 presetf2 0 0
 vpref1 presetf1 0 0
 vpref0 presetf0 0 0
@@ -151,13 +152,13 @@ cw19 db 0 {0.15f*wire_scale}
 
 .control
 set num_threads=1
-tran 2p 7.2n 0 2p
+tran 2p 8.2n 0 2p
 
 * each case is measured from 0.7 ns after its start, once the converter's bias has settled
-set starts = ( 0.9n 1.9n 2.9n 3.9n 4.9n 5.9n 6.9n )
-set risings = ( 3 4 5 3 3 3 5 )
-set fallings = ( 3 3 3 4 5 5 3 )
-set odds = ( 0 0 0 0 0 1 1 )
+set starts = ( 0.9n 1.9n 2.9n 3.9n 4.9n 5.9n 6.9n 7.9n )
+set risings = ( 3 3 3 3 3 4 5 5 )
+set fallings = ( 3 4 5 5 4 3 3 3 )
+set odds = ( 0 0 0 1 0 0 0 1 )
 let step = 125p
 let last = length(time) - 1
 let supply = v(vdd_clock)[last]

@@ -110,7 +110,11 @@ With every wire load doubled, the clock bench of that run reads a worst phase er
 0.058 UI and a worst duty of 40.8%, both at ss_hot. Those worst cases follow a two-step jump
 of a preset in the bench's sequence, and the same cases read 0.021 UI and 48.5% at ss_hot when
 each was measured after its own operating point (`signoff sim` of the earlier deck), so the
-bench's figure at doubled wires is not yet trusted (signoff/pending).
+bench's figure at doubled wires is not yet trusted (signoff/pending). The bench has since
+been reordered so that no rotated select moves more than a step between cases, and at ss_hot
+(`signoff sim signoff/lane.toml clock --corner ss_hot`, schematic) it then read the same
+figures at the normal wire loads and 0.029 UI and 47.3% at doubled wires; the other corners
+have not been run with that order.
 
 The lane simulates 19.6 ns with KLU, gear integration with a maximum step of 2 ps and a
 charge tolerance of 0.1 fC, bench phases without breakpoints, and the channel's 2 ns delay
