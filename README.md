@@ -111,10 +111,11 @@ With every wire load doubled, the clock bench of that run reads a worst phase er
 of a preset in the bench's sequence, and the same cases read 0.021 UI and 48.5% at ss_hot when
 each was measured after its own operating point (`signoff sim` of the earlier deck), so the
 bench's figure at doubled wires is not yet trusted (signoff/pending). The bench has since
-been reordered so that no rotated select moves more than a step between cases, and at ss_hot
-(`signoff sim signoff/lane.toml clock --corner ss_hot`, schematic) it then read the same
-figures at the normal wire loads and 0.029 UI and 47.3% at doubled wires; the other corners
-have not been run with that order.
+been reordered so that no rotated select moves more than a step between cases. With that
+order (`signoff sim signoff/lane.toml clock` at each corner, schematic) it read the same
+worst figures at the normal wire loads at every corner, and a worst phase error of 0.019,
+0.029, 0.028 and 0.012 UI at doubled wires (tt, ss_hot, ss_cold, ff_cold), with 47.3% duty at
+ss_hot.
 
 The lane simulates 19.6 ns with KLU, gear integration with a maximum step of 2 ps and a
 charge tolerance of 0.1 fC, bench phases without breakpoints, and the channel's 2 ns delay
