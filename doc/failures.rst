@@ -314,3 +314,24 @@ clocks keep exactly one rising edge a period through every move, so the edge is 
 them, in the interpolator or the converter, which see one composed clock with a high pulse
 shortened to about 50 ps for the period in which two adjacent phases are selected. The
 first lane had no error at ss_cold. Not mended yet.
+
+Pointers lost when din stayed high
+----------------------------------
+
+In the lane at tt both pointers went empty at 18.2 ns, at the end of the longest run of ones,
+and stayed empty; the held select latches kept the last selects, so no bit was lost. The
+pointer register's master was dynamic, and over 875 ps the deck's 10 Mohm shunt had drained it
+below the inverter's threshold while the open slave followed it. A din that stops high on an
+idle line would do the same without the shunt. The master now has a clocked keeper (32
+devices an aligner).
+
+Clock bench cases after a two-step jump
+---------------------------------------
+
+Taking the clock bench's seven cases in one run, with each case measured 0.7 ns after its
+presets switched, gave the per-case figures at the normal wire loads, but with the wire loads
+doubled the two cases that followed a two-step preset jump read 41 to 43% duty and 0.055 to
+0.058 UI at ss, against 48.5% and 0.021 UI when each case had its own operating point. The
+cases now come in an order in which no rotated select moves more than a step, which gives
+0.012 to 0.029 UI at doubled wires over the corners; at ss_hot one case still reads 47.3% duty,
+so the settling at doubled wires stays listed in signoff/pending.
