@@ -2,7 +2,6 @@ sampling clock duty and interpolator phase with held selects
 
 .include ../circuits/aligner.sp
 .include ../circuits/aligners.sp
-.include reference/clock_demux.sp
 
 * held select cases, one after another: the first runs to 1.2 ns and each of the others for 1 ns;
 * as rising and falling phase numbers and the lowest offset bit they are 3 3 0, 3 4 0, 3 5 0,
@@ -119,7 +118,11 @@ rtrim2 code_low trim2 1k
 rtrim1 code_low trim1 1k
 rtrim0 code_low trim0 1k
 xsampler datap datan clk d db trim5 trim4 trim3 trim2 trim1 trim0 vdd_receiver 0 sampler
-xdemux d clk q3 q2 q1 q0 clk2g vdd_receiver 0 clock_demux
+
+* the divider is released at 0.75 ns, as load releases it in the lane
+vreset reset_source 0 pwl(0 {vdd} 750p {vdd} 770p 0)
+rreset reset_source reset 1k
+xdemux d clk q3 q2 q1 q0 clk2g reset vdd_receiver 0 demux
 
 * wire loads
 cw1 c7 0 {1f*wire_scale}
@@ -141,9 +144,15 @@ cw16 clkb 0 {1f*wire_scale}
 cw17 bias_interp 0 {0.15f*wire_scale}
 cw18 d 0 {0.15f*wire_scale}
 cw19 db 0 {0.15f*wire_scale}
+cw20 q3 0 {2f*wire_scale}
+cw21 q2 0 {2f*wire_scale}
+cw22 q1 0 {2f*wire_scale}
+cw23 q0 0 {2f*wire_scale}
+cw24 clk2g 0 {1f*wire_scale}
 
-* the converter's self-biased stage and the aligner keepers leave no isolated operating point, so
-* every node gets 10 Mohm to ground; that moves no bias by more than a few millivolts
+* the aligners find no operating point unless every node has a path to ground, whether their
+* supply ramps up or stands at vdd from the start, so every node gets 10 Mohm. The converter and
+* the divider converge without it.
 .options rshunt=1e7
 
 * KLU, and a charge tolerance near the charge of a wire load so the truncation error sets the

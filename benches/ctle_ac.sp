@@ -16,6 +16,13 @@ rterm1 0 term1 1k
 rterm0 0 term0 1k
 rcal 0 cal_en 1k
 
+* degeneration trim, the code that training sets at this corner's resistor and capacitor spread
+.param ctle_trim={rscale > 1.1 ? 0 : rscale < 0.9 ? 3 : 1}
+vctrim1 ctrim1_source 0 {vdd*floor(ctle_trim/2)}
+vctrim0 ctrim0_source 0 {vdd*(ctle_trim-2*floor(ctle_trim/2))}
+rctrim1 ctrim1_source ctrim1 1k
+rctrim0 ctrim0_source ctrim0 1k
+
 * differential source, 50 ohm a leg
 vsourcep sourcep 0 dc 0 ac 0.5
 vsourcen sourcen 0 dc 0 ac -0.5
@@ -26,8 +33,8 @@ ccouplen boardn padn 100n
 
 * front end
 xterm padp padn inp inn term4 term3 term2 term1 term0 vdd 0 rx_term
-xctle1 inp inn cal_en midp midn bias_ctle vdd 0 ctle
-xctle2 midp midn 0 outp outn bias_ctle vdd 0 ctle
+xctle1 inp inn cal_en midp midn bias_ctle ctrim1 ctrim0 vdd 0 ctle
+xctle2 midp midn 0 outp outn bias_ctle ctrim1 ctrim0 vdd 0 ctle
 xlimiter outp outn din dinb vdd 0 limiter
 
 * sampler input pair and aligner din inputs
@@ -46,6 +53,8 @@ cw6 outn 0 {0.15f*wire_scale}
 cw7 din 0 {1f*wire_scale}
 cw8 dinb 0 {1f*wire_scale}
 cw9 bias_ctle 0 {0.15f*wire_scale}
+
+.meas ac ctle_trim_code param='ctle_trim'
 
 .control
 set num_threads=1
@@ -81,7 +90,12 @@ let peak_ghz = sqrt(peak_rise_hz*peak_fall_hz)/1e9
 let stage1_max_peaking_db = top1 - stage1_dc_db
 let stage2_max_peaking_db = top2 - stage2_dc_db
 let both_max_peaking_db = top - both_dc_db
+* chain gain above 4 ghz over its 4 ghz value; the range starts at 4 ghz, so only interpolation
+* can make it negative
+meas ac chain_top_above max chain from=4g to=50g
+let above_4g_db = abs(chain_top_above - chain_4g)
 print stage1_dc_db stage2_dc_db both_dc_db stage1_peaking_db stage2_peaking_db both_peaking_db
+print above_4g_db
 print stage1_peak_ghz stage2_peak_ghz peak_ghz stage1_max_peaking_db stage2_max_peaking_db both_max_peaking_db
 .endc
 

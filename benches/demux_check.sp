@@ -80,7 +80,11 @@ rb1 trim1 0 1k
 rb0 trim0 0 1k
 
 xsampler inp inn clk d db trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 sampler
-xdemux d clk q3 q2 q1 q0 clk2g vddd 0 demux
+
+* divider reset, released 30 ps before a rising clock edge
+vrst rst_source 0 pwl(0 {vdd} 690p {vdd} 710p 0)
+rrst rst_source rst 1k
+xdemux d clk q3 q2 q1 q0 clk2g rst vddd 0 demux
 
 * loads
 cwd d 0 {0.15f*wire_scale}
@@ -114,18 +118,41 @@ let second = 0
 let values = 0*vector(64)
 let tfall = 0*vector(16)
 let pwr = 0
+let high = 0
+let low = 0
+let released = 0
+let first = 0
+let falls = 0
 
 tran 1p 8.2n
 let vddv = v(vddd)[0]
 meas tran pwr avg i(vdmx) from=1.2n to=8.2n
 let pwr = -pwr*vddv
 
-* nibbles at the falling edges of clk2g after the first 1.2 ns; each bit must also hold from
-* 50 ps after the rising edge of clk2g to 10 ps before the next one
+* divider held by rst, then two falling clk edges to the first rising edge of clk2g: the
+* counter leaves its reset state at the first and clk2g rises at the second
+meas tran high max v(clk2g) from=50p to=690p
+meas tran low min v(clk2g) from=50p to=690p
+meas tran released when v(rst)=vddv/2 fall=1
+meas tran first when v(clk2g)=vddv/2 rise=1
 let n = 1
-while n lt 16
+while n lt 12
+  meas tran tf when v(clk)=vddv/2 fall=$&n
+  if tf gt released
+    if tf lt first
+      let falls = falls + 1
+    end
+  end
+  let n = n + 1
+end
+
+* nibbles at the falling edges of clk2g after the first 1.3 ns, once the capture flops hold
+* bits taken after the release; each bit must also hold from 50 ps after the rising edge of
+* clk2g to 10 ps before the next one
+let n = 1
+while n lt 15
   meas tran tf when v(clk2g)=vddv/2 fall=$&n
-  if tf gt 1.2e-9
+  if tf gt 1.3e-9
     if tf lt 7.95e-9
       let tfall[nfall] = tf
       let k = 0
@@ -174,7 +201,8 @@ while n lt 16
   let n = n + 1
 end
 
-* the divider starts in any state, so every bit alignment is tried and the best one is judged
+* the bit alignment depends on where rst falls against the data, so every lag is tried and the
+* best one is judged
 let lag = 0
 while lag lt 8
   let n = 0
@@ -200,8 +228,10 @@ let best = vecmin(errors)
 let demux_errors = best + unstable
 let demux_bits = 4*nfall
 let demux_power_uw = 1e6*pwr
+let reset_swing_mv = 1000*(high - low)
+let release_falls = falls
 echo errors by lag $&errors
-print demux_errors demux_bits demux_power_uw
+print demux_errors demux_bits demux_power_uw reset_swing_mv release_falls
 .endc
 
 .end

@@ -4,6 +4,7 @@
 import os
 import pathlib
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -22,7 +23,14 @@ EARLIEST, LATEST = 1.8e-9, 3.2e-9
 INNER = 0.013
 
 
-def deck(sent, stop):
+def ctle_trim(corner):
+    table = tomllib.loads((ROOT / "tests/cases/lane_codes.toml").read_text())
+    if "ctle_trim" not in table.get(corner, {}):
+        raise SystemExit(f"frontend_eye: tests/cases/lane_codes.toml has no ctle_trim for corner {corner}")
+    return table[corner]["ctle_trim"]
+
+
+def deck(sent, stop, trim):
     code = [(TERM_CODE >> bit) & 1 for bit in range(4, -1, -1)]
     lines = ["front end eye through the channel",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -36,13 +44,16 @@ def deck(sent, stop):
              "rcal 0 cal_en 1k"]
     for bit, level in zip(range(4, -1, -1), code):
         lines += [f"vterm{bit} term{bit}_source 0 {{{level}*vdd}}", f"rterm{bit} term{bit}_source term{bit} 1k"]
+    for bit in (1, 0):
+        level = (trim >> bit) & 1
+        lines += [f"vctrim{bit} ctrim{bit}_source 0 {{{level}*vdd}}", f"rctrim{bit} ctrim{bit}_source ctrim{bit} 1k"]
     lines += ["",
               "* channel and front end",
               "xchannel txp txn padp padn channel",
               "xterm padp padn inp inn term4 term3 term2 term1 term0 vdd 0 rx_term",
               "xbias vref bias_ctle bias_interp vdd 0 bias",
-              "xctle1 inp inn cal_en midp midn bias_ctle vdd 0 ctle",
-              "xctle2 midp midn 0 outp outn bias_ctle vdd 0 ctle",
+              "xctle1 inp inn cal_en midp midn bias_ctle ctrim1 ctrim0 vdd 0 ctle",
+              "xctle2 midp midn 0 outp outn bias_ctle ctrim1 ctrim0 vdd 0 ctle",
               "xlimiter outp outn din dinb vdd 0 limiter",
               "",
               "* sampler input pair, aligner din inputs and interpolator tails",
@@ -65,7 +76,8 @@ def main():
     count = SETTLE_BITS + CHECKED_BITS + TAIL_BITS
     sent = tx.prbs7(count)
     stop = LEAD + count * UI
-    data = spice.simulate(deck(sent, stop), "eye")
+    trim = ctle_trim(os.environ.get("SIGNOFF_CORNER", "tt"))
+    data = spice.simulate(deck(sent, stop, trim), "eye")
     time = data["time"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     first, last = SETTLE_BITS, SETTLE_BITS + CHECKED_BITS - 1
@@ -92,6 +104,7 @@ def main():
     print(f"energy_pj_per_bit = {spent:.4f}")
     print(f"checked_bits = {CHECKED_BITS}")
     print(f"term_code = {TERM_CODE}")
+    print(f"ctle_trim = {trim}")
 
 
 if __name__ == "__main__":

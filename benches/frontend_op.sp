@@ -18,6 +18,13 @@ rterm1 0 term1 1k
 rterm0 0 term0 1k
 rcal 0 cal_en 1k
 
+* degeneration trim, the code that training sets at this corner's resistor and capacitor spread
+.param ctle_trim={rscale > 1.1 ? 0 : rscale < 0.9 ? 3 : 1}
+vctrim1 ctrim1_source 0 {vdd*floor(ctle_trim/2)}
+vctrim0 ctrim0_source 0 {vdd*(ctle_trim-2*floor(ctle_trim/2))}
+rctrim1 ctrim1_source ctrim1 1k
+rctrim0 ctrim0_source ctrim0 1k
+
 * 20 mvppd at the pads, 50 ohm source and board coupling
 vsourcep sourcep 0 sin(0 10m 2g 0 0 0)
 vsourcen sourcen 0 sin(0 10m 2g 0 0 180)
@@ -29,8 +36,8 @@ ccouplen boardn padn 100n
 * front end
 xterm padp padn inp inn term4 term3 term2 term1 term0 vdd_term 0 rx_term
 xbias vref bias_ctle bias_interp vdd_bias 0 bias
-xctle1 inp inn cal_en midp midn bias_ctle vdd_ctle1 0 ctle
-xctle2 midp midn 0 outp outn bias_ctle vdd_ctle2 0 ctle
+xctle1 inp inn cal_en midp midn bias_ctle ctrim1 ctrim0 vdd_ctle1 0 ctle
+xctle2 midp midn 0 outp outn bias_ctle ctrim1 ctrim0 vdd_ctle2 0 ctle
 xlimiter outp outn din dinb vdd_limiter 0 limiter
 
 * sampler input pair and aligner din inputs
@@ -92,5 +99,7 @@ cw10 bias_interp 0 {0.15f*wire_scale}
 .meas tran din_duty_pct param='100*(din_mean_v-din_low_v)/(din_high_v-din_low_v)'
 .meas tran limiter_offset_mv param='1e3*abs(limiter_bias_v-limiter_first_v)'
 .meas tran interp_ua_per_fin param='interp_ua/4'
+.meas tran ctle_trim_code param='ctle_trim'
+.meas tran ctle1_load_drop_v param='vdd-ctle1_cm_v'
 .meas tran ctle_load_drop_v param='vdd-ctle2_cm_v'
 .end

@@ -1,18 +1,19 @@
-#!/usr/bin/env python3
-"""The whole receive lane on transistors: PRBS7 from the transmitter model through the channel to the demux nibbles."""
-
 import math
 import os
 import pathlib
+import re
 import resource
 import sys
 import tomllib
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import tx  # noqa: E402
-from modalyn import bits, energy, eye, spice, waveform  # noqa: E402
+from modalyn import bits, energy, spice, waveform  # noqa: E402
+from model import timing, voltage  # noqa: E402
 
 UI = 125e-12
 STEP = UI / 8
@@ -46,8 +47,9 @@ def bus(prefix, value, width):
     return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width - 1, -1, -1)]
 
 
-def deck(corner, code, sent, stop):
+def deck(corner, code, sent, stop, solver=0):
     static = [("cal_en", 0), *bus("term", code["term"], 5), *bus("trim", code["trim"], 6), *bus("off", code["offset"], 4),
+              *bus("ctrim", code["ctle_trim"], 2),
               *bus("prer", 1 << code["preset_rising"], 8), *bus("pref", 1 << code["preset_falling"], 8)]
     lines = [f"lane at {corner}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -84,18 +86,25 @@ def deck(corner, code, sent, stop):
     lines += ["", "xchannel txp txn padp padn channel_undelayed", "xlane " + " ".join(ports) + " lane",
               *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),
               "* the divider clocked by a self-biased converter has no isolated operating point, so every node",
-              "* gets 10 Mohm to ground and every device 100 pS of gmin",
-              ".options rshunt=1e7 gmin=1e-10",
+              "* gets 1 Gohm to ground; 100 pS of gmin on every device (the first lane's setting) stopped",
+              "* the run with 'timestep too small' at the first sampling-clock fall after 1.4 ns at ss_cold",
+              ".options rshunt=1e9",
               "* the default charge tolerance (10 fC) is far above the charge of a lane node (0.1 fC on a",
               "* 0.15 fF wire load), and with it the truncation error never shortens the step where the",
               "* sampler regenerates",
               ".options klu chgtol=1e-16",
-              "* trapezoidal integration stopped with 'timestep too small' at ss_cold and ff_cold, with a 3 ps",
-              "* and with a 2 ps maximum step, where gear integration runs through",
-              ".options method=gear",
-              f".tran 5p {stop:.6g} 0 2p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
+              *SOLVERS[solver][0], SOLVERS[solver][1].format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# integration settings, fastest first. Each has stopped with 'timestep too small' on some corner and
+# circuit revision at a point where another ran through (doc/failures.rst), so a run that stops
+# is taken again with the next one; trapezoidal integration with a 2 ps step runs about 1.8 times as
+# fast as gear
+SOLVERS = [([".options method=trap xmu=0.3"], ".tran 5p {stop:.6g} 0 3p"),
+           ([".options method=trap xmu=0.3"], ".tran 5p {stop:.6g} 0 2p"),
+           ([".options method=gear"], ".tran 5p {stop:.6g} 0 2p")]
 
 
 def window():
@@ -113,19 +122,47 @@ def transmitted(stop):
 
 def sampling_phase(time, clock, level, delay, check_from):
     """Rising sampling-clock edges over the checked bits, in UI from the eye centre."""
-    strobes = waveform.crossings(time, clock, level, "rise")
-    strobes = strobes[(strobes > check_from) & (strobes < check_from + CHECKED_BITS * UI)]
+    strobes = sampling_edges(time, clock, level, check_from)
     return ((strobes - LEAD - delay) / UI + 0.5) % 1.0 - 0.5
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    code = codes(corner)
+def sampling_edges(time, clock, level, check_from):
+    strobes = waveform.crossings(time, clock, level, "rise")
+    return strobes[(strobes > check_from) & (strobes < check_from + CHECKED_BITS * UI)]
+
+
+def eye_bounds(time, vdiff, sent, first, last):
+    """Opening of the CTLE-output eye against the delay from each bit's start, and its boundaries at
+    zero and at plus and minus 13 mV, by the model's own definitions."""
+    delays = np.arange(EARLIEST, LATEST + 0.5e-12, 1e-12)
+    bits_checked = np.arange(first, last + 1)
+    instants = LEAD + bits_checked[np.newaxis, :] * UI + delays[:, np.newaxis]
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError("the eye window falls outside the lane record")
+    values = np.interp(instants, time, vdiff)
+    ones = np.asarray(sent)[bits_checked] == 1
+    opening = values[:, ones].min(axis=1) - values[:, ~ones].max(axis=1)
+    return voltage.summary(delays, opening, UI)
+
+
+def run(corner, vdd, code, alters=()):
+    """One transistor lane run at the given codes, with the mismatch alters applied before it."""
     check_from, stop, first, last = window()
     sent = transmitted(stop)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data = spice.simulate(deck(corner, code, sent, stop), "lane")
+    stopped = 0.0
+    for solver in range(len(SOLVERS)):
+        text = deck(corner, code, sent, stop, solver)
+        if alters:
+            text = text.replace("\nrun\n", "\n" + "\n".join(alters) + "\nrun\n", 1)
+        try:
+            data = spice.simulate(text, "lane")
+            break
+        except SystemExit as failure:
+            found = re.search(r"timestep too small; time = ([0-9.eE+-]+)", str(failure), re.IGNORECASE)
+            if not found or solver == len(SOLVERS) - 1:
+                raise
+            stopped = float(found.group(1))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     time = data["time"]
@@ -136,16 +173,17 @@ def main():
     received = bits.nibble_bits(time[late], nibbles, data["v(clk2g)"][late], vdd / 2)
     result = bits.compare(received, sent, 0, CHECKED_BITS)
 
-    # eye at the ctle output
+    # eye at the ctle output, and the sampling edges against its plus and minus 13 mV boundaries
     vdiff = data["v(xlane.outp)"] - data["v(xlane.outn)"]
-    span = (vdiff, sent, LEAD, UI, EARLIEST, LATEST, first, last)
-    opening = eye.eye(time, *span)
-    inner = eye.eye(time, *span, threshold=0.013)
-
-    # sampling instant against the eye centre
-    placement = sampling_phase(time, data["v(xlane.clk)"], vdd / 2, opening["delay"], check_from)
-    if not len(placement):
+    opening = eye_bounds(time, vdiff, sent, first, last)
+    strobes = sampling_edges(time, data["v(xlane.clk)"], vdd / 2, check_from)
+    if not len(strobes):
         raise SystemExit("lane: the sampling clock has no rising edge in the checked window")
+    placement = timing.placement(strobes - LEAD, opening["delay"], UI)
+    if opening["open_13mv"]:
+        margin = timing.sampling_margin(strobes - LEAD, opening["left_13mv"], opening["right_13mv"], UI)
+    else:
+        margin = -np.inf
 
     # energy over the checked bits
     checked = (check_from, check_from + CHECKED_BITS * UI)
@@ -154,24 +192,12 @@ def main():
 
     # selects at the end of the run
     final = [waveform.sample(time, data[f"v(sel{side}{k})"], [time[-1]])[0] for side in "rf" for k in range(7, -1, -1)]
-    rising, falling = bits.onehot_index(final[:8], vdd / 2), bits.onehot_index(final[8:], vdd / 2)
-
-    print(f"errors = {result['errors']}")
-    print(f"checked_bits = {result['checked_bits']}")
-    print(f"eye_height_mv = {opening['height'] * 1e3:.2f}")
-    print(f"eye_width_ui = {opening['width']:.4f}")
-    print(f"eye_width_13mv_ui = {inner['width']:.4f}")
-    print(f"eye_bits = {last - first + 1}")
-    print(f"energy_pj_per_bit = {spent:.4f}")
-    for name in ("term", "trim", "offset", "preset_rising", "preset_falling"):
-        print(f"code_{name} = {code[name]}")
-    print(f"select_rising = {rising}")
-    print(f"select_falling = {falling}")
-    print(f"bit_lag = {result['lag']}")
-    print(f"sampling_phase_ui = {float(placement.mean()):.4f}")
-    print(f"sampling_phase_spread_ui = {float(placement.max() - placement.min()):.4f}")
-    print(f"lane_cpu_s = {cpu:.0f}")
-
-
-if __name__ == "__main__":
-    main()
+    return {"errors": result["errors"], "checked_bits": result["checked_bits"],
+            "eye_height_mv": opening["height"] * 1e3, "eye_width_ui": opening["width"],
+            "eye_width_13mv_ui": opening["width_13mv"], "eye_bits": last - first + 1,
+            "energy_pj_per_bit": spent, "select_rising": bits.onehot_index(final[:8], vdd / 2),
+            "select_falling": bits.onehot_index(final[8:], vdd / 2), "bit_lag": result["lag"],
+            "sampling_phase_ui": float(np.mean(placement)),
+            "sampling_phase_spread_ui": float(np.max(placement) - np.min(placement)),
+            "sampling_margin_ui": margin, "lane_cpu_s": cpu, "lane_solver": solver,
+            "lane_first_stop_ns": stopped * 1e9}

@@ -21,10 +21,10 @@ cw2 dinb 0 {1f*wire_scale}
 .tran 1p 25n
 
 * edges, 10 to 90 percent of vdd, once the input coupling has settled (tens of ns at ss)
-.meas tran din_rise_ps trig v(din) val='0.1*vdd' td=24.1n rise=1 targ v(din) val='0.9*vdd' td=24.1n rise=1
-.meas tran din_fall_ps trig v(din) val='0.9*vdd' td=24.1n fall=1 targ v(din) val='0.1*vdd' td=24.1n fall=1
-.meas tran dinb_rise_ps trig v(dinb) val='0.1*vdd' td=24.1n rise=1 targ v(dinb) val='0.9*vdd' td=24.1n rise=1
-.meas tran dinb_fall_ps trig v(dinb) val='0.9*vdd' td=24.1n fall=1 targ v(dinb) val='0.1*vdd' td=24.1n fall=1
+.meas tran din_rise_s trig v(din) val='0.1*vdd' td=24.1n rise=1 targ v(din) val='0.9*vdd' td=24.1n rise=1
+.meas tran din_fall_s trig v(din) val='0.9*vdd' td=24.1n fall=1 targ v(din) val='0.1*vdd' td=24.1n fall=1
+.meas tran dinb_rise_s trig v(dinb) val='0.1*vdd' td=24.1n rise=1 targ v(dinb) val='0.9*vdd' td=24.1n rise=1
+.meas tran dinb_fall_s trig v(dinb) val='0.9*vdd' td=24.1n fall=1 targ v(dinb) val='0.1*vdd' td=24.1n fall=1
 
 * delay from the input crossing and din against dinb
 .meas tran delay_rise trig par('v(inp)-v(inn)') val=0 td=24.1n rise=1 targ v(din) val='vdd/2' td=24.1n rise=1
@@ -33,7 +33,7 @@ cw2 dinb 0 {1f*wire_scale}
 .meas tran din_mean_v avg v(din) from=23n to=25n
 .meas tran current_ua avg par('-i(vsupply)*1e6') from=23n to=25n
 
-.meas tran edge_max_ps param='max(max(din_rise_ps,din_fall_ps),max(dinb_rise_ps,dinb_fall_ps))*1e12'
+.meas tran edge_max_ps param='max(max(din_rise_s,din_fall_s),max(dinb_rise_s,dinb_fall_s))*1e12'
 .meas tran delay_rise_ps param='delay_rise*1e12'
 .meas tran delay_fall_ps param='delay_fall*1e12'
 .meas tran skew_ps param='abs(skew_rise)*1e12'

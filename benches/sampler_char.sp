@@ -79,15 +79,14 @@ let k = 0
 let j = 0
 let trip = 0
 let trip0 = 0
-let tripc = vector(7)
-let codes = vector(7)
-let codes[0] = -32
-let codes[1] = -31
-let codes[2] = -1
-let codes[3] = 0
-let codes[4] = 1
-let codes[5] = 30
-let codes[6] = 31
+let tripc = vector(64)
+let codes = vector(64) - 32
+let window_lo = 0
+let window_hi = 0
+let steps = 0
+let pass = 0
+let widened = 0
+let reversals = 0
 let bit = 0
 let u = 0
 let step = 0
@@ -111,9 +110,11 @@ op
 let vddv = v(vdd)
 destroy all
 
-* trip point against trim code, bisection on a dc input
+* trip point at every trim code
+* each code is searched from 8 mV below to 2 mV above the last trip point, 8 halvings to
+* 0.04 mV. A trip point found at an edge of that window is searched again over the whole range.
 let j = 0
-while j lt 7
+while j lt 64
   let u = codes[j]
   if u lt 0
     let u = u + 64
@@ -134,25 +135,50 @@ while j lt 7
   alterparam b1 = $&bit
   let u = u - 2*bit
   alterparam b0 = $&u
-  let lo = -0.1
-  let hi = 0.1
-  let k = 0
-  while k lt 12
-    let mid = (lo+hi)/2
-    alterparam l1 = $&mid
-    alterparam l2 = $&mid
-    alterparam l3 = $&mid
-    alterparam l4 = $&mid
-    reset
-    tran 1p 340p
-    meas tran qv find v(q) at=331p
-    if qv gt vddv/2
-      let hi = mid
-    else
-      let lo = mid
+  if j gt 0
+    let window_lo = tripc[j-1] - 0.008
+    let window_hi = tripc[j-1] + 0.002
+    let steps = 8
+  else
+    let window_lo = -0.1
+    let window_hi = 0.1
+    let steps = 12
+  end
+  let pass = 0
+  while pass lt 2
+    let lo = window_lo
+    let hi = window_hi
+    let k = 0
+    while k lt steps
+      let mid = (lo+hi)/2
+      alterparam l1 = $&mid
+      alterparam l2 = $&mid
+      alterparam l3 = $&mid
+      alterparam l4 = $&mid
+      reset
+      tran 1p 340p
+      meas tran qv find v(q) at=331p
+      if qv gt vddv/2
+        let hi = mid
+      else
+        let lo = mid
+      end
+      destroy all
+      let k = k + 1
     end
-    destroy all
-    let k = k + 1
+    let pass = pass + 1
+    if steps lt 12
+      if lo eq window_lo or hi eq window_hi
+        let widened = widened + 1
+        let window_lo = -0.1
+        let window_hi = 0.1
+        let steps = 12
+      else
+        let pass = 2
+      end
+    else
+      let pass = 2
+    end
   end
   let tripc[j] = (lo+hi)/2
   let j = j + 1
@@ -165,7 +191,7 @@ alterparam b3 = 0
 alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 0
-let trip0 = tripc[3]
+let trip0 = tripc[32]
 alterparam ofs = $&trip0
 
 * sensitivity, the least input about the trip point that is decided against the previous
@@ -259,25 +285,32 @@ while j lt 2
 end
 
 * figures
-let stepmax = abs(tripc[1]-tripc[0])
-if abs(tripc[3]-tripc[2]) gt stepmax
-  let stepmax = abs(tripc[3]-tripc[2])
-end
-if abs(tripc[4]-tripc[3]) gt stepmax
-  let stepmax = abs(tripc[4]-tripc[3])
-end
-if abs(tripc[6]-tripc[5]) gt stepmax
-  let stepmax = abs(tripc[6]-tripc[5])
+* a step is taken as a magnitude, so a code that moves the trip point the wrong way still
+* counts by its size, and trim_reversals counts those codes
+let stepmax = 0
+let reversals = 0
+let j = 1
+while j lt 64
+  if abs(tripc[j]-tripc[j-1]) gt stepmax
+    let stepmax = abs(tripc[j]-tripc[j-1])
+  end
+  if tripc[j] gt tripc[j-1]
+    let reversals = reversals + 1
+  end
+  let j = j + 1
 end
 let trip_mv = 1000*trip0
 let trim_neg_mv = 1000*tripc[0]
-let trim_pos_mv = -1000*tripc[6]
+let trim_pos_mv = -1000*tripc[63]
 let trim_step_mv = 1000*stepmax
+let trim_reversals = reversals
+let trim_searches_widened = widened
 let sensitivity_mv = 1000*sens
 let clk_to_q_ps = 1e12*tcq
 let aperture_ps = 1e12*(cum[1]-cum[0])
 let power_uw = 1e6*pwr
-print trip_mv trim_neg_mv trim_pos_mv trim_step_mv
+echo trip points in volts from code -32 to 31: $&tripc
+print trip_mv trim_neg_mv trim_pos_mv trim_step_mv trim_reversals trim_searches_widened
 print sensitivity_mv clk_to_q_ps aperture_ps power_uw
 .endc
 

@@ -22,6 +22,13 @@ rterm1 term1_source term1 1k
 rterm0 term0_source term0 1k
 rcal 0 cal_en 1k
 
+* degeneration trim, the code that training sets at this corner's resistor and capacitor spread
+.param ctle_trim={rscale > 1.1 ? 0 : rscale < 0.9 ? 3 : 1}
+vctrim1 ctrim1_source 0 {vdd*floor(ctle_trim/2)}
+vctrim0 ctrim0_source 0 {vdd*(ctle_trim-2*floor(ctle_trim/2))}
+rctrim1 ctrim1_source ctrim1 1k
+rctrim0 ctrim0_source ctrim0 1k
+
 * differential port, 50 ohm a leg
 vsourcep sourcep 0 dc 0 ac 0.5
 vsourcen sourcen 0 dc 0 ac -0.5
@@ -32,8 +39,8 @@ ccouplen boardn padn 100n
 
 * termination and its load
 xterm padp padn inp inn term4 term3 term2 term1 term0 vdd 0 rx_term
-xctle1 inp inn cal_en midp midn bias_ctle vdd 0 ctle
-xctle2 midp midn 0 outp outn bias_ctle vdd 0 ctle
+xctle1 inp inn cal_en midp midn bias_ctle ctrim1 ctrim0 vdd 0 ctle
+xctle2 midp midn 0 outp outn bias_ctle ctrim1 ctrim0 vdd 0 ctle
 csamplerp outp 0 {0.5f*cscale}
 csamplern outn 0 {0.5f*cscale}
 climiterp outp 0 {1f*cscale}
@@ -52,12 +59,14 @@ cw7 bias_ctle 0 {0.15f*wire_scale}
 
 .control
 set num_threads=1
-ac dec 50 10meg 4g
+* the grid from 4 MHz lands on 4 GHz exactly; meas leaves out the last point of a sweep, so the
+* worst reflection is taken with vecmax over the band
+ac dec 50 4meg 4.001g
 
 * differential impedance and reflection against 100 ohm
 let zdiff = (v(padp)-v(padn))/(-i(vsourcep))
 let reflection = mag((zdiff-100)/(zdiff+100))
-meas ac reflection_max max reflection from=100meg to=4g
+let reflection_max = vecmax(reflection*(real(frequency) ge 99.9e6))
 let return_loss_db = -20*log10(reflection_max)
 let r_diff_ohm = real(zdiff[0])
 print r_diff_ohm return_loss_db

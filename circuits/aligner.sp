@@ -45,15 +45,16 @@ xrotator sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 off3 off3b off2 off2b off1 off1
 + select7 select6 select5 select4 select3 select2 select1 select0 vdd vss aligner_rotator
 
 * two select latches per phase
-xlatch7 select7 takenb c7 c6 phaseb6 phaseb7 heldb7 held7 targetb7 vdd vss aligner_latch
-xlatch6 select6 takenb c6 c5 phaseb5 phaseb6 heldb6 held6 targetb6 vdd vss aligner_latch
-xlatch5 select5 takenb c5 c4 phaseb4 phaseb5 heldb5 held5 targetb5 vdd vss aligner_latch
-xlatch4 select4 takenb c4 c3 phaseb3 phaseb4 heldb4 held4 targetb4 vdd vss aligner_latch
-xlatch3 select3 takenb c3 c2 phaseb2 phaseb3 heldb3 held3 targetb3 vdd vss aligner_latch
-xlatch2 select2 takenb c2 c1 phaseb1 phaseb2 heldb2 held2 targetb2 vdd vss aligner_latch
-xlatch1 select1 takenb c1 c0 phaseb0 phaseb1 heldb1 held1 targetb1 vdd vss aligner_latch
-xlatch0 select0 takenb c0 c7 phaseb7 phaseb0 heldb0 held0 targetb0 vdd vss aligner_latch
-xtaken targetb7 targetb6 targetb5 targetb4 targetb3 targetb2 targetb1 targetb0 takenb vdd vss aligner_taken
+xlatch7 select7 heldb6 none45 nonelow c7 c6 phaseb6 phaseb7 heldb7 held7 vdd vss aligner_latch
+xlatch6 select6 heldb7 none45 nonelow c6 c5 phaseb5 phaseb6 heldb6 held6 vdd vss aligner_latch
+xlatch5 select5 heldb4 none67 nonelow c5 c4 phaseb4 phaseb5 heldb5 held5 vdd vss aligner_latch
+xlatch4 select4 heldb5 none67 nonelow c4 c3 phaseb3 phaseb4 heldb4 held4 vdd vss aligner_latch
+xlatch3 select3 heldb2 none01 nonehigh c3 c2 phaseb2 phaseb3 heldb3 held3 vdd vss aligner_latch
+xlatch2 select2 heldb3 none01 nonehigh c2 c1 phaseb1 phaseb2 heldb2 held2 vdd vss aligner_latch
+xlatch1 select1 heldb0 none23 nonehigh c1 c0 phaseb0 phaseb1 heldb1 held1 vdd vss aligner_latch
+xlatch0 select0 heldb1 none23 nonehigh c0 c7 phaseb7 phaseb0 heldb0 held0 vdd vss aligner_latch
+xhandover held7 held6 held5 held4 held3 held2 held1 held0
++ none01 none23 none45 none67 nonelow nonehigh vdd vss aligner_handover
 
 * gating and merge
 xmerge c7 c6 c5 c4 c3 c2 c1 c0 heldb7 heldb6 heldb5 heldb4 heldb3 heldb2 heldb1 heldb0 cc ccb vdd vss aligner_merge
@@ -107,14 +108,11 @@ cw45 held4 vss {0.15f*wire_scale}
 cw46 held5 vss {0.15f*wire_scale}
 cw47 held6 vss {0.15f*wire_scale}
 cw48 held7 vss {0.15f*wire_scale}
-cw49 targetb0 vss {0.15f*wire_scale}
-cw50 targetb1 vss {0.15f*wire_scale}
-cw51 targetb2 vss {0.15f*wire_scale}
-cw52 targetb3 vss {0.15f*wire_scale}
-cw53 targetb4 vss {0.15f*wire_scale}
-cw54 targetb5 vss {0.15f*wire_scale}
-cw55 targetb6 vss {0.15f*wire_scale}
-cw56 targetb7 vss {0.15f*wire_scale}
-cw57 takenb vss {0.15f*wire_scale}
+cw49 none01 vss {0.15f*wire_scale}
+cw50 none23 vss {0.15f*wire_scale}
+cw51 none45 vss {0.15f*wire_scale}
+cw52 none67 vss {0.15f*wire_scale}
+cw53 nonelow vss {0.15f*wire_scale}
+cw54 nonehigh vss {0.15f*wire_scale}
 
 .ends aligner

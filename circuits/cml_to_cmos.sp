@@ -9,6 +9,14 @@ ccn inn gn {5f*cscale}
 rfp hp gp {40k*rscale}
 rfn hn gn {40k*rscale}
 
+* dc path from the inputs
+* with the clock stopped, the first-stage outputs stand about 50 mV apart, which sets the
+* keepers and leaves clk and clkb at the rails instead of at the trip point. With 1 Mohm the
+* keepers could still hold the opposite state at ss_cold. At 8 GHz the path carries about 1%
+* of the signal current.
+rdp inp gp {300k*rscale}
+rdn inn gn {300k*rscale}
+
 * self-biased first stage
 xp1p hp gp vdd vdd plvt nfin=2 $ small, it idles at its trip point
 xn1p hp gp vss vss nlvt nfin=2 $ matched to xp1p

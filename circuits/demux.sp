@@ -1,18 +1,23 @@
 .include devices.sp
 
-.subckt demux d clk q3 q2 q1 q0 clk2g vdd vss
+.subckt demux d clk q3 q2 q1 q0 clk2g rst vdd vss
 
 * local clock complement
 xkp clkn clk vdd vdd plvt nfin=2 $ clocks both divider flops
 xkn clkn clk vss vss nlvt nfin=2 $ clocks both divider flops
 
 * divide by four
-* a johnson counter of two flops on the falling edge of clk, whose four states are all legal,
-* so it starts in any of them
+* a johnson counter of two flops on the falling edge of clk
+* rst forces the forward gate of each master and the feedback gate of each slave, so a = b = 1
+* holds in either clock phase with no latch at its trip point, and the slave outputs keep their
+* inverter speed. The counter leaves that state at the first falling clk edge after rst falls,
+* or at the next one when rst falls just before an edge.
 xdaan bb clk dam vss nlvt nfin=1 $ static, minimum
 xdaap bb clkn dam vdd plvt nfin=1 $ static, minimum
-xdabp damb dam vdd vdd plvt nfin=1 $ static, minimum
+xdarp dar rst vdd vdd plvt nfin=2 $ series pull-up, two fins keep an inverter's rise
+xdabp damb dam dar vdd plvt nfin=2 $ series pull-up, two fins keep an inverter's rise
 xdabn damb dam vss vss nlvt nfin=1 $ static, minimum
+xdarn damb rst vss vss nlvt nfin=1 $ holds damb low in reset
 xdacp daf damb vdd vdd plvt nfin=1 $ static, minimum
 xdacn daf damb vss vss nlvt nfin=1 $ static, minimum
 xdadn daf clkn dam vss nlvt nfin=1 $ static, minimum
@@ -21,14 +26,18 @@ xdaen damb clkn ab vss nlvt nfin=1 $ static, minimum
 xdaep damb clk ab vdd plvt nfin=1 $ static, minimum
 xdagp a ab vdd vdd plvt nfin=1 $ static, minimum
 xdagn a ab vss vss nlvt nfin=1 $ static, minimum
-xdahp dag a vdd vdd plvt nfin=1 $ static, minimum
+xdasp das rst vdd vdd plvt nfin=1 $ feedback only, minimum
+xdahp dag a das vdd plvt nfin=1 $ feedback only, minimum
 xdahn dag a vss vss nlvt nfin=1 $ static, minimum
+xdasn dag rst vss vss nlvt nfin=1 $ holds ab low in reset
 xdain dag clk ab vss nlvt nfin=1 $ static, minimum
 xdaip dag clkn ab vdd plvt nfin=1 $ static, minimum
 xdban a clk dbm vss nlvt nfin=1 $ static, minimum
 xdbap a clkn dbm vdd plvt nfin=1 $ static, minimum
-xdbbp dbmb dbm vdd vdd plvt nfin=1 $ static, minimum
+xdbrp dbr rst vdd vdd plvt nfin=2 $ series pull-up, two fins keep an inverter's rise
+xdbbp dbmb dbm dbr vdd plvt nfin=2 $ series pull-up, two fins keep an inverter's rise
 xdbbn dbmb dbm vss vss nlvt nfin=1 $ static, minimum
+xdbrn dbmb rst vss vss nlvt nfin=1 $ holds dbmb low in reset
 xdbcp dbf dbmb vdd vdd plvt nfin=1 $ static, minimum
 xdbcn dbf dbmb vss vss nlvt nfin=1 $ static, minimum
 xdbdn dbf clkn dbm vss nlvt nfin=1 $ static, minimum
@@ -37,16 +46,18 @@ xdben dbmb clkn bb vss nlvt nfin=1 $ static, minimum
 xdbep dbmb clk bb vdd plvt nfin=1 $ static, minimum
 xdbgp b bb vdd vdd plvt nfin=1 $ static, minimum
 xdbgn b bb vss vss nlvt nfin=1 $ static, minimum
-xdbhp dbg b vdd vdd plvt nfin=1 $ static, minimum
+xdbsp dbs rst vdd vdd plvt nfin=1 $ feedback only, minimum
+xdbhp dbg b dbs vdd plvt nfin=1 $ feedback only, minimum
 xdbhn dbg b vss vss nlvt nfin=1 $ static, minimum
+xdbsn dbg rst vss vss nlvt nfin=1 $ holds bb low in reset
 xdbin dbg clk bb vss nlvt nfin=1 $ static, minimum
 xdbip dbg clkn bb vdd plvt nfin=1 $ static, minimum
 
 * 2 GHz phases, one UI apart in the order p0 p1 p2 p3
 xp0p p0 ab vdd vdd plvt nfin=1 $ one capture flop
 xp0n p0 ab vss vss nlvt nfin=1 $ one capture flop
-xp1p p1 bb vdd vdd plvt nfin=1 $ one capture flop
-xp1n p1 bb vss vss nlvt nfin=1 $ one capture flop
+xp1p p1 bb vdd vdd plvt nfin=2 $ four retime flops and a capture flop, as p3
+xp1n p1 bb vss vss nlvt nfin=2 $ four retime flops and a capture flop, as p3
 xp2p p2 a vdd vdd plvt nfin=1 $ complement for three flops
 xp2n p2 a vss vss nlvt nfin=1 $ complement for three flops
 xp3p p3 b vdd vdd plvt nfin=2 $ four retime flops and a capture complement
@@ -226,5 +237,9 @@ cw52 p0 vss {1f*wire_scale}
 cw53 p1 vss {1f*wire_scale}
 cw54 p2 vss {1f*wire_scale}
 cw55 p3 vss {1f*wire_scale}
+cw56 dar vss {0.15f*wire_scale}
+cw57 das vss {0.15f*wire_scale}
+cw58 dbr vss {0.15f*wire_scale}
+cw59 dbs vss {0.15f*wire_scale}
 
 .ends demux

@@ -1,5 +1,5 @@
 .subckt lane padp padn vref cal_en term4 term3 term2 term1 term0 trim5 trim4 trim3 trim2 trim1 trim0
-+ off3 off2 off1 off0 prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0 pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
++ off3 off2 off1 off0 ctrim1 ctrim0 prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0 pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
 + load ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 q3 q2 q1 q0 clk2g
 + selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 self7 self6 self5 self4 self3 self2 self1 self0
 + vdd_fe vdd_ck vdd_rx vss
@@ -7,8 +7,8 @@
 * termination and equaliser
 xterm padp padn inp inn term4 term3 term2 term1 term0 vdd_fe vss rx_term
 xbias vref bias_ctle bias_interp vdd_fe vss bias
-xctle1 inp inn cal_en midp midn bias_ctle vdd_fe vss ctle
-xctle2 midp midn vss outp outn bias_ctle vdd_fe vss ctle
+xctle1 inp inn cal_en midp midn bias_ctle ctrim1 ctrim0 vdd_fe vss ctle
+xctle2 midp midn vss outp outn bias_ctle ctrim1 ctrim0 vdd_fe vss ctle
 
 * data edges
 xlimiter outp outn din dinb vdd_fe vss limiter
@@ -35,7 +35,7 @@ xconverter clkp clkn clk clkb vdd_ck vss cml_to_cmos
 
 * decision and demultiplexer
 xsampler outp outn clk d db trim5 trim4 trim3 trim2 trim1 trim0 vdd_rx vss sampler
-xdemux d clk q3 q2 q1 q0 clk2g vdd_rx vss demux
+xdemux d clk q3 q2 q1 q0 clk2g load vdd_rx vss demux
 
 * wire loads
 cw0 inp vss {0.15f*wire_scale}

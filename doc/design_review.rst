@@ -58,22 +58,27 @@ whose lane figures README.md gives, on the schematic.
      - Timing and voltage budgets each spend the whole eye.
      - serious
      - One budget from the eye width at plus and minus 13 mV.
-     - lane prints eye_width_13mv_ui; the model is not built yet
+     - lane and model print the eye width at plus and minus 13 mV; lane_sampling_margin row
+       (0.25 UI) on the lane at every corner
    * - R7
      - A 20% margin agreement is finer than one aligner step at small margins.
      - serious
      - Filtered selects, a wide margin by design, and the lane prints its selects.
-     - lane prints its selects; the model and the agreement rows are not built yet
+     - lane bench prints its selects beside the model's; eye_agreement and margin_agreement
+       rows at every corner
    * - R8
      - Offset calibration with data present or with no clock ends anywhere.
      - serious
      - Calibration needs an idle line and selects held by the ALIGN override.
-     - not built yet (logic); the aligner's load input holds the selects
+     - logic bench: cold training at four corners' figures (offset calibration with an idle
+       line and held selects), offsets above and below the trim range end with
+       offset_timeout; C training cases on the model bench at every corner
    * - R9
      - Rotating both selects moves their mean a full step.
      - moderate
      - A 4-bit offset whose lowest bit advances one select only (see S4).
-     - aligner rotator in the lane; the logic's sweep is not built yet
+     - logic bench phase sweep over 16 codes at four corners' figures; model margin against
+       the offset code (model/budget.py --sweep)
    * - R10
      - The first flop column has under one UI to resolve for an isolated 1.
      - moderate
@@ -105,7 +110,9 @@ whose lane figures README.md gives, on the schematic.
      - serious
      - Seven consecutive zeros count as loss of sync and a failed offset; the sweep
        waits for nonzero PRBS7 with a flagged time-out.
-     - not built yet (logic); listed in signoff/pending
+     - logic bench cases idle_line_sweep (idle line reading zeros, and reading ones): the
+       sweep ends with its sync time-out and never locks; logic fault
+       checker_without_zero_rule
    * - S4
      - Rotating the later select by the lowest offset bit puts the interpolator inputs
        three steps apart.
@@ -149,49 +156,56 @@ for both aligners, and two select latches a phase.
        phase before are high. The old select is let go through its own first latch once a
        latch holds the rotated select.
      - aligner_step at every corner: no missing or extra edge, narrowest pulse 40 ps or
-       more, met. In the lane at ss_cold the sampling clock loses an edge about 0.1 ns after
-       a select move, so the handover is open at the interpolator (signoff/pending)
+       more. The lane at ss_cold then lost edges: the old latch's hold term fell with its own
+       select before taken fell, and the slow rotated select let the release in (Design
+       failures). A latch now holds while none of the other seven is held (aligner_handover);
+       lane at every corner
    * - R14
      - The sampling instant is set by an uncompensated clock-path latency.
      - serious
-     - Training on the model at each corner.
-     - not built yet (logic and model); the lane runs at offset 0 (lane_offset_centring in
-       signoff/pending)
+     - Training on the model at each corner: the lane bench measures the blocks, trains the
+       logic and the C code on the model, and runs the lane from the codes found.
+     - lane_sampling_margin (0.25 UI) and margin_agreement at every corner
    * - R15
      - The lane cost about 65 CPU minutes a corner.
      - serious
-     - KLU, gear integration with a 2 ps maximum step and a charge tolerance of 0.1 fC,
-       bench phases without breakpoints, the channel's pure delay left out, and smaller
-       aligners. The 5 ps step failure was in the sampler's regeneration, where the default
-       charge tolerance let the step run past it. Trapezoidal integration still stopped at
-       ss_cold and ff_cold with 2 and 3 ps steps, and the cause in the circuit is not found.
+     - KLU, trapezoidal integration (xmu=0.3) with a 3 ps maximum step and a charge
+       tolerance of 0.1 fC, bench phases without breakpoints, the channel's pure delay left
+       out, and smaller aligners. Where that setting stops with 'timestep too small' (as the
+       sampling clock rises or falls, cause not found) the run is taken again with gear
+       integration and a 2 ps step.
      - lane_cpu_s printed by the lane bench at every corner
    * - R16
      - CTLE boost spread and gain above Nyquist.
      - moderate
-     - Not built yet (lower zero, load pole, capacitor trim).
-     - none yet
+     - Lower zero, load pole and a 2-bit degeneration capacitor trim (ctle_trim register).
+     - ctle_ac peaking rows at every corner
    * - R17
      - The bias loop holds I times R only to -12%.
      - moderate
-     - Not built yet.
-     - none yet
+     - The copy's drain voltage matched to the reference.
+     - frontend_op I times R row at every corner
    * - R18
      - The termination trim is lopsided at ff_cold.
      - moderate
-     - Not built yet.
-     - none yet
+     - Fixed legs and segments rescaled so code 16 gives 100 ohm at tt and both ends reach 25%
+       beyond; 15 pF on the centre tap.
+     - termination bench (calibration by the logic on term_cal, then DC and return loss on
+       transistors) at every corner; the crossed corners (runs/crossings.txt)
    * - R19
      - The lane needs 10 Mohm shunts and 100 pS of gmin for its operating point.
      - moderate
-     - In part: the lane and the clock bench ramp the clock supply from zero, so the
-       operating point has a quiet clock path. The shunts and gmin stay.
-     - none yet; the lane deck still sets rshunt and gmin
+     - The divider takes a reset from load, the converter has a DC path to each first-stage
+       gate, and the lane runs with the default gmin. The aligners' dynamic nodes still have
+       no DC state, so the lane keeps 1 Gohm shunts and the clock bench 10 Mohm.
+     - demux_check reset rows; lane deck at every corner (signoff/pending: lane_shunts)
    * - R20
      - Sampler kickback, untested trim steps, demux p1 sizing.
      - moderate
-     - Not built yet.
-     - none yet
+     - Kickback measured at the next decision, the trim step at all 63 code pairs, p1 sized
+       like p3.
+     - sampler_kickback and sampler_char rows at every corner; p1 hold margin not yet
+       measured (signoff/pending)
    * - R21
      - make lane and make check fail on a fresh machine with an empty HOME.
      - moderate
@@ -214,8 +228,9 @@ for both aligners, and two select latches a phase.
    * - R24
      - Centring needs a model error budget.
      - serious
-     - Not built yet (model).
-     - none yet
+     - The model takes its latency from one loaded run of limiter, aligners and clock path
+       at each corner (the model bench's block stage).
+     - lane_sampling_margin and margin_agreement at every corner
    * - R25
      - CPU and CI budgets did not add up.
      - serious

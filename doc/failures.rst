@@ -287,6 +287,26 @@ the ss_cold instant, and the cause in the circuit is not found. With gear integr
 2 ps maximum step, both cut decks run through the instants where trapezoidal integration
 stopped, and the lane now uses them.
 
+Integration settings that stop at one instant
+---------------------------------------------
+
+After the handover change, gear integration with 100 pS of gmin stopped at ss_cold at 1.448 ns,
+the same instant where trapezoidal integration had stopped before. The solution there is
+ordinary (every node within the rails but the floating nodes of the dynamic latch stacks, 0.17 V
+outside them), and the step collapsed to 1e-24 s, so Newton fails even with the capacitors held.
+With the default gmin and 1 Gohm shunts, trapezoidal integration with xmu=0.3 and a 3 ps step ran
+the whole lane at ss_cold (19 CPU minutes, no error) and ff_cold (24 CPU minutes, no error). With
+the trimmed CTLE, the demux reset and the mismatch draw added, the same setting stopped at tt
+(4.04 ns) and ss_cold (2.29 ns), while gear integration and trapezoidal integration with a 2 ps
+step ran through the ss_cold instant. The node named is a different static net in each case
+(txp, off2, trim2, trim3, vref), and the step collapses in one go, like a Newton failure. The
+cause in the circuit is not found. Each failure came as the sampling clock rose or fell, with the
+sampler's precharged nodes 7 mV above the supply. A copy of the tt deck with the default charge tolerance
+stopped at 0.43 ns, also with its 100 nF coupling capacitors replaced by shorts, and at 1.92 ns
+with an absolute tolerance of 0.1 nA. The lane bench therefore takes a run that stops again with a 2 ps step, and then with gear
+integration (about 1.8 times the cost of the 2 ps trapezoidal run), and prints the setting that
+finished (lane_solver) and the instant where the first one stopped (lane_first_stop_ns).
+
 Bound bench too short after the rebuild
 ---------------------------------------
 
@@ -309,11 +329,25 @@ Sampling clock edges lost after select moves at ss_cold
 The lane at ss_cold (gear integration, 2 ps maximum step) counted 37 errors in 127 bits. Both
 selects moved between 5 and 6 all through the run, and the sampling clock lost an edge (a
 period of 238 to 240 ps) at 3.03, 3.52, 9.52 and 14.77 ns, each about 0.1 ns after a select
-move, so the divider slipped a bit each time. In the step bench at ss_cold the composed
-clocks keep exactly one rising edge a period through every move, so the edge is lost after
-them, in the interpolator or the converter, which see one composed clock with a high pulse
-shortened to about 50 ps for the period in which two adjacent phases are selected. The
-first lane had no error at ss_cold. Not mended yet.
+move, so the divider slipped a bit each time.
+
+A rerun of the first 3.7 ns with the select latches probed showed the cause in the aligner,
+not in the interpolator. The old select's data gate held it by select or (held and not
+taken), where taken was the OR of held-and-selected over the eight latches. The old latch was
+itself the one taken, so when its select fell the gate saw neither term until taken had
+fallen through three gates. The rotator's selects have 80 ps edges at ss_cold, and in that
+window the old latch's first latch was open: it captured the release, so the old phase was
+dropped at 3.03 ns while the new latch's first latch, closing on the same slow select, had
+resolved the wrong way. For 100 ps no latch was held, the merged clock stood high and one
+edge was missing. The step bench drives the selects with sharp edges and never showed it.
+
+The hold term now depends only on the other seven latches: a latch keeps its phase while
+none of the others is held (its sibling, the other pair of its half, and the other half,
+from a 28-device handover cell). The release then waits for a second latch to hold, however
+far or slowly the select moved. A first version compared a count of held latches, which
+included the latch's own state; under a shared negative loop through that count the lane
+stopped with 'timestep too small' at 0.19 ns, while many latches came up held, and it was
+replaced.
 
 Pointers lost when din stayed high
 ----------------------------------
@@ -335,3 +369,79 @@ doubled the two cases that followed a two-step preset jump read 41 to 43% duty a
 cases now come in an order in which no rotated select moves more than a step, which gives
 0.012 to 0.029 UI at doubled wires over the corners; at ss_hot one case still reads 47.3% duty,
 so the settling at doubled wires stays listed in signoff/pending.
+
+Clock bench operating point without shunts
+------------------------------------------
+
+With the divider reset and a DC path in the converter, the clock bench's operating point still
+failed without its 10 Mohm shunts: dynamic gmin, true gmin and source stepping all failed,
+whether the clock supply ramped from zero or started at vdd. The aligners alone fail the same
+way, while the clock path without them converges in about 2 s at every corner. The shunts stay
+in the clock bench until the aligners' dynamic nodes get a defined DC state.
+
+Converter DC path too weak
+--------------------------
+
+A 1 Mohm path from each converter input to its first-stage gate let the keepers hold the state
+opposite to the input at ss_cold (clk at 0.03 V, clkb at 0.60 V). At 300 kohm the first-stage
+outputs stand about 50 mV apart and clk and clkb reach the rails at every corner for both input
+signs, also from a deliberately wrong initial guess. The old converter sat at mid-rail.
+
+Demux check counted a nibble twice
+----------------------------------
+
+Once the divider started from its reset, the 15th clk2g fall of the demux check did not exist,
+and the failed measure kept its old value, so one nibble was counted twice (56 bits). The loop
+now stops at 14 nibbles.
+
+Kickback read at the wrong point
+--------------------------------
+
+Read at the clock's mid crossing with the clock still running, the kickback bench gave 0.86 mV,
+but its sign followed the new bit, so it was the next decision's own kick and not a residue. The
+bench now stops the clock after each decision and reads what is left where the next decision
+would be.
+
+CTLE bias latched at vdd
+------------------------
+
+The CTLE common-mode sink was first gated from bias_ctle, which closed a positive loop through
+the pair replica and latched bias_ctle at vdd at every corner. The sink now has its own PMOS copy
+and diode.
+
+CTLE zero too low
+-----------------
+
+A zero at 370 MHz with a 9 GHz load pole put 4 GHz on the flat top of the boost, but boosted
+1 GHz by 9.6 dB against 5.8 dB of channel loss, and the plus and minus 13 mV eye at ss_hot closed
+to 0.575 UI. The zero now sits near 0.9 GHz at trim code 1, with the output pole at 10 GHz (tt)
+and 7.3 GHz (ss).
+
+CTLE second-stage tails near triode
+-----------------------------------
+
+With a 60-fin pair the second stage's tails sat at 0.09 to 0.11 V at ss_hot and its peaking fell
+to 5.65 dB, under the 6 dB row. The pair has 120 fins (tails at 0.17 V). Doubling the tail fins
+instead lowered bias_ctle and made the load drop worse.
+
+Bias amplifier offset
+---------------------
+
+The bias loop's mirror diode and output ran at different drain voltages, which put the sensed
+drop 2.9 to 4.9% above vref. A stacked mirror overshot to -6.7% at ss_hot. A 33 kohm tail
+resistor in place of 50 kohm gives -2.2 to +3.2%.
+
+CTLE compression in the second stage
+------------------------------------
+
+Of 0.67 dB of compression at 4 GHz at ss_cold, 0.53 dB was in the second stage. A 2.5 kohm shunt
+across its outputs lowers the differential gain without moving the common mode and brings the
+total to 0.51 dB.
+
+Lane stopped after the bias change
+----------------------------------
+
+With only wire load on the new bias's tail_drain and common nodes, the lane at tt stopped with
+'timestep too small' at 4.04 ns, where the old bias ran through. 50 fF on each node let the lane
+deck cut at 4.3 ns run through. With the new CTLE the lane at ss_cold still stopped at 1.57 ns
+with trapezoidal integration, with the new or the old bias, and the cause is not found.

@@ -1,0 +1,534 @@
+#!/usr/bin/env python3
+"""Logic bench: bring-up of modalyn_logic in Icarus through cocotb, closed around the model's cycle face."""
+import argparse
+import dataclasses
+import json
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import figures as model_figures  # noqa: E402
+from model.cycle import Slice  # noqa: E402
+
+TOP = "modalyn_logic"
+FILE_LIST = ROOT / "rtl" / "files.f"
+RDL = ROOT / "rtl" / "modalyn.rdl"
+FIGURES = "figures_{corner}.json"
+FIGURES_DIR = ROOT / "tests" / "cases"
+FIGURES_ENV = "MODALYN_FIGURES"
+RESULTS_ENV = "MODALYN_LOGIC_RESULTS"
+
+CLK_PS = 2000
+CLK2G_PS = 500
+# the 2 GHz clock starts a quarter period late so that no edge of it meets a 500 MHz edge
+CLK2G_DELAY_PS = 125
+
+IDLE, TERM, OFFSET, RELEASE, SWEEP, LOCKED, FAILED = range(7)
+STATE_NAMES = ("idle", "term", "offset", "release", "sweep", "locked", "failed")
+
+TRAINING_LIMIT = 6000
+LOCKED_CYCLES = 256
+OFFSET_LIMIT_V = 8e-3
+TERM_TOLERANCE = 0.08
+# an offset beyond the trim range, against about 40 mV of reach
+OUT_OF_RANGE_V = 0.2
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    name: str
+    corner: str
+    kind: str
+    offset_shift: float = 0.0
+    reverse_trim: bool = False
+
+
+CASES = (
+    Case("cold_tt", "tt", "cold"),
+    Case("cold_ss_hot", "ss_hot", "cold"),
+    Case("cold_ss_cold", "ss_cold", "cold"),
+    Case("cold_ff_cold", "ff_cold", "cold"),
+    Case("offset_above_range", "tt", "offset_range", OUT_OF_RANGE_V),
+    Case("offset_below_range", "tt", "offset_range", -OUT_OF_RANGE_V),
+    Case("idle_line_sweep", "tt", "idle_sweep"),
+    Case("idle_line_sweep_reversed_trim", "tt", "idle_sweep", reverse_trim=True),
+    Case("reset_mid_calibration", "tt", "reset"),
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# register map from the RDL source
+
+def register_map(path=RDL):
+    from systemrdl import RDLCompiler
+    from systemrdl.node import FieldNode
+
+    compiler = RDLCompiler()
+    compiler.compile_file(str(path))
+    root = compiler.elaborate()
+    registers = {}
+    for node in root.top.descendants():
+        if isinstance(node, FieldNode):
+            register = node.parent
+            entry = registers.setdefault(register.inst_name, {"address": register.absolute_address, "fields": {}})
+            entry["fields"][node.inst_name] = (node.lsb, node.width)
+    return registers
+
+
+# references the logic must reproduce exactly
+
+def reference_term_code(cmp, cmp_swapped):
+    """Two binary searches, the second with the comparator inputs swapped, and their rounded mean."""
+    def search(table, swapped):
+        found = 0
+        for bit in range(4, -1, -1):
+            trial = found | (1 << bit)
+            too_high = (1 - table[trial]) if swapped else table[trial]
+            if not too_high:
+                found = trial
+        return found
+    return (search(cmp, False) + search(cmp_swapped, True) + 1) // 2
+
+
+def reference_offset_code(decision):
+    """decision(code) -> 0/1 with the input shorted; None where the sign never changes."""
+    low = decision(-32)
+    if decision(31) == low:
+        return None
+    found = 0
+    for weight in (32, 16, 8, 4, 2, 1):
+        if decision(found + weight - 32) == low:
+            found += weight
+    return found - 32
+
+
+def reference_centre(passed):
+    """Centre of the widest circular run of clean codes, the lower one for an even run; None if none."""
+    run = best = end = 0
+    for index in range(32):
+        run = min(run + 1, 16) if passed[index % 16] else 0
+        if run > best:
+            best, end = run, index % 16
+    if best == 0:
+        return None
+    return (end - best // 2) % 16
+
+
+def load_figures(corner):
+    return model_figures.load(Path(os.environ.get(FIGURES_ENV, FIGURES_DIR)) / FIGURES.format(corner=corner))
+
+
+def shifted(figures, shift):
+    sampler = dataclasses.replace(figures.sampler,
+                                  offset=figures.sampler.offset + shift,
+                                  trim_offset=tuple(value + shift for value in figures.sampler.trim_offset))
+    return dataclasses.replace(figures, sampler=sampler)
+
+
+def reversed_trim(figures):
+    sampler = dataclasses.replace(figures.sampler, trim_offset=tuple(reversed(figures.sampler.trim_offset)))
+    return dataclasses.replace(figures, sampler=sampler)
+
+
+def shorted_decision(figures):
+    return lambda code: int(0.0 > figures.sampler.offset_at(code))
+
+
+def format_results(results):
+    lines = []
+    for result in results:
+        verdict = "pass" if result["passed"] else "miss"
+        lines.append(f"case {result['name']}: {verdict}" + (f" ({result['detail']})" if result["detail"] else ""))
+    failures = sum(not result["passed"] for result in results)
+    lines.append(f"failures = {failures}")
+    lines.append(f"cases = {len(results)}")
+    return lines
+
+
+def read_results(path, expected):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no results from the simulation ({path})")
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as problem:
+        raise BenchError(f"results are not valid JSON ({problem})") from None
+    if not isinstance(results, list):
+        raise BenchError("results must be a list of cases")
+    names = [result.get("name") for result in results if isinstance(result, dict)]
+    if names != list(expected):
+        raise BenchError(f"cases run {names} differ from the cases listed {list(expected)}")
+    for result in results:
+        if not isinstance(result.get("passed"), bool) or not isinstance(result.get("detail"), str):
+            raise BenchError(f"case {result['name']}: garbled result")
+    return results
+
+
+# cocotb side
+
+try:
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+except ImportError:
+    cocotb = None
+
+
+class Bench:
+    def __init__(self, dut, registers):
+        self.dut = dut
+        self.registers = registers
+        self.slice = None
+        self.lock_seen = False
+        self.cycle = 0
+        self.alarms = []
+        self.idle_nibble = None
+
+    # model face, one step a 2 GHz cycle, driven at the rising edge so the nibble is settled at the falling one
+    async def drive(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk2g)
+            if self.slice is None:
+                dut.nibble.value = 0
+                continue
+            controls = {
+                "cal_en": int(dut.cal_en.value),
+                "offset_trim": dut.offset_trim.value.to_signed(),
+                "phase_offset": int(dut.phase_offset.value),
+                "align_load": int(dut.align_load.value),
+                "preset_rising": int(dut.preset_rising.value),
+                "preset_falling": int(dut.preset_falling.value),
+            }
+            try:
+                bits = self.slice.step(controls)
+            except ValueError as error:
+                self.alarms.append(f"model stopped: {error}")
+                self.slice = None
+                continue
+            dut.nibble.value = sum(bit << index for index, bit in enumerate(bits))
+            if self.slice.line == "idle":
+                self.idle_nibble = bits
+            rising, falling = self.slice.selects()
+            dut.select_rising.value = rising
+            dut.select_falling.value = falling
+            dut.term_cmp.value = self.slice.comparator(int(dut.term_code.value), int(dut.term_swap.value))
+
+    async def watch(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            self.cycle += 1
+            if dut.u_sequencer.locked.value == 1 and dut.prbs_sync.value == 1:
+                self.lock_seen = True
+
+    async def watch_fifo(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clk2g)
+            if dut.rst_n.value == 1 and dut.u_fifo.write_enable.value == 1 and dut.u_fifo.full.value == 1:
+                self.alarms.append(f"FIFO full at a write, cycle {self.cycle}")
+
+    async def reset(self):
+        dut = self.dut
+        self.slice = None
+        dut.rst_n.value = 0
+        dut.apb_psel.value = 0
+        dut.apb_penable.value = 0
+        dut.apb_pwrite.value = 0
+        dut.apb_paddr.value = 0
+        dut.apb_pwdata.value = 0
+        dut.term_cmp.value = 0
+        dut.select_rising.value = 0
+        dut.select_falling.value = 0
+        await ClockCycles(dut.clk, 4)
+        dut.rst_n.value = 1
+        await ClockCycles(dut.clk, 8)
+        self.lock_seen = False
+        self.alarms = []
+        self.idle_nibble = None
+
+    # APB, one transfer at a time
+    async def transfer(self, address, data=None):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.apb_psel.value = 1
+        dut.apb_pwrite.value = int(data is not None)
+        dut.apb_paddr.value = address
+        dut.apb_pwdata.value = data or 0
+        await FallingEdge(dut.clk)
+        dut.apb_penable.value = 1
+        for _ in range(16):
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if dut.apb_pready.value == 1:
+                break
+        else:
+            raise BenchError(f"no pready for address {address:#x}")
+        value = int(dut.apb_prdata.value)
+        error = int(dut.apb_pslverr.value)
+        await FallingEdge(dut.clk)
+        dut.apb_psel.value = 0
+        dut.apb_penable.value = 0
+        dut.apb_pwrite.value = 0
+        if error:
+            raise BenchError(f"pslverr at address {address:#x}")
+        return value
+
+    async def read(self, register):
+        value = await self.transfer(self.registers[register]["address"])
+        fields = {}
+        for name, (lsb, width) in self.registers[register]["fields"].items():
+            fields[name] = (value >> lsb) & ((1 << width) - 1)
+        return fields
+
+    async def write(self, register, **values):
+        word = 0
+        for name, value in values.items():
+            lsb, width = self.registers[register]["fields"][name]
+            if not 0 <= value < (1 << width):
+                raise BenchError(f"{register}.{name} = {value} does not fit {width} bits")
+            word |= value << lsb
+        await self.transfer(self.registers[register]["address"], word)
+
+    async def wait_state(self, states, limit):
+        start = self.cycle
+        while self.cycle - start < limit:
+            status = await self.read("STATUS")
+            if status["state"] in states:
+                return status
+        raise BenchError(f"state not in {[STATE_NAMES[s] for s in states]} within {limit} cycles")
+
+    async def train(self):
+        start = self.cycle
+        await self.write("CTRL", start=1)
+        status = await self.wait_state((LOCKED, FAILED), TRAINING_LIMIT)
+        return status, self.cycle - start
+
+
+def signed6(value):
+    return value - 64 if value & 0x20 else value
+
+
+async def check_trained(bench, figures, status, cycles):
+    problems = []
+    if status["state"] != LOCKED or not status["lock"]:
+        problems.append(f"ended in {STATE_NAMES[status['state']]} with lock {status['lock']}")
+    for flag in ("term_timeout", "offset_timeout", "sync_timeout"):
+        if status[flag]:
+            problems.append(f"{flag} set")
+    for flag in ("term_done", "offset_done"):
+        if not status[flag]:
+            problems.append(f"{flag} clear")
+
+    # termination against the comparator tables and the specification's 8%
+    term = (await bench.read("TERM"))["code"]
+    expected = reference_term_code(figures.term_cal.cmp, figures.term_cal.cmp_swapped)
+    if term != expected:
+        problems.append(f"term code {term}, reference search gives {expected}")
+    resistance = figures.term_cal.r_diff[term]
+    if abs(resistance - 100.0) > 100.0 * TERM_TOLERANCE:
+        problems.append(f"term code {term} gives {resistance:.1f} ohm")
+
+    # offset against the model's decisions with the input shorted
+    trim = signed6((await bench.read("OFFSET"))["trim"])
+    expected = reference_offset_code(shorted_decision(figures))
+    if trim != expected:
+        problems.append(f"offset trim {trim}, reference search gives {expected}")
+    residual = figures.sampler.offset_at(trim)
+    if abs(residual) > OFFSET_LIMIT_V:
+        problems.append(f"offset trim {trim} leaves {residual * 1e3:.1f} mV")
+
+    # phase against the logic's own record of clean codes
+    passed = [(int(bench.dut.u_phase_sweep.passed.value) >> code) & 1 for code in range(16)]
+    phase = (await bench.read("ALIGN"))["phase"]
+    centre = reference_centre(passed)
+    if phase != centre:
+        problems.append(f"phase {phase}, centre of clean codes {passed} is {centre}")
+
+    # checker counts from the entry to lock
+    await ClockCycles(bench.dut.clk, LOCKED_CYCLES)
+    bits = (await bench.read("PRBS_BITS"))["count"]
+    errors = (await bench.read("PRBS_ERRORS"))["count"]
+    status = await bench.read("STATUS")
+    if not status["lock"]:
+        problems.append("lock lost after training")
+    if errors != 0:
+        problems.append(f"{errors} PRBS errors in {bits} bits after lock")
+    if bits < 16 * (LOCKED_CYCLES - 8):
+        problems.append(f"only {bits} bits checked after lock")
+    clean = "".join(map(str, passed))
+    summary = (f"term {term}, trim {trim}, phase {phase}, clean codes {clean} (code 0 first), {cycles} cycles, "
+               f"{bits} bits, {errors} errors")
+    return problems, summary
+
+
+async def case_cold(bench, case):
+    figures = load_figures(case.corner)
+    bench.slice = Slice(figures, line="prbs")
+    status, cycles = await bench.train()
+    return await check_trained(bench, figures, status, cycles)
+
+
+async def case_offset_range(bench, case):
+    figures = shifted(load_figures(case.corner), case.offset_shift)
+    bench.slice = Slice(figures, line="prbs")
+    status, cycles = await bench.train()
+    problems = []
+    expected = {"state": FAILED, "term_done": 1, "offset_done": 0, "offset_timeout": 1,
+                "term_timeout": 0, "sync_timeout": 0, "lock": 0}
+    for name, value in expected.items():
+        if status[name] != value:
+            problems.append(f"{name} {status[name]}, expected {value}")
+    if bench.lock_seen:
+        problems.append("lock was seen")
+    if int(bench.dut.cal_en.value) or int(bench.dut.align_load.value):
+        problems.append("cal_en or align_load left high")
+    trim = signed6((await bench.read("OFFSET"))["trim"])
+    if trim != 0:
+        problems.append(f"OFFSET written with {trim}")
+    return problems, f"{STATE_NAMES[status['state']]} after {cycles} cycles"
+
+
+async def case_idle_sweep(bench, case):
+    figures = load_figures(case.corner)
+    if case.reverse_trim:
+        figures = reversed_trim(figures)
+    bench.slice = Slice(figures, line="prbs")
+    start = bench.cycle
+    await bench.write("CTRL", start=1)
+    await bench.wait_state((RELEASE, LOCKED, FAILED), TRAINING_LIMIT)
+    bench.slice.line = "idle"
+    status = await bench.wait_state((LOCKED, FAILED), TRAINING_LIMIT)
+    problems = []
+    expected = {"state": FAILED, "term_done": 1, "offset_done": 1, "sync_timeout": 1,
+                "term_timeout": 0, "offset_timeout": 0, "lock": 0, "prbs_sync": 0}
+    for name, value in expected.items():
+        if status[name] != value:
+            problems.append(f"{name} {status[name]}, expected {value}")
+    if bench.lock_seen:
+        problems.append("lock was seen with the line idle")
+    if bench.idle_nibble is None:
+        problems.append("the line never went idle")
+        return problems, ""
+    level = "".join(map(str, reversed(bench.idle_nibble)))
+    return problems, f"{STATE_NAMES[status['state']]} after {bench.cycle - start} cycles, idle nibble {level}"
+
+
+async def case_reset(bench, case):
+    figures = load_figures(case.corner)
+    bench.slice = Slice(figures, line="prbs")
+    dut = bench.dut
+    problems = []
+    await bench.write("CTRL", start=1)
+    await bench.wait_state((OFFSET,), TRAINING_LIMIT)
+    await ClockCycles(dut.clk, 20)
+    if not int(dut.cal_en.value):
+        problems.append("cal_en low in the offset stage")
+    await bench.write("CTRL", soft_reset=1)
+    await ClockCycles(dut.clk, 2)
+    await ReadOnly()
+    pins = {name: int(getattr(dut, name).value) for name in ("cal_en", "align_load", "term_swap")}
+    for name, value in pins.items():
+        if value:
+            problems.append(f"{name} high after soft reset")
+    await FallingEdge(dut.clk)
+    status = await bench.read("STATUS")
+    for name, value in status.items():
+        if value:
+            problems.append(f"STATUS.{name} = {value} after soft reset")
+    await ClockCycles(dut.clk, 100)
+    if (await bench.read("STATUS"))["state"] != IDLE:
+        problems.append("left idle without a start")
+
+    status, cycles = await bench.train()
+    trained, summary = await check_trained(bench, figures, status, cycles)
+    return problems + trained, summary
+
+
+CASE_RUNNERS = {"cold": case_cold, "offset_range": case_offset_range, "idle_sweep": case_idle_sweep,
+                "reset": case_reset}
+
+
+if cocotb is not None:
+    @cocotb.test()
+    async def logic_cases(dut):
+        bench = Bench(dut, register_map())
+        cocotb.start_soon(Clock(dut.clk, CLK_PS, unit="ps").start())
+        await Timer(CLK2G_DELAY_PS, unit="ps")
+        cocotb.start_soon(Clock(dut.clk2g, CLK2G_PS, unit="ps").start())
+        cocotb.start_soon(bench.drive())
+        cocotb.start_soon(bench.watch())
+        cocotb.start_soon(bench.watch_fifo())
+
+        results = []
+        for case in CASES:
+            await bench.reset()
+            try:
+                problems, summary = await CASE_RUNNERS[case.kind](bench, case)
+            except (BenchError, model_figures.FigureError, ValueError) as error:
+                problems, summary = [f"{type(error).__name__}: {error}"], ""
+            problems += bench.alarms[:3]
+            detail = "; ".join(problems) if problems else summary
+            results.append({"name": case.name, "passed": not problems, "detail": detail})
+            dut._log.info("case %s: %s (%s)", case.name, "pass" if not problems else "miss", detail)
+        Path(os.environ[RESULTS_ENV]).write_text(json.dumps(results, indent=1))
+
+
+# command side
+
+def run(workdir, figures_dir):
+    from cocotb_tools.runner import get_runner
+
+    for case in CASES:
+        path = Path(figures_dir) / FIGURES.format(corner=case.corner)
+        if not path.is_file():
+            raise BenchError(f"missing model figures {path}")
+    if not FILE_LIST.is_file():
+        raise BenchError(f"missing file list {FILE_LIST}")
+    sources = [ROOT / line.strip() for line in FILE_LIST.read_text().splitlines() if line.strip()]
+
+    workdir = Path(workdir)
+    results = workdir / "logic_results.json"
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=workdir / "sim_build", timescale=("1ps", "1ps"),
+                 log_file=workdir / "build.log")
+    runner.test(test_module="logic", hdl_toplevel=TOP, build_dir=workdir / "sim_build", test_dir=workdir,
+                extra_env={RESULTS_ENV: str(results), FIGURES_ENV: str(Path(figures_dir).resolve()),
+                           "PYTHONPATH": os.pathsep.join([str(ROOT / "benches"), str(ROOT)])},
+                log_file=workdir / "test.log")
+    return read_results(results, [case.name for case in CASES])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--figures", type=Path, default=FIGURES_DIR, help="folder of figures_<corner>.json")
+    args = parser.parse_args(argv)
+    try:
+        workdir = os.environ.get("SIGNOFF_DIR")
+        if workdir:
+            results = run(workdir, args.figures)
+        else:
+            with tempfile.TemporaryDirectory() as scratch:
+                results = run(scratch, args.figures)
+    except Exception as error:  # a bench that cannot run must fail, whatever stopped it
+        print(f"logic: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for line in format_results(results):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

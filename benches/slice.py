@@ -1,0 +1,1119 @@
+#!/usr/bin/env python3
+"""Block measurements at one corner, the figures file they make, and the budget model built on it."""
+
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from channel import tx  # noqa: E402
+from modalyn import bits as onehot  # noqa: E402
+from modalyn import blocks, energy, spice, waveform  # noqa: E402
+from model import aligner, budget, mismatch  # noqa: E402
+from model import figures as figure_file  # noqa: E402
+
+UI = tx.UI
+STEP = UI / 8
+CIRCUITS = ROOT / "circuits"
+VREF = lane.VREF
+
+# isolated bit of the pulse decks: its start, the record around it and the grid
+PULSE_START = 0.1e-9
+PULSE_T0 = -0.05e-9
+PULSE_DT = 1e-12
+PULSE_LENGTH = 2400
+
+# offset against trim code: three codes for a line, then the codes around its zero
+SEARCH_SPAN = 0.08
+
+# the loaded clock path run
+PATH_DATA = 0.02e-9
+PATH_RELEASE = 0.3e-9
+PATH_STOP = 1.0e-9
+PATH_MEASURE = 0.55e-9
+# the latency moves a few tenths of a ps from cycle to cycle with the sampler's load, so a last step
+# under 0.5 ps (0.004 UI) counts as settled
+LATENCY_NOISE = 0.5e-12
+HARMONICS = (1, 3, 5, 7)
+
+# held-select clock cases, as rising and falling selects
+CLOCK_CASES = ((3, 3), (3, 4), (3, 5))
+CLOCK_STOP = 0.83e-9
+CLOCK_MEASURE = 0.57e-9
+
+# first-column flop decision, searched over a span in four runs. The path run places its data with
+# the provisional value, as it comes before the flop deck.
+FLOP_PROVISIONAL = 2e-12
+FLOP_SPAN = 24e-12
+FLOP_RUNS = 4
+
+TERM_REFERENCE = 800.0
+TERM_STEP = 0.02
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# corner and codes
+
+def corner():
+    names = {"corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP",
+             "wire_scale": "SIGNOFF_WIRE_SCALE", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST",
+             "folder": "SIGNOFF_DIR"}
+    missing = [variable for variable in names.values() if variable not in os.environ]
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not set; run through signoff")
+    found = {key: os.environ[variable] for key, variable in names.items()}
+    for key in ("vdd", "temp", "wire_scale"):
+        found[key] = float(found[key])
+    return found
+
+
+def codes(name):
+    table = lane.codes(name)
+    for key in ("term", "trim", "offset", "preset_rising", "preset_falling"):
+        if key not in table:
+            raise BlockError(f"tests/cases/lane_codes.toml has no {key} for corner {name}")
+    return table
+
+
+def bits(value, width):
+    if not 0 <= value < 1 << width:
+        raise BlockError(f"code {value} does not fit in {width} bits")
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def trim_bits(code):
+    return bits(code & 0x3F, 6)
+
+
+# netlist pieces
+
+CELLS = None
+
+
+def ports(cell):
+    global CELLS
+    if CELLS is None:
+        CELLS = mismatch.read_subcircuits(CIRCUITS)
+    if cell not in CELLS:
+        raise BlockError(f"no subcircuit {cell} in circuits/")
+    return CELLS[cell][0]
+
+
+def place(name, cell, nets):
+    """An instance line with its nets named by port, so a port list that grows fails loudly."""
+    missing = [port for port in ports(cell) if port not in nets]
+    if missing:
+        raise BlockError(f"{name}: no net given for port {', '.join(missing)} of {cell}")
+    return f"{name} {' '.join(nets[port] for port in ports(cell))} {cell}"
+
+
+def head(title, setting, parents=()):
+    lines = [title,
+             f'.include "{setting["header"]}"',
+             f'.include "{setting["netlist"]}"']
+    lines += [f'.include "{CIRCUITS / parent}"' for parent in parents]
+    return lines
+
+
+def held(name, level):
+    """A static logic level through 1k, as the codes reach the lane."""
+    return [f"v{name} {name}_source 0 {{{level}*vdd}}", f"r{name} {name}_source {name} 1k"]
+
+
+def control(alters, body):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            *alters, *body, ".endc", ".end"]
+
+
+def lane_pieces(setting, stop):
+    """Bench phases, solver options and time steps exactly as the lane deck writes them."""
+    code = codes(setting["corner"])
+    text = lane.deck(setting["corner"], code, tx.prbs7(8), 1e-9)
+    phases = [line for line in text.splitlines() if re.match(r"[br]ph\d ", line)]
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    steps = re.search(r"^\.tran (\S+) \S+ (\S+) (\S+)\s*$", text, re.MULTILINE)
+    if len(phases) != 16 or not options or not steps:
+        raise BlockError("the lane deck no longer writes eight bench phases, its options and its .tran as expected")
+    return phases, options + [f".tran {steps.group(1)} {stop:.6g} {steps.group(2)} {steps.group(3)}"]
+
+
+def stamp():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(setting, text, name, wave=True):
+    """Run one deck in the bench folder; the log must be clean and any figure it echoes well formed."""
+    folder = Path(setting["folder"])
+    init = folder / ".spiceinit"
+    if not init.exists():
+        init.write_text("set num_threads=1\nset ng_nomodcheck\n"
+                        f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    report = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in report.splitlines()
+           if any(word in line.lower() for word in spice.FAILURES) and "warning" not in line.lower()]
+    if done.returncode or bad:
+        raise BlockError(f"{name}: ngspice failed (exit {done.returncode}): {bad[:2]}; see {folder}/{name}.log")
+    echoed = {}
+    for line in report.splitlines():
+        match = re.match(r"^(\w+) = (\S+)\s*$", line)
+        if match:
+            try:
+                echoed[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BlockError(f"{name}: {line!r} is not a number") from None
+    waves = waveform.read_wrdata(folder / f"{name}.dat") if wave else None
+    return echoed, waves
+
+
+def need(echoed, name, deck):
+    if name not in echoed or not math.isfinite(echoed[name]):
+        raise BlockError(f"{deck}: {name} was not printed")
+    return echoed[name]
+
+
+# front end: termination, bias, both CTLE stages and their loads
+
+FRONT_PLACES = ("xterm", "xbias", "xctle1", "xctle2", "xlimiter")
+
+
+def front(name):
+    nets = {"vdd": "vdd_fe", "vss": "0"}
+    lines = [f".subckt {name} txp txn outp outn vref cal_en term4 term3 term2 term1 term0 ctrim1 ctrim0 "
+             "vdd_term vdd_bias vdd_fe vdd_lim",
+             "xchannel txp txn padp padn channel_undelayed"]
+    lines += [place("xterm", "rx_term", {**nets, "vdd": "vdd_term", "padp": "padp", "padn": "padn", "inp": "inp",
+                                        "inn": "inn", **{f"term{k}": f"term{k}" for k in range(5)}}),
+             place("xbias", "bias", {**nets, "vdd": "vdd_bias", "vref": "vref", "bias_ctle": "bias_ctle",
+                                     "bias_interp": "bias_interp"}),
+             place("xctle1", "ctle", {**nets, "inp": "inp", "inn": "inn", "cal_en": "cal_en", "outp": "midp",
+                                      "outn": "midn", "bias": "bias_ctle", "trim1": "ctrim1", "trim0": "ctrim0"}),
+             place("xctle2", "ctle", {**nets, "inp": "midp", "inn": "midn", "cal_en": "0", "outp": "outp",
+                                      "outn": "outn", "bias": "bias_ctle", "trim1": "ctrim1", "trim0": "ctrim0"}),
+             place("xlimiter", "limiter", {**nets, "vdd": "vdd_lim", "inp": "outp", "inn": "outn", "din": "din",
+                                           "dinb": "dinb"}),
+             "* aligner din inputs and interpolator tails",
+             "cdin din 0 6f", "cdinb dinb 0 6f", "cinterp bias_interp 0 2f"]
+    lines += ["* sampler input pair", "csamplerp outp 0 {0.5f*cscale}", "csamplern outn 0 {0.5f*cscale}"]
+    lines += [f"cw{number} {net} 0 {{0.15f*wire_scale}}"
+              for number, net in enumerate(("inp", "inn", "midp", "midn", "outp", "outn", "bias_ctle", "bias_interp",
+                                            "din", "dinb"), 1)]
+    lines.append(f".ends {name}")
+    return lines
+
+
+def front_instance(name, cell, suffix):
+    shared = "vref cal_en term4 term3 term2 term1 term0 ctrim1 ctrim0"
+    return (f"{name} txp{suffix} txn{suffix} outp{suffix} outn{suffix} {shared} "
+            f"vdd_term{suffix} vdd_bias vdd_fe{suffix} vdd_lim {cell}")
+
+
+def code_sources(code):
+    lines = [f"vvref vref_source 0 {VREF}", "rvref vref_source vref 1k", *held("cal_en", 0)]
+    for number, level in zip(range(4, -1, -1), bits(code["term"], 5)):
+        lines += held(f"term{number}", level)
+    if "trim1" in ports("ctle") and "ctle_trim" not in code:
+        raise BlockError("tests/cases/lane_codes.toml has no ctle_trim for the CTLE's degeneration trim")
+    for number, level in zip((1, 0), bits(code.get("ctle_trim", 0), 2)):
+        lines += held(f"ctrim{number}", level)
+    return lines
+
+
+def transmitter(suffix, levels):
+    """Transmitter legs from a list of (time, level) corners, level -1, 0 or +1."""
+    lines = []
+    for leg, sign in (("p", 1), ("n", -1)):
+        pairs = " ".join(f"{time:.6g} {tx.COMMON_MODE + sign * level * tx.LEG_STEP:.6g}" for time, level in levels)
+        lines += [f"vtx{leg}{suffix} tx_src{leg}{suffix} 0 pwl({pairs})",
+                  f"rtx{leg}{suffix} tx_src{leg}{suffix} tx{leg}{suffix} {tx.SOURCE_R:g}",
+                  f"ctx{leg}{suffix} tx{leg}{suffix} 0 {tx.PAD_C:g}"]
+    return lines
+
+
+def isolated(level, start):
+    """Corners of a line resting at level with one bit of the other level starting at start."""
+    rise = tx.RAMP / 2
+    first = start + rise
+    second = first + UI
+    return [(0.0, level), (first - rise, level), (first + rise, -level), (second - rise, -level),
+            (second + rise, level)]
+
+
+def front_places(prefix):
+    return {f"{prefix}.{name}": name for name in FRONT_PLACES}
+
+
+def measure_pulse(setting, code, table):
+    stop = PULSE_START + PULSE_T0 + PULSE_DT * PULSE_LENGTH + 10e-12
+    lines = head("pulse response of the front end to one transmitted bit", setting)
+    lines += [f'.include "{ROOT / "channel/channel.sp"}"', *front("front"), "",
+              "* the line rests at zeros with one isolated one, and at ones with one isolated zero",
+              *transmitter("_one", isolated(-1, PULSE_START)),
+              *transmitter("_zero", isolated(1, PULSE_START)),
+              front_instance("xone", "front", "_one"), front_instance("xzero", "front", "_zero"),
+              "", "* supplies, the termination and equaliser of each copy on their own",
+              "vterm_one vdd_term_one 0 {vdd}", "vterm_zero vdd_term_zero 0 {vdd}",
+              "vfe_one vdd_fe_one 0 {vdd}", "vfe_zero vdd_fe_zero 0 {vdd}",
+              "vbias vdd_bias 0 {vdd}", "vlim vdd_lim 0 {vdd}",
+              *code_sources(code),
+              ".options klu",
+              f".tran 0.5p {stop:.6g} 0 1p"]
+    probes = "v(outp_one) v(outn_one) v(outp_zero) v(outn_zero) i(vterm_one) i(vfe_one)"
+    alters = mismatch.alter_lines(table, {**front_places("xone"), **front_places("xzero")})
+    lines += control(alters, ["run", f"wrdata pulse.dat {probes}"])
+    _, data = simulate(setting, "\n".join(lines) + "\n", "pulse")
+
+    time = data["time"]
+    one = data["v(outp_one)"] - data["v(outn_one)"]
+    zero = data["v(outp_zero)"] - data["v(outn_zero)"]
+    response = blocks.pulse_record(time, one, PULSE_START, PULSE_T0, PULSE_DT, PULSE_LENGTH)
+    mirror = -blocks.pulse_record(time, zero, PULSE_START, PULSE_T0, PULSE_DT, PULSE_LENGTH)
+    peak = float(np.max(np.abs(response)))
+    if peak <= 0:
+        raise BlockError("pulse: the isolated one gives no response at the CTLE output")
+    power = -setting["vdd"] * (data["i(vterm_one)"][0] + data["i(vfe_one)"][0])
+    return {"pulse": {"dt": PULSE_DT, "t0": PULSE_T0, "v": [float(value) for value in response]},
+            "ctle_baseline": float(one[0]),
+            "baseline_mirror": float(zero[0]),
+            "common_mode": float((data["v(outp_one)"][0] + data["v(outn_one)"][0]) / 2),
+            "asymmetry": float(np.max(np.abs(response - mirror)) / peak),
+            "peak": peak,
+            "tail": float(np.max(np.abs(response[-100:])) / peak),
+            "front_power": float(power)}
+
+
+# offset of CTLE and sampler with cal_en, against trim code
+
+def measure_ctle(setting, code, table):
+    """CTLE output with the line idle, then shorted by cal_en, and its differential output resistance."""
+    lines = head("CTLE output offset and resistance", setting)
+    lines += [f'.include "{ROOT / "channel/channel.sp"}"', *front("front"), "",
+              "* idle line", *transmitter("_one", [(0.0, 0)]),
+              front_instance("xone", "front", "_one"),
+              "vterm vdd_term_one 0 {vdd}", "vfe vdd_fe_one 0 {vdd}",
+              "vbias vdd_bias 0 {vdd}", "vlim vdd_lim 0 {vdd}",
+              "* test current across the CTLE output",
+              "iinj outn_one outp_one dc 0",
+              *code_sources(code)]
+    body = ["let base = 0", "let common = 0", "let shorted = 0", "let rdiff = 0",
+            "op", "let base = v(outp_one)-v(outn_one)", 'echo "baseline = $&base"',
+            "let common = (v(outp_one)+v(outn_one))/2", 'echo "common_mode = $&common"', "destroy all",
+            f"alter vcal_en dc = {setting['vdd']:.6g}",
+            "op", "let shorted = v(outp_one)-v(outn_one)", 'echo "shorted = $&shorted"', "destroy all",
+            "alter iinj dc = 10u",
+            "op", "let rdiff = (v(outp_one)-v(outn_one)-shorted)/10u", 'echo "rdiff = $&rdiff"']
+    alters = mismatch.alter_lines(table, front_places("xone"))
+    echoed, _ = simulate(setting, "\n".join(lines + control(alters, body)) + "\n", "ctle", wave=False)
+    found = {name: need(echoed, name, "ctle") for name in ("baseline", "common_mode", "shorted", "rdiff")}
+    if not 100 < found["rdiff"] < 10e3:
+        raise BlockError(f"ctle: differential output resistance {found['rdiff']:.4g} ohm is implausible")
+    return found
+
+
+# a decision at 26 ps, read at 130 ps
+TRIP = """* trim code {trim}
+{trim_sources}
+let lo = {low}
+let hi = {high}
+let step = 0
+while step lt {steps}
+  let mid = (lo+hi)/2
+  let up = cm + mid/2
+  let down = cm - mid/2
+  alter @vp[pwl] = [ 0 $&up ]
+  alter @vn[pwl] = [ 0 $&down ]
+  tran 1p 140p
+  let qv = -1
+  meas tran qv find v(q) at=130p
+  if qv lt -0.5
+    echo trip_failed
+  end
+  if qv gt half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let step = step + 1
+end
+let found = (lo+hi)/2
+echo "trip_{index} = $&found"
+"""
+
+# decisions at 26, 151, 276 and 401 ps
+CHARACTER = """* sensitivity: the least input about the trip point decided against the previous decision
+let trip = found
+let big = 0.05
+let lo = 0
+let hi = 0.01
+let step = 0
+while step lt 6
+  let mid = (lo+hi)/2
+  let a1 = cm + (trip+big)/2
+  let b1 = cm - (trip+big)/2
+  let a2 = cm + (trip-mid)/2
+  let b2 = cm - (trip-mid)/2
+  let a3 = cm + (trip-big)/2
+  let b3 = cm - (trip-big)/2
+  let a4 = cm + (trip+mid)/2
+  let b4 = cm - (trip+mid)/2
+  alter @vp[pwl] = [ 0 $&a1 76p $&a1 101p $&a2 201p $&a2 226p $&a3 326p $&a3 351p $&a4 1n $&a4 ]
+  alter @vn[pwl] = [ 0 $&b1 76p $&b1 101p $&b2 201p $&b2 226p $&b3 326p $&b3 351p $&b4 1n $&b4 ]
+  tran 1p 470p
+  let good = 1
+  meas tran qv find v(q) at=213.5p
+  if qv gt half
+    let good = 0
+  end
+  meas tran qv find v(q) at=463.5p
+  if qv lt half
+    let good = 0
+  end
+  if good gt 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let step = step + 1
+end
+echo "sensitivity = $&hi"
+
+* aperture: a 2 ps step from -amp to +amp about a bias of 0.8 amp either way; the step time at
+* which the decision at 151 ps flips marks 10% and 90% of the sampling function. amp is 25 mV, so
+* the 5 mV left beyond the trip point stays clear of the sensitivity
+let amp = 0.025
+let side = 0
+while side lt 2
+  let low = trip - amp + (1.6*side - 0.8)*amp
+  let high = trip + amp + (1.6*side - 0.8)*amp
+  let lo = 110e-12
+  let hi = 190e-12
+  let step = 0
+  while step lt 7
+    let mid = (lo+hi)/2
+    let t1 = mid - 1e-12
+    let t2 = mid + 1e-12
+    let a1 = cm + low/2
+    let b1 = cm - low/2
+    let a2 = cm + high/2
+    let b2 = cm - high/2
+    alter @vp[pwl] = [ 0 $&a1 $&t1 $&a1 $&t2 $&a2 1n $&a2 ]
+    alter @vn[pwl] = [ 0 $&b1 $&t1 $&b1 $&t2 $&b2 1n $&b2 ]
+    tran 1p 260p
+    meas tran qv find v(q) at=251p
+    meas tran clock when v(clk)=half rise=2
+    if qv gt half
+      let lo = mid
+    else
+      let hi = mid
+    end
+    destroy all
+    let step = step + 1
+  end
+  let found = (lo+hi)/2
+  echo "aperture_$&side = $&found"
+  let side = side + 1
+end
+echo "aperture_clock = $&clock"
+"""
+
+
+def sampler_deck(setting, ctle, table, searches, character):
+    half_leg = ctle["rdiff"] / 2
+    lines = head("sampler trip point against trim code, sensitivity and aperture", setting)
+    lines += ["vsup vdd 0 {vdd}",
+              "* clock with 12 ps edges through 100 ohm",
+              "vclk clk_source 0 pulse(0 {vdd} 20p 12p 12p 50.5p 125p)", "rclk clk_source clk 100",
+              "cwclk clk 0 {1f*wire_scale}",
+              "* input through the CTLE's own output resistance",
+              f"vp ps 0 pwl(0 {ctle['common_mode']:.6g})", f"vn ns 0 pwl(0 {ctle['common_mode']:.6g})",
+              f"rp ps inp {half_leg:.6g}", f"rn ns inn {half_leg:.6g}",
+              "cwp inp 0 {0.15f*wire_scale}", "cwn inn 0 {0.15f*wire_scale}"]
+    for number in range(6):
+        lines += held(f"trim{number}", 0)
+    lines += [place("xsampler", "sampler", {"inp": "inp", "inn": "inn", "clk": "clk", "q": "q", "qb": "qb",
+                                            **{f"trim{k}": f"trim{k}" for k in range(6)}, "vdd": "vdd", "vss": "0"}),
+              "* demux data input", "cq q 0 {1.5f*cscale}", "cqb qb 0 {0.15f*wire_scale}"]
+    # results live in the const plot, so they are made before any analysis
+    body = [f"let {name} = 0" for name in ("lo", "hi", "step", "mid", "up", "down", "qv", "found", "trip", "big",
+                                            "good", "amp", "side", "low", "high", "t1", "t2", "a1", "b1", "a2",
+                                            "b2", "a3", "b3", "a4", "b4", "clock")]
+    body += [f"let half = {setting['vdd'] / 2:.6g}", f"let cm = {ctle['common_mode']:.6g}"]
+    for trim, low, high, steps in searches:
+        sources = "\n".join(f"alter vtrim{number} dc = {level * setting['vdd']:.6g}"
+                            for number, level in zip(range(5, -1, -1), trim_bits(trim)))
+        body += TRIP.format(trim=trim, trim_sources=sources, low=f"{low:.6g}", high=f"{high:.6g}", steps=steps,
+                            index=trim + 32).splitlines()
+        if character and trim == 0:
+            body += CHARACTER.format().splitlines()
+    alters = mismatch.alter_lines(table, {"xsampler": "xsampler"})
+    return "\n".join(lines + control(alters, body)) + "\n"
+
+
+def measure_sampler(setting, ctle, table):
+    """Trip point of the sampler against trim code, fed through the CTLE's output resistance; less the
+    CTLE output with cal_en, it is the offset of both together at the CTLE output."""
+    trips = {}
+    echoed = {}
+    line = None
+    for run in range(2):
+        if run == 0:
+            searches = [(0, -SEARCH_SPAN, SEARCH_SPAN, 9), (-32, -SEARCH_SPAN, SEARCH_SPAN, 6),
+                        (31, -SEARCH_SPAN, SEARCH_SPAN, 6)]
+        else:
+            # the two codes on either side of the zero of the combined offset
+            slope = (trips[31] - trips[-32]) / 63
+            below = min(max(int(math.floor(-32 + (ctle["shorted"] - trips[-32]) / slope)), -32), 30)
+            searches = [(trim, trips[0] + slope * trim - 0.01, trips[0] + slope * trim + 0.01, 7)
+                        for trim in (below, below + 1) if trim not in trips]
+            if not searches:
+                break
+        name = f"sampler_{run}"
+        echoed, _ = simulate(setting, sampler_deck(setting, ctle, table, searches, run == 0), name, wave=False)
+        if "trip_failed" in (Path(setting["folder"]) / f"{name}.log").read_text():
+            raise BlockError(f"{name}: a decision was not read back")
+        for trim, low, high, steps in searches:
+            value = need(echoed, f"trip_{trim + 32}", name)
+            margin = (high - low) / 2 ** steps
+            if not low + margin < value < high - margin:
+                raise BlockError(f"{name}: the trip point at trim {trim} lies at the edge of its search")
+            trips[trim] = value
+        if run == 0:
+            line = {key: need(echoed, key, name) for key in ("sensitivity", "aperture_0", "aperture_1",
+                                                              "aperture_clock")}
+    for key in ("aperture_0", "aperture_1"):
+        if not 110.5e-12 < line[key] < 189.5e-12:
+            raise BlockError(f"sampler: the decision did not flip inside the aperture search ({key})")
+    if not 0 < line["sensitivity"] < 0.0099:
+        raise BlockError(f"sampler: sensitivity {line['sensitivity']:.3g} V lies outside its search")
+    aperture = line["aperture_1"] - line["aperture_0"]
+    if aperture <= 0:
+        raise BlockError(f"sampler: aperture {aperture:.3g} s is not positive")
+    combined = {trim: value - ctle["shorted"] for trim, value in trips.items()}
+    every = blocks.interpolate_codes(combined, range(-32, 32))
+    return {"offset": float(combined[0]),
+            "trim_step": float((combined[31] - combined[-32]) / 63),
+            "trim_codes": list(range(-32, 32)),
+            "trim_offset": [float(value) for value in every],
+            "aperture": float(aperture), "sensitivity": float(line["sensitivity"]),
+            "aperture_delay": float((line["aperture_0"] + line["aperture_1"]) / 2 - line["aperture_clock"]),
+            "measured": {str(trim): float(value) for trim, value in sorted(combined.items())}}
+
+
+# termination comparator and resistance against code
+
+def measure_term_cal(setting, code, table):
+    vdd = setting["vdd"]
+    lines = head("termination comparator and differential resistance against code", setting)
+    lines += ["vsupply vdd 0 {vdd}"]
+    for number in range(5):
+        lines += held(f"term{number}", 0)
+    lines += [*held("swap", 0),
+              "* off-chip reference, exact at every corner",
+              f"rreference vdd rref {TERM_REFERENCE:g}",
+              place("xcal", "term_cal", {"rref": "rref", **{f"term{k}": f"term{k}" for k in range(5)},
+                                         "swap": "swap", "cmp": "cmp", "vdd": "vdd", "vss": "0"}),
+              "ccmp cmp 0 {1f*wire_scale}",
+              "* pads driven at the centre tap's own level, so only the differential step moves current",
+              f"vpadp padp 0 {{0.65*vdd+{TERM_STEP / 2}}}", f"vpadn padn 0 {{0.65*vdd-{TERM_STEP / 2}}}",
+              place("xterm", "rx_term", {"padp": "padp", "padn": "padn", "inp": "inp", "inn": "inn",
+                                         **{f"term{k}": f"term{k}" for k in range(5)}, "vdd": "vdd", "vss": "0"}),
+              "cinp inp 0 {0.15f*wire_scale}", "cinn inn 0 {0.15f*wire_scale}"]
+    body = []
+    for term in range(32):
+        for number, level in zip(range(4, -1, -1), bits(term, 5)):
+            body.append(f"alter vterm{number} dc = {level * vdd:.6g}")
+        for swap in (0, 1):
+            body += [f"alter vswap dc = {swap * vdd:.6g}", "op",
+                     "let level = v(cmp)", f'echo "cmp_{term}_{swap} = $&level"']
+            if swap == 0:
+                body += ["let resistance = (v(padp)-v(padn))/((i(vpadn)-i(vpadp))/2)",
+                         f'echo "r_diff_{term} = $&resistance"']
+            body.append("destroy all")
+    alters = mismatch.alter_lines(table, {"xterm": "xterm"})
+    echoed, _ = simulate(setting, "\n".join(lines + control(alters, body)) + "\n", "term_cal", wave=False)
+    result = {"codes": list(range(32)), "cmp": [], "cmp_swapped": [], "r_diff": []}
+    for term in range(32):
+        for swap, key in ((0, "cmp"), (1, "cmp_swapped")):
+            level = need(echoed, f"cmp_{term}_{swap}", "term_cal")
+            if 0.1 * vdd < level < 0.9 * vdd:
+                raise BlockError(f"term_cal: comparator output {level:.3f} V at code {term}, swap {swap} is no logic level")
+            result[key].append(int(level > vdd / 2))
+        result["r_diff"].append(need(echoed, f"r_diff_{term}", "term_cal"))
+    return result
+
+
+# limiter delay on the path waveform, used to place the data edges of the path run
+
+def harmonics(pulse):
+    """Fourier terms of the CTLE output for a 1010 pattern, from the pulse response."""
+    period = 2 * UI
+    grid = np.arange(0, period, PULSE_DT)
+    record = np.asarray(pulse["v"])
+    times = PULSE_T0 + PULSE_DT * np.arange(record.size)
+    signal = np.zeros_like(grid)
+    for bit in range(-int(times[-1] / UI) - 2, 3):
+        signal += (-1) ** (bit % 2) * np.interp(grid - bit * UI, times, record, left=0.0, right=0.0)
+    spectrum = np.fft.rfft(signal) / grid.size
+    terms = []
+    for number in HARMONICS:
+        value = spectrum[number]
+        terms.append((number, 2 * abs(value), math.atan2(value.imag, value.real)))
+    return terms
+
+
+def data_source(terms, common_mode, baseline, start, shift):
+    """Differential B-sources for the 1010 CTLE output, idle before start, through the CTLE loads."""
+    omega = 2 * math.pi / (2 * UI)
+    series = " + ".join(f"{amplitude:.6g}*cos({number * omega:.10g}*(time-{shift:.6g})+{phase:.6g})"
+                        for number, amplitude, phase in terms)
+    lines = []
+    for leg, sign in (("p", 1), ("n", -1)):
+        lines += [f"bdata{leg} data{leg} 0 v = {common_mode:.6g} {'+' if sign > 0 else '-'} "
+                  f"({baseline:.6g} + (time < {start:.6g} ? 0 : {series}))/2",
+                  f"rdata{leg} data{leg} out{leg} {{625*rscale}}"]
+    return lines
+
+
+def signal_start(terms, shift, after):
+    """First zero of the series at or after the time after, so the data starts without a jump."""
+    omega = 2 * math.pi / (2 * UI)
+    grid = after + np.arange(0, 2 * UI, 0.05e-12)
+    values = sum(amplitude * np.cos(number * omega * (grid - shift) + phase) for number, amplitude, phase in terms)
+    change = np.flatnonzero(np.sign(values[1:]) != np.sign(values[:-1]))
+    if change.size == 0:
+        raise BlockError("path: the data waveform has no zero crossing")
+    return float(grid[change[0]])
+
+
+def measure_limiter(setting, front_figures, table):
+    terms = harmonics(front_figures["pulse"])
+    start = signal_start(terms, 0.0, 50e-12)
+    stop = start + 8 * UI
+    lines = head("limiter delay on the 1010 CTLE output", setting)
+    lines += ["vsupply vdd 0 {vdd}",
+              *data_source(terms, front_figures["common_mode"], front_figures["ctle_baseline"], start, 0.0),
+              place("xlimiter", "limiter", {"inp": "outp", "inn": "outn", "din": "din", "dinb": "dinb",
+                                            "vdd": "vdd", "vss": "0"}),
+              "csamplerp outp 0 {0.5f*cscale}", "csamplern outn 0 {0.5f*cscale}",
+              "cdin din 0 6f", "cdinb dinb 0 6f",
+              "cw1 din 0 {1f*wire_scale}", "cw2 dinb 0 {1f*wire_scale}",
+              "cw3 outp 0 {0.15f*wire_scale}", "cw4 outn 0 {0.15f*wire_scale}",
+              ".options klu", f".tran 1p {stop:.6g} 0 1p"]
+    alters = mismatch.alter_lines(table, {"xlimiter": "xlimiter"})
+    lines += control(alters, ["run", "wrdata limiter.dat v(outp) v(outn) v(din)"])
+    _, data = simulate(setting, "\n".join(lines) + "\n", "limiter")
+    delays = limiter_delays(data, setting["vdd"], front_figures["ctle_baseline"], stop - 4 * UI, stop - UI)
+    return {"delay_rise": delays[0], "delay_fall": delays[1], "terms": terms}
+
+
+def limiter_delays(data, vdd, baseline, start, stop):
+    time = data["time"]
+    vdiff = data["v(outp)"] - data["v(outn)"] - baseline
+    found = []
+    for edge in ("rise", "fall"):
+        delays = blocks.following_delays(time, vdiff, 0.0, edge, data["v(din)"], vdd / 2, edge, start, stop, UI / 2)
+        found.append(float(np.mean(delays)))
+    return found
+
+
+# first-column flop decision against its phase edge
+
+FLOP_PAIR = """* pair controller held quiet, load low, offset 0000, both pointers at 0
+xpair din dinb load off3 off2 off1 off0 earlyr later earlyf latef
++ pr7 pr6 pr5 pr4 pr3 pr2 pr1 pr0 prb7 prb6 prb5 prb4 prb3 prb2 prb1 prb0
++ pf7 pf6 pf5 pf4 pf3 pf2 pf1 pf0
++ rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b
++ advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb vdd 0 aligner_pair
+vtie high 0 {vdd}
+""" + "\n".join(f"r{net} {net} 0 1k" for net in
+                ("load", "off3", "off2", "off1", "off0", "earlyr", "later", "earlyf", "latef",
+                 *(f"pr{k}" for k in range(1, 8)), *(f"pf{k}" for k in range(1, 8)), "prb0")) + "\n" + \
+    "\n".join(f"r{net} high {net} 1k" for net in ("pr0", "pf0", *(f"prb{k}" for k in range(1, 8)))) + "\n" + \
+    "\n".join(f"c{net} {net} 0 {{0.15f*wire_scale}}" for net in ("rclk", "rclkb", "fclk", "fclkb")) + "\n"
+
+# din rises at 192.5 ps and falls at 257.5 ps, after a first pulse that sets every flop low
+FLOP_DIN = ("vdin din_source 0 pwl(0 0 42.5p 0 57.5p {vdd} 98.5p {vdd} 113.5p 0 185p 0 200p {vdd} "
+            "250p {vdd} 265p 0)")
+FLOP_RISE, FLOP_FALL = 192.5e-12, 257.5e-12
+
+
+def flop_deck(setting, table, rising_offsets, falling_offsets, edge_time):
+    lines = head("first-column flop decision against its phase edge", setting, ["aligner_flop.sp"])
+    lines += [".options klu", "vsupply vdd 0 {vdd}",
+              "* din and dinb through 500 ohm, the limiter's output drivers", FLOP_DIN, "rdin din_source din 500",
+              "vdinb dinb_source 0 pwl(0 {vdd} 42.5p {vdd} 57.5p 0 98.5p 0 113.5p {vdd} 185p {vdd} 200p 0 "
+              "250p 0 265p {vdd})", "rdinb dinb_source dinb 500",
+              "cdin din 0 {1f*wire_scale}", "cdinb dinb 0 {1f*wire_scale}", FLOP_PAIR,
+              "* rising phase edges as fast as the buffered phases of the path run, through 100 ohm, each flop",
+              "* at its own offset from its data edge"]
+    ramp = edge_time / 0.8
+    places = {"xpair": "xaligners.xpair"}
+    for side, clock, edge, offsets, lane_side in (("r", "rclk", FLOP_RISE, rising_offsets, "xrising"),
+                                                  ("f", "fclk", FLOP_FALL, falling_offsets, "xfalling")):
+        for number, offset in enumerate(offsets):
+            middle = edge - offset
+            lines += [f"vph{side}{number} ph{side}{number}_source 0 pwl(0 0 {middle - ramp / 2:.6g} 0 "
+                      f"{middle + ramp / 2:.6g} {{vdd}})",
+                      f"rph{side}{number} ph{side}{number}_source ph{side}{number} 100",
+                      f"cph{side}{number} ph{side}{number} 0 {{1f*wire_scale}}",
+                      place(f"xflop{side}{number}", "aligner_flop",
+                            {"d": f"ph{side}{number}", "clk": clock, "clkb": f"{clock}b", "q": f"q{side}{number}",
+                             "vdd": "vdd", "vss": "0"}),
+                      f"cq{side}{number} q{side}{number} 0 {{0.6f*wire_scale}}"]
+            places[f"xflop{side}{number}"] = f"xaligners.{lane_side}.xflop{number}"
+    probes = " ".join(["v(din)", *(f"v(ph{side}{number}) v(q{side}{number})" for side in "rf" for number in range(8))])
+    # the pair's dynamic nodes need source stepping at the operating point, which costs more than the
+    # run, so the run starts from zero and the first din pulse sets the flops
+    body = ["tran 0.5p 330p uic", f"wrdata flop.dat {probes}"]
+    return "\n".join(lines + control(mismatch.alter_lines(table, places), body)) + "\n"
+
+
+def flop_captures(data, vdd, side, edge_kind, count):
+    time = data["time"]
+    edges = waveform.crossings(time, data["v(din)"], vdd / 2, edge_kind)
+    edges = edges[edges > 150e-12]
+    if edges.size == 0:
+        raise BlockError(f"flop: no {edge_kind} din edge")
+    offsets, taken = [], []
+    for number in range(count):
+        phase = waveform.crossings(time, data[f"v(ph{side}{number})"], vdd / 2, "rise")
+        if phase.size != 1:
+            raise BlockError(f"flop: phase {side}{number} crosses mid-rail {phase.size} times")
+        offsets.append(edges[0] - phase[0])
+        taken.append(data[f"v(q{side}{number})"][-1] > vdd / 2)
+    return np.array(offsets), np.array(taken)
+
+
+def measure_flop(setting, table, edge_time):
+    """Each of the sixteen flops stands for its own flop of the lane, with that flop's mismatch, and
+    its flip is searched by bisection, all sixteen in each run."""
+    low = {side: np.full(8, FLOP_PROVISIONAL - FLOP_SPAN / 2) for side in "rf"}
+    high = {side: np.full(8, FLOP_PROVISIONAL + FLOP_SPAN / 2) for side in "rf"}
+    seen = {side: np.zeros((2, 8), dtype=bool) for side in "rf"}
+    late = {}
+    for run in range(FLOP_RUNS):
+        trial = {side: (low[side] + high[side]) / 2 for side in "rf"}
+        _, data = simulate(setting, flop_deck(setting, table, trial["r"], trial["f"], edge_time), "flop")
+        for side, kind in (("r", "rise"), ("f", "fall")):
+            offsets, taken = flop_captures(data, setting["vdd"], side, kind, 8)
+            low[side], high[side] = blocks.narrow(low[side], high[side], trial[side], taken)
+            seen[side][0] |= ~taken
+            seen[side][1] |= taken
+
+            # din reaches mid-rail later than its source, so the offsets aimed at are corrected by the
+            # offsets measured
+            late[side] = offsets - trial[side]
+    found = {}
+    for side in "rf":
+        if not seen[side].all():
+            raise BlockError(f"flop: a flop of the {'rising' if side == 'r' else 'falling'} column does not flip "
+                             f"within {FLOP_SPAN * 1e12:.0f} ps of {FLOP_PROVISIONAL * 1e12:.0f} ps")
+        flips = (low[side] + high[side]) / 2 + late[side]
+        found[side] = float(np.mean(flips))
+        found[side + "_spread"] = float(np.ptp(flips))
+    return found
+
+
+# held-select clock cases: phase buffers, gating and merge, interpolator, converter, sampler and demux
+
+def clock_case(setting, number, rising, falling, phases):
+    nets = {"vss": "0"}
+    lines = []
+    for k in range(8):
+        lines.append(place(f"xbuffer{k}", "phase_buffer", {**nets, "in": f"ph{k}", "out": f"c{k}", "vdd": "vdd_ck"}))
+    for side, pick, cc in (("r", rising, "ccr"), ("f", falling, "ccf")):
+        for k in range(8):
+            lines += held(f"heldb{side}{k}_{number}", int(k != pick))
+        merge = {**nets, "vdd": "vdd_ck", "cc": cc, "ccb": f"{cc}b",
+                 **{f"c{k}": f"c{k}" for k in range(8)}, **{f"heldb{k}": f"heldb{side}{k}_{number}" for k in range(8)}}
+        lines.append(place(f"xmerge{side}", "aligner_merge", merge))
+    lines += [place("xinterpolator", "interpolator", {**nets, "ap": "ccrb", "an": "ccr", "bp": "ccfb", "bn": "ccf",
+                                                      "outp": "clkp", "outn": "clkn", "bias": "bias_interp",
+                                                      "vdd": "vdd_ck"}),
+              place("xconverter", "cml_to_cmos", {**nets, "inp": "clkp", "inn": "clkn", "clk": "clk", "clkb": "clkb",
+                                                   "vdd": "vdd_ck"}),
+              place("xsampler", "sampler", {**nets, "inp": "datap", "inn": "datan", "clk": "clk", "q": "d", "qb": "db",
+                                            **{f"trim{k}": "0" for k in range(6)}, "vdd": "vdd_rx"}),
+              place("xdemux", "demux", {**nets, "d": "d", "clk": "clk", "q3": "q3", "q2": "q2", "q1": "q1", "q0": "q0",
+                                        "clk2g": "clk2g", "rst": "reset", "vdd": "vdd_rx"})]
+    lines += [f"cw{k} c{k} 0 {{1f*wire_scale}}" for k in range(8)]
+    lines += [f"cw{net} {net} 0 {{1f*wire_scale}}" for net in ("ccr", "ccrb", "ccf", "ccfb", "clkp", "clkn", "clk", "clkb")]
+    lines += [f"cw{net} {net} 0 {{0.15f*wire_scale}}" for net in ("d", "db", "q3", "q2", "q1", "q0", "clk2g")]
+    text = "\n".join(head(f"sampling clock with held selects {rising} and {falling}", setting) + [
+        "vck vdd_ck 0 pwl(0 0 50p {vdd})", "vfe vdd_fe 0 {vdd}", "vrx vdd_rx 0 {vdd}",
+        f"vvref vref_source 0 {VREF}", "rvref vref_source vref 1k",
+        place("xbias", "bias", {**nets, "vref": "vref", "bias_ctle": "bias_ctle", "bias_interp": "bias_interp",
+                                "vdd": "vdd_fe"}),
+        "cbias bias_ctle 0 {0.15f*wire_scale}", "cwbias bias_interp 0 {0.15f*wire_scale}",
+        "* sampler input held a little above its trip point",
+        "vdatap data_sourcep 0 0.455", "vdatan data_sourcen 0 0.445",
+        "rdatap data_sourcep datap 1k", "rdatan data_sourcen datan 1k",
+        "* divider held in reset until the clock runs",
+        "vreset reset_source 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)", "rreset reset_source reset 1k",
+        *phases, *lines])
+    return text
+
+
+def clock_places():
+    places = {f"xbuffer{k}": f"xbuffer{k}" for k in range(8)}
+    places.update({"xmerger": "xaligners.xrising.xmerge", "xmergef": "xaligners.xfalling.xmerge",
+                   "xbias": "xbias", "xinterpolator": "xinterpolator", "xconverter": "xconverter",
+                   "xsampler": "xsampler", "xdemux": "xdemux"})
+    return places
+
+
+def measure_clock(setting, table):
+    phases, options = lane_pieces(setting, CLOCK_STOP)
+    vdd = setting["vdd"]
+    duties, delays, buffers = [], [], []
+    for number, (rising, falling) in enumerate(CLOCK_CASES):
+        text = clock_case(setting, number, rising, falling, phases)
+        lines = text.splitlines() + options
+        probes = " ".join(["v(clk)", "v(ph0)", "v(c0)", *(f"v(ph{k})" for k in sorted({rising, falling}) if k)])
+        lines += control(mismatch.alter_lines(table, clock_places()), ["run", f"wrdata clock_{number}.dat {probes}"])
+        _, data = simulate(setting, "\n".join(lines) + "\n", f"clock_{number}")
+        time = data["time"]
+        duties.append(blocks.duty(time, data["v(clk)"], vdd / 2, CLOCK_MEASURE, CLOCK_STOP))
+        clock = waveform.crossings(time, data["v(clk)"], vdd / 2, "rise")
+        clock = clock[clock >= CLOCK_MEASURE]
+        first = waveform.crossings(time, data[f"v(ph{rising})"], vdd / 2, "rise")
+        second = waveform.crossings(time, data[f"v(ph{falling})"], vdd / 2, "rise")
+        delays.append(blocks.latency(clock, first[first >= CLOCK_MEASURE - UI], second[second >= CLOCK_MEASURE - UI], UI))
+        buffers.append(float(np.mean(blocks.following_delays(time, data["v(ph0)"], vdd / 2, "rise", data["v(c0)"], vdd / 2,
+                                                             "rise", CLOCK_MEASURE, CLOCK_STOP, UI / 2))))
+        rises = waveform.crossings(time, data["v(ph0)"], vdd / 2, "rise")
+        phase0 = blocks.circular_mean(rises[rises >= CLOCK_MEASURE], UI)
+    errors = [float(blocks.wrap(delay - delays[0], UI) / UI) for delay in delays]
+    return {"duty_pct": blocks.worst_from_half(duties), "phase_error_ui": errors, "duties": duties,
+            "latencies": delays, "buffer_delay": float(np.mean(buffers)), "phase0": phase0}
+
+
+# the loaded run: limiter, phase buffers, both aligners, interpolator, converter, sampler and demux
+
+FRONT_END = ("xterm", "xctle1", "xctle2")
+
+
+def path_subckt():
+    """The lane subcircuit less its termination and CTLE stages, with the CTLE outputs as ports."""
+    lines = mismatch.logical_lines((CIRCUITS / "lane.sp").read_text())
+    words = lines[0].split()
+    if words[:2] != [".subckt", "lane"] or not lines[-1].lower().startswith(".ends"):
+        raise BlockError("circuits/lane.sp no longer holds the lane subcircuit alone")
+    outer = [word for word in words[2:] if "=" not in word]
+    kept = [line for line in lines[1:-1] if line.split()[0].lower() not in FRONT_END]
+    instances = [line.split() for line in kept if line.lower().startswith("x")]
+    used = {net for words in instances for net in words[1:-1]}
+    kept = [line for line in kept if not line.lower().startswith("c") or line.split()[1] in used]
+    names = [words[0].lower() for words in instances]
+    return [".subckt clock_path " + " ".join(outer + ["outp", "outn"]), *kept, ".ends clock_path"], outer, names
+
+
+def path_nets(outer, code, presets):
+    """Sources for every port of the lane that the path run drives, and the line that places it."""
+    levels = {"cal_en": 0}
+    for prefix, value, width in (("term", code["term"], 5), ("trim", code["trim"] & 0x3F, 6), ("off", 0, 4),
+                                 ("ctrim", code.get("ctle_trim", 0), 2), ("prer", 1 << presets[0], 8),
+                                 ("pref", 1 << presets[1], 8)):
+        for bit in range(width):
+            levels[f"{prefix}{bit}"] = (value >> bit) & 1
+    supplies = {"vdd_fe": "vfe", "vdd_ck": "vck", "vdd_rx": "vrx"}
+    lines, nets = [], []
+    for port in outer:
+        if port in levels:
+            lines += held(port, levels[port])
+        elif port in ("padp", "padn"):
+            lines.append(f"r{port} {port} 0 1k")
+        elif port == "vss":
+            port = "0"
+        elif not (port in supplies or port in ("vref", "load", "clk2g") or re.fullmatch(r"(ph|q|selr|self)\d", port)):
+            raise BlockError(f"the path run does not know what drives lane port {port}")
+        nets.append(port)
+    return lines, nets
+
+
+def placement(clock, limiter, pointer):
+    """Time shift of the 1010 waveform that puts rising din edges mid-way in the window of pointer."""
+    phase0 = clock["phase0"]
+    decision = FLOP_PROVISIONAL + clock["buffer_delay"]
+    target = phase0 + (pointer + 0.5) * STEP + decision
+    omega = 2 * math.pi / (2 * UI)
+    grid = np.arange(0, 2 * UI, 0.05e-12)
+    values = sum(amplitude * np.cos(number * omega * grid + phase) for number, amplitude, phase in limiter["terms"])
+    rising = grid[np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))]
+    if rising.size != 1:
+        raise BlockError(f"path: the 1010 waveform crosses upwards {rising.size} times a period")
+    return float((target - rising[0] - limiter["delay_rise"]) % UI)
+
+
+def settled_pointer(edge, phase0, decision):
+    column = aligner.capture(edge, phase0, decision, UI)
+    stable = [k for k in range(8) if column[k] and not column[(k + 1) % 8]]
+    if len(stable) != 1:
+        raise BlockError(f"path: the capture {column} holds {len(stable)} one-to-zero boundaries")
+    return stable[0]
+
+
+def measure_path(setting, code, table, front_figures, clock, limiter):
+    subckt, outer, names = path_subckt()
+    pointer = code["preset_rising"]
+    shift = placement(clock, limiter, pointer)
+    start = signal_start(limiter["terms"], shift, PATH_DATA)
+    omega = 2 * math.pi / (2 * UI)
+    grid = start + np.arange(0, 2 * UI, 0.05e-12)
+    values = sum(amplitude * np.cos(number * omega * (grid - shift) + phase) for number, amplitude, phase in limiter["terms"])
+    falling = grid[np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))][0] + limiter["delay_fall"]
+    presets = (pointer, settled_pointer(falling, clock["phase0"], FLOP_PROVISIONAL + clock["buffer_delay"]))
+    sources, nets = path_nets(outer, code, presets)
+    phases, options = lane_pieces(setting, PATH_STOP)
+
+    lines = head("clock path under load, from the CTLE outputs to the sampling clock", setting,
+                 ["aligner.sp", "aligners.sp"])
+    lines += [*subckt, "", "* supplies; the clock supply ramps up from zero as in the lane",
+              "vfe vdd_fe 0 {vdd}", "vck vdd_ck 0 pwl(0 0 50p {vdd})", "vrx vdd_rx 0 {vdd}",
+              f"vvref vref_source 0 {VREF}", "rvref vref_source vref 1k", *sources,
+              "* load held until the data edges arrive",
+              f"vload load_source 0 pwl(0 {{vdd}} {PATH_RELEASE:.4g} {{vdd}} {PATH_RELEASE + 20e-12:.4g} 0)",
+              "rload load_source load 1k", "* bench phases as in the lane", *phases,
+              "* CTLE outputs for a 1010 pattern, from the pulse response, through the CTLE loads",
+              *data_source(limiter["terms"], front_figures["common_mode"], front_figures["ctle_baseline"], start, shift),
+              "xpath " + " ".join(nets + ["outp", "outn"]) + " clock_path",
+              *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),
+              *options]
+    probes = ["v(outp)", "v(outn)", "v(xpath.din)", "v(xpath.clk)", *(f"v(ph{k})" for k in range(8)),
+              *(f"v(xpath.c{k})" for k in range(8)), *(f"v(sel{side}{k})" for side in "rf" for k in range(7, -1, -1)),
+              "i(vfe)", "i(vck)", "i(vrx)"]
+    places = {f"xpath.{name}": name for name in names}
+    lines += control(mismatch.alter_lines(table, places), ["run", "wrdata path.dat " + " ".join(probes)])
+    _, data = simulate(setting, "\n".join(lines) + "\n", "path")
+    return path_figures(data, setting["vdd"], front_figures["ctle_baseline"], presets, shift)
+
+
+def selects_at(data, instant, vdd):
+    time = data["time"]
+    levels = [waveform.sample(time, data[f"v(sel{side}{k})"], instant) for side in "rf" for k in range(7, -1, -1)]
+    found = onehot.onehot_index(levels[:8], vdd / 2), onehot.onehot_index(levels[8:], vdd / 2)
+    if -1 in found:
+        raise BlockError(f"path: a select is not one-hot at {instant:.4g} s")
+    return found
+
+
+def path_figures(data, vdd, baseline, presets, shift):
+    time = data["time"]
+    window = (PATH_MEASURE, time[-1] - 1e-12)
+
+    # selects must hold still over the measured window
+    selects = selects_at(data, window[0], vdd)
+    last = selects_at(data, window[1], vdd)
+    if selects != last:
+        raise BlockError(f"path: the selects moved from {selects} to {last} in the measured window")
+
+    # bench phase 0 and the phase buffer delay
+    rises = waveform.crossings(time, data["v(ph0)"], vdd / 2, "rise")
+    phase0 = blocks.circular_mean(rises[rises >= window[0]], UI)
+    buffer, edge = [], []
+    for k in range(8):
+        buffer += list(blocks.following_delays(time, data[f"v(ph{k})"], vdd / 2, "rise", data[f"v(xpath.c{k})"],
+                                               vdd / 2, "rise", window[0], window[1] - UI / 2, UI / 2))
+        edge += list(blocks.following_delays(time, data[f"v(xpath.c{k})"], 0.1 * vdd, "rise", data[f"v(xpath.c{k})"],
+                                             0.9 * vdd, "rise", window[0], window[1] - UI / 2, UI / 2))
+    buffer = float(np.mean(buffer))
+
+    # limiter under its real load
+    rise, fall = limiter_delays({"time": time, "v(outp)": data["v(outp)"], "v(outn)": data["v(outn)"],
+                                 "v(din)": data["v(xpath.din)"]}, vdd, baseline, window[0], window[1] - UI / 2)
+
+    # sampling clock after the mean of the two selected phases, offset 0
+    rotated = aligner.rotate(*selects, 0)
+    clock = waveform.crossings(time, data["v(xpath.clk)"], vdd / 2, "rise")
+    clock = clock[(clock >= window[0]) & (clock < window[1])]
+    first = waveform.crossings(time, data[f"v(ph{rotated[0]})"], vdd / 2, "rise")
+    second = waveform.crossings(time, data[f"v(ph{rotated[1]})"], vdd / 2, "rise")
+
+    # the converter's self-bias is still settling at the end of the run, so the latency is the limit of
+    # its last three cycles
+    each = blocks.latencies(clock, first[first >= window[0] - UI], second[second >= window[0] - UI], UI)
+    latency = blocks.settled(each, LATENCY_NOISE) % UI or UI
+
+    supplies = [(vdd, data[f"i({name})"]) for name in ("vfe", "vck", "vrx")]
+    spent = energy.energy_per_bit(time, supplies, window[0], window[1], 1 / UI)
+    return {"phase0": phase0, "phase_edge": float(np.mean(edge)), "latency": latency,
+            "latency_cycles": [float(value) for value in each], "selects": list(selects), "presets": list(presets),
+            "buffer_delay": buffer, "limiter": {"delay_rise": rise, "delay_fall": fall}, "pj_per_bit": spent,
+            "shift": shift}
+
+
+# the model and the codes it is run with
+
+def trained_codes(path, code):
+    """The C training cases on this corner's figures, printed, and the codes of its cold training. The
+    libraries are built from the sources into the bench folder, because benches share no build. Where the
+    cold training does not lock, the lane's fixed codes stay and training_failures shows the miss."""
+    from sw import train
+    try:
+        build = train.build_libraries(Path(path).parent / "sw")
+        lines, rows, trained = train.bench(path, code.get("ctle_trim", 0), build)
+    except train.TrainingError as problem:
+        raise BlockError(f"training: {problem}") from None
+    for line in lines:
+        print(line)
+    if trained is None:
+        print("slice: cold training did not lock, so the model rows use the lane's fixed codes", file=sys.stderr)
+        return code, rows
+    return {**code, **trained}, rows
+
+
+def model_rows(path, code):
+    figures = figure_file.load(path)
+    codes, rows = trained_codes(path, code)
+    return {**rows, **budget.run(figures, {name: codes[name] for name in budget.CODE_NAMES})}
+
+
+def agreement(model, lane_value):
+    """Model against transistors, in percent of the transistor figure."""
+    if not np.isfinite(model) or not np.isfinite(lane_value) or lane_value == 0:
+        return float("inf")
+    return 100 * abs(model - lane_value) / abs(lane_value)
+
+
+def lane_rows(setting, path, code):
+    """The whole transistor lane from the trained codes, with the lane's own mismatch draw, and the
+    model run at the same codes beside it."""
+    figures = figure_file.load(path)
+    codes, training = trained_codes(path, code)
+    predicted = budget.run(figures, {name: codes[name] for name in budget.CODE_NAMES})
+    alters = mismatch.alter_lines(mismatch.draw(), {"xlane": ""})
+    measured = lane.run(setting["corner"], setting["vdd"], codes, alters)
+    rows = {**{f"model_{name}": value for name, value in training.items()}, **measured}
+    rows["eye_agreement_pct"] = agreement(predicted["eye_height_mv"], measured["eye_height_mv"])
+    rows["margin_agreement_pct"] = agreement(predicted["sampling_margin_ui"], measured["sampling_margin_ui"])
+    for name in ("eye_height_mv", "eye_width_13mv_ui", "sampling_phase_ui", "sampling_margin_ui", "timing_margin_ui",
+                 "select_rising", "select_falling", "errors"):
+        rows[f"model_{name}"] = predicted[name]
+    for name in ("term", "trim", "offset", "ctle_trim", "preset_rising", "preset_falling"):
+        rows[f"code_{name}"] = codes[name]
+    return rows
+
+
+# the block stage
+
+def block_stage(setting):
+    code = codes(setting["corner"])
+    table = mismatch.draw()
+    began = stamp()
+    front_figures = measure_pulse(setting, code, table)
+    ctle = measure_ctle(setting, code, table)
+    sampler = measure_sampler(setting, ctle, table)
+    term_cal = measure_term_cal(setting, code, table)
+    clock = measure_clock(setting, table)
+    limiter = measure_limiter(setting, front_figures, table)
+    path = measure_path(setting, code, table, front_figures, clock, limiter)
+    flop = measure_flop(setting, table, path["phase_edge"])
+    path["decision"] = flop["r"] + path["buffer_delay"]
+    path["decision_fall"] = flop["f"] + path["buffer_delay"]
+    cpu = stamp() - began
+
+    figures = {
+        "corner": setting["corner"], "vdd": setting["vdd"], "temp": setting["temp"],
+        "wire_scale": setting["wire_scale"], "ui": UI,
+        "generated_by": f"python3 benches/slice.py model, corner {setting['corner']}",
+        "mismatch_seed": mismatch.SEED,
+        "pulse": front_figures["pulse"],
+        "ctle_baseline": front_figures["ctle_baseline"],
+        "limiter": path["limiter"],
+        "path": {key: path[key] for key in ("phase0", "decision", "decision_fall", "latency", "selects")},
+        "clock": {"duty_pct": clock["duty_pct"], "phase_error_ui": clock["phase_error_ui"]},
+        "sampler": {key: sampler[key] for key in ("offset", "trim_step", "trim_codes", "trim_offset", "aperture",
+                                                  "sensitivity", "aperture_delay")},
+        "term_cal": term_cal,
+        "energy": {"pj_per_bit": front_figures["front_power"] * UI * 1e12 + path["pj_per_bit"]},
+    }
+    folder = Path(setting["folder"])
+    (folder / "figures.json.part").write_text(json.dumps(figures, indent=1) + "\n")
+    (folder / "figures.json.part").replace(folder / "figures.json")
+
+    rows = {
+        "pulse_peak_mv": front_figures["peak"] * 1e3,
+        "pulse_asymmetry_pct": front_figures["asymmetry"] * 100,
+        "pulse_tail_pct": front_figures["tail"] * 100,
+        "ctle_baseline_mv": front_figures["ctle_baseline"] * 1e3,
+        "limiter_rise_ps": path["limiter"]["delay_rise"] * 1e12,
+        "limiter_fall_ps": path["limiter"]["delay_fall"] * 1e12,
+        "phase0_ps": path["phase0"] * 1e12,
+        "decision_ps": path["decision"] * 1e12,
+        "decision_fall_ps": path["decision_fall"] * 1e12,
+        "buffer_delay_ps": path["buffer_delay"] * 1e12,
+        "phase_edge_ps": path["phase_edge"] * 1e12,
+        "decision_spread_ps": flop["r_spread"] * 1e12,
+        "decision_fall_spread_ps": flop["f_spread"] * 1e12,
+        "latency_ps": path["latency"] * 1e12,
+        "path_select_rising": path["selects"][0],
+        "path_select_falling": path["selects"][1],
+        "path_preset_rising": path["presets"][0],
+        "path_preset_falling": path["presets"][1],
+        "block_duty_pct": clock["duty_pct"],
+        **{f"block_phase_error_{k}_ui": value for k, value in enumerate(clock["phase_error_ui"])},
+        "sampler_offset_mv": sampler["offset"] * 1e3,
+        "sampler_trim_step_mv": sampler["trim_step"] * 1e3,
+        "ctle_shorted_mv": ctle["shorted"] * 1e3,
+        "aperture_ps": sampler["aperture"] * 1e12,
+        "aperture_delay_ps": sampler["aperture_delay"] * 1e12,
+        "sensitivity_mv": sampler["sensitivity"] * 1e3,
+        "term_cal_flips": sum(1 for a, b in zip(term_cal["cmp"], term_cal["cmp"][1:]) if a != b),
+        "block_pj_per_bit": figures["energy"]["pj_per_bit"],
+        "blocks_cpu_s": cpu,
+    }
+    for name, value in rows.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return folder / "figures.json", code
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    try:
+        if mode == "model":
+            setting = corner()
+            path, code = block_stage(setting)
+            for name, value in model_rows(path, code).items():
+                print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        elif mode == "lane":
+            setting = corner()
+            path, code = block_stage(setting)
+            for name, value in lane_rows(setting, path, code).items():
+                print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        elif mode == "collect":
+            collect(*sys.argv[2:])
+        else:
+            raise BlockError("usage: slice.py model | lane | collect FIGURES OUT COMMAND")
+    except (BlockError, blocks.MeasureError, mismatch.NetlistError, ValueError) as problem:
+        sys.exit(f"slice: {problem}")
+
+
+def collect(source, target, command):
+    """Copy a corner's figures into a committed test input, validated and marked with its command."""
+    figure_file.load(source)
+    data = json.loads(Path(source).read_text())
+    Path(target).write_text(json.dumps({"generated_by": command, **{key: value for key, value in data.items()
+                                                                    if key != "generated_by"}}, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,223 @@
+import ctypes
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from hand_figures import figures_dict  # noqa: E402
+from model import figures as model_figures  # noqa: E402
+from sw import train  # noqa: E402
+
+# hand numbers, not a measurement: the trim offset of the hand figures changes sign at code 10
+HAND_TRIM = 10
+CTLE_TRIM = 1
+
+
+@pytest.fixture(scope="module")
+def build():
+    done = subprocess.run(["make", "-s", "sw"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, f"make sw failed:\n{done.stdout}{done.stderr}"
+    return train.BUILD
+
+
+@pytest.fixture(scope="module")
+def hand_path(tmp_path_factory):
+    path = tmp_path_factory.mktemp("figures") / "figures_tt.json"
+    path.write_text(json.dumps(figures_dict()))
+    return path
+
+
+@pytest.fixture(scope="module")
+def results(build, hand_path):
+    figures = model_figures.load(hand_path)
+    return {result["case"]: result for result in train.run({"tt": figures}, {"tt": CTLE_TRIM}, build)}
+
+
+# cases on the RTL and the model
+
+@pytest.mark.parametrize("case, code", [
+    ("cold_tt", "locked"),
+    ("offset_above_range", "offset_timeout"),
+    ("offset_below_range", "offset_timeout"),
+    ("wrong_id", "wrong_id"),
+    ("readback_mismatch", "readback_mismatch"),
+    ("status_never_settles", "poll_timeout"),
+])
+def test_each_case_ends_with_its_code(results, case, code):
+    assert results[case]["found"] == code
+    assert results[case]["passed"]
+
+
+@pytest.mark.parametrize("corner", train.CORNERS)
+def test_cold_training_locks_on_each_corner_figures(build, corner):
+    figures = train.load_corners(train.FIGURES_DIR, [corner])
+    ctle_trim = train.lane_ctle_trims()[corner]
+    case = train.Case(f"cold_{corner}", corner, "locked", cold=True)
+    result = train.run_case(case, figures[corner], ctle_trim, train.rtl_library(build), train.training_library(build))
+    assert result["found"] == "locked", train.describe(result)
+    assert result["report"]["ctle_trim"] == ctle_trim
+
+
+def test_cold_training_reads_back_the_codes(results):
+    report = results["cold_tt"]["report"]
+    assert report["offset_trim"] == HAND_TRIM
+    assert report["ctle_trim"] == CTLE_TRIM
+    assert report["status"] & 0x30 == 0x30
+    assert report["polls"] < 256
+
+
+def test_offset_beyond_the_trim_range_leaves_the_trim_and_flags(results):
+    for name in ("offset_above_range", "offset_below_range"):
+        report = results[name]["report"]
+        assert report["state"] == 6
+        assert report["status"] & 0x40
+        assert report["offset_trim"] == 0
+
+
+def test_faults_give_distinct_codes(results):
+    found = [results[name]["found"] for name in ("cold_tt", "offset_above_range", "wrong_id", "readback_mismatch",
+                                                 "status_never_settles")]
+    assert len(set(found)) == len(found)
+
+
+def test_readback_names_the_register(results):
+    report = results["readback_mismatch"]["report"]
+    assert report["readback_address"] == train.TIMEOUT
+    assert report["readback_written"] != report["readback_found"]
+
+
+def test_wrong_id_stops_before_any_write(results):
+    assert results["wrong_id"]["cycles"] < 8
+    assert results["wrong_id"]["report"]["polls"] == 0
+
+
+def test_a_stop_inside_a_callback_is_a_listed_miss(build, hand_path, monkeypatch):
+    def stuck_bus(read, write):
+        def faulty(address):
+            raise train.TrainingError(f"no pready at word {address:#x}")
+        return faulty, write
+    monkeypatch.setitem(train.FAULTS, "stuck_bus", stuck_bus)
+    case = train.Case("stuck_bus", "tt", "wrong_id", fault="stuck_bus")
+    result = train.run_case(case, model_figures.load(hand_path), CTLE_TRIM, train.rtl_library(build),
+                            train.training_library(build))
+    assert (result["found"], result["passed"]) == ("stopped", False)
+    assert "no pready at word 0x0" in train.describe(result)
+    assert train.summary([result])["training_failures"] == 1
+
+
+# flagged failures of the sequencer, on a register file in Python
+
+class Registers:
+    def __init__(self, status):
+        self.values = {train.ID: 0x4D444C01, train.STATUS: status}
+
+    def read(self, address):
+        return self.values.get(address, 0)
+
+    def write(self, address, value):
+        if address != 0x01:
+            self.values[address] = value
+
+    def wait(self, cycles):
+        pass
+
+
+def train_on(registers, build, **changes):
+    library = train.training_library(build)
+    bus = train.Bus(train.READ(lambda _, address: registers.read(address)),
+                    train.WRITE(lambda _, address, value: registers.write(address, value)),
+                    train.WAIT(lambda _, cycles: registers.wait(cycles)), None)
+    settings = train.Settings()
+    library.modalyn_training_defaults(ctypes.byref(settings))
+    for name, value in changes.items():
+        setattr(settings, name, value)
+    report = train.Report()
+    code = library.modalyn_train(ctypes.byref(bus), ctypes.byref(settings), ctypes.byref(report))
+    return library.modalyn_training_name(code).decode(), report
+
+
+@pytest.mark.parametrize("status, code", [
+    (0x635, "locked"),
+    (0x086, "term_timeout"),
+    (0x056, "offset_timeout"),
+    (0x136, "sync_timeout"),
+    (0x036, "failed_unflagged"),
+    (0x035, "no_lock"),
+    (0x034, "poll_timeout"),
+])
+def test_status_maps_to_its_code(build, status, code):
+    assert train_on(Registers(status), build)[0] == code
+
+
+def test_poll_limit_bounds_the_wait(build):
+    name, report = train_on(Registers(0x004), build, poll_limit=5, poll_interval=3)
+    assert name == "poll_timeout"
+    assert (report.polls, report.waited_cycles) == (5, 15)
+
+
+def test_settings_out_of_range_are_refused(build):
+    for changes in ({"poll_limit": 0}, {"timeout_cycles": 0x10000}, {"ctle_trim": 4}):
+        assert train_on(Registers(0x635), build, **changes)[0] == "bad_settings"
+
+
+# model time
+
+def test_training_us_is_clk_cycles_at_500_mhz():
+    assert train.training_us(500) == pytest.approx(1.0, rel=1e-12)
+    assert train.training_us(801) == pytest.approx(1.602, rel=1e-12)
+
+
+def test_harness_counts_clk_cycles(build):
+    library = train.rtl_library(build)
+    with train.Harness(library, None) as harness:
+        start = harness.clk_cycles
+        library.rtl_step(harness.handle, 10)
+        library.rtl_step_2g(harness.handle, 8)
+        assert harness.clk_cycles - start == 12
+
+
+@pytest.mark.parametrize("order", [(700, 900), (900, 700)])
+def test_training_us_takes_the_longest_locked_cold_case(order):
+    results = [{"cold": True, "passed": True, "cycles": cycles} for cycles in order]
+    results += [{"cold": True, "passed": False, "cycles": 5000}, {"cold": False, "passed": True, "cycles": 4000}]
+    rows = train.summary(results)
+    assert (rows["training_failures"], rows["training_cases"]) == (1, 4)
+    assert rows["training_us"] == pytest.approx(1.8, rel=1e-12)
+
+
+def test_no_locked_cold_case_gives_no_training_us():
+    assert "training_us" not in train.summary([{"cold": True, "passed": False, "cycles": 800}])
+
+
+# inputs that must fail
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(train.TrainingError, match=r"libmodalyn_rtl\.so is missing; build it with `make sw`"):
+        train.rtl_library(tmp_path)
+    with pytest.raises(train.TrainingError, match=r"libmodalyn_training\.so is missing"):
+        train.training_library(tmp_path)
+
+
+def test_missing_figures_fail(tmp_path, build, capsys):
+    assert train.main(["--figures", str(tmp_path), "--corner", "ss_hot", "--build", str(build)]) == 1
+    assert "figures_ss_hot.json is missing" in capsys.readouterr().err
+
+
+def test_garbled_figures_fail(tmp_path, build, capsys):
+    (tmp_path / "figures_tt.json").write_text(json.dumps(figures_dict(sampler__trim_step="wide")))
+    assert train.main(["--figures", str(tmp_path), "--corner", "tt", "--build", str(build)]) == 1
+    assert "sampler.trim_step must be a number" in capsys.readouterr().err
+
+
+def test_bench_step_returns_codes_and_rows(build, hand_path):
+    lines, rows, codes = train.bench(hand_path, CTLE_TRIM, build)
+    assert len(lines) == rows["training_cases"] == 6
+    assert rows["training_failures"] == 0
+    assert codes["trim"] == HAND_TRIM and codes["ctle_trim"] == CTLE_TRIM
+    assert set(codes) == {"term", "trim", "offset", "ctle_trim", "preset_rising", "preset_falling"}
