@@ -64,8 +64,8 @@ whose lane figures README.md gives, on the schematic.
      - A 20% margin agreement is finer than one aligner step at small margins.
      - serious
      - Filtered selects, a wide margin by design, and the lane prints its selects.
-     - lane bench prints its selects beside the model's; eye_agreement and margin_agreement
-       rows at every corner
+     - lane bench prints its selects beside the model's; eye_agreement (4.3 to 7.1%, met) and
+       margin_agreement (open at ss_cold, 37.2%) rows at every corner
    * - R8
      - Offset calibration with data present or with no clock ends anywhere.
      - serious
@@ -165,7 +165,8 @@ for both aligners, and two select latches a phase.
      - serious
      - Training on the model at each corner: the lane bench measures the blocks, trains the
        logic and the C code on the model, and runs the lane from the codes found.
-     - lane_sampling_margin (0.25 UI) and margin_agreement at every corner
+     - lane_sampling_margin (0.25 UI) and margin_agreement at every corner: open, margins of
+       0.210 to 0.275 UI and margin agreement of 5.7 to 37.2% in the whole run of 12f4e3d
    * - R15
      - The lane cost about 65 CPU minutes a corner.
      - serious
@@ -178,8 +179,11 @@ for both aligners, and two select latches a phase.
    * - R16
      - CTLE boost spread and gain above Nyquist.
      - moderate
-     - Lower zero, load pole and a 2-bit degeneration capacitor trim (ctle_trim register).
-     - ctle_ac peaking rows at every corner
+     - Lower zero (about 0.9 GHz), an output pole at 7 to 10 GHz and a 2-bit degeneration
+       capacitor trim (ctle_trim register).
+     - ctle_ac boost band and gain above 4 GHz rows and ctle_compression rows at every corner;
+       the crossed corners miss the boost band and stage peaking (runs/crossings.txt,
+       signoff/pending)
    * - R17
      - The bias loop holds I times R only to -12%.
      - moderate
@@ -230,7 +234,7 @@ for both aligners, and two select latches a phase.
      - serious
      - The model takes its latency from one loaded run of limiter, aligners and clock path
        at each corner (the model bench's block stage).
-     - lane_sampling_margin and margin_agreement at every corner
+     - lane_sampling_margin and margin_agreement at every corner: open (see R14)
    * - R25
      - CPU and CI budgets did not add up.
      - serious
