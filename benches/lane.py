@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import tx  # noqa: E402
-from modalyn import bits, energy, spice, waveform  # noqa: E402
+from modalyn import bits, energy, eye, spice, waveform  # noqa: E402
 from model import timing, voltage  # noqa: E402
 
 UI = 125e-12
@@ -122,8 +122,7 @@ def transmitted(stop):
 
 def sampling_phase(time, clock, level, delay, check_from):
     """Rising sampling-clock edges over the checked bits, in UI from the eye centre."""
-    strobes = sampling_edges(time, clock, level, check_from)
-    return ((strobes - LEAD - delay) / UI + 0.5) % 1.0 - 0.5
+    return timing.placement(sampling_edges(time, clock, level, check_from) - LEAD, delay, UI)
 
 
 def sampling_edges(time, clock, level, check_from):
@@ -132,16 +131,9 @@ def sampling_edges(time, clock, level, check_from):
 
 
 def eye_bounds(time, vdiff, sent, first, last):
-    """Opening of the CTLE-output eye against the delay from each bit's start, and its boundaries at
-    zero and at plus and minus 13 mV, by the model's own definitions."""
-    delays = np.arange(EARLIEST, LATEST + 0.5e-12, 1e-12)
-    bits_checked = np.arange(first, last + 1)
-    instants = LEAD + bits_checked[np.newaxis, :] * UI + delays[:, np.newaxis]
-    if instants.min() < time[0] or instants.max() > time[-1]:
-        raise ValueError("the eye window falls outside the lane record")
-    values = np.interp(instants, time, vdiff)
-    ones = np.asarray(sent)[bits_checked] == 1
-    opening = values[:, ones].min(axis=1) - values[:, ~ones].max(axis=1)
+    """CTLE-output eye and its boundaries at zero and at plus and minus 13 mV, by the model's own
+    definitions."""
+    delays, opening = eye.opening_curve(time, vdiff, sent, LEAD, UI, EARLIEST, LATEST, first, last)
     return voltage.summary(delays, opening, UI)
 
 
@@ -162,7 +154,7 @@ def run(corner, vdd, code, alters=()):
             found = re.search(r"timestep too small; time = ([0-9.eE+-]+)", str(failure), re.IGNORECASE)
             if not found or solver == len(SOLVERS) - 1:
                 raise
-            stopped = float(found.group(1))
+            stopped = stopped or float(found.group(1))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     time = data["time"]
@@ -179,7 +171,7 @@ def run(corner, vdd, code, alters=()):
     strobes = sampling_edges(time, data["v(xlane.clk)"], vdd / 2, check_from)
     if not len(strobes):
         raise SystemExit("lane: the sampling clock has no rising edge in the checked window")
-    placement = timing.placement(strobes - LEAD, opening["delay"], UI)
+    placement = sampling_phase(time, data["v(xlane.clk)"], vdd / 2, opening["delay"], check_from)
     if opening["open_13mv"]:
         margin = timing.sampling_margin(strobes - LEAD, opening["left_13mv"], opening["right_13mv"], UI)
     else:

@@ -131,7 +131,8 @@ Special cases
 
 At the end of the short path run the converter's self-bias is still settling, by a factor of
 about 0.3 a cycle. The latency is therefore taken as the limit of the last three cycles
-(Aitken's delta-squared), or as the last cycle where it moved by less than 0.1 ps. A run in
+(Aitken's delta-squared), or as the last cycle where it moved by less than 0.5 ps, because
+the latency moves a few tenths of a ps from cycle to cycle with the sampler's load. A run in
 which fewer than three clock edges fall in the window, or the cycles do not settle
 geometrically, stops the bench.
 
@@ -177,7 +178,10 @@ must then come from training on these figures.
 Results
 -------
 
-The figures below come from one run of ``make figures`` on the schematics of this tree. The
+The figures below come from one run of ``make figures`` on the schematics, made before the last
+changes to the CTLE bias and before tests/cases/figures_<corner>.json were made again, so they
+differ from those files in the last digits (the model rows of the last whole run are in
+README.md). The
 blocks ran at the lane's codes, and the model rows at the foot use the codes that the C
 training found on these figures in the same bench. The CPU seconds are those of the block
 stage alone (blocks_cpu_s), with two corners running side by side on a shared machine.

@@ -445,3 +445,18 @@ With only wire load on the new bias's tail_drain and common nodes, the lane at t
 'timestep too small' at 4.04 ns, where the old bias ran through. 50 fF on each node let the lane
 deck cut at 4.3 ns run through. With the new CTLE the lane at ss_cold still stopped at 1.57 ns
 with trapezoidal integration, with the new or the old bias, and the cause is not found.
+
+Latency that did not settle geometrically
+-----------------------------------------
+
+With the planted trim fault the model bench stopped at tt because the last three latencies of
+the path run (21.21, 21.19 and 21.04 ps) did not fall geometrically; the latency moves a few
+tenths of a ps from cycle to cycle with the sampler's decisions. A last step under 0.5 ps
+(0.004 UI) now counts as settled, in place of 0.1 ps.
+
+Lane bench line refused by signoff
+----------------------------------
+
+The first lane bench that retried a stopped run wrote the stop message, which holds '=' signs,
+to its error stream, and signoff took it as an unreadable figure and voided the bench at every
+corner where a retry happened. The stop instant is now a figure (lane_first_stop_ns).

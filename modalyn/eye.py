@@ -3,18 +3,16 @@ import numpy as np
 from modalyn.waveform import check_trace
 
 
-def eye(time, vdiff, sent, t_first, ui, delay_min, delay_max, first_bit, last_bit,
-        step=1e-12, threshold=0.0):
+def opening_curve(time, vdiff, sent, t_first, ui, delay_min, delay_max, first_bit, last_bit, step=1e-12):
+    """Smallest one less largest zero over the bits, at each delay of a grid from each bit's start."""
     time, vdiff = check_trace(time, vdiff)
     sent = np.asarray(sent)
     if sent.ndim != 1 or not np.all((sent == 0) | (sent == 1)):
         raise ValueError("sent must be a flat list of 0 and 1")
     if not 0 <= first_bit <= last_bit < sent.size:
         raise ValueError(f"bits {first_bit} to {last_bit} do not lie within the {sent.size} sent")
-    if ui <= 0 or step <= 0 or threshold < 0 or delay_max < delay_min:
-        raise ValueError(
-            f"bad sweep: ui {ui}, step {step}, threshold {threshold}, "
-            f"delays {delay_min} to {delay_max}")
+    if ui <= 0 or step <= 0 or delay_max < delay_min:
+        raise ValueError(f"bad sweep: ui {ui}, step {step}, delays {delay_min} to {delay_max}")
 
     bits = np.arange(first_bit, last_bit + 1)
     ones = sent[bits] == 1
@@ -31,7 +29,14 @@ def eye(time, vdiff, sent, t_first, ui, delay_min, delay_max, first_bit, last_bi
             f"the record {time[0]:.6g} to {time[-1]:.6g} s")
     values = np.interp(instants, time, vdiff)
 
-    opening = values[:, ones].min(axis=1) - values[:, ~ones].max(axis=1)
+    return delays, values[:, ones].min(axis=1) - values[:, ~ones].max(axis=1)
+
+
+def eye(time, vdiff, sent, t_first, ui, delay_min, delay_max, first_bit, last_bit,
+        step=1e-12, threshold=0.0):
+    if threshold < 0:
+        raise ValueError(f"bad threshold {threshold}")
+    delays, opening = opening_curve(time, vdiff, sent, t_first, ui, delay_min, delay_max, first_bit, last_bit, step)
     best = int(np.argmax(opening))
     height = float(opening[best])
 

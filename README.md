@@ -89,8 +89,8 @@ sampling margin the smallest distance from a sampling edge to the plus and minus
 | ss_cold | 3, -7, 1, 0, 0 7 | 0 / 127 | 141.5 / 131.5 | 0.765 / 0.706 | 7 7 / 7 0 | +0.15, 0.20 | 0.210 / 0.288 | 7.1 / 37.2 | 0.159 | 1352 |
 | ff_cold | 28, -8, 6, 3, 7 6 | 0 / 127 | 151.6 / 145.0 | 0.762 / 0.716 | 6 6 / 6 7 | +0.03, 0.18 | 0.244 / 0.270 | 4.3 / 11.0 | 0.283 | 1801 |
 
-Every corner carries PRBS7 without error from the trained codes, and the model's eye agrees
-within 7%. The sampling margin misses its 0.25 UI at tt, ss_cold and ff_cold. The lane's selects
+Every corner carries PRBS7 without error from the trained codes, and the model's eye height agrees
+within 7.1%. The sampling margin misses its 0.25 UI at tt, ss_cold and ff_cold. The lane's selects
 keep moving after the load is released, and where the falling select ends a step away from the
 model's (tt, ss_cold, ff_cold) the instant moves by up to half a step, so at ss_cold the margin
 agreement is 37% (signoff/pending). The model's own timing margin at 1e-12 with 1 ps rms random
