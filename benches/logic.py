@@ -220,7 +220,11 @@ class Bench:
             rising, falling = self.slice.selects()
             dut.select_rising.value = rising
             dut.select_falling.value = falling
-            dut.term_cmp.value = self.slice.comparator(int(dut.term_code.value), int(dut.term_swap.value))
+            # a powered-down term_cal parks its output high
+            if int(dut.term_enable.value):
+                dut.term_cmp.value = self.slice.comparator(int(dut.term_code.value), int(dut.term_swap.value))
+            else:
+                dut.term_cmp.value = 1
 
     async def watch(self):
         dut = self.dut
@@ -437,7 +441,7 @@ async def case_reset(bench, case):
     await bench.write("CTRL", soft_reset=1)
     await ClockCycles(dut.clk, 2)
     await ReadOnly()
-    pins = {name: int(getattr(dut, name).value) for name in ("cal_en", "align_load", "term_swap")}
+    pins = {name: int(getattr(dut, name).value) for name in ("cal_en", "align_load", "term_swap", "term_enable")}
     for name, value in pins.items():
         if value:
             problems.append(f"{name} high after soft reset")

@@ -25,6 +25,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TABLE_LINE = re.compile(
     rf"^table code=(\d+) swap=([01]) cmp=({NUMBER}) vdiff=({NUMBER}) ipadp=({NUMBER}) ipadn=({NUMBER})\s*$", re.MULTILINE)
 DC_LINE = re.compile(rf"^dc vdiff=({NUMBER}) ipadp=({NUMBER}) ipadn=({NUMBER})\s*$", re.MULTILINE)
+SUPPLY_LINE = re.compile(rf"^supply enable=([01]) current=({NUMBER})\s*$", re.MULTILINE)
 RESULT_LINE = re.compile(r"^term_cal_result code=(\d+) done=([01]) timeout=([01]) cycles=(\d+)\s*$", re.MULTILINE)
 FAILURES = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|"
@@ -68,17 +69,20 @@ def table_deck(header, netlist):
     return f"""termination comparator table and dc resistance against code
 .include "{header}"
 .include "{netlist}"
-.param code=16 swap=0 step={STEP_V}
+.param code=16 swap=0 step={STEP_V} enable=1
 
 vsupply vdd 0 {{vdd}}
+vcal vdd_cal 0 {{vdd}}
 
 {CODE_SOURCES}
 vswap swap_source 0 {{vdd*swap}}
 rswap swap_source swap 1k
+venable enable_source 0 {{vdd*enable}}
+renable enable_source enable 1k
 
-* off-chip reference, exact at every corner
-rreference vdd rref {REFERENCE_OHM:g}
-xcal rref term4 term3 term2 term1 term0 swap cmp vdd 0 term_cal
+* off-chip reference, exact at every corner, on the calibration supply so that its current counts
+rreference vdd_cal rref {REFERENCE_OHM:g}
+xcal rref term4 term3 term2 term1 term0 swap enable cmp vdd_cal 0 term_cal
 ccmp cmp 0 {{1f*wire_scale}}
 
 {DC_PADS}
@@ -102,6 +106,17 @@ foreach code {codes}
   let cmpv = v(cmp)
 {DC_MEASURE}
   echo "table code=$code swap=1 cmp=$&cmpv vdiff=$&vdiff ipadp=$&ipadp ipadn=$&ipadn"
+  destroy all
+end
+
+alterparam code = 16
+alterparam swap = 0
+foreach enable 1 0
+  alterparam enable = $enable
+  reset
+  op
+  let current = -i(vcal)
+  echo "supply enable=$enable current=$&current"
   destroy all
 end
 .endc
@@ -277,6 +292,20 @@ def parse_table(text, vdd):
     return table
 
 
+def parse_supply(text):
+    """Calibration supply current in A, enabled and powered down."""
+    check_log(text, "supply")
+    found = {}
+    for enable, current in SUPPLY_LINE.findall(text):
+        if enable in found:
+            raise TerminationError(f"supply: enable={enable} appears twice")
+        found[enable] = float(current)
+    missing = [enable for enable in "10" if enable not in found]
+    if missing:
+        raise TerminationError(f"supply: no current with enable={missing[0]}")
+    return found["1"], found["0"]
+
+
 def parse_dc(text):
     check_log(text, "dc")
     points = DC_LINE.findall(text)
@@ -402,7 +431,9 @@ def main():
                         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
     try:
-        table = parse_table(ngspice(table_deck(header, netlist), "termination_table", workdir), vdd)
+        text = ngspice(table_deck(header, netlist), "termination_table", workdir)
+        table = parse_table(text, vdd)
+        active, idle = parse_supply(text)
         for code in CODES:
             print(f"code {code:2d}: cmp {table['cmp'][code]}, swapped {table['cmp_swapped'][code]}, "
                   f"{table['r_diff'][code]:.2f} ohm")
@@ -420,6 +451,8 @@ def main():
         print(f"termination: {error}", file=sys.stderr)
         return 1
 
+    print(f"term_cal_active_ua = {active * 1e6:.6g}")
+    print(f"term_cal_idle_ua = {idle * 1e6:.6g}")
     print(f"r_diff_ohm = {r_diff:.6g}")
     print(f"return_loss_db = {loss:.6g}")
     print(f"return_loss_worst_ghz = {at / 1e9:.6g}")

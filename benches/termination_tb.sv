@@ -15,7 +15,7 @@ module termination_tb;
     logic        pready, pslverr;
     logic [31:0] prdata;
 
-    logic        term_cmp, term_swap;
+    logic        term_cmp, term_swap, term_enable;
     logic [4:0]  term_code;
 
     // comparator table, bit n is the decision at code n
@@ -28,7 +28,8 @@ module termination_tb;
     always #1000 clk = ~clk;
     always #250 clk2g = ~clk2g;
 
-    assign term_cmp = term_swap ? table_rows[1][term_code] : table_rows[0][term_code];
+    // a powered-down term_cal parks its output high
+    assign term_cmp = !term_enable ? 1'b1 : term_swap ? table_rows[1][term_code] : table_rows[0][term_code];
 
     modalyn_logic dut (
         .clk            (clk),
@@ -45,6 +46,7 @@ module termination_tb;
         .nibble         (4'b0),
         .term_cmp       (term_cmp),
         .term_swap      (term_swap),
+        .term_enable    (term_enable),
         .term_code      (term_code),
         .offset_trim    (),
         .cal_en         (),

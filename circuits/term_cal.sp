@@ -3,7 +3,8 @@
 * rref takes the bench reference resistor (800 ohm, 16 times a 50 ohm leg) from vdd
 * swap low: cmp high when the replica leg is above the reference, so the code is too high
 * swap high: the comparator inputs are exchanged and cmp high means the replica is below the reference
-.subckt term_cal rref term4 term3 term2 term1 term0 swap cmp vdd vss
+* enable low turns off the replica current and the comparator bias and parks cmp high
+.subckt term_cal rref term4 term3 term2 term1 term0 swap enable cmp vdd vss
 
 * replica leg, one rx_term leg at 16 times the resistance
 * each switch is the half of a termination switch that lies on the leg's side of the virtual ground
@@ -21,7 +22,8 @@ xsw0 s0 term0 tap vdd pslvt nfin=1 $ one fin, which limits the replica to 1:16
 
 * tap near the termination's centre tap
 * the switches then see about the gate drive that they have in rx_term
-rtail tap vss {2400*rscale} $ tap at about 0.6 vdd with 800 ohm above the leg
+rtail tap foot {2260*rscale} $ with the foot switch (about 140 ohm) the tap sits at about 0.6 vdd
+xfoot foot enable vss vss nlvt nfin=32 $ 32 fins drop about 25 mv at 180 ua
 
 * comparison level halfway between vdd and the tap
 * at balance the reference and the replica drop the same voltage, whatever the current
@@ -40,8 +42,15 @@ xpass3p half swapb plus vdd plvt nfin=1
 xpass4n rref swap minus vss nlvt nfin=1
 xpass4p rref swapb minus vdd plvt nfin=1
 
+* power-down
+xenable_n enableb enable vss vss nlvt nfin=1 $ drives three gates only
+xenable_p enableb enable vdd vdd plvt nfin=1
+xbias_on biastop enableb vdd vdd plvt nfin=2 $ about 1 kohm, small beside the 20 kohm bias resistor
+xbias_clamp nbias enableb vss vss nlvt nfin=1 $ holds the mirrors off
+xpark second enable vdd vdd plvt nfin=1 $ parks the output high, so no gate floats
+
 * bias
-rbias vdd nbias {20k*rscale} $ about 20 ua
+rbias biastop nbias {20k*rscale} $ about 20 ua
 xnbias nbias nbias vss vss nlvt nfin=2 $ reference for the tail and the second stage
 
 * first stage, nmos pair into a pmos mirror
@@ -79,5 +88,8 @@ cw13 first vss {0.15f*wire_scale}
 cw14 mirror vss {0.15f*wire_scale}
 cw15 second vss {0.15f*wire_scale}
 cw16 inverted vss {0.15f*wire_scale}
+cw17 foot vss {0.15f*wire_scale}
+cw18 enableb vss {0.15f*wire_scale}
+cw19 biastop vss {0.15f*wire_scale}
 
 .ends term_cal

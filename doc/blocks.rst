@@ -43,7 +43,7 @@ Decks
        sequences of the sampler characterisation bench
      - trip point against code, sensitivity, aperture
    * - term_cal
-     - term_cal with an 800 ohm reference from vdd, and rx_term with its pads held at 0.65 vdd
+     - term_cal with an 800 ohm reference from vdd and enable high, and rx_term with its pads held at 0.65 vdd
        plus and minus 10 mV
      - every code, swap low and high
      - cmp, cmp_swapped, r_diff

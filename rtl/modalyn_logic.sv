@@ -15,6 +15,7 @@ module modalyn_logic (
     input  logic [3:0]  nibble,
     input  logic        term_cmp,
     output logic        term_swap,
+    output logic        term_enable,
     output logic [4:0]  term_code,
     output logic [5:0]  offset_trim,
     output logic        cal_en,
@@ -259,6 +260,7 @@ module modalyn_logic (
     // pins
     assign term_code      = calibrating_term ? search_term_code : hwif_out.TERM.code.value;
     assign term_swap      = calibrating_term && search_term_swap;
+    assign term_enable    = calibrating_term;
     assign offset_trim    = calibrating_offset ? search_offset_trim : hwif_out.OFFSET.trim.value;
     assign cal_en         = calibrating_offset;
     assign phase_offset   = sweeping ? sweep_phase : hwif_out.ALIGN.phase.value;

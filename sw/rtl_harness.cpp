@@ -18,6 +18,7 @@ struct rtl_outputs {
     uint32_t ctle_trim;
     uint32_t word;
     uint32_t word_valid;
+    uint32_t term_enable;
 };
 
 }
@@ -233,6 +234,7 @@ void rtl_get_outputs(void *handle, rtl_outputs *outputs)
     outputs->ctle_trim = top.ctle_trim;
     outputs->word = top.word;
     outputs->word_valid = top.word_valid;
+    outputs->term_enable = top.term_enable;
 }
 
 }

@@ -47,7 +47,7 @@ def training_us(cycles):
 class RtlOutputs(ctypes.Structure):
     _fields_ = [(name, ctypes.c_int32 if name == "offset_trim" else ctypes.c_uint32)
                 for name in ("term_code", "term_swap", "offset_trim", "cal_en", "phase_offset", "align_load",
-                             "preset_rising", "preset_falling", "ctle_trim", "word", "word_valid")]
+                             "preset_rising", "preset_falling", "ctle_trim", "word", "word_valid", "term_enable")]
 
 
 READ = ctypes.CFUNCTYPE(ctypes.c_uint32, ctypes.c_void_p, ctypes.c_uint32)
@@ -173,7 +173,8 @@ class Harness:
             bits = self.slice.step(controls)
             nibble = sum(bit << index for index, bit in enumerate(bits))
             rising, falling = self.slice.selects()
-            comparator = self.slice.comparator(pins["term_code"], pins["term_swap"])
+            # a powered-down term_cal parks its output high
+            comparator = self.slice.comparator(pins["term_code"], pins["term_swap"]) if pins["term_enable"] else 1
             self.library.rtl_set_inputs(self.handle, nibble, comparator, rising, falling)
         self.library.rtl_step_2g(self.handle, 1)
 

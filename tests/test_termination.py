@@ -72,6 +72,27 @@ def test_dc_log_missing_or_garbled_fails(text):
         termination.parse_dc(text)
 
 
+# calibration supply current
+
+def test_supply_currents_both_orders():
+    text = "supply enable=1 current=2.1e-04\nsupply enable=0 current=5.3e-09\n"
+    assert termination.parse_supply(text) == pytest.approx((2.1e-4, 5.3e-9))
+    flipped = "supply enable=0 current=5.3e-09\nsupply enable=1 current=2.1e-04\n"
+    assert termination.parse_supply(flipped) == pytest.approx((2.1e-4, 5.3e-9))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "supply enable=1 current=2.1e-04\n",
+    "supply enable=1 current=2.1e-04\nsupply enable=0 current=5.3e-0.9\n",
+    "supply enable=1 current=2.1e-04\nsupply enable=1 current=2.0e-04\nsupply enable=0 current=5e-09\n",
+    "Error: no such vector current\nsupply enable=1 current=2.1e-04\nsupply enable=0 current=5e-09\n",
+])
+def test_supply_missing_or_garbled_fails(text):
+    with pytest.raises(termination.TerminationError):
+        termination.parse_supply(text)
+
+
 # return loss from ac data
 
 def band_grid():
