@@ -44,6 +44,16 @@ reset-test:
 logic-bench:
 	$(PYTHON) benches/logic.py
 
+# the logic through the stock OpenROAD flow in build/flow, and the layout plot from its GDS
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: flow layout-plot
+
+flow:
+	$(PYTHON) flow/run.py
+
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow/results/asap7/modalyn/base/6_final.gds doc/layout.png
+
 # C training: the training code and the RTL under Verilator, as shared libraries for sw/train.py
 .PHONY: sw training
 
