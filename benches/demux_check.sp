@@ -86,14 +86,19 @@ vrst rst_source 0 pwl(0 {vdd} 690p {vdd} 710p 0)
 rrst rst_source rst 1k
 xdemux d clk q3 q2 q1 q0 clk2g rst vddd 0 demux
 
-* loads
+* loads, the gearbox inputs on cscale and their wire on wire_scale
 cwd d 0 {0.15f*wire_scale}
 cwdb db 0 {0.15f*wire_scale}
-cl3 q3 0 {1f*wire_scale}
-cl2 q2 0 {1f*wire_scale}
-cl1 q1 0 {1f*wire_scale}
-cl0 q0 0 {1f*wire_scale}
-clg clk2g 0 {1f*wire_scale}
+cl3 q3 0 {0.85f*cscale}
+cl2 q2 0 {0.85f*cscale}
+cl1 q1 0 {0.85f*cscale}
+cl0 q0 0 {0.85f*cscale}
+clg clk2g 0 {0.85f*cscale}
+cw3 q3 0 {0.15f*wire_scale}
+cw2 q2 0 {0.15f*wire_scale}
+cw1 q1 0 {0.15f*wire_scale}
+cw0 q0 0 {0.15f*wire_scale}
+cwg clk2g 0 {0.15f*wire_scale}
 
 .control
 set num_threads=1

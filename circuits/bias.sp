@@ -3,13 +3,21 @@
 .subckt bias vref bias_ctle bias_interp vdd vss
 
 * error amplifier, pmos pair for a 0.2 v reference
-* the tail current puts the mirror diode near the output's level at tt, which keeps the
-* amplifier's own offset within about 3% of vref over the corners
-rtail vdd tail {33k*rscale} $ about 8 ua
-xpref gate vref tail vdd pslvt nfin=2 $ low threshold keeps the tail above 0.4 v
-xpfb mirror sense tail vdd pslvt nfin=2 $ matches the reference side
-xnmirror mirror mirror vss vss nlvt nfin=1 $ a few microamps
-xnamp gate mirror vss vss nlvt nfin=1 $ mirror output
+* its tail copies the reference current, so the mirror keeps the second stage's current density
+* at every corner and passive spread. The resistor only starts the loop.
+xptail tail gate vdd vdd plvt nfin=2 $ half the reference, 5 ua a fin in the mirror
+rtail vdd tail {200k*rscale} $ start-up, about 1 ua
+xpref mirror vref tail vdd pslvt nfin=2 $ low threshold keeps the tail above 0.4 v
+xpfb amp sense tail vdd pslvt nfin=2 $ matches the reference side
+xnmirror mirror mirror vss vss nslvt nfin=1 $ low threshold leaves the pair 0.15 v of drain
+xnamp amp mirror vss vss nslvt nfin=1 $ mirror output
+
+* second stage into a pmos diode
+* the amplifier output then sits at an nmos gate voltage like its mirror diode, and the two move
+* together with current, process and temperature, which keeps the offset within 2% of vref
+xndrive gate amp vss vss nslvt nfin=1 $ 5 ua, the mirror's current density
+xpdiode gate gate vdd vdd plvt nfin=1 $ a quarter of the reference source
+camp amp vss {50f*cscale} $ dominant pole of the loop
 
 * reference current vref/r
 * the level resistor lifts the reference drain to the ctle copy's drain (0.35 v), because at
@@ -17,7 +25,6 @@ xnamp gate mirror vss vss nlvt nfin=1 $ mirror output
 xpsource reference gate vdd vdd plvt nfin=4 $ 20 ua at about 5 ua a fin
 rreference_level reference sense {7.5k*rscale} $ 0.15 v at 20 ua
 rsense sense vss {10k*rscale}
-ccomp gate vdd {50f*cscale}
 
 * ctle tail reference
 * the tail replica sits under a replica of the input pair, whose gate is held at the ctle input
@@ -55,5 +62,6 @@ cw6 interp_drain vss {0.15f*wire_scale}
 cw7 reference vss {0.15f*wire_scale}
 cw8 common vss {0.15f*wire_scale}
 cw9 common_diode vss {0.15f*wire_scale}
+cw10 amp vss {0.15f*wire_scale}
 
 .ends bias

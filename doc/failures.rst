@@ -460,3 +460,300 @@ Lane bench line refused by signoff
 The first lane bench that retried a stopped run wrote the stop message, which holds '=' signs,
 to its error stream, and signoff took it as an unreadable figure and voided the bench at every
 corner where a retry happened. The stop instant is now a figure (lane_first_stop_ns).
+
+Model pointers a step later than the lane's
+-------------------------------------------
+
+In the whole run of 12f4e3d at tt the model's pointers settled about one step later than the
+lane's in each aligner, so training, centred on the model, left the lane early in its eye. A
+6 ns cut of the tt lane deck at the same codes, with din, dinb, the first-column clocks and both
+first columns probed, showed that the first columns capture what the model predicts from the
+lane's own din and dinb edges (19 of 20 captures), so the decision figures hold and the error
+lay in the data edges.
+
+The model took the limiter's trip level as the mean of the whole pattern. The limiter's input
+coupling lets the level follow the local mean instead, and PRBS7 from 1111111 starts with 19
+zeros in its first 24 bits. In the cut lane, din rose 20.4 ps after the CTLE crossing against
+the 25.4 ps of the path run at a fixed level. The falling aligner is clocked by dinb rising,
+which came 3.1 ps before din fell, while the model added the din falling delay.
+
+The model now takes the trip level as the CTLE output through a first-order low-pass. Its time
+constant is fitted at each corner to a limiter run driven by the model's own CTLE output for the
+lane's first 136 bits: 8.6, 13.4, 13.0 and 5.3 ns at tt, ss_hot, ss_cold and ff_cold, with 0.3
+to 0.5 ps rms of edge time left. The path run measures the falling delay to dinb rising (25.8 ps
+at tt against 27.9 ps to din falling), and the flop bench the falling decision against dinb
+rising. Against the cut lane the edges moved as follows (lane less model, mean over the edges
+from 0.9 to 6 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - before
+     - after
+   * - din rising
+     - -5.5 ps
+     - -0.8 ps
+   * - dinb rising
+     - -2.0 ps
+     - -3.5 ps
+
+The dinb error grew because two errors of opposite sign had cancelled before. What is left
+comes from the CTLE output, which the linear pulse response follows to 11.8 mV rms over the cut
+run (largest near the sampling instants), and from its common mode, which brings the crossing of
+outn alone, and so dinb, about 0.9 ps ahead of the differential crossing at falling edges.
+
+At the old codes (offset 3, presets 0 and 7) the mended model's pointers change within 50 ps of
+the lane's at 2.9, 9.4, 10.4, 10.8, 14.7, 15.2, 15.4, 17.0 and 18.8 ns. After 10 ns the lane's
+pointers stay on 6 and 7, while the model's rising and falling pointers also visit 0. Against the
+centre of each one's own plus and minus 13 mV eye, the lane sampled from -0.167 to -0.035 UI and
+the model from -0.180 to +0.070 UI over that time, so the early extreme, which sets the margin,
+agrees to 0.013 UI.
+
+Selects read once after lock
+----------------------------
+
+Training read the selects once, at lock, and the lane started from them. At tt they were 0 and 7,
+while the lane settled on 6 and 7. The lane's rising select went 0, 1, 0, 7 and 6 and took until
+about 5 ns, so the first checked bits (from 2.75 ns) sampled 0.275 UI after the eye delay.
+Training now reads ALIGN 16 times, three cycles apart, after lock and reports the pair seen most
+often. On the mended model that gives 7 and 0 at tt, ss_hot and ss_cold and 6 and 7 at ff_cold,
+and a cold training takes 881 cycles in place of 801.
+
+Phase sweep centre half a code early
+------------------------------------
+
+At tt the mended model's sweep found codes 15 to 8 clean, a run of ten codes, and took code 3,
+the earlier of the two middle codes (the run's last code less half its length). The zero-volt
+eye, which the sweep's error count judges, has its centre within 0.006 UI of the centre of the
+plus and minus 13 mV eye over the lane's bits, so the eye judged is not the cause. Between codes
+3 and 4 the model's mean instant would sit 0.016 UI before that centre, and at code 3 it sits
+0.051 UI before it. Its sampling edges then lie from -0.180 to +0.070 UI of the centre (margin
+0.180 UI), where code 4 would give 0.233 UI. The error is less than the offset step of
+0.0625 UI, and it comes from the rounding of an even run.
+
+Lane margin after the model mend
+--------------------------------
+
+The lane bench ran at tt, ss_hot and ss_cold with the mended model, training that reports the
+selects seen most often, and the limiter's time constant fitted at the corner. Each counted no
+error in 127 bits. At ss_hot each of the lane's ten select changes after 5 ns had a change of
+the model's pointers within 60 ps, and the model made one more (9.44 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset, presets
+     - lane margin (UI)
+     - model margin (UI)
+     - agreement
+     - selects at the end, lane and model
+   * - tt
+     - 3, 7 and 0
+     - 0.2125
+     - 0.1800
+     - 15.3%
+     - 6 7, 6 7
+   * - ss_hot
+     - 1, 7 and 0
+     - 0.2722
+     - 0.2597
+     - 4.6%
+     - 7 0, 7 0
+   * - ss_cold
+     - 1, 7 and 0
+     - 0.2499
+     - 0.2267
+     - 9.3%
+     - 7 7, 7 0
+
+Agreement at ss_cold came down from 37.2%. The tt lane margin hardly moved from 0.2154 UI,
+because its smallest margin no longer falls in the first checked bits but in the settled lane
+(7.4 ns), where the instant dithers from -0.169 to -0.029 UI of its plus and minus 13 mV eye's
+centre, about 0.1 UI early. Of that, about 0.05 UI is the sweep's rounding (see the entry above)
+and the rest is the model's pointers sitting later than the lane's, which stretches the model's
+wander on the late side (to +0.070 UI), so its clean run ends a code sooner. One code later
+the settled tt lane would sample from about -0.107 to +0.033 UI, a margin near 0.275 UI against
+the model's 0.233 UI at code 4, but that lane was not run. After release both lanes first moved
+the falling select up by one (1.94 ns). Load is released at 0.75 ns, before the first data edge
+(1.12 ns at tt), so the first two updates see the second columns' power-up state and the first
+columns' captures of the limiter's start-up edges (0.19 and 0.20 ns). The model starts with no
+capture and makes no such move.
+
+The instant's wander sets a ceiling on the margin, whatever the centring. The din and dinb edges
+spread over 0.196 to 0.239 UI across the corners, which is 1.6 to 1.9 steps, so each pointer
+visits two or three values and the mean of the two rotated selects spans one to two steps
+(0.125 to 0.25 UI), where the budget allows one step in all. With the plus and minus 13 mV eye
+W wide, the margin is at most W/2 less half that span:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - W (UI)
+     - span of the instant (UI)
+     - ceiling (UI)
+     - margin at the model's best offset (UI)
+   * - model, tt
+     - 0.721
+     - 0.250
+     - 0.235
+     - 0.233
+   * - model, ss_hot
+     - 0.703
+     - 0.125
+     - 0.289
+     - 0.260
+   * - model, ss_cold
+     - 0.706
+     - 0.191
+     - 0.258
+     - 0.229
+   * - model, ff_cold
+     - 0.716
+     - 0.137
+     - 0.290
+     - 0.270
+   * - lane, tt (after 5 ns)
+     - 0.764
+     - 0.140
+     - 0.312
+     -
+   * - lane, ss_cold (after 5 ns)
+     - 0.765
+     - 0.161
+     - 0.302
+     -
+
+The lanes leave room for 0.25 UI when the instant is centred within about 0.05 UI. The model at
+tt does not, because its pointers visit one more value than the lane's, so a model figure at tt
+stays under 0.25 UI while the lane can pass.
+
+Crossed corners
+---------------
+
+``make crossings`` runs the block benches where process, supply, temperature and passives do
+not move together as they do at the locked corners. The rows that the crossings missed are
+below.
+
+CTLE load drop off at the passive crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With passives 20% low at ss_hot the CTLE load drops fell to 0.211 and 0.216 V, with passives
+20% high at ff_cold they rose to 0.283 and 0.279 V, and at ff, 100 C and 0.665 V (rscale 0.8)
+the first stage's 0.269 V drop left its output common mode at 0.396 V. The bias loop held its
+sense node at 0.179, 0.216 and 0.206 V where it should hold vref (0.2 V), and the CTLE tails
+added -5.8, +4.7 and +4.7% against twenty times the reference current. The error amplifier's
+output stood at the PMOS sources' gate, a PMOS gate-source voltage under vdd, and its mirror
+diode at an NMOS gate-source voltage. Both currents followed 1/rscale, so the two levels moved
+apart in opposite directions as the passives moved, and the amplifier's low gain turned the
+difference into offset. At the locked corners rscale moves with the process, which kept the
+error within 3%.
+
+Each attempt below was judged on the operating point of the frontend_op deck at the four
+corners and the three crossings, and the kept one on the benches themselves:
+
+1. A second stage (an nlvt device into a PMOS diode that sets the sources' gate) puts the
+   amplifier output at an NMOS gate-source voltage. The sense node came within -0.2 to -4.6% at
+   the corners and at two crossings, but at -10.6% with passives low at ss_hot, where the output
+   stood 32 mV over the mirror and the pair had 0.08 V of drain.
+2. slvt mirror and driver (about 0.15 V of drain for the pair): -0.1 to -4.6%, and load drops
+   of 0.228 and 0.230 V with passives low at ss_hot.
+3. As 2 with a two-fin driver: +0.5 to +1.9%, but a first-stage drop of 0.265 V and a common
+   mode of 0.3996 V at ff, 100 C and 0.665 V.
+4. As 2 with a 26 kohm tail resistor: within 0.7% except -3.3% with passives low at ss_hot
+   (drops 0.233 V), because the resistor's current there fell behind the reference as the
+   tail rose.
+5. As 2 with the tail from a two-fin PMOS copy of the reference and 200 kohm only to start
+   the loop, so the mirror and the driver run at one current density everywhere: -1.8 to
+   +0.4%. This one is kept.
+
+The kept bias gave these figures in the frontend_op bench (first and second stage):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drops before (V)
+     - drops after (V)
+     - first-stage common mode after (V)
+   * - tt
+     - 0.255, 0.253
+     - 0.252, 0.251
+     - 0.448
+   * - ss_hot
+     - 0.254, 0.248
+     - 0.255, 0.249
+     - 0.410
+   * - ss_cold
+     - 0.243, 0.241
+     - 0.250, 0.245
+     - 0.415
+   * - ff_cold
+     - 0.261, 0.260
+     - 0.252, 0.253
+     - 0.483
+   * - ss_cold, 0.735 V
+     - 0.253, 0.253
+     - 0.249, 0.250
+     - 0.486
+   * - ff, 100 C, 0.665 V
+     - 0.269, 0.259
+     - 0.260, 0.253
+     - 0.405
+   * - ss_hot, passives 0.8
+     - 0.211, 0.216
+     - 0.238, 0.236
+     - 0.427
+   * - ff_cold, passives 1.2
+     - 0.283, 0.279
+     - 0.257, 0.257
+     - 0.478
+
+At the four corners every row of ctle_ac, ctle_compression and frontend_eye is still met. The
+largest moves were 0.21 dB of chain peaking (14.53 to 14.32 dB at ss_cold), 0.013 dB of
+compression and 5.8 mV of eye height (186.2 to 192.0 mV at ss_cold). With passives
+low at ss_hot the second-stage drop keeps less than 1 mV of margin, because the CTLE tail
+copies still run 4% short there.
+
+CTLE peaking at the passive crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With passives 20% low at ss_hot the stage peaking fell to 5.66 and 5.89 dB (chain 11.55 dB
+against 12), and with passives 20% high at ff_cold the chain boost rose to 16.78 dB against
+16.6. The trim codes at these crossings (3 and 0) are already the ends of the range. At 4 GHz a
+stage's boost is bounded by its degeneration, one plus gm times half of rdegen, and the trim
+only moves the zero, so it cannot reach a product of gm and R that moved with the passives
+alone. The chain peaking at each code (ctle_ac, old bias) shows it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code 0 (dB)
+     - code 1 (dB)
+     - code 2 (dB)
+     - code 3 (dB)
+   * - ss_hot, passives 0.8
+     - 7.69
+     - 9.50
+     - 10.70
+     - 11.55
+   * - ff_cold, passives 1.2
+     - 16.78
+     - 18.18
+     - 19.15
+     - 19.84
+
+With the kept bias the tails carry their full current, sit nearer triode at ss_hot, and the
+peaking there falls to 5.39 and 5.33 dB (chain 10.72 dB), while the boost at ff_cold is
+16.81 dB. Neither is mended. A wider trim and a larger degeneration resistor would reach both,
+but they move every corner and the lane's eye, and they were not tried.
+
+CTLE compression with passives high at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ctle_compression is not one of the crossing benches. Run with passives 20% high at ff_cold it
+gave 0.712 dB at 4 GHz with the old bias and 0.757 dB with the kept one, against 0.6 dB, with
+the boost of 16.8 dB above. It is not mended.
