@@ -757,3 +757,93 @@ CTLE compression with passives high at ff_cold
 ctle_compression is not one of the crossing benches. Run with passives 20% high at ff_cold it
 gave 0.712 dB at 4 GHz with the old bias and 0.757 dB with the kept one, against 0.6 dB, with
 the boost of 16.8 dB above. It is not mended.
+
+Demux timing margins that lost their sign
+-----------------------------------------
+
+The first demux timing bench took the setup margin from the data's last crossing before the
+capturing edge and the hold margin to its next crossing, so neither could be negative. With the
+phases moved 45 ps late against the data at tt, to find what the flops need, the sampler's
+output crossed the edge of c1 and r3 while both still took the right bit, and the bench read
+0.04 ps of setup and 0.24 ps of hold with every bit right. Each margin is now taken against the
+bit that the edge is meant for, with the change into it before a boundary and the change out of
+it after, and the boundary lies a UI after the sampler's clock edge for that bit (for a retime
+flop, two UI after its source flop's edge). A hold margin that passes the edge now turns
+negative, and the same run reads -3.79 ps of hold at c1.
+
+The sampler's clock edge for a bit was first taken as the one nearest the divider's clock edge.
+Beyond half a UI of lag that is the edge of the bit before, and at -75.7 ps of lag the bench read
+the previous bit as intended, with no bit wrong. The deck now carries the lag as a voltage
+(lag_probe), and the edge is taken nearest the divider's edge less the lag.
+
+At -55.05 ps of lag ngspice wrote one time point three times, with values that differ in the
+twelfth digit, and the waveform reader refused the file. The bench leaves out a repeated time
+whose values agree within 1 uV and still fails on any other repeat.
+
+Lane stops at the sampler's decision
+------------------------------------
+
+The trapezoidal stops of the lane (``xmu=0.3``, 3 ps maximum step) all come as the sampler
+fires. On the ff_cold deck cut at 2.5 ns the run stops at 1.906 ns and on the ss_cold deck at
+2.292 ns, the instants of the whole run of 12f4e3d, each as the sampling clock rises through
+mid-rail with the tail node and the pair drains already falling. The sampler alone repeats it:
+driven by a smooth 8 GHz clock through 100 ohm and 10 fF, with a 20 mV sine at 3.1 GHz on its
+inputs and the lane's options, it stops at 0.51 ns at ff_cold and 2.01 ns at tt and runs 20 ns
+at ss_hot and ss_cold, in about a CPU second. Its StrongARM core without the trim pair, the
+buffers and the latch stops at 0.13 ns at ff_cold.
+
+The last accepted point is ordinary, but the next step has to carry the whole decision. A run
+of the core with a 0.05 ps step shows the pair drains falling from 0.75 to 0.10 V within 3 ps
+of the clock crossing mid-rail, and the latch regenerating with a time constant of 1.5 to 2 ps.
+With ``xmu=0.3`` a 3 ps step gives a node of capacitance C a companion conductance of C/2.1 ps,
+less than the latch's negative conductance of C/1.5 to C/2 ps, so the linearised step is
+unstable and Newton runs away from the last point. BSIM-CMG has no voltage limiting through
+OSDI, so the iterates leave the rails, and there the gate tunnelling current, exponential in
+the oxide voltage, swamps everything else. In one stopped run the last point that ngspice
+accepted, 5 fs after the one before, had the core's nodes between -117 and 34 V. No retry
+recovers, down to a step of 4e-24 s. With the gate current switched off in a copy of the model
+cards, for diagnosis only, the core runs 20 ns. With it on in a single device (the tail, one
+reset device or one of the cross-coupled NMOS) the core stops within 4 ps of the instant where
+it stops with all of them.
+
+This is why the setting that finishes changes with bias, codes and circuit revisions, and why
+the node that ngspice names means nothing. More iterations (``itl4=100``) and the sparse solver
+in place of KLU stop the ff_cold cut deck at the same 1.906 ns, the first naming txp and the
+second vref, which are only the first nodes of the matrix that had not converged.
+
+Sampler and lane changes tried against the stop
+-----------------------------------------------
+
+Each was run on the sampler deck above at the four corners for 20 ns, on a lane deck cut at
+2.5 ns, or on both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - change
+     - result
+   * - 1 fF from each pair drain (da, db) to ground
+     - sampler deck runs at every corner; 2 fF runs the ff_cold cut deck (222 CPU s)
+   * - 1 fF between da and db
+     - sampler deck runs at every corner; aperture 22.7 ps at tt and 43.8 ps at ss_hot (2.9 and
+       3.6 ps without it), trim step 5.56 mV at ss_hot, so the sampler fails its own rows
+   * - 0.3 or 0.5 fF between da and db, 1 fF on each latch node (la, lb)
+     - ff_cold still stops (2.38, 0.76 and 4.26 ns)
+   * - tail node held during reset, by a PMOS to vdd or by an NMOS to ground on the inverted clock
+     - PMOS: tt, ss_cold and ff_cold stop; NMOS: ff_cold stops
+   * - 1 fF on the four stack nodes of every select latch, which float up to 0.2 V outside the rails
+     - ff_cold cut deck stops earlier, at 1.156 ns, also as the sampler fires
+   * - ``xmu=0.5``
+     - ff_cold cut deck runs (243 CPU s); the whole ff_cold lane with the smaller aligners stops
+       at 6.276 ns as the sampler fires (500 CPU s); sampler deck stops at ff_cold (0.76 ns)
+   * - ``trtol=1``
+     - sampler deck runs at every corner; the ff_cold cut deck reached 0.52 ns in 2 CPU minutes
+       and was stopped
+   * - gear integration with the 3 ps maximum step
+     - sampler deck runs at every corner; ff_cold and ss_cold cut decks run (345 and 271 CPU s,
+       with the smaller aligners), where trapezoidal integration took 163 and 192 CPU s to its
+       stops at 1.9 and 2.3 ns
+
+Capacitance on the pair drains slows the integration that sets the aperture, which is already
+3.6 ps at ss_hot against a row of 3.75 ps, so the sampler is left as it is.
