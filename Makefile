@@ -138,3 +138,8 @@ datasheet: deps
 .PHONY: channel
 channel: deps
 	$(PYTHON) channel/export.py build/channel/channel.s4p
+
+# README's table of every row at every corner, from the last whole run
+.PHONY: readme-results
+readme-results:
+	$(PYTHON) doc/readme_results.py --run build/signoff/lane/spec
