@@ -20,7 +20,8 @@ import lane  # noqa: E402
 from channel import tx  # noqa: E402
 from modalyn import bits as onehot  # noqa: E402
 from modalyn import blocks, energy, spice, waveform  # noqa: E402
-from model import aligner, budget, mismatch  # noqa: E402
+from model import aligner, budget, mismatch, voltage  # noqa: E402
+from model import edges as model_edges  # noqa: E402
 from model import figures as figure_file  # noqa: E402
 
 UI = tx.UI
@@ -57,6 +58,14 @@ CLOCK_MEASURE = 0.57e-9
 FLOP_PROVISIONAL = 2e-12
 FLOP_SPAN = 24e-12
 FLOP_RUNS = 4
+
+# limiter tracking run: the lane's first PRBS7 bits from an idle line, on a 2 ps grid, and the time
+# constants tried, a quarter octave apart
+TRACK_START = 0.1e-9
+TRACK_BITS = 136
+TRACK_GRID = 2e-12
+TRACK_FROM = 0.5e-9
+TRACK_CONSTANTS = 1e-9 * 2 ** (np.arange(33) / 4)
 
 TERM_REFERENCE = 800.0
 TERM_STEP = 0.02
@@ -620,20 +629,110 @@ def measure_limiter(setting, front_figures, table):
               "cw3 outp 0 {0.15f*wire_scale}", "cw4 outn 0 {0.15f*wire_scale}",
               ".options klu", f".tran 1p {stop:.6g} 0 1p"]
     alters = mismatch.alter_lines(table, {"xlimiter": "xlimiter"})
-    lines += control(alters, ["run", "wrdata limiter.dat v(outp) v(outn) v(din)"])
+    lines += control(alters, ["run", "wrdata limiter.dat v(outp) v(outn) v(din) v(dinb)"])
     _, data = simulate(setting, "\n".join(lines) + "\n", "limiter")
     delays = limiter_delays(data, setting["vdd"], front_figures["ctle_baseline"], stop - 4 * UI, stop - UI)
     return {"delay_rise": delays[0], "delay_fall": delays[1], "terms": terms}
 
 
 def limiter_delays(data, vdd, baseline, start, stop):
+    """CTLE-output crossing to din rising, and to dinb rising, which clocks the falling aligner."""
     time = data["time"]
     vdiff = data["v(outp)"] - data["v(outn)"] - baseline
     found = []
-    for edge in ("rise", "fall"):
-        delays = blocks.following_delays(time, vdiff, 0.0, edge, data["v(din)"], vdd / 2, edge, start, stop, UI / 2)
+    for edge, output in (("rise", "v(din)"), ("fall", "v(dinb)")):
+        delays = blocks.following_delays(time, vdiff, 0.0, edge, data[output], vdd / 2, "rise", start, stop, UI / 2)
         found.append(float(np.mean(delays)))
     return found
+
+
+# limiter trip level over a PRBS7 run: its input coupling lets the level follow the local mean
+
+def track_deck(setting, front_figures, table, pulse):
+    symbols = np.array(tx.levels(tx.prbs7(TRACK_BITS)), dtype=float)
+    grid = np.arange(0.0, TRACK_BITS * UI, TRACK_GRID)
+    signal = front_figures["ctle_baseline"] + voltage.superpose(pulse, UI, symbols, grid)
+    lines = head("limiter trip level over a PRBS7 run", setting)
+    lines += ["vsupply vdd 0 {vdd}"]
+    for leg, sign in (("p", 1), ("n", -1)):
+        level = front_figures["common_mode"] + sign * signal / 2
+        corners = [f"0 {level[0]:.6g}"] + [f"{TRACK_START + time:.6g} {value:.6g}" for time, value in zip(grid, level)]
+        lines.append(f"vdata{leg} data{leg} 0 pwl(")
+        lines += ["+ " + " ".join(corners[k:k + 8]) for k in range(0, len(corners), 8)]
+        lines += ["+ )", f"rdata{leg} data{leg} out{leg} {{625*rscale}}"]
+    lines += [place("xlimiter", "limiter", {"inp": "outp", "inn": "outn", "din": "din", "dinb": "dinb",
+                                            "vdd": "vdd", "vss": "0"}),
+              "csamplerp outp 0 {0.5f*cscale}", "csamplern outn 0 {0.5f*cscale}",
+              "cdin din 0 6f", "cdinb dinb 0 6f",
+              "cw1 din 0 {1f*wire_scale}", "cw2 dinb 0 {1f*wire_scale}",
+              "cw3 outp 0 {0.15f*wire_scale}", "cw4 outn 0 {0.15f*wire_scale}",
+              ".options klu", f".tran 1p {TRACK_START + TRACK_BITS * UI:.6g} 0 1p"]
+    alters = mismatch.alter_lines(table, {"xlimiter": "xlimiter"})
+    lines += control(alters, ["run", "wrdata track.dat v(din) v(dinb)"])
+    return "\n".join(lines) + "\n", symbols
+
+
+def fit_time_constant(pulse, symbols, rises, falls, start, earliest):
+    """Time constant of the limiter's trip level that best explains the din and dinb rising edges,
+    each taken against the model's crossing of the low-passed level, and the delays and residue at it."""
+    centre = voltage.prbs_eye(pulse, UI)["delay"]
+    rises, falls = np.sort(np.asarray(rises, dtype=float)), np.sort(np.asarray(falls, dtype=float))
+
+    # each change has exactly one output edge between the eye centre before it and half a UI after the
+    # next one, whatever the threshold
+    pairs = []
+    for index in range(1, symbols.size - 1):
+        if symbols[index] == symbols[index - 1] or start + (index - 1) * UI + centre < earliest:
+            continue
+        rising = symbols[index] > 0
+        outputs = rises if rising else falls
+        low = start + (index - 1) * UI + centre
+        found = outputs[(outputs >= low) & (outputs < low + 1.5 * UI)]
+        if found.size != 1:
+            raise BlockError(f"track: {found.size} {'din' if rising else 'dinb'} rising edges after the change "
+                             f"at bit {index} ({low * 1e9:.4g} ns)")
+        pairs.append((index, rising, found[0]))
+    if sum(rising for _, rising, _ in pairs) < 8 or sum(not rising for _, rising, _ in pairs) < 8:
+        raise BlockError("track: fewer than eight edges of a kind to fit the limiter's time constant")
+
+    def delays(constant):
+        levels = model_edges.Threshold(pulse, UI, constant).levels(symbols)
+        found = {True: [], False: []}
+        for index, rising, edge in pairs:
+            time = model_edges.crossing(pulse, UI, symbols, index, centre, levels[index - 1])
+            if time is None:
+                return None
+            found[rising].append(edge - start - time)
+        return np.array(found[True]), np.array(found[False])
+
+    def spread(constant):
+        found = delays(constant)
+        return math.inf if found is None else float(np.var(found[0]) + np.var(found[1]))
+
+    scores = np.array([spread(constant) for constant in TRACK_CONSTANTS])
+    best = int(np.argmin(scores))
+    if best in (0, scores.size - 1):
+        raise BlockError(f"track: the best time constant lies at the end of the range tried "
+                         f"({TRACK_CONSTANTS[best] * 1e9:.3g} ns)")
+
+    # parabola through the best point and its neighbours, in quarter octaves
+    low, middle, high = scores[best - 1:best + 2]
+    shift = 0.5 * (low - high) / (low - 2 * middle + high) if math.isfinite(low + high) else 0.0
+    constant = float(TRACK_CONSTANTS[best] * 2 ** (shift / 4))
+    rise, fall = delays(constant)
+    return {"time_constant": constant, "delay_rise": float(np.mean(rise)), "delay_fall": float(np.mean(fall)),
+            "residue": math.sqrt((np.var(rise) + np.var(fall)) / 2)}
+
+
+def measure_track(setting, front_figures, table):
+    pulse = figure_file.Pulse(dt=front_figures["pulse"]["dt"], t0=front_figures["pulse"]["t0"],
+                              v=np.array(front_figures["pulse"]["v"]))
+    text, symbols = track_deck(setting, front_figures, table, pulse)
+    _, data = simulate(setting, text, "track")
+    vdd = setting["vdd"]
+    rises = waveform.crossings(data["time"], data["v(din)"], vdd / 2, "rise")
+    falls = waveform.crossings(data["time"], data["v(dinb)"], vdd / 2, "rise")
+    return fit_time_constant(pulse, symbols, rises, falls, TRACK_START, TRACK_FROM)
 
 
 # first-column flop decision against its phase edge
@@ -681,19 +780,21 @@ def flop_deck(setting, table, rising_offsets, falling_offsets, edge_time):
                              "vdd": "vdd", "vss": "0"}),
                       f"cq{side}{number} q{side}{number} 0 {{0.6f*wire_scale}}"]
             places[f"xflop{side}{number}"] = f"xaligners.{lane_side}.xflop{number}"
-    probes = " ".join(["v(din)", *(f"v(ph{side}{number}) v(q{side}{number})" for side in "rf" for number in range(8))])
+    probes = " ".join(["v(din)", "v(dinb)",
+                       *(f"v(ph{side}{number}) v(q{side}{number})" for side in "rf" for number in range(8))])
     # the pair's dynamic nodes need source stepping at the operating point, which costs more than the
     # run, so the run starts from zero and the first din pulse sets the flops
     body = ["tran 0.5p 330p uic", f"wrdata flop.dat {probes}"]
     return "\n".join(lines + control(mismatch.alter_lines(table, places), body)) + "\n"
 
 
-def flop_captures(data, vdd, side, edge_kind, count):
+def flop_captures(data, vdd, side, count):
+    # each column is clocked by the rising edge of its own data line
     time = data["time"]
-    edges = waveform.crossings(time, data["v(din)"], vdd / 2, edge_kind)
+    edges = waveform.crossings(time, data["v(din)" if side == "r" else "v(dinb)"], vdd / 2, "rise")
     edges = edges[edges > 150e-12]
     if edges.size == 0:
-        raise BlockError(f"flop: no {edge_kind} din edge")
+        raise BlockError(f"flop: no {'din' if side == 'r' else 'dinb'} rising edge")
     offsets, taken = [], []
     for number in range(count):
         phase = waveform.crossings(time, data[f"v(ph{side}{number})"], vdd / 2, "rise")
@@ -714,8 +815,8 @@ def measure_flop(setting, table, edge_time):
     for run in range(FLOP_RUNS):
         trial = {side: (low[side] + high[side]) / 2 for side in "rf"}
         _, data = simulate(setting, flop_deck(setting, table, trial["r"], trial["f"], edge_time), "flop")
-        for side, kind in (("r", "rise"), ("f", "fall")):
-            offsets, taken = flop_captures(data, setting["vdd"], side, kind, 8)
+        for side in "rf":
+            offsets, taken = flop_captures(data, setting["vdd"], side, 8)
             low[side], high[side] = blocks.narrow(low[side], high[side], trial[side], taken)
             seen[side][0] |= ~taken
             seen[side][1] |= taken
@@ -899,7 +1000,7 @@ def measure_path(setting, code, table, front_figures, clock, limiter):
               "xpath " + " ".join(nets + ["outp", "outn"]) + " clock_path",
               *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),
               *options]
-    probes = ["v(outp)", "v(outn)", "v(xpath.din)", "v(xpath.clk)", *(f"v(ph{k})" for k in range(8)),
+    probes = ["v(outp)", "v(outn)", "v(xpath.din)", "v(xpath.dinb)", "v(xpath.clk)", *(f"v(ph{k})" for k in range(8)),
               *(f"v(xpath.c{k})" for k in range(8)), *(f"v(sel{side}{k})" for side in "rf" for k in range(7, -1, -1)),
               "i(vfe)", "i(vck)", "i(vrx)"]
     places = {f"xpath.{name}": name for name in names}
@@ -940,7 +1041,8 @@ def path_figures(data, vdd, baseline, presets, shift):
 
     # limiter under its real load
     rise, fall = limiter_delays({"time": time, "v(outp)": data["v(outp)"], "v(outn)": data["v(outn)"],
-                                 "v(din)": data["v(xpath.din)"]}, vdd, baseline, window[0], window[1] - UI / 2)
+                                 "v(din)": data["v(xpath.din)"], "v(dinb)": data["v(xpath.dinb)"]},
+                                vdd, baseline, window[0], window[1] - UI / 2)
 
     # sampling clock after the mean of the two selected phases, offset 0
     rotated = aligner.rotate(*selects, 0)
@@ -1026,6 +1128,7 @@ def block_stage(setting):
     term_cal = measure_term_cal(setting, code, table)
     clock = measure_clock(setting, table)
     limiter = measure_limiter(setting, front_figures, table)
+    track = measure_track(setting, front_figures, table)
     path = measure_path(setting, code, table, front_figures, clock, limiter)
     flop = measure_flop(setting, table, path["phase_edge"])
     path["decision"] = flop["r"] + path["buffer_delay"]
@@ -1039,7 +1142,7 @@ def block_stage(setting):
         "mismatch_seed": mismatch.SEED,
         "pulse": front_figures["pulse"],
         "ctle_baseline": front_figures["ctle_baseline"],
-        "limiter": path["limiter"],
+        "limiter": {**path["limiter"], "time_constant": track["time_constant"]},
         "path": {key: path[key] for key in ("phase0", "decision", "decision_fall", "latency", "selects")},
         "clock": {"duty_pct": clock["duty_pct"], "phase_error_ui": clock["phase_error_ui"]},
         "sampler": {key: sampler[key] for key in ("offset", "trim_step", "trim_codes", "trim_offset", "aperture",
@@ -1058,6 +1161,10 @@ def block_stage(setting):
         "ctle_baseline_mv": front_figures["ctle_baseline"] * 1e3,
         "limiter_rise_ps": path["limiter"]["delay_rise"] * 1e12,
         "limiter_fall_ps": path["limiter"]["delay_fall"] * 1e12,
+        "limiter_time_constant_ns": track["time_constant"] * 1e9,
+        "limiter_track_rise_ps": track["delay_rise"] * 1e12,
+        "limiter_track_fall_ps": track["delay_fall"] * 1e12,
+        "limiter_track_residue_ps": track["residue"] * 1e12,
         "phase0_ps": path["phase0"] * 1e12,
         "decision_ps": path["decision"] * 1e12,
         "decision_fall_ps": path["decision_fall"] * 1e12,

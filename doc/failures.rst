@@ -535,7 +535,7 @@ plus and minus 13 mV eye over the lane's bits, so the eye judged is not the caus
 Lane margin after the model mend
 --------------------------------
 
-The lane bench ran at tt, ss_hot and ss_cold with the mended model, training that reports the
+The lane bench ran at every corner with the mended model, training that reports the
 selects seen most often, and the limiter's time constant fitted at the corner. Each counted no
 error in 127 bits. At ss_hot each of the lane's ten select changes after 5 ns had a change of
 the model's pointers within 60 ps, and the model made one more (9.44 ns).
@@ -567,8 +567,15 @@ the model's pointers within 60 ps, and the model made one more (9.44 ns).
      - 0.2267
      - 9.3%
      - 7 7, 7 0
+   * - ff_cold
+     - 6, 6 and 7
+     - 0.2618
+     - 0.2702
+     - 3.2%
+     - 6 6, 6 7
 
-Agreement at ss_cold came down from 37.2%. The tt lane margin hardly moved from 0.2154 UI,
+Agreement at ss_cold came down from 37.2%, and the lane margins at ss_hot and ff_cold meet
+0.25 UI. The ss_cold lane misses it by 0.0001 UI. The tt lane margin hardly moved from 0.2154 UI,
 because its smallest margin no longer falls in the first checked bits but in the settled lane
 (7.4 ns), where the instant dithers from -0.169 to -0.029 UI of its plus and minus 13 mV eye's
 centre, about 0.1 UI early. Of that, about 0.05 UI is the sweep's rounding (see the entry above)

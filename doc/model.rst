@@ -27,11 +27,21 @@ magnitude.
 Data edges
 ----------
 
-The limiter is AC-coupled, so it trips at the mean of the CTLE output over the pattern. A
-data edge is the first crossing of that level between the centres of the two bits that
-differ, found on the pulse grid and interpolated. Its time at din adds ``delay_rise`` or
-``delay_fall``. The model prints the spread of the rising and of the falling din edges over
-the pattern, modulo one UI.
+The limiter is AC-coupled, so its trip level follows the CTLE output through a low-pass of
+time constant ``time_constant`` (about 8.6 ns at tt, some 70 bits). After bit n the level is::
+
+    level[n] = keep level[n-1] + (1 - keep) s[n] A / UI,   keep = exp(-UI / time_constant)
+
+where ``A`` is the area of the pulse response. The line is idle before the first bit, so the
+level starts at zero. PRBS7 from state 1111111 starts with 19 zeros in its first 24 bits, which
+at tt pulls the level to 15 mV below zero by bit 23 and moves rising edges up to 5 ps earlier
+and falling edges later. With the pattern repeated, the level wanders from -6.5 to +11.9 mV at
+tt. A data edge is the first crossing of the level in force after the bit before the change,
+found between the centres of the two bits that differ. It is solved once for each local pattern
+at a level of zero and then moved by the level over the slope there. Its time at the aligners
+adds ``delay_rise`` for the rising aligner (din rising) or ``delay_fall`` for the falling one,
+which is clocked by dinb rising. The model prints the spread of the rising and of the falling
+edges over the pattern repeated for ever, modulo one UI.
 
 Selects
 -------
@@ -129,15 +139,20 @@ wrong sign stops the model with a message that names the figure.
      - differential CTLE output with the line idle
    * - limiter.delay_rise, limiter.delay_fall
      - s
-     - CTLE-output crossing to din mid-rail, rising and falling data (positive)
+     - CTLE-output crossing to din rising mid-rail (rising data) and to dinb rising mid-rail
+       (falling data), from the loaded run (positive)
+   * - limiter.time_constant
+     - s
+     - time constant of the trip level, fitted to the din and dinb edges of the limiter driven
+       by the model's own CTLE output for the lane's first 136 bits (positive)
    * - path.phase0
      - s
      - upward mid-rail crossing of phase 0, taken modulo one UI (phase k crosses k eighths of
        a UI later)
    * - path.decision, path.decision_fall
      - s
-     - din crossing less the phase crossing at which a first-column flop reads 1 half the
-       time, for the rising and the falling aligner (rising and falling din)
+     - data-line crossing less the phase crossing at which a first-column flop reads 1 half
+       the time, for the rising aligner (din rising) and the falling one (dinb rising)
    * - path.latency
      - s
      - sampling-clock rising edge at the sampler less the mean of the two rotated phase
@@ -246,7 +261,13 @@ Limits
 ------
 
 The model is noiseless apart from the stated random jitter, and its margins and rates are
-estimates. The pulse response is taken to be linear, so the CTLE's compression at large
-swing is not modelled. The phases are taken to have 50% duty, and select handover is taken
-as one UI. A change of the line between idle and PRBS7 takes effect at the first bit that
-the transmitter has not yet generated, which is a few bits ahead of the sampler.
+estimates. The pulse response is taken to be linear, so the CTLE's compression at large swing
+is not modelled. Neither are the sampler's kickback and the CTLE's common-mode motion, which
+the single-ended limiter halves see. Against a 6 ns cut of the tt lane, the model's din edges
+came 0.8 ps and its dinb edges 3.5 ps late on average, so its pointers sit a fraction of a step
+later than the lane's and visit one more value. The pair controller makes no move until both
+columns hold a data edge, whereas the lane's first updates after its release at 0.75 ns act on
+the columns' power-up state and on captures of the limiter's start-up edges. The phases are
+taken to have 50% duty, and select handover is taken as one UI. A change of the line between
+idle and PRBS7 takes effect at the first bit that the transmitter has not yet generated, which
+is a few bits ahead of the sampler.

@@ -35,6 +35,7 @@ class Pulse:
 class Limiter:
     delay_rise: float
     delay_fall: float
+    time_constant: float
 
 
 @dataclass(frozen=True)
@@ -186,7 +187,8 @@ def from_dict(data, source="figures"):
 
     table = read.section("limiter")
     limiter = Limiter(delay_rise=read.number(table, "delay_rise", "limiter.delay_rise", "positive"),
-                      delay_fall=read.number(table, "delay_fall", "limiter.delay_fall", "positive"))
+                      delay_fall=read.number(table, "delay_fall", "limiter.delay_fall", "positive"),
+                      time_constant=read.number(table, "time_constant", "limiter.time_constant", "positive"))
 
     # clock path from the loaded run
     table = read.section("path")

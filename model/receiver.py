@@ -19,9 +19,10 @@ class Receiver:
 
         # limiter threshold and the window in which each data edge is searched
         self.centre = voltage.prbs_eye(self.pulse, self.ui)["delay"]
-        self.threshold = voltage.limiter_threshold(self.pulse, self.ui)
+        self.threshold = edges.Threshold(self.pulse, self.ui, figures.limiter.time_constant)
 
         self.symbols = []
+        self.levels = []
         self.crossings = {}
         self.context = (int(np.ceil((self.centre - self.ui - self.pulse.end) / self.ui)),
                         int(np.floor((self.centre - self.pulse.t0) / self.ui)))
@@ -55,6 +56,8 @@ class Receiver:
         while len(self.symbols) <= last:
             index = len(self.symbols)
             self.symbols.append(voltage.PATTERN[index % voltage.PATTERN.size] if self.line == "prbs" else 0.0)
+            before = self.levels[-1] / self.threshold.scale if self.levels else 0.0
+            self.levels.append(float(self.threshold.levels([self.symbols[-1]], before)[0]))
 
     # data edges at din, queued in time order
     def _find_edges(self, time):
@@ -68,15 +71,20 @@ class Receiver:
             self.next_transition += 1
 
     def _crossing(self, index):
-        # an edge depends only on the bits around it, so each pattern is solved once
+        # an edge depends only on the bits around it, so each pattern is solved once at a threshold of
+        # zero, and the present threshold moves it along the slope there
         first, last = index + self.context[0], index + self.context[1]
         key = tuple(self.symbols[max(first, 0):last + 1])
         key = (0.0,) * max(-first, 0) + key
         if key not in self.crossings:
-            ctle = edges.crossing(self.pulse, self.ui, self.symbols, index, self.centre, self.threshold)
-            self.crossings[key] = None if ctle is None else ctle - index * self.ui
-        relative = self.crossings[key]
-        return None if relative is None else relative + index * self.ui
+            ctle = edges.crossing(self.pulse, self.ui, self.symbols, index, self.centre)
+            self.crossings[key] = None if ctle is None else (
+                ctle - index * self.ui, edges.slope(self.pulse, self.ui, self.symbols, ctle))
+        found = self.crossings[key]
+        if found is None:
+            return None
+        relative, slope = found
+        return relative + index * self.ui + self.levels[index - 1] / slope
 
     def _record(self, time):
         pointers = self.pointers()

@@ -110,9 +110,3 @@ def worst_eye(pulse, ui):
         if k:
             distortion += np.abs(pulse.at(delays + k * ui))
     return summary(delays, 2 * (main - distortion), ui)
-
-
-def limiter_threshold(pulse, ui, symbols=PATTERN):
-    # the limiter is AC-coupled, so it trips at the mean of the CTLE output over the pattern
-    area = float(np.sum(pulse.v)) * pulse.dt
-    return float(np.mean(symbols)) * area / ui

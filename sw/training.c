@@ -12,6 +12,10 @@
 
 enum { STATE_LOCKED = 5, STATE_FAILED = 6 };
 
+// the pointers dither with the data after lock, so the selects are read several times, a few clk
+// apart, and the pair seen most often is reported
+enum { SELECT_READS = 16, SELECT_INTERVAL = 3 };
+
 struct session {
     const struct modalyn_bus *bus;
     struct modalyn_training_report *report;
@@ -70,6 +74,31 @@ static void read_codes(struct session *session)
 #else
     report->ctle_trim = -1;
 #endif
+}
+
+static void read_settled_selects(struct session *session)
+{
+    struct modalyn_training_report *report = session->report;
+    uint8_t seen[8][8];
+    uint32_t read, best = 0;
+
+    memset(seen, 0, sizeof(seen));
+    for (read = 0; read < SELECT_READS; read++) {
+        uint32_t align, rising, falling;
+
+        wait_cycles(session, SELECT_INTERVAL);
+        align = read_word(session, WORD(ALIGN));
+        rising = FIELD(align, ALIGN, SELECT_RISING) & 7u;
+        falling = FIELD(align, ALIGN, SELECT_FALLING) & 7u;
+        seen[rising][falling]++;
+
+        // ties go to the pair that reached the count first
+        if (seen[rising][falling] > best) {
+            best = seen[rising][falling];
+            report->select_rising = rising;
+            report->select_falling = falling;
+        }
+    }
 }
 
 static int32_t outcome(uint32_t status)
@@ -156,6 +185,8 @@ int32_t modalyn_train(const struct modalyn_bus *bus, const struct modalyn_traini
     }
 
     read_codes(&session);
+    if (state == STATE_LOCKED)
+        read_settled_selects(&session);
     return report->code = outcome(status);
 }
 

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hand_figures import figures_dict  # noqa: E402
 from model import edges, voltage  # noqa: E402
 from model.figures import Pulse, from_dict  # noqa: E402
+from model.receiver import Receiver  # noqa: E402
 from modalyn.eye import eye  # noqa: E402
 
 UI = 125e-12
@@ -92,8 +94,10 @@ def test_short_pulse_record_fails():
         voltage.prbs_eye(short, UI)
 
 
-def crossing_figures():
-    return from_dict(figures_dict(limiter__delay_rise=20e-12, limiter__delay_fall=30e-12))
+def crossing_figures(time_constant=1.0):
+    # a time constant of a second holds the threshold at the pattern's mean
+    return from_dict(figures_dict(limiter__delay_rise=20e-12, limiter__delay_fall=30e-12,
+                                  limiter__time_constant=time_constant))
 
 
 @pytest.mark.parametrize("pattern, rising, position", [
@@ -105,8 +109,7 @@ def crossing_figures():
 ])
 def test_edge_time_worked_by_hand(pattern, rising, position):
     figures = crossing_figures()
-    threshold = voltage.limiter_threshold(figures.pulse, UI)
-    assert threshold == pytest.approx(0.12 / 127)
+    threshold = 0.012
     symbols = [-1, -1, -1, *pattern, -1 if rising else 1, 1, -1]
     ctle = edges.crossing(figures.pulse, UI, symbols, 5, 125e-12, threshold)
     assert ctle == pytest.approx((5 + position(threshold)) * UI, abs=1e-16)
@@ -148,3 +151,34 @@ def test_ctle_output_of_the_first_bits():
     assert value[0] == pytest.approx(0.004 - 0.1)
     assert value[1] == pytest.approx(0.004 + 0.1 - 0.02)
     assert value[2] == pytest.approx(0.004 + 0.05 - 0.06 - 0.01)
+
+
+# limiter threshold: the pulse's area is 0.12 UI V, so a held level moves it towards +-0.12 V
+
+def test_threshold_after_a_run_from_an_idle_line():
+    figures = crossing_figures(8e-9)
+    tracking = edges.Threshold(figures.pulse, UI, 8e-9)
+    levels = tracking.levels([1] * 10 + [-1] * 5)
+    keep = math.exp(-UI / 8e-9)
+    assert levels[9] == pytest.approx(0.12 * (1 - keep ** 10))
+    assert levels[14] == pytest.approx(0.12 * ((1 - keep ** 10) * keep ** 5 - (1 - keep ** 5)))
+    assert edges.Threshold(figures.pulse, UI, 4e-9).levels([1] * 10)[9] > 1.8 * levels[9]
+
+
+def test_periodic_threshold_of_a_pattern():
+    figures = crossing_figures()
+    tracking = edges.Threshold(figures.pulse, UI, 8e-9)
+    assert tracking.periodic([1, 1, 1]) == pytest.approx([0.12] * 3)
+    levels = tracking.periodic(voltage.PATTERN)
+    assert np.mean(levels) == pytest.approx(0.12 / 127, abs=2e-4)
+    assert levels[-1] == pytest.approx(tracking.levels(voltage.PATTERN, levels[-1] / 0.12)[-1])
+
+
+@pytest.mark.parametrize("time_constant", [4e-9, 8e-9, 16e-9])
+def test_first_din_edge_follows_the_threshold(time_constant):
+    # PRBS7 from an idle line starts with six zeros and a one: v = 0.2 x - 0.12 over bit 6
+    receiver = Receiver(crossing_figures(time_constant))
+    receiver._find_edges(2e-9)
+    threshold = -0.12 * (1 - math.exp(-6 * UI / time_constant))
+    first = min(time for time, rising in receiver.events if rising)
+    assert first == pytest.approx((6 + (0.12 + threshold) / 0.2) * UI + 20e-12, abs=1e-15)

@@ -101,3 +101,76 @@ def test_collect_marks_its_command(tmp_path):
     data = json.loads(target.read_text())
     assert next(iter(data)) == "generated_by" and data["generated_by"] == "make figures"
     assert np.isfinite(data["path"]["latency"])
+
+
+# limiter time constant from din and dinb edges of a PRBS7 run
+
+def track_edges(time_constant, rise=25 * PS, fall=28 * PS, start=0.1e-9):
+    from channel import tx
+    from model import edges, voltage
+    from model.figures import Pulse
+    sys.path.insert(0, str(ROOT / "tests"))
+    from hand_figures import PULSE
+    pulse = Pulse(dt=PS, t0=0.0, v=np.array(PULSE))
+    symbols = np.array(tx.levels(tx.prbs7(136)), dtype=float)
+    centre = voltage.prbs_eye(pulse, UI)["delay"]
+    levels = edges.Threshold(pulse, UI, time_constant).levels(symbols)
+    rises, falls = [], []
+    for index in range(1, symbols.size):
+        time = edges.crossing(pulse, UI, symbols, index, centre, levels[index - 1])
+        if time is not None:
+            (rises if symbols[index] > 0 else falls).append(start + time + (rise if symbols[index] > 0 else fall))
+    return pulse, symbols, rises, falls
+
+
+@pytest.mark.parametrize("time_constant", [4e-9, 8e-9, 16e-9])
+def test_time_constant_found_from_its_edges(time_constant):
+    pulse, symbols, rises, falls = track_edges(time_constant)
+    found = block_stage.fit_time_constant(pulse, symbols, rises, falls, 0.1e-9, 0.5e-9)
+    assert found["time_constant"] == pytest.approx(time_constant, rel=0.05)
+    assert found["delay_rise"] == pytest.approx(25 * PS, abs=0.2 * PS)
+    assert found["delay_fall"] == pytest.approx(28 * PS, abs=0.2 * PS)
+    assert found["residue"] < 0.3 * PS
+
+
+def test_time_constant_keeps_rising_and_falling_apart():
+    # the delays swapped give the swapped means, so the din and dinb edges are not mixed up
+    pulse, symbols, rises, falls = track_edges(8e-9, rise=30 * PS, fall=20 * PS)
+    found = block_stage.fit_time_constant(pulse, symbols, rises, falls, 0.1e-9, 0.5e-9)
+    assert (found["delay_rise"], found["delay_fall"]) == (pytest.approx(30 * PS, abs=0.2 * PS),
+                                                         pytest.approx(20 * PS, abs=0.2 * PS))
+
+
+def test_time_constant_needs_every_edge():
+    pulse, symbols, rises, falls = track_edges(8e-9)
+    with pytest.raises(block_stage.BlockError, match="dinb rising edges"):
+        block_stage.fit_time_constant(pulse, symbols, rises, falls[:-3], 0.1e-9, 0.5e-9)
+    with pytest.raises(block_stage.BlockError):
+        block_stage.fit_time_constant(pulse, symbols, rises, [], 0.1e-9, 0.5e-9)
+
+
+def test_time_constant_beyond_the_range_fails():
+    pulse, symbols, rises, falls = track_edges(1.0)
+    with pytest.raises(block_stage.BlockError, match="end of the range"):
+        block_stage.fit_time_constant(pulse, symbols, rises, falls, 0.1e-9, 0.5e-9)
+
+
+def test_limiter_delays_end_on_din_and_dinb_rising():
+    # a 1010 CTLE output crossing zero every UI; din rises 25 ps after an upward crossing and falls
+    # 40 ps after a downward one, and dinb rises 20 ps after a downward crossing
+    time = np.arange(0, 8 * UI, 0.25 * PS)
+    vdiff = 0.1 * np.sin(math.pi * time / UI) + 0.002
+    crossings = np.arange(8) * UI
+
+    def square(rise, fall, first_high):
+        level = np.zeros_like(time)
+        for k, edge in enumerate(crossings):
+            delay = rise if (k % 2 == 0) == first_high else fall
+            level = np.where(time >= edge + delay, 0.7 if (k % 2 == 0) == first_high else 0.0, level)
+        return level
+
+    data = {"time": time, "v(outp)": 0.5 + vdiff / 2, "v(outn)": 0.5 - vdiff / 2,
+            "v(din)": square(25 * PS, 40 * PS, True), "v(dinb)": square(20 * PS, 30 * PS, False)}
+    rise, fall = block_stage.limiter_delays(data, 0.7, 0.002, 1.5 * UI, 6.5 * UI)
+    assert rise == pytest.approx(25 * PS, abs=0.3 * PS)
+    assert fall == pytest.approx(20 * PS, abs=0.3 * PS)

@@ -221,3 +221,45 @@ def test_bench_step_returns_codes_and_rows(build, hand_path):
     assert rows["training_failures"] == 0
     assert codes["trim"] == HAND_TRIM and codes["ctle_trim"] == CTLE_TRIM
     assert set(codes) == {"term", "trim", "offset", "ctle_trim", "preset_rising", "preset_falling"}
+
+
+# selects read after lock: the pair seen most often is reported
+
+class Dithering(Registers):
+    ALIGN = 0x05
+
+    def __init__(self, pairs):
+        super().__init__(0x635)
+        self.pairs = list(pairs)
+        self.reads = 0
+
+    def read(self, address):
+        if address != self.ALIGN:
+            return super().read(address)
+        rising, falling = self.pairs[min(self.reads, len(self.pairs) - 1)]
+        self.reads += 1
+        return (rising << 16) | (falling << 20)
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([(7, 0), (6, 0), (0, 0)] * 5 + [(6, 0)], (6, 0)),
+    ([(6, 0)] + [(0, 0), (6, 0), (7, 0)] * 5, (6, 0)),
+    ([(1, 2)] * 7 + [(3, 4)] * 9, (3, 4)),
+    ([(3, 4)] * 9 + [(1, 2)] * 7, (3, 4)),
+])
+def test_locked_selects_are_the_pair_seen_most(build, pairs, expected):
+    # the first read of ALIGN belongs to the codes, so each list starts with one more pair
+    registers = Dithering([(5, 5)] + pairs)
+    name, report = train_on(registers, build, poll_interval=3)
+    assert name == "locked"
+    assert (report.select_rising, report.select_falling) == expected
+    assert registers.reads == 17
+    assert report.waited_cycles == 3 + 16 * 3
+
+
+def test_selects_read_once_without_lock(build):
+    registers = Dithering([(5, 4)] + [(1, 1)] * 16)
+    registers.values[train.STATUS] = 0x056
+    name, report = train_on(registers, build)
+    assert name == "offset_timeout"
+    assert (report.select_rising, report.select_falling, registers.reads) == (5, 4, 1)
