@@ -98,12 +98,12 @@ def deck(corner, code, sent, stop, solver=0):
     return "\n".join(lines) + "\n"
 
 
-# integration settings, fastest first. Each has stopped with 'timestep too small' on some corner and
-# circuit revision at a point where another ran through (doc/failures.rst), so a run that stops
-# is taken again with the next one; trapezoidal integration with a 2 ps step runs about 1.8 times as
-# fast as gear
-SOLVERS = [([".options method=trap xmu=0.3"], ".tran 5p {stop:.6g} 0 3p"),
-           ([".options method=trap xmu=0.3"], ".tran 5p {stop:.6g} 0 2p"),
+# integration settings. Trapezoidal integration with a 3 ps step stops with 'timestep too small' as
+# the sampler decides at some corners: its drains fall 0.65 V within one step while the latch
+# regenerates with a 1.5 to 2 ps time constant, and Newton runs away from the last good point
+# (doc/failures.rst). Gear integration at the same step runs through, so it goes first; a run that
+# still stops is taken again with a 2 ps step
+SOLVERS = [([".options method=gear"], ".tran 5p {stop:.6g} 0 3p"),
            ([".options method=gear"], ".tran 5p {stop:.6g} 0 2p")]
 
 

@@ -1,5 +1,5 @@
 .subckt aligner clk clkb uclk updateb masteron masteronb slaveon slaveonb c7 c6 c5 c4 c3 c2 c1 c0
-+ off3 off3b off2 off2b off1 off1b advance advanceb load loadb stay stayb up upb down downb
++ off3 off3b off2 off2b off1 off1b advance advanceb load stay up down
 + pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0 early late cc ccb sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 selb7 selb6 selb5 selb4 selb3 selb2 selb1 selb0 vdd vss
 
 * first column on this aligner's data edge
@@ -23,21 +23,21 @@ xretime1 captured1 uclk updateb retimed1 vdd vss aligner_retime
 xretime0 captured0 uclk updateb retimed0 vdd vss aligner_retime
 
 * pointer, its next value and the taps
-xpointer7 pre7 sel6 sel0 load loadb stay stayb up upb down downb
+xpointer7 pre7 sel6 sel0 load stay up down
 + masteron masteronb slaveon slaveonb retimed7 retimed0 early late sel7 selb7 vdd vss aligner_register
-xpointer6 pre6 sel5 sel7 load loadb stay stayb up upb down downb
+xpointer6 pre6 sel5 sel7 load stay up down
 + masteron masteronb slaveon slaveonb retimed6 retimed7 early late sel6 selb6 vdd vss aligner_register
-xpointer5 pre5 sel4 sel6 load loadb stay stayb up upb down downb
+xpointer5 pre5 sel4 sel6 load stay up down
 + masteron masteronb slaveon slaveonb retimed5 retimed6 early late sel5 selb5 vdd vss aligner_register
-xpointer4 pre4 sel3 sel5 load loadb stay stayb up upb down downb
+xpointer4 pre4 sel3 sel5 load stay up down
 + masteron masteronb slaveon slaveonb retimed4 retimed5 early late sel4 selb4 vdd vss aligner_register
-xpointer3 pre3 sel2 sel4 load loadb stay stayb up upb down downb
+xpointer3 pre3 sel2 sel4 load stay up down
 + masteron masteronb slaveon slaveonb retimed3 retimed4 early late sel3 selb3 vdd vss aligner_register
-xpointer2 pre2 sel1 sel3 load loadb stay stayb up upb down downb
+xpointer2 pre2 sel1 sel3 load stay up down
 + masteron masteronb slaveon slaveonb retimed2 retimed3 early late sel2 selb2 vdd vss aligner_register
-xpointer1 pre1 sel0 sel2 load loadb stay stayb up upb down downb
+xpointer1 pre1 sel0 sel2 load stay up down
 + masteron masteronb slaveon slaveonb retimed1 retimed2 early late sel1 selb1 vdd vss aligner_register
-xpointer0 pre0 sel7 sel1 load loadb stay stayb up upb down downb
+xpointer0 pre0 sel7 sel1 load stay up down
 + masteron masteronb slaveon slaveonb retimed0 retimed1 early late sel0 selb0 vdd vss aligner_register
 
 * rotation by the offset

@@ -26,7 +26,7 @@ xlateclkp lateclk uclk vdd vdd plvt nfin=1 $ matched to xlateclkn
 
 * pointer clocks; load holds both latches open. The master opens one gate later than the
 * slave closes, so a settled next pointer cannot run through on the falling din edge
-xloadbn loadb load vss vss nlvt nfin=2 $ sixteen mux gates and four filter gates
+xloadbn loadb load vss vss nlvt nfin=2 $ unloaded, see the mux controls below
 xloadbp loadb load vdd vdd plvt nfin=2 $ matched to xloadbn
 xslavebn1 slaveonb uclk vss vss nlvt nfin=3 $ sixteen slave and keeper gates
 xslavebn2 slaveonb load vss vss nlvt nfin=3 $ as xslavebn1
@@ -183,7 +183,7 @@ xbehindtwobn behindtwob behindtwo vss vss nlvt nfin=1 $ minimum
 xbehindtwobp behindtwob behindtwo vdd vdd plvt nfin=1 $ minimum
 
 * rising aligner: its move is taken unless it would leave the falling one three steps behind
-xuprn1 upr wishuprb vss vss nlvt nfin=2 $ sixteen mux gates and the stay gate
+xuprn1 upr wishuprb vss vss nlvt nfin=2 $ eight mux gates, the stay gate and xuprbn
 xuprn2 upr behindtwo vss vss nlvt nfin=2 $ as xuprn1
 xuprp1 uprf wishuprb vdd vdd plvt nfin=3 $ two in series
 xuprp2 upr behindtwo uprf vdd plvt nfin=3 $ as xuprp1
@@ -194,7 +194,7 @@ xdownrp2 downr aheadtwo downrf vdd plvt nfin=3 $ as xuprp1
 
 * falling aligner: pushed towards a refused rising move, else it moves with the rising one, or
 * alone when that keeps the bound and the rising one does not move the other way
-xupfbn1 upfb wishupr upff1 vss nlvt nfin=2 $ sixteen mux gates through xupfn
+xupfbn1 upfb wishupr upff1 vss nlvt nfin=2 $ eight mux gates through xupfn
 xupfbn2 upff1 behindtwo vss vss nlvt nfin=2 $ as xupfbn1
 xupfbn3 upff1 wishupf vss vss nlvt nfin=2 $ as xupfbn1
 xupfbn4 upfb wishupf upff2 vss nlvt nfin=2 $ as xupfbn1
@@ -223,8 +223,9 @@ xdownfbp6 downfb wishuprb downff4 vdd plvt nfin=2 $ as xupfbn1
 xdownfn downf downfb vss vss nlvt nfin=2 $ as xuprn1
 xdownfp downf downfb vdd vdd plvt nfin=2 $ matched to xdownfn
 
-* mux controls of both pointers
-xuprbn uprb upr vss vss nlvt nfin=2 $ sixteen mux gates
+* mux controls of both pointers. The pointer muxes take nmos gates only, so loadb, uprb, downrb,
+* stayrb and stayfb drive wire alone; they stay while the model bench's flop deck names them
+xuprbn uprb upr vss vss nlvt nfin=2 $ unloaded, see above
 xuprbp uprb upr vdd vdd plvt nfin=2 $ matched to xuprbn
 xdownrbn downrb downr vss vss nlvt nfin=2 $ as xuprbn
 xdownrbp downrb downr vdd vdd plvt nfin=2 $ as xuprbp
@@ -234,7 +235,7 @@ xstayrbp3 stayr load stayrf2 vdd plvt nfin=3 $ as xstayrbp1
 xstayrbn1 stayr upr vss vss nlvt nfin=1 $ minimum
 xstayrbn2 stayr downr vss vss nlvt nfin=1 $ minimum
 xstayrbn3 stayr load vss vss nlvt nfin=1 $ minimum
-xstayrn stayrb stayr vss vss nlvt nfin=2 $ eight mux gates
+xstayrn stayrb stayr vss vss nlvt nfin=2 $ unloaded, see above
 xstayrp stayrb stayr vdd vdd plvt nfin=2 $ matched to xstayrn
 xstayfbp1 stayff1 upf vdd vdd plvt nfin=3 $ three in series
 xstayfbp2 stayff2 downf stayff1 vdd plvt nfin=3 $ as xstayfbp1
@@ -242,7 +243,7 @@ xstayfbp3 stayf load stayff2 vdd plvt nfin=3 $ as xstayfbp1
 xstayfbn1 stayf upf vss vss nlvt nfin=1 $ minimum
 xstayfbn2 stayf downf vss vss nlvt nfin=1 $ minimum
 xstayfbn3 stayf load vss vss nlvt nfin=1 $ minimum
-xstayfn stayfb stayf vss vss nlvt nfin=2 $ eight mux gates
+xstayfn stayfb stayf vss vss nlvt nfin=2 $ unloaded, see above
 xstayfp stayfb stayf vdd vdd plvt nfin=2 $ matched to xstayfn
 
 * lowest offset bit: advance the earlier select, the falling one when the two are equal

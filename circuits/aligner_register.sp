@@ -1,25 +1,23 @@
 .include devices.sp
-.subckt aligner_register preset below above load loadb stay stayb up upb down downb
+.subckt aligner_register preset below above load stay up down
 + masteron masteronb slaveon slaveonb bit bitnext early late pointer pointerb vdd vss
 
 * next pointer bit; exactly one of load, stay, up and down is high
-xloadn preset load next vss nlvt nfin=1 $ minimum, static code
-xloadp preset loadb next vdd plvt nfin=1 $ matched to xloadn
-xstayn pointer stay next vss nlvt nfin=1 $ minimum
-xstayp pointer stayb next vdd plvt nfin=1 $ matched to xstayn
-xupn below up next vss nlvt nfin=1 $ minimum
-xupp below upb next vdd plvt nfin=1 $ matched to xupn
-xdownn above down next vss nlvt nfin=1 $ minimum
-xdownp above downb next vdd plvt nfin=1 $ matched to xdownn
+* nmos pass gates only, so a high reaches next a threshold below vdd; the master keeper restores
+* it to the rail as the master closes
+xloadn preset load next vss nslvt nfin=1 $ slvt, the passed high stays above 0.5 V at ss_cold
+xstayn pointer stay next vss nslvt nfin=1 $ as xloadn
+xupn below up next vss nslvt nfin=1 $ as xloadn
+xdownn above down next vss nslvt nfin=1 $ as xloadn
 
 * master, open while din is low or load is high; static, because din can stop high on an idle line
 xmastern next masteron master vss nlvt nfin=1 $ minimum
 xmasterp next masteronb master vdd plvt nfin=1 $ matched to xmastern
 xmasterin masterb master vss vss nlvt nfin=1 $ minimum
-xmasterip masterb master vdd vdd plvt nfin=1 $ matched to xmasterin
+xmasterip masterb master vdd vdd plvt nfin=1 $ minimum, its input idles a threshold low
 xholdn1 master masteronb holdf1 vss nlvt nfin=1 $ keeper, minimum
 xholdn2 holdf1 masterb vss vss nlvt nfin=1 $ keeper, minimum
-xholdp1 master masteron holdf2 vdd plvt nfin=1 $ keeper, minimum
+xholdp1 master masteron holdf2 vdd plvt nfin=1 $ keeper, restores the passed high
 xholdp2 holdf2 masterb vdd vdd plvt nfin=1 $ keeper, minimum
 
 * slave, open while din is high or load is high; static, as the master

@@ -3,10 +3,10 @@
 
 * rising and falling aligners
 xrising rclk rclkb uclk updateb masteron masteronb slaveon slaveonb c7 c6 c5 c4 c3 c2 c1 c0
-+ off3 off3b off2 off2b off1 off1b advr advrb load loadb stayr stayrb upr uprb downr downrb
++ off3 off3b off2 off2b off1 off1b advr advrb load stayr upr downr
 + prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0 earlyr later ccr ccrb selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 selbr7 selbr6 selbr5 selbr4 selbr3 selbr2 selbr1 selbr0 vdd vss aligner
 xfalling fclk fclkb uclk updateb masteron masteronb slaveon slaveonb c7 c6 c5 c4 c3 c2 c1 c0
-+ off3 off3b off2 off2b off1 off1b advf advfb load loadb stayf stayfb upf upfb downf downfb
++ off3 off3b off2 off2b off1 off1b advf advfb load stayf upf downf
 + pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0 earlyf latef ccf ccfb self7 self6 self5 self4 self3 self2 self1 self0 selbf7 selbf6 selbf5 selbf4 selbf3 selbf2 selbf1 selbf0 vdd vss aligner
 
 * pair controller on rising din

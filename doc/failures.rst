@@ -850,7 +850,20 @@ Each was run on the sampler deck above at the four corners for 20 ns, on a lane 
    * - gear integration with the 3 ps maximum step
      - sampler deck runs at every corner; ff_cold and ss_cold cut decks run (345 and 271 CPU s,
        with the smaller aligners), where trapezoidal integration took 163 and 192 CPU s to its
-       stops at 1.9 and 2.3 ns
+       stops at 1.9 and 2.3 ns; the whole ff_cold lane with the smaller aligners runs through in
+       2519 CPU s on a loaded machine, with no error in 127 bits and a sampling margin of 0.312 UI
 
 Capacitance on the pair drains slows the integration that sets the aperture, which is already
-3.6 ps at ss_hot against a row of 3.75 ps, so the sampler is left as it is.
+3.6 ps at ss_hot against a row of 3.75 ps, so the sampler is left as it is. Gear integration
+carries the decision at a 3 ps step but costs more than trapezoidal integration at 2 ps (1801
+CPU s for the whole ff_cold lane of 12f4e3d), so neither setting brings the lane near 14 CPU
+minutes a corner.
+
+Lane without shunts at ff_cold
+------------------------------
+
+With the pointer registers' next multiplexer on nmos gates, the lane deck at ff_cold without
+``rshunt`` and with the default gmin found its operating point through dynamic gmin stepping
+in 25 CPU s, the clock supply starting from zero as in the lane bench. The same deck cut at
+2.5 ns ran through with gear integration and a 3 ps step (307 CPU s). The other corners and the
+whole lane were not run without the shunt, and the clock bench keeps its own.

@@ -58,14 +58,14 @@ pointers at their presets and clears the wants.
 
 | part | transistors | plan's budget |
 |---|---|---|
-| aligner, each (circuits/aligner.sp) | 820 | 800 |
+| aligner, each (circuits/aligner.sp) | 788 | 800 |
 | pair controller (circuits/aligner_pair.sp) | 242 | 150 |
-| whole lane (circuits/lane.sp) | 2207 | about 2000 |
+| whole lane (circuits/lane.sp) | 2146 | about 2000 |
 
 The counts are instances of the device wrappers in circuits/, counted through the
-hierarchy. The aligner is 20 over its budget: its pointer register gained a keeper in the
-master (32 devices) after the lane lost both pointers when din stayed high for seven bits,
-and the handover cell costs 8 more devices than the taken gate it replaced.
+hierarchy. The pointer register's next-pointer multiplexer is four NMOS pass gates whose
+weak high the master's keeper restores when the master closes, which brings the aligner under
+its budget. The pair controller is still 92 over its own.
 
 ## Results
 
