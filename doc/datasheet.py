@@ -2,7 +2,6 @@
 """Write doc/datasheet.rst from a whole sign-off run, runs/wire2x.txt and the project's sources."""
 
 import argparse
-import importlib.util
 import re
 import subprocess
 import sys
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from modalyn import results  # noqa: E402
+from modalyn.results import load_module  # noqa: E402
 
 CONFIG = "signoff/lane.toml"
 LIMITS = "signoff/lane.limits.toml"
@@ -99,13 +99,6 @@ ph[7:0], 8 GHz --> phase_buffer x8 --> rising and falling aligners --> interpola
 
 class DatasheetError(RuntimeError):
     pass
-
-
-def load_module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # text helpers

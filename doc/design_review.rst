@@ -165,16 +165,17 @@ for both aligners, and two select latches a phase.
      - serious
      - Training on the model at each corner: the lane bench measures the blocks, trains the
        logic and the C code on the model, and runs the lane from the codes found.
-     - lane_sampling_margin (0.25 UI) and margin_agreement at every corner: open, margins of
-       0.210 to 0.275 UI and margin agreement of 5.7 to 37.2% in the whole run of 12f4e3d
+     - lane_sampling_margin (0.25 UI) and margin_agreement at every corner, met in the whole
+       run of 97d1f09: margins of 0.251 to 0.318 UI and margin agreement of 2.7 to 17.1%, after
+       the model's data edges took the limiter's coupled trip level and training reported the
+       selects seen most often after lock (Design failures)
    * - R15
      - The lane cost about 65 CPU minutes a corner.
      - serious
-     - KLU, trapezoidal integration (xmu=0.3) with a 3 ps maximum step and a charge
-       tolerance of 0.1 fC, bench phases without breakpoints, the channel's pure delay left
-       out, and smaller aligners. Where that setting stops with 'timestep too small' (as the
-       sampling clock rises or falls, cause not found) the run is taken again with gear
-       integration and a 2 ps step.
+     - KLU, a 3 ps maximum step and a charge tolerance of 0.1 fC, bench phases without
+       breakpoints, the channel's pure delay left out, and smaller aligners. Trapezoidal
+       integration stops as the sampler decides, because the latch regenerates within one
+       step, so the lane integrates with gear at 3 ps and retries at 2 ps.
      - lane_cpu_s printed by the lane bench at every corner
    * - R16
      - CTLE boost spread and gain above Nyquist.
@@ -208,8 +209,8 @@ for both aligners, and two select latches a phase.
      - moderate
      - Kickback measured at the next decision, the trim step at all 63 code pairs, p1 sized
        like p3.
-     - sampler_kickback and sampler_char rows at every corner; p1 hold margin not yet
-       measured (signoff/pending)
+     - sampler_kickback and sampler_char rows at every corner; demux_timing setup and hold
+       margins of every flop that crosses a phase at every corner
    * - R21
      - make lane and make check fail on a fresh machine with an empty HOME.
      - moderate
@@ -234,9 +235,11 @@ for both aligners, and two select latches a phase.
      - serious
      - The model takes its latency from one loaded run of limiter, aligners and clock path
        at each corner (the model bench's block stage).
-     - lane_sampling_margin and margin_agreement at every corner: open (see R14)
+     - lane_sampling_margin and margin_agreement at every corner, met in the whole run of
+       97d1f09 (see R14)
    * - R25
      - CPU and CI budgets did not add up.
      - serious
      - Budgets by part; see README.md for the counts and the CI time of the last whole run.
-     - lane_cpu_s at every corner; CI time
+     - lane_cpu_s at every corner and the CI time: open, 1549 to 2527 CPU s a lane and about
+       85 minutes of CI in the whole run of 97d1f09 (signoff/pending)

@@ -2,7 +2,6 @@
 """Plots of the datasheet, drawn from the outputs of one whole run and of make wire2x."""
 
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -15,6 +14,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from modalyn.results import load_module  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SLOW = ("ss_hot", "ss_cold")
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
@@ -26,13 +27,6 @@ DPI = 70
 
 class PlotError(RuntimeError):
     pass
-
-
-def load_module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 datasheet = load_module("datasheet", ROOT / "doc/datasheet.py")

@@ -1,4 +1,5 @@
 import csv
+import importlib.util
 import math
 import re
 import subprocess
@@ -196,3 +197,11 @@ def number(value, digits=4):
     if math.isinf(value):
         return "-inf" if value < 0 else "inf"
     return f"{value:.{digits}g}"
+
+
+def load_module(name, path):
+    """A script of the project loaded as a module, for the pieces of a bench that a report reuses."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
