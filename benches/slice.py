@@ -621,18 +621,23 @@ def measure_limiter(setting, front_figures, table):
     lines = head("limiter delay on the 1010 CTLE output", setting)
     lines += ["vsupply vdd 0 {vdd}",
               *data_source(terms, front_figures["common_mode"], front_figures["ctle_baseline"], start, 0.0),
-              place("xlimiter", "limiter", {"inp": "outp", "inn": "outn", "din": "din", "dinb": "dinb",
-                                            "vdd": "vdd", "vss": "0"}),
-              "csamplerp outp 0 {0.5f*cscale}", "csamplern outn 0 {0.5f*cscale}",
-              "cdin din 0 6f", "cdinb dinb 0 6f",
-              "cw1 din 0 {1f*wire_scale}", "cw2 dinb 0 {1f*wire_scale}",
-              "cw3 outp 0 {0.15f*wire_scale}", "cw4 outn 0 {0.15f*wire_scale}",
+              *loaded_limiter(),
               ".options klu", f".tran 1p {stop:.6g} 0 1p"]
     alters = mismatch.alter_lines(table, {"xlimiter": "xlimiter"})
     lines += control(alters, ["run", "wrdata limiter.dat v(outp) v(outn) v(din) v(dinb)"])
     _, data = simulate(setting, "\n".join(lines) + "\n", "limiter")
     delays = limiter_delays(data, setting["vdd"], front_figures["ctle_baseline"], stop - 4 * UI, stop - UI)
     return {"delay_rise": delays[0], "delay_fall": delays[1], "terms": terms}
+
+
+def loaded_limiter():
+    """The limiter on the CTLE outputs, with its loads and wire loads."""
+    return [place("xlimiter", "limiter", {"inp": "outp", "inn": "outn", "din": "din", "dinb": "dinb",
+                                          "vdd": "vdd", "vss": "0"}),
+            "csamplerp outp 0 {0.5f*cscale}", "csamplern outn 0 {0.5f*cscale}",
+            "cdin din 0 6f", "cdinb dinb 0 6f",
+            "cw1 din 0 {1f*wire_scale}", "cw2 dinb 0 {1f*wire_scale}",
+            "cw3 outp 0 {0.15f*wire_scale}", "cw4 outn 0 {0.15f*wire_scale}"]
 
 
 def limiter_delays(data, vdd, baseline, start, stop):
@@ -660,12 +665,7 @@ def track_deck(setting, front_figures, table, pulse):
         lines.append(f"vdata{leg} data{leg} 0 pwl(")
         lines += ["+ " + " ".join(corners[k:k + 8]) for k in range(0, len(corners), 8)]
         lines += ["+ )", f"rdata{leg} data{leg} out{leg} {{625*rscale}}"]
-    lines += [place("xlimiter", "limiter", {"inp": "outp", "inn": "outn", "din": "din", "dinb": "dinb",
-                                            "vdd": "vdd", "vss": "0"}),
-              "csamplerp outp 0 {0.5f*cscale}", "csamplern outn 0 {0.5f*cscale}",
-              "cdin din 0 6f", "cdinb dinb 0 6f",
-              "cw1 din 0 {1f*wire_scale}", "cw2 dinb 0 {1f*wire_scale}",
-              "cw3 outp 0 {0.15f*wire_scale}", "cw4 outn 0 {0.15f*wire_scale}",
+    lines += [*loaded_limiter(),
               ".options klu", f".tran 1p {TRACK_START + TRACK_BITS * UI:.6g} 0 1p"]
     alters = mismatch.alter_lines(table, {"xlimiter": "xlimiter"})
     lines += control(alters, ["run", "wrdata track.dat v(din) v(dinb)"])
