@@ -142,7 +142,7 @@ Results
 -------
 
 The figures below were printed by the bench ``flow`` (``signoff sim signoff/lane.toml flow``,
-with ``signoff/parts/flow.toml`` in the configuration's include list). All three rows of the specification that judge the flow were met.
+with ``signoff/parts/flow.toml`` in the configuration's include list) on the work tree before commit f4aee50, and the whole ``signoff run signoff/lane.toml`` of 97d1f09 printed the same slack and violations. All three rows of the specification that judge the flow were met.
 
 .. list-table::
    :header-rows: 1
