@@ -83,3 +83,46 @@ def test_failures_keep_the_stop_time_and_pass_warnings():
            "doAnalyses: TRAN:  Timestep too small; time = 2.6e-09, timestep = 1.25e-22: trouble with node\n")
     assert spice.failures(log) == ["doAnalyses: TRAN:  Timestep too small; time = 2.6e-09, timestep = 1.25e-22: "
                                    "trouble with node"]
+
+
+def included(folder, resistance):
+    (folder / "load.sp").write_text(f"* divider load\nr2 b 0 {resistance}\n")
+    return DIVIDER.replace("r2 b 0 3k", f'.include "{folder}/load.sp"')
+
+
+def test_same_deck_is_reused_in_another_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "KEPT", tmp_path / "kept")
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    done = spice.run(DIVIDER, "divider", first, ["divider.dat"], osdi=False, reuse=True)
+    again = spice.run("* another title line\n" + DIVIDER.split("\n", 1)[1], "divider", second, ["divider.dat"],
+                      osdi=False, reuse=True)
+    assert done.cpu > 0 and again.cpu == 0
+    assert (second / "divider.dat").read_text() == (first / "divider.dat").read_text()
+    assert (second / "cpu.txt").read_text().split()[2] == "reused"
+
+
+def test_changed_include_is_simulated_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "KEPT", tmp_path / "kept")
+    spice.run(included(tmp_path, "3k"), "divider", tmp_path, ["divider.dat"], osdi=False, reuse=True)
+    data = tmp_path / "divider.dat"
+    before = data.read_text()
+    done = spice.run(included(tmp_path, "1k"), "divider", tmp_path, ["divider.dat"], osdi=False, reuse=True)
+    assert done.cpu > 0 and data.read_text() != before
+
+
+def test_failed_run_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "KEPT", tmp_path / "kept")
+    deck = DIVIDER.replace("i(v1)\n", "i(v1)\nmeas tran late when v(b)=5 rise=1\n")
+    for _ in range(2):
+        with pytest.raises(spice.SpiceError, match="measure"):
+            spice.run(deck, "divider", tmp_path, ["divider.dat"], osdi=False, reuse=True)
+    assert not list((tmp_path / "kept").glob("*/done"))
+
+
+def test_runs_are_not_reused_unless_asked(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "KEPT", tmp_path / "kept")
+    for _ in range(2):
+        assert spice.run(DIVIDER, "divider", tmp_path, ["divider.dat"], osdi=False).cpu > 0
+    assert not (tmp_path / "kept").exists()
