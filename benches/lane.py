@@ -71,9 +71,9 @@ def deck(corner, code, sent, stop, solver=0):
              "rvref vref_source vref 1k"]
     for name, level in static:
         lines += [f"v{name} {name}_source 0 {{{level}*vdd}}", f"r{name} {name}_source {name} 1k"]
-    lines += ["", "* load held until data has arrived",
+    lines += ["", "* load and the demultiplexer reset held until data has arrived",
               f"vload load_source 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + 20e-12:.4g} 0)",
-              "rload load_source load 1k", "", "* bench phases"]
+              "rload load_source load 1k", "rdemux_reset load_source demux_reset 1k", "", "* bench phases"]
     for k in range(8):
         rise = k * STEP + 6e-12
         bottom = (rise - UI / 4) % UI
@@ -81,7 +81,7 @@ def deck(corner, code, sent, stop, solver=0):
         lines += [f"bph{k} ph{k}_source 0 v=time < {bottom:.6g} ? 0 : {{vdd}}/2*(1+{shape})",
                   f"rph{k} ph{k}_source ph{k} 100"]
     ports = ["padp", "padn", "vref", "cal_en", *(name for name, _ in static if name != "cal_en"),
-             "load", *(f"ph{k}" for k in range(7, -1, -1)), "q3", "q2", "q1", "q0", "clk2g",
+             "load", "demux_reset", *(f"ph{k}" for k in range(7, -1, -1)), "q3", "q2", "q1", "q0", "clk2g",
              *(f"selr{k}" for k in range(7, -1, -1)), *(f"self{k}" for k in range(7, -1, -1)), "vdd_fe", "vdd_ck", "vdd_rx", "0"]
     lines += ["", "xchannel txp txn padp padn channel_undelayed", "xlane " + " ".join(ports) + " lane",
               *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),

@@ -992,6 +992,8 @@ def path_nets(outer, code, presets):
             lines.append(f"r{port} {port} 0 1k")
         elif port == "vss":
             port = "0"
+        elif port == "demux_reset":
+            port = "load"
         elif not (port in supplies or port in ("vref", "load", "clk2g") or re.fullmatch(r"(ph|q|selr|self)\d", port)):
             raise BlockError(f"the path run does not know what drives lane port {port}")
         nets.append(port)

@@ -1,6 +1,6 @@
 .subckt lane padp padn vref cal_en term4 term3 term2 term1 term0 trim5 trim4 trim3 trim2 trim1 trim0
 + off3 off2 off1 off0 ctrim1 ctrim0 prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0 pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
-+ load ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 q3 q2 q1 q0 clk2g
++ load demux_reset ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 q3 q2 q1 q0 clk2g
 + selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 self7 self6 self5 self4 self3 self2 self1 self0
 + vdd_fe vdd_ck vdd_rx vss
 
@@ -33,9 +33,10 @@ xaligners din dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prer7 prer6 
 xinterpolator ccrb ccr ccfb ccf clkp clkn bias_interp vdd_ck vss interpolator
 xconverter clkp clkn clk clkb vdd_ck vss cml_to_cmos
 
-* decision and demultiplexer
+* decision and demultiplexer; load holds the pointers only, and the logic's own reset holds the
+* divider, so clk2g runs through offset calibration
 xsampler outp outn clk d db trim5 trim4 trim3 trim2 trim1 trim0 vdd_rx vss sampler
-xdemux d clk q3 q2 q1 q0 clk2g load vdd_rx vss demux
+xdemux d clk q3 q2 q1 q0 clk2g demux_reset vdd_rx vss demux
 
 * wire loads
 cw0 inp vss {0.15f*wire_scale}
