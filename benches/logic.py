@@ -33,6 +33,11 @@ IDLE, TERM, OFFSET, RELEASE, SWEEP, LOCKED, FAILED = range(7)
 STATE_NAMES = ("idle", "term", "offset", "release", "sweep", "locked", "failed")
 
 TRAINING_LIMIT = 6000
+# about one word a clk cycle flows while the demultiplexer runs
+HELD_CYCLES = 200
+FIFO_DRAIN_CYCLES = 16
+# pointers left by an earlier lock, a legal pair away from the presets
+EARLIER_POINTERS = (5, 6)
 LOCKED_CYCLES = 256
 OFFSET_LIMIT_V = 8e-3
 TERM_TOLERANCE = 0.08
@@ -59,6 +64,9 @@ CASES = (
     Case("idle_line_sweep", "tt", "idle_sweep"),
     Case("idle_line_sweep_reversed_trim", "tt", "idle_sweep", reverse_trim=True),
     Case("reset_mid_calibration", "tt", "reset"),
+    Case("start_overridden", "tt", "overridden"),
+    Case("demux_held", "tt", "demux_held"),
+    Case("preset_pair_refused", "tt", "preset_pair"),
 )
 
 
@@ -192,40 +200,56 @@ class Bench:
         self.cycle = 0
         self.alarms = []
         self.idle_nibble = None
+        self.words = 0
+        self.clk2g_cycles = 0
+        self.load_seen = False
+
+    # The divider in reset holds clk2g low, so the clock is made here from demux_reset. The model still
+    # steps every 2 GHz period, because the sampler and the aligners run on while the demux is held.
+    async def divider(self):
+        dut = self.dut
+        await Timer(CLK2G_DELAY_PS, unit="ps")
+        while True:
+            held = str(dut.demux_reset.value) != "0"
+            dut.clk2g.value = int(not held)
+            if not held:
+                self.clk2g_cycles += 1
+            self.drive(held)
+            await Timer(CLK2G_PS // 2, unit="ps")
+            dut.clk2g.value = 0
+            await Timer(CLK2G_PS // 2, unit="ps")
 
     # model face, one step a 2 GHz cycle, driven at the rising edge so the nibble is settled at the falling one
-    async def drive(self):
+    def drive(self, held):
         dut = self.dut
-        while True:
-            await RisingEdge(dut.clk2g)
-            if self.slice is None:
-                dut.nibble.value = 0
-                continue
-            controls = {
-                "cal_en": int(dut.cal_en.value),
-                "offset_trim": dut.offset_trim.value.to_signed(),
-                "phase_offset": int(dut.phase_offset.value),
-                "align_load": int(dut.align_load.value),
-                "preset_rising": int(dut.preset_rising.value),
-                "preset_falling": int(dut.preset_falling.value),
-            }
-            try:
-                bits = self.slice.step(controls)
-            except ValueError as error:
-                self.alarms.append(f"model stopped: {error}")
-                self.slice = None
-                continue
-            dut.nibble.value = sum(bit << index for index, bit in enumerate(bits))
-            if self.slice.line == "idle":
-                self.idle_nibble = bits
-            rising, falling = self.slice.selects()
-            dut.select_rising.value = rising
-            dut.select_falling.value = falling
-            # a powered-down term_cal parks its output high
-            if int(dut.term_enable.value):
-                dut.term_cmp.value = self.slice.comparator(int(dut.term_code.value), int(dut.term_swap.value))
-            else:
-                dut.term_cmp.value = 1
+        if self.slice is None:
+            dut.nibble.value = 0
+            return
+        controls = {
+            "cal_en": int(dut.cal_en.value),
+            "offset_trim": dut.offset_trim.value.to_signed(),
+            "phase_offset": int(dut.phase_offset.value),
+            "align_load": int(dut.align_load.value),
+            "preset_rising": int(dut.preset_rising.value),
+            "preset_falling": int(dut.preset_falling.value),
+        }
+        try:
+            bits = self.slice.step(controls)
+        except ValueError as error:
+            self.alarms.append(f"model stopped: {error}")
+            self.slice = None
+            return
+        dut.nibble.value = 0 if held else sum(bit << index for index, bit in enumerate(bits))
+        if self.slice.line == "idle":
+            self.idle_nibble = bits
+        rising, falling = self.slice.selects()
+        dut.select_rising.value = rising
+        dut.select_falling.value = falling
+        # a powered-down term_cal parks its output high
+        if int(dut.term_enable.value):
+            dut.term_cmp.value = self.slice.comparator(int(dut.term_code.value), int(dut.term_swap.value))
+        else:
+            dut.term_cmp.value = 1
 
     async def watch(self):
         dut = self.dut
@@ -235,6 +259,10 @@ class Bench:
             self.cycle += 1
             if dut.u_sequencer.locked.value == 1 and dut.prbs_sync.value == 1:
                 self.lock_seen = True
+            if dut.word_valid.value == 1:
+                self.words += 1
+            if dut.align_load.value == 1:
+                self.load_seen = True
 
     async def watch_fifo(self):
         dut = self.dut
@@ -324,7 +352,7 @@ def signed6(value):
     return value - 64 if value & 0x20 else value
 
 
-async def check_trained(bench, figures, status, cycles):
+async def check_trained(bench, figures, status, cycles, calibrated=("term_done", "offset_done")):
     problems = []
     if status["state"] != LOCKED or not status["lock"]:
         problems.append(f"ended in {STATE_NAMES[status['state']]} with lock {status['lock']}")
@@ -332,8 +360,8 @@ async def check_trained(bench, figures, status, cycles):
         if status[flag]:
             problems.append(f"{flag} set")
     for flag in ("term_done", "offset_done"):
-        if not status[flag]:
-            problems.append(f"{flag} clear")
+        if status[flag] != (flag in calibrated):
+            problems.append(f"{flag} {status[flag]}")
 
     # termination against the comparator tables and the specification's 8%
     term = (await bench.read("TERM"))["code"]
@@ -396,8 +424,12 @@ async def case_offset_range(bench, case):
             problems.append(f"{name} {status[name]}, expected {value}")
     if bench.lock_seen:
         problems.append("lock was seen")
+    # align_load is registered, so it follows the state one cycle later
+    await ClockCycles(bench.dut.clk, 2)
+    await ReadOnly()
     if int(bench.dut.cal_en.value) or int(bench.dut.align_load.value):
         problems.append("cal_en or align_load left high")
+    await FallingEdge(bench.dut.clk)
     trim = signed6((await bench.read("OFFSET"))["trim"])
     if trim != 0:
         problems.append(f"OFFSET written with {trim}")
@@ -442,14 +474,17 @@ async def case_reset(bench, case):
     await bench.write("CTRL", soft_reset=1)
     await ClockCycles(dut.clk, 2)
     await ReadOnly()
-    pins = {name: int(getattr(dut, name).value) for name in ("cal_en", "align_load", "term_swap", "term_enable")}
+    pins = {name: int(getattr(dut, name).value) for name in ("cal_en", "term_swap", "term_enable")}
     for name, value in pins.items():
         if value:
             problems.append(f"{name} high after soft reset")
+    if not int(dut.align_load.value):
+        problems.append("align_load low after soft reset")
+    # the checker follows the live line, because a soft reset does not restart it
     await FallingEdge(dut.clk)
     status = await bench.read("STATUS")
     for name, value in status.items():
-        if value:
+        if value and name != "prbs_sync":
             problems.append(f"STATUS.{name} = {value} after soft reset")
     await ClockCycles(dut.clk, 100)
     if (await bench.read("STATUS"))["state"] != IDLE:
@@ -460,18 +495,105 @@ async def case_reset(bench, case):
     return problems + trained, summary
 
 
+async def start_with_overrides(bench, term_override, offset_override):
+    bench.load_seen = False
+    start = bench.cycle
+    await bench.write("CTRL", start=1, term_override=term_override, offset_override=offset_override)
+    status = await bench.wait_state((LOCKED, FAILED), TRAINING_LIMIT)
+    return status, bench.cycle - start
+
+
+async def case_overridden(bench, case):
+    """Both calibrations skipped with the reference codes in TERM and OFFSET, first after reset with the
+    model's pointers away from the presets, then again from the locked state with only the offset skipped."""
+    figures = load_figures(case.corner)
+    bench.slice = Slice(figures, line="prbs", pointers=EARLIER_POINTERS)
+    problems = []
+    await bench.write("TERM", code=reference_term_code(figures.term_cal.cmp, figures.term_cal.cmp_swapped))
+    await bench.write("OFFSET", trim=reference_offset_code(shorted_decision(figures)) % 64)
+    presets = (await bench.read("ALIGN"))
+    presets = (presets["preset_rising"], presets["preset_falling"])
+    if bench.slice.selects() != presets:
+        problems.append(f"pointers {bench.slice.selects()} at the start, presets {presets}")
+
+    status, cycles = await start_with_overrides(bench, 1, 1)
+    first, summary = await check_trained(bench, figures, status, cycles, calibrated=())
+    problems += [f"both overridden: {problem}" for problem in first]
+
+    status, cycles = await start_with_overrides(bench, 0, 1)
+    if not bench.load_seen:
+        problems.append("no align_load at the restart from lock")
+    again, _ = await check_trained(bench, figures, status, cycles, calibrated=("term_done",))
+    problems += [f"restart with the offset overridden: {problem}" for problem in again]
+    return problems, f"{summary}; restart from lock in {cycles} cycles"
+
+
+async def count_flow(bench, cycles):
+    words, edges = bench.words, bench.clk2g_cycles
+    await ClockCycles(bench.dut.clk, cycles)
+    return bench.words - words, bench.clk2g_cycles - edges
+
+
+async def case_demux_held(bench, case):
+    bench.slice = Slice(load_figures(case.corner), line="prbs")
+    dut = bench.dut
+    problems = []
+    running = await count_flow(bench, HELD_CYCLES)
+    await bench.write("CTRL", demux_hold=1)
+    await ClockCycles(dut.clk, FIFO_DRAIN_CYCLES)
+    if not int(dut.demux_reset.value):
+        problems.append("demux_reset low with CTRL.demux_hold set")
+    held = await count_flow(bench, HELD_CYCLES)
+    await bench.write("CTRL", demux_hold=0)
+    await ClockCycles(dut.clk, FIFO_DRAIN_CYCLES)
+    released = await count_flow(bench, HELD_CYCLES)
+
+    if held != (0, 0):
+        problems.append(f"{held[0]} words and {held[1]} clk2g cycles while held")
+    for name, (words, edges) in (("before the hold", running), ("after the release", released)):
+        if words < HELD_CYCLES * 3 // 4 or edges < HELD_CYCLES * 3:
+            problems.append(f"only {words} words and {edges} clk2g cycles {name}")
+    return problems, (f"words in {HELD_CYCLES} cycles: {running[0]} running, {held[0]} held, "
+                      f"{released[0]} released")
+
+
+PRESET_WRITES = (((0, 2), True), ((0, 3), False), ((7, 1), True), ((1, 6), False), ((6, 0), True),
+                 ((4, 0), False), ((2, 2), True), ((7, 3), False))
+
+
+async def case_preset_pair(bench, case):
+    """Pairs up to two steps apart on the eight-phase circle are taken, the others leave ALIGN unchanged."""
+    problems = []
+    held = (0, 0)
+    for pair, legal in PRESET_WRITES:
+        await bench.write("ALIGN", phase=9, load=1, preset_rising=pair[0], preset_falling=pair[1])
+        align = await bench.read("ALIGN")
+        found = (align["preset_rising"], align["preset_falling"])
+        if legal:
+            held = pair
+            if found != pair or align["phase"] != 9 or not align["load"] or align["preset_refused"]:
+                problems.append(f"{pair} not taken: {align}")
+        elif found != held or align["phase"] or align["load"] or align["preset_refused"] != 1:
+            problems.append(f"{pair} not refused: {align}")
+        await bench.write("ALIGN", phase=0, load=0, preset_rising=held[0], preset_falling=held[1])
+        align = await bench.read("ALIGN")
+        if align["phase"] or align["load"] or align["preset_refused"]:
+            problems.append(f"the write after {pair} not taken: {align}")
+    return problems, f"{len(PRESET_WRITES)} pairs written"
+
+
 CASE_RUNNERS = {"cold": case_cold, "offset_range": case_offset_range, "idle_sweep": case_idle_sweep,
-                "reset": case_reset}
+                "reset": case_reset, "overridden": case_overridden, "demux_held": case_demux_held,
+                "preset_pair": case_preset_pair}
 
 
 if cocotb is not None:
     @cocotb.test()
     async def logic_cases(dut):
         bench = Bench(dut, register_map())
+        dut.clk2g.value = 0
         cocotb.start_soon(Clock(dut.clk, CLK_PS, unit="ps").start())
-        await Timer(CLK2G_DELAY_PS, unit="ps")
-        cocotb.start_soon(Clock(dut.clk2g, CLK2G_PS, unit="ps").start())
-        cocotb.start_soon(bench.drive())
+        cocotb.start_soon(bench.divider())
         cocotb.start_soon(bench.watch())
         cocotb.start_soon(bench.watch_fifo())
 

@@ -26,9 +26,9 @@ def check_controls(controls):
 
 
 class Slice:
-    def __init__(self, figures, line="prbs"):
+    def __init__(self, figures, line="prbs", pointers=(0, 0)):
         self.figures = figures
-        self.receiver = Receiver(figures, line)
+        self.receiver = Receiver(figures, line, pointers)
 
     @property
     def line(self):

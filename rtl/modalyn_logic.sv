@@ -12,6 +12,7 @@ module modalyn_logic (
     output logic [31:0] apb_prdata,
     output logic        apb_pslverr,
 
+    output logic        demux_reset,
     input  logic [3:0]  nibble,
     input  logic        term_cmp,
     output logic        term_swap,
@@ -35,10 +36,12 @@ module modalyn_logic (
     localparam int TERM_SETTLE_CYCLES   = 8;
     localparam int OFFSET_SETTLE_WORDS  = 8;
     localparam int MAJORITY_WORDS       = 4;
+    localparam int PRESET_CYCLES        = 8;
     localparam int RELEASE_CYCLES       = 64;
     localparam int SWEEP_SETTLE_CYCLES  = 8;
     localparam int SYNC_CYCLES          = 16;
     localparam int CHECK_WORDS          = 16;
+    localparam logic [3:0] ALIGN_WORD   = 4'h5;
 
     modalyn__in_t  hwif_in;
     modalyn__out_t hwif_out;
@@ -51,7 +54,7 @@ module modalyn_logic (
 
     logic [3:0]  state_code;
     logic        term_start, offset_start, sweep_start, abort;
-    logic        calibrating_term, calibrating_offset, sweeping, locked, lock_entry;
+    logic        calibrating_term, calibrating_offset, sweeping, hold_selects, locked, lock_entry;
     logic        term_finished, offset_finished, term_timeout, offset_timeout, sync_timeout;
 
     logic [4:0]  search_term_code;
@@ -63,6 +66,8 @@ module modalyn_logic (
 
     logic        prbs_sync, prbs_checked, prbs_error;
     logic [31:0] prbs_bits, prbs_errors;
+
+    logic        align_write_taken, preset_refused;
 
     // resets
     modalyn_reset_synchroniser u_reset_clk (
@@ -138,7 +143,10 @@ module modalyn_logic (
     end
 
     // bring-up
-    modalyn_sequencer #(.RELEASE_CYCLES(RELEASE_CYCLES)) u_sequencer (
+    modalyn_sequencer #(
+        .PRESET_CYCLES  (PRESET_CYCLES),
+        .RELEASE_CYCLES (RELEASE_CYCLES)
+    ) u_sequencer (
         .clk                (clk),
         .rst_n              (rst_n_clk),
         .start              (hwif_out.CTRL.start.value),
@@ -159,6 +167,7 @@ module modalyn_logic (
         .calibrating_term   (calibrating_term),
         .calibrating_offset (calibrating_offset),
         .sweeping           (sweeping),
+        .hold_selects       (hold_selects),
         .locked             (locked),
         .lock_entry         (lock_entry),
         .term_finished      (term_finished),
@@ -214,6 +223,25 @@ module modalyn_logic (
         .failed       (sweep_failed)
     );
 
+    // preset pair check
+    // The register block has no hook for a check on the written value, so the pair is judged from the
+    // bus in the setup cycle, where the block also takes the request, and gates the write through swwe.
+    function automatic logic presets_adjacent(logic [2:0] rising, logic [2:0] falling);
+        logic [2:0] apart;
+        apart = rising - falling;
+        return apart <= 3'd2 || apart >= 3'd6;
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n_clk) begin
+        if (!rst_n_clk) begin
+            align_write_taken <= 1'b1;
+            preset_refused    <= 1'b0;
+        end else if (apb_psel && !apb_penable && apb_pwrite && apb_paddr[5:2] == ALIGN_WORD) begin
+            align_write_taken <= presets_adjacent(apb_pwdata[10:8], apb_pwdata[14:12]);
+            preset_refused    <= !presets_adjacent(apb_pwdata[10:8], apb_pwdata[14:12]);
+        end
+    end
+
     // registers
     modalyn_regs u_regs (
         .clk           (clk),
@@ -252,9 +280,27 @@ module modalyn_logic (
 
         hwif_in.ALIGN.select_rising.next  = selects_held[2:0];
         hwif_in.ALIGN.select_falling.next = selects_held[5:3];
+        hwif_in.ALIGN.preset_refused.next = preset_refused;
+        hwif_in.ALIGN.phase.swwe          = align_write_taken;
+        hwif_in.ALIGN.load.swwe           = align_write_taken;
+        hwif_in.ALIGN.preset_rising.swwe  = align_write_taken;
+        hwif_in.ALIGN.preset_falling.swwe = align_write_taken;
 
         hwif_in.PRBS_BITS.count.next   = prbs_bits;
         hwif_in.PRBS_ERRORS.count.next = prbs_errors;
+    end
+
+    // slice resets
+    // Both pins drive asynchronous controls in the slice (the divider reset and the pointer latches),
+    // so each comes from a flop and never from decoded state.
+    always_ff @(posedge clk or negedge rst_n_clk) begin
+        if (!rst_n_clk) begin
+            demux_reset <= 1'b1;
+            align_load  <= 1'b1;
+        end else begin
+            demux_reset <= hwif_out.CTRL.demux_hold.value;
+            align_load  <= hold_selects || hwif_out.ALIGN.load.value;
+        end
     end
 
     // pins
@@ -264,7 +310,6 @@ module modalyn_logic (
     assign offset_trim    = calibrating_offset ? search_offset_trim : hwif_out.OFFSET.trim.value;
     assign cal_en         = calibrating_offset;
     assign phase_offset   = sweeping ? sweep_phase : hwif_out.ALIGN.phase.value;
-    assign align_load     = calibrating_offset || hwif_out.ALIGN.load.value;
     assign preset_rising  = hwif_out.ALIGN.preset_rising.value;
     assign preset_falling = hwif_out.ALIGN.preset_falling.value;
     assign ctle_trim      = hwif_out.CTLE.trim.value;

@@ -1,4 +1,5 @@
 module modalyn_sequencer #(
+    parameter int PRESET_CYCLES  = 8,
     parameter int RELEASE_CYCLES = 64
 ) (
     input  logic        clk,
@@ -23,6 +24,7 @@ module modalyn_sequencer #(
     output logic        calibrating_term,
     output logic        calibrating_offset,
     output logic        sweeping,
+    output logic        hold_selects,
     output logic        locked,
     output logic        lock_entry,
 
@@ -52,6 +54,10 @@ module modalyn_sequencer #(
     assign calibrating_offset = (state == OFFSET);
     assign sweeping           = (state == SWEEP);
     assign locked             = (state == LOCKED);
+
+    // a start with both overrides enters the release state directly, so its first cycles still load
+    assign hold_selects = (state == IDLE) || (state == TERM) || (state == OFFSET) ||
+                          (state == RELEASE && elapsed < 16'(PRESET_CYCLES));
 
     // each stage gets TIMEOUT cycles from its start
     assign expired = (elapsed >= timeout_cycles);

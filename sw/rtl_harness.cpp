@@ -19,6 +19,7 @@ struct rtl_outputs {
     uint32_t word;
     uint32_t word_valid;
     uint32_t term_enable;
+    uint32_t demux_reset;
 };
 
 }
@@ -39,6 +40,7 @@ struct Rtl {
     std::unique_ptr<Vmodalyn_logic> top;
     uint64_t tick = 0;
     uint64_t clk_cycles = 0;
+    uint64_t clk2g_cycles = 0;
     Bus bus = Bus::idle;
     bool pending = false;
     bool write = false;
@@ -94,6 +96,15 @@ void clk_fall(Rtl &rtl)
     top.eval();
 }
 
+// the divider in reset holds clk2g low, and its reset clears a high clk2g at once
+void hold_divider(Vmodalyn_logic &top)
+{
+    if (top.demux_reset && top.clk2g) {
+        top.clk2g = 0;
+        top.eval();
+    }
+}
+
 void advance(Rtl &rtl, uint64_t ticks)
 {
     Vmodalyn_logic &top = *rtl.top;
@@ -104,11 +115,13 @@ void advance(Rtl &rtl, uint64_t ticks)
 
         if (in_clk == CLK_RISE) clk_rise(rtl);
         else if (in_clk == CLK_FALL) clk_fall(rtl);
+        hold_divider(top);
 
-        if (in_2g == 0) {
+        if (in_2g == 0 && !top.demux_reset) {
             top.clk2g = 1;
             top.eval();
-        } else if (in_2g == 2) {
+            rtl.clk2g_cycles++;
+        } else if (in_2g == 2 && top.clk2g) {
             top.clk2g = 0;
             top.eval();
         }
@@ -131,7 +144,7 @@ void *rtl_open(void)
     rtl->top = std::make_unique<Vmodalyn_logic>(rtl->context.get());
     Vmodalyn_logic &top = *rtl->top;
     top.clk = 0;
-    top.clk2g = 1;
+    top.clk2g = 0;
     top.rst_n = 0;
     clear_bus_pins(top);
     top.nibble = 0;
@@ -178,6 +191,11 @@ void rtl_step_2g(void *handle, uint32_t cycles)
 uint64_t rtl_clk_cycles(void *handle)
 {
     return static_cast<Rtl *>(handle)->clk_cycles;
+}
+
+uint64_t rtl_clk2g_cycles(void *handle)
+{
+    return static_cast<Rtl *>(handle)->clk2g_cycles;
 }
 
 int rtl_bus_read(void *handle, uint32_t address)
@@ -235,6 +253,7 @@ void rtl_get_outputs(void *handle, rtl_outputs *outputs)
     outputs->word = top.word;
     outputs->word_valid = top.word_valid;
     outputs->term_enable = top.term_enable;
+    outputs->demux_reset = top.demux_reset;
 }
 
 }

@@ -47,7 +47,8 @@ def training_us(cycles):
 class RtlOutputs(ctypes.Structure):
     _fields_ = [(name, ctypes.c_int32 if name == "offset_trim" else ctypes.c_uint32)
                 for name in ("term_code", "term_swap", "offset_trim", "cal_en", "phase_offset", "align_load",
-                             "preset_rising", "preset_falling", "ctle_trim", "word", "word_valid", "term_enable")]
+                             "preset_rising", "preset_falling", "ctle_trim", "word", "word_valid", "term_enable",
+                             "demux_reset")]
 
 
 READ = ctypes.CFUNCTYPE(ctypes.c_uint32, ctypes.c_void_p, ctypes.c_uint32)
@@ -104,6 +105,7 @@ def rtl_library(folder=BUILD):
         "rtl_step": (None, [handle, ctypes.c_uint32]),
         "rtl_step_2g": (None, [handle, ctypes.c_uint32]),
         "rtl_clk_cycles": (ctypes.c_uint64, [handle]),
+        "rtl_clk2g_cycles": (ctypes.c_uint64, [handle]),
         "rtl_bus_read": (ctypes.c_int, [handle, ctypes.c_uint32]),
         "rtl_bus_write": (ctypes.c_int, [handle, ctypes.c_uint32, ctypes.c_uint32]),
         "rtl_bus_busy": (ctypes.c_int, [handle]),
@@ -160,6 +162,10 @@ class Harness:
     def clk_cycles(self):
         return self.library.rtl_clk_cycles(self.handle)
 
+    @property
+    def clk2g_cycles(self):
+        return self.library.rtl_clk2g_cycles(self.handle)
+
     def pins(self):
         self.library.rtl_get_outputs(self.handle, ctypes.byref(self.outputs))
         return {name: getattr(self.outputs, name) for name, _ in RtlOutputs._fields_}
@@ -171,7 +177,9 @@ class Harness:
             controls = {name: pins[name] for name in ("cal_en", "offset_trim", "phase_offset", "align_load",
                                                       "preset_rising", "preset_falling")}
             bits = self.slice.step(controls)
-            nibble = sum(bit << index for index, bit in enumerate(bits))
+
+            # the sampler and the aligners run on while the demultiplexer is held, but no nibble leaves it
+            nibble = 0 if pins["demux_reset"] else sum(bit << index for index, bit in enumerate(bits))
             rising, falling = self.slice.selects()
             # a powered-down term_cal parks its output high
             comparator = self.slice.comparator(pins["term_code"], pins["term_swap"]) if pins["term_enable"] else 1

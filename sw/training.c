@@ -177,7 +177,7 @@ int32_t modalyn_train(const struct modalyn_bus *bus, const struct modalyn_traini
     report->status = status;
     report->state = state;
 
-    // a sequencer that never settles is returned to idle so that cal_en and the select hold are released
+    // a sequencer that never settles is returned to idle, which releases cal_en and reloads the presets
     if (state != STATE_LOCKED && state != STATE_FAILED) {
         write_word(&session, WORD(CTRL), MODALYN__CTRL__SOFT_RESET_bm);
         read_codes(&session);

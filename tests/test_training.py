@@ -182,6 +182,60 @@ def test_harness_counts_clk_cycles(build):
         assert harness.clk_cycles - start == 12
 
 
+# demultiplexer reset and pointer load on the harness
+
+CTRL = 0x01
+DEMUX_HOLD = 1 << 6
+
+
+def flow(harness, cycles):
+    words, start = 0, harness.clk2g_cycles
+    for _ in range(cycles):
+        harness.wait(1)
+        words += harness.pins()["word_valid"]
+    return words, harness.clk2g_cycles - start
+
+
+def test_no_word_while_the_demux_is_held(build, hand_path):
+    with train.Harness(train.rtl_library(build), model_figures.load(hand_path)) as harness:
+        running = flow(harness, 100)
+        harness.write(CTRL, DEMUX_HOLD)
+        harness.wait(16)
+        assert harness.pins()["demux_reset"] == 1
+        held = flow(harness, 100)
+        harness.write(CTRL, 0)
+        harness.wait(16)
+        assert harness.pins()["demux_reset"] == 0
+        released = flow(harness, 100)
+    assert held == (0, 0)
+    for words, clk2g_cycles in (running, released):
+        assert words >= 90 and clk2g_cycles == 400
+
+
+def test_demux_reset_only_from_reset_and_the_hold(build):
+    library = train.rtl_library(build)
+    handle = library.rtl_open()
+    outputs = train.RtlOutputs()
+    try:
+        library.rtl_step(handle, 4)
+        library.rtl_get_outputs(handle, ctypes.byref(outputs))
+        assert (outputs.demux_reset, library.rtl_clk2g_cycles(handle)) == (1, 0)
+        library.rtl_reset(handle)
+        library.rtl_get_outputs(handle, ctypes.byref(outputs))
+        assert outputs.demux_reset == 0
+    finally:
+        library.rtl_close(handle)
+
+
+def test_load_puts_the_model_pointers_on_the_presets(build, hand_path):
+    figures = model_figures.load(hand_path)
+    with train.Harness(train.rtl_library(build), figures) as harness:
+        harness.slice = train.Slice(figures, pointers=(5, 6))
+        harness.wait(1)
+        assert harness.pins()["align_load"] == 1
+        assert harness.slice.selects() == (0, 0)
+
+
 @pytest.mark.parametrize("order", [(700, 900), (900, 700)])
 def test_training_us_takes_the_longest_locked_cold_case(order):
     results = [{"cold": True, "passed": True, "cycles": cycles} for cycles in order]

@@ -156,6 +156,10 @@ module modalyn_regs (
                 logic next;
                 logic load_next;
             } prbs_clear;
+            struct packed {
+                logic next;
+                logic load_next;
+            } demux_hold;
         } CTRL;
         struct packed {
             struct packed {
@@ -222,6 +226,9 @@ module modalyn_regs (
             struct packed {
                 logic value;
             } prbs_clear;
+            struct packed {
+                logic value;
+            } demux_hold;
         } CTRL;
         struct packed {
             struct packed {
@@ -407,6 +414,29 @@ module modalyn_regs (
         end
     end
     assign hwif_out.CTRL.prbs_clear.value = field_storage.CTRL.prbs_clear.value;
+    // Field: modalyn.CTRL.demux_hold
+    always_comb begin
+        logic [0:0] next_c;
+        logic load_next_c;
+        next_c = field_storage.CTRL.demux_hold.value;
+        load_next_c = '0;
+        if(decoded_reg_strb.CTRL && decoded_req_is_wr) begin // SW write
+            next_c = (field_storage.CTRL.demux_hold.value & ~decoded_wr_biten[6:6]) | (decoded_wr_data[6:6] & decoded_wr_biten[6:6]);
+            load_next_c = '1;
+        end
+        field_combo.CTRL.demux_hold.next = next_c;
+        field_combo.CTRL.demux_hold.load_next = load_next_c;
+    end
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
+            field_storage.CTRL.demux_hold.value <= 1'h0;
+        end else begin
+            if(field_combo.CTRL.demux_hold.load_next) begin
+                field_storage.CTRL.demux_hold.value <= field_combo.CTRL.demux_hold.next;
+            end
+        end
+    end
+    assign hwif_out.CTRL.demux_hold.value = field_storage.CTRL.demux_hold.value;
     // Field: modalyn.TERM.code
     always_comb begin
         logic [4:0] next_c;
@@ -465,7 +495,7 @@ module modalyn_regs (
         logic load_next_c;
         next_c = field_storage.ALIGN.phase.value;
         load_next_c = '0;
-        if(decoded_reg_strb.ALIGN && decoded_req_is_wr) begin // SW write
+        if(decoded_reg_strb.ALIGN && decoded_req_is_wr && hwif_in.ALIGN.phase.swwe) begin // SW write
             next_c = (field_storage.ALIGN.phase.value & ~decoded_wr_biten[3:0]) | (decoded_wr_data[3:0] & decoded_wr_biten[3:0]);
             load_next_c = '1;
         end else if(hwif_in.ALIGN.phase.we) begin // HW Write - we
@@ -491,7 +521,7 @@ module modalyn_regs (
         logic load_next_c;
         next_c = field_storage.ALIGN.load.value;
         load_next_c = '0;
-        if(decoded_reg_strb.ALIGN && decoded_req_is_wr) begin // SW write
+        if(decoded_reg_strb.ALIGN && decoded_req_is_wr && hwif_in.ALIGN.load.swwe) begin // SW write
             next_c = (field_storage.ALIGN.load.value & ~decoded_wr_biten[4:4]) | (decoded_wr_data[4:4] & decoded_wr_biten[4:4]);
             load_next_c = '1;
         end
@@ -514,7 +544,7 @@ module modalyn_regs (
         logic load_next_c;
         next_c = field_storage.ALIGN.preset_rising.value;
         load_next_c = '0;
-        if(decoded_reg_strb.ALIGN && decoded_req_is_wr) begin // SW write
+        if(decoded_reg_strb.ALIGN && decoded_req_is_wr && hwif_in.ALIGN.preset_rising.swwe) begin // SW write
             next_c = (field_storage.ALIGN.preset_rising.value & ~decoded_wr_biten[10:8]) | (decoded_wr_data[10:8] & decoded_wr_biten[10:8]);
             load_next_c = '1;
         end
@@ -537,7 +567,7 @@ module modalyn_regs (
         logic load_next_c;
         next_c = field_storage.ALIGN.preset_falling.value;
         load_next_c = '0;
-        if(decoded_reg_strb.ALIGN && decoded_req_is_wr) begin // SW write
+        if(decoded_reg_strb.ALIGN && decoded_req_is_wr && hwif_in.ALIGN.preset_falling.swwe) begin // SW write
             next_c = (field_storage.ALIGN.preset_falling.value & ~decoded_wr_biten[14:12]) | (decoded_wr_data[14:12] & decoded_wr_biten[14:12]);
             load_next_c = '1;
         end
@@ -632,6 +662,7 @@ module modalyn_regs (
             readback_data_var[3] = field_storage.CTRL.offset_override.value;
             readback_data_var[4] = field_storage.CTRL.phase_override.value;
             readback_data_var[5] = field_storage.CTRL.prbs_clear.value;
+            readback_data_var[6] = field_storage.CTRL.demux_hold.value;
         end
         if(rd_mux_addr == 6'h8) begin
             readback_data_var[3:0] = hwif_in.STATUS.state.next;
@@ -656,6 +687,7 @@ module modalyn_regs (
             readback_data_var[14:12] = field_storage.ALIGN.preset_falling.value;
             readback_data_var[18:16] = hwif_in.ALIGN.select_rising.next;
             readback_data_var[22:20] = hwif_in.ALIGN.select_falling.next;
+            readback_data_var[24] = hwif_in.ALIGN.preset_refused.next;
         end
         if(rd_mux_addr == 6'h18) begin
             readback_data_var[15:0] = field_storage.TIMEOUT.cycles.value;

@@ -72,7 +72,20 @@ package modalyn_regs_pkg;
     typedef struct packed {
         logic [3:0] next;
         logic we;
+        logic swwe;
     } modalyn__ALIGN__phase__in_t;
+
+    typedef struct packed {
+        logic swwe;
+    } modalyn__ALIGN__load__in_t;
+
+    typedef struct packed {
+        logic swwe;
+    } modalyn__ALIGN__preset_rising__in_t;
+
+    typedef struct packed {
+        logic swwe;
+    } modalyn__ALIGN__preset_falling__in_t;
 
     typedef struct packed {
         logic [2:0] next;
@@ -83,9 +96,17 @@ package modalyn_regs_pkg;
     } modalyn__ALIGN__select_falling__in_t;
 
     typedef struct packed {
+        logic next;
+    } modalyn__ALIGN__preset_refused__in_t;
+
+    typedef struct packed {
         modalyn__ALIGN__phase__in_t phase;
+        modalyn__ALIGN__load__in_t load;
+        modalyn__ALIGN__preset_rising__in_t preset_rising;
+        modalyn__ALIGN__preset_falling__in_t preset_falling;
         modalyn__ALIGN__select_rising__in_t select_rising;
         modalyn__ALIGN__select_falling__in_t select_falling;
+        modalyn__ALIGN__preset_refused__in_t preset_refused;
     } modalyn__ALIGN__in_t;
 
     typedef struct packed {
@@ -138,12 +159,17 @@ package modalyn_regs_pkg;
     } modalyn__CTRL__prbs_clear__out_t;
 
     typedef struct packed {
+        logic value;
+    } modalyn__CTRL__demux_hold__out_t;
+
+    typedef struct packed {
         modalyn__CTRL__start__out_t start;
         modalyn__CTRL__soft_reset__out_t soft_reset;
         modalyn__CTRL__term_override__out_t term_override;
         modalyn__CTRL__offset_override__out_t offset_override;
         modalyn__CTRL__phase_override__out_t phase_override;
         modalyn__CTRL__prbs_clear__out_t prbs_clear;
+        modalyn__CTRL__demux_hold__out_t demux_hold;
     } modalyn__CTRL__out_t;
 
     typedef struct packed {

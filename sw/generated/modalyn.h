@@ -46,6 +46,10 @@ extern "C" {
 #define MODALYN__CTRL__PRBS_CLEAR_bp 5
 #define MODALYN__CTRL__PRBS_CLEAR_bw 1
 #define MODALYN__CTRL__PRBS_CLEAR_reset 0x0
+#define MODALYN__CTRL__DEMUX_HOLD_bm 0x40
+#define MODALYN__CTRL__DEMUX_HOLD_bp 6
+#define MODALYN__CTRL__DEMUX_HOLD_bw 1
+#define MODALYN__CTRL__DEMUX_HOLD_reset 0x0
 
 // reg - modalyn::STATUS
 #define MODALYN__STATUS__STATE_bm 0xf
@@ -108,6 +112,9 @@ extern "C" {
 #define MODALYN__ALIGN__SELECT_FALLING_bm 0x700000
 #define MODALYN__ALIGN__SELECT_FALLING_bp 20
 #define MODALYN__ALIGN__SELECT_FALLING_bw 3
+#define MODALYN__ALIGN__PRESET_REFUSED_bm 0x1000000
+#define MODALYN__ALIGN__PRESET_REFUSED_bp 24
+#define MODALYN__ALIGN__PRESET_REFUSED_bw 1
 
 // reg - modalyn::TIMEOUT
 #define MODALYN__TIMEOUT__CYCLES_bm 0xffff
