@@ -471,6 +471,8 @@ async def case_reset(bench, case):
     await ClockCycles(dut.clk, 20)
     if not int(dut.cal_en.value):
         problems.append("cal_en low in the offset stage")
+    if (await bench.read("STATUS"))["prbs_sync"]:
+        problems.append("checker in sync on the shorted input")
     await bench.write("CTRL", soft_reset=1)
     await ClockCycles(dut.clk, 2)
     await ReadOnly()
