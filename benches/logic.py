@@ -513,8 +513,8 @@ async def case_overridden(bench, case):
     problems = []
     await bench.write("TERM", code=reference_term_code(figures.term_cal.cmp, figures.term_cal.cmp_swapped))
     await bench.write("OFFSET", trim=reference_offset_code(shorted_decision(figures)) % 64)
-    presets = (await bench.read("ALIGN"))
-    presets = (presets["preset_rising"], presets["preset_falling"])
+    align = await bench.read("ALIGN")
+    presets = (align["preset_rising"], align["preset_falling"])
     if bench.slice.selects() != presets:
         problems.append(f"pointers {bench.slice.selects()} at the start, presets {presets}")
 
