@@ -25,8 +25,9 @@ TRIM_LOW, TRIM_HIGH = -32, 31
 # whose decisions all fall on one side of the trim switch, with the sampling clock running, are taken
 NIBBLE_SPAN = (0.4e-9, 0.9e-9)
 CLOCK_RUNNING = 0.25e-9
-# the rows count edges and read full-swing bits, so the charge tolerance is ten times the lane's
-OPTIONS = [".options rshunt=1e9", ".options klu chgtol=1e-15", ".options method=gear"]
+# the rows count edges and read full-swing bits, so the charge tolerance is five times the lane's; at
+# ten times it ff_cold stops with 'timestep too small' at 68 ps, with the pointers forced or not
+OPTIONS = [".options rshunt=1e9", ".options klu chgtol=5e-16", ".options method=gear"]
 
 # pointers with two bits set, forced through 100 ohm while load is low once the clock supply is up. The
 # forcing fades out before load returns, so only load can repair them; no din edge arrives.
@@ -74,11 +75,11 @@ def trim_source(bit, low, high):
 
 def two_hot(vdd):
     """Two bits set in each pointer register, master and slave alike, forced and then let go. An .ic on
-    these nodes leaves the operating point without a solution, so they are forced after it."""
+    these nodes leaves the operating point without a solution, so they are forced after it, through a
+    conductance that rises and falls smoothly so that it sets no breakpoint."""
     start, end = FORCE
-    fade = 5e-12
-    window = (f"(time < {start:.4g} ? 0 : time < {start + fade:.4g} ? (time-{start:.4g})/{fade:.4g} : "
-              f"time < {end - fade:.4g} ? 1 : time < {end:.4g} ? ({end:.4g}-time)/{fade:.4g} : 0)")
+    edge = 2e-12
+    window = f"0.5*(tanh((time-{start:.4g})/{edge:.4g})-tanh((time-{end:.4g})/{edge:.4g}))"
     lines = []
     for side, name in (("r", "xrising"), ("f", "xfalling")):
         for k in range(8):
@@ -141,17 +142,27 @@ def decision(time, data, vdd, start, stop):
 
 
 def figures(data, vdd, presets):
+    missing = [name for name in ("time", "v(clk2g)", *(f"v(q{n})" for n in range(4)),
+                                 *(f"v(sel{side}{k})" for side in "rf" for k in range(8))) if name not in data]
+    if missing:
+        raise stage.BlockError(f"calibration: no {', '.join(missing)} in the run's output")
     time = data["time"]
     words = waveform.crossings(time, data["v(clk2g)"], vdd / 2, "rise")
     low = decision(time, data, vdd, CLOCK_RUNNING, TRIM_SWITCH)
     high = decision(time, data, vdd, TRIM_SWITCH, STOP)
-    final = [[waveform.sample(time, data[f"v(sel{side}{k})"], [time[-1]])[0] for k in range(7, -1, -1)] for side in "rf"]
-    pointers = [bits.onehot_index(levels, vdd / 2) for levels in final]
+    pointers = [pointer_bits(time, data, side, time[-1], vdd) for side in "rf"]
+    forced = [pointer_bits(time, data, side, LOAD_LOW[1], vdd) for side in "rf"]
+    pointers = [bits.onehot_index(levels, vdd / 2) for levels in pointers]
+    forced_two_hot = all(sum(level > vdd / 2 for level in levels) == 2 for levels in forced)
     return {"nibbles": int(np.count_nonzero(words > COUNT_FROM)),
             "decision_low_trim": low, "decision_high_trim": high,
             "decisions_differ": int(np.isfinite(low) and np.isfinite(high) and {low, high} == {0.0, 1.0}),
             "pointer_rising": pointers[0], "pointer_falling": pointers[1],
-            "pointers_at_presets": int(tuple(pointers) == tuple(presets))}
+            "pointers_repaired": int(forced_two_hot and tuple(pointers) == tuple(presets))}
+
+
+def pointer_bits(time, data, side, instant, vdd):
+    return [waveform.sample(time, data[f"v(sel{side}{k})"], [instant])[0] for k in range(7, -1, -1)]
 
 
 def main():

@@ -1109,3 +1109,17 @@ whole aligners. Its pointers switch 40 to 75 ps sooner than a preset does throug
 register's load pass gate, master and slave, and the case is still settling 0.7 ns later, so
 the figures depend on which period is measured. The selects now switch on a whole UI, 75 ps
 earlier, which reads 45.92% and 0.0333 UI and keeps the stricter reading.
+
+Calibration bench start-up
+--------------------------
+
+The calibration bench (``benches/calibration.py``) starts both pointer registers with two bits set and
+no din edge, to show that load alone repairs them. Initial conditions (``.ic``) on the registers'
+pointer, complement and master nodes left the operating point without a solution at tt: gmin and
+source stepping both failed, with the clock supply up from the start or ramped as in the lane, and
+with only the pointer nodes set. Without the initial conditions it converged. The bits are now
+forced through 100 ohm between 60 and 95 ps, once the clock supply is up, while load is low from 55
+to 110 ps, and the forcing fades out with a tanh window so that it sets no breakpoint. With the
+lane's charge tolerance of 1e-16 the run cost 259 CPU s (2.1 ns, tt). At 1e-15 it cost 130 CPU s,
+but ff_cold stopped with 'timestep too small' at 68 ps with the forcing removed and load held high
+as well, so the bench runs at 5e-16, which ran through at ff_cold.
