@@ -22,7 +22,7 @@ JOBS = (
     ("model", ("model",), 24),
     ("clock", ("clock", "clock_check"), 18),
     ("aligner step, bound and flop", ("aligner_step", "aligner_bound", "aligner_flop"), 30),
-    ("calibration, pointer start and idle", (), 40),
+    ("calibration, pointer start and idle", ("calibration",), 40),
     ("sampler, offset, front end, termination, demultiplexer",
      ("sampler_char", "sampler_kickback", "sampler_kickback_check", "offset", "frontend_op", "ctle_ac",
       "ctle_compression", "term_ac", "term_code", "frontend_eye", "limiter_tran", "termination", "demux_check",
