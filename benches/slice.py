@@ -39,12 +39,18 @@ SEARCH_SPAN = 0.08
 # the loaded clock path run
 PATH_DATA = 0.02e-9
 PATH_RELEASE = 0.3e-9
-PATH_STOP = 1.0e-9
 PATH_MEASURE = 0.55e-9
+# three sampling-clock edges after PATH_MEASURE at every corner; the last one comes at 0.91 ns with
+# doubled wire loads at ss_hot
+PATH_STOP = 0.92e-9
 # the latency moves a few tenths of a ps from cycle to cycle with the sampler's load, so a last step
 # under 0.5 ps (0.004 UI) counts as settled
 LATENCY_NOISE = 0.5e-12
 HARMONICS = (1, 3, 5, 7)
+
+# looser absolute tolerances than the lane's take about 6% off the path run and move the latency by
+# 0.015 ps at tt and 0.03 ps at ss_cold
+PATH_TOLERANCES = [".options abstol=1e-10 vntol=1e-5"]
 
 # held-select clock cases, as rising and falling selects
 CLOCK_CASES = ((3, 3), (3, 4), (3, 5))
@@ -69,10 +75,14 @@ TERM_REFERENCE = 800.0
 TERM_STEP = 0.02
 
 
-# every operating point of the sampler and path decks fails the plain Newton attempt and is found
-# by gmin stepping, so that attempt is skipped. The results are the same to the last digit, and the
-# sampler decks, with an operating point for each of their 55 transients, cost about 15% less.
+# the path deck's operating point fails the plain Newton attempt and is found by gmin stepping, so
+# that attempt is skipped. Source stepping would leave a demultiplexer latch in its other state there.
 NO_OP_ITERATION = [".options noopiter"]
+
+# the sampler decks (an operating point for each of their 55 transients) and the pulse deck go
+# straight to source stepping, which reaches the same operating points as gmin stepping in about a
+# third of the CPU time; the trip points are identical to the last digit
+SOURCE_STEPPING = [".options noopiter gminsteps=0"]
 
 
 class BlockError(RuntimeError):
@@ -297,7 +307,7 @@ def measure_pulse(setting, code, table):
               "vfe_one vdd_fe_one 0 {vdd}", "vfe_zero vdd_fe_zero 0 {vdd}",
               "vbias vdd_bias 0 {vdd}", "vlim vdd_lim 0 {vdd}",
               *code_sources(code),
-              ".options klu",
+              ".options klu", *SOURCE_STEPPING,
               f".tran 0.5p {stop:.6g} 0 1p"]
     probes = "v(outp_one) v(outn_one) v(outp_zero) v(outn_zero) i(vterm_one) i(vfe_one)"
     alters = mismatch.alter_lines(table, {**front_places("xone"), **front_places("xzero")})
@@ -476,7 +486,7 @@ def sampler_deck(setting, ctle, table, searches, character):
     lines += [place("xsampler", "sampler", {"inp": "inp", "inn": "inn", "clk": "clk", "q": "q", "qb": "qb",
                                             **{f"trim{k}": f"trim{k}" for k in range(6)}, "vdd": "vdd", "vss": "0"}),
               "* demux data input", "cq q 0 {1.5f*cscale}", "cqb qb 0 {0.15f*wire_scale}",
-              *NO_OP_ITERATION]
+              *SOURCE_STEPPING]
     # results live in the const plot, so they are made before any analysis
     body = [f"let {name} = 0" for name in ("lo", "hi", "step", "mid", "up", "down", "qv", "found", "trip", "big",
                                             "good", "amp", "side", "low", "high", "t1", "t2", "a1", "b1", "a2",
@@ -880,7 +890,21 @@ def measure_flop(setting, table, edge_time):
     return found
 
 
-# held-select clock cases: phase buffers, gating and merge, interpolator, converter, sampler and demux
+# held-select clock cases: phase buffers, gating and merge, interpolator, converter, sampler and the
+# demux's divider
+
+def divider(netlist=None):
+    """The demux less its capture and retime flops, with the names of the instances it keeps. Those
+    flops load only the divider's outputs and the held sampler output, not clk: dropping them moved no
+    clock case figure by more than 0.01 ps or 0.01 duty points at tt and ss_cold."""
+    lines, ports = reduced("demux", "demux_divider", lambda name: not re.match(r"x[cr]\d", name), netlist=netlist)
+    nets = {"clk": "clk", "clk2g": "clk2g", "rst": "reset", "vdd": "vdd_rx", "vss": "0"}
+    unknown = [port for port in ports if port not in nets]
+    if unknown or "clk" not in ports:
+        raise BlockError(f"the demux's divider has ports {', '.join(ports)}, not the clock, reset and supplies")
+    kept = [line.split()[0].lower() for line in lines[1:-1] if line[0].lower() == "x"]
+    return [*lines, f"xdemux {' '.join(nets[port] for port in ports)} demux_divider"], kept
+
 
 def clock_case(setting, number, rising, falling, phases):
     nets = {"vss": "0"}
@@ -900,11 +924,10 @@ def clock_case(setting, number, rising, falling, phases):
                                                    "vdd": "vdd_ck"}),
               place("xsampler", "sampler", {**nets, "inp": "datap", "inn": "datan", "clk": "clk", "q": "d", "qb": "db",
                                             **{f"trim{k}": "0" for k in range(6)}, "vdd": "vdd_rx"}),
-              place("xdemux", "demux", {**nets, "d": "d", "clk": "clk", "q3": "q3", "q2": "q2", "q1": "q1", "q0": "q0",
-                                        "clk2g": "clk2g", "rst": "reset", "vdd": "vdd_rx"})]
+              *divider(setting["netlist"])[0]]
     lines += [f"cw{k} c{k} 0 {{1f*wire_scale}}" for k in range(8)]
     lines += [f"cw{net} {net} 0 {{1f*wire_scale}}" for net in ("ccr", "ccrb", "ccf", "ccfb", "clkp", "clkn", "clk", "clkb")]
-    lines += [f"cw{net} {net} 0 {{0.15f*wire_scale}}" for net in ("d", "db", "q3", "q2", "q1", "q0", "clk2g")]
+    lines += [f"cw{net} {net} 0 {{0.15f*wire_scale}}" for net in ("d", "db", "clk2g")]
     text = "\n".join(head(f"sampling clock with held selects {rising} and {falling}", setting) + [
         "vck vdd_ck 0 pwl(0 0 50p {vdd})", "vfe vdd_fe 0 {vdd}", "vrx vdd_rx 0 {vdd}",
         f"vvref vref_source 0 {VREF}", "rvref vref_source vref 1k",
@@ -920,11 +943,12 @@ def clock_case(setting, number, rising, falling, phases):
     return text
 
 
-def clock_places():
+def clock_places(netlist=None):
     places = {f"xbuffer{k}": f"xbuffer{k}" for k in range(8)}
     places.update({"xmerger": "xaligners.xrising.xmerge", "xmergef": "xaligners.xfalling.xmerge",
                    "xbias": "xbias", "xinterpolator": "xinterpolator", "xconverter": "xconverter",
-                   "xsampler": "xsampler", "xdemux": "xdemux"})
+                   "xsampler": "xsampler"})
+    places.update({f"xdemux.{name}": f"xdemux.{name}" for name in divider(netlist)[1]})
     return places
 
 
@@ -936,7 +960,8 @@ def measure_clock(setting, table):
         text = clock_case(setting, number, rising, falling, phases)
         lines = text.splitlines() + options
         probes = " ".join(["v(clk)", "v(ph0)", "v(c0)", *(f"v(ph{k})" for k in sorted({rising, falling}) if k)])
-        lines += control(mismatch.alter_lines(table, clock_places()), ["run", f"wrdata clock_{number}.dat {probes}"])
+        lines += control(mismatch.alter_lines(table, clock_places(setting["netlist"])),
+                         ["run", f"wrdata clock_{number}.dat {probes}"])
         _, data = simulate(setting, "\n".join(lines) + "\n", f"clock_{number}")
         time = data["time"]
         duties.append(blocks.duty(time, data["v(clk)"], vdd / 2, CLOCK_MEASURE, CLOCK_STOP))
@@ -1044,7 +1069,7 @@ def measure_path(setting, code, table, front_figures, clock, limiter):
               *data_source(limiter["terms"], front_figures["common_mode"], front_figures["ctle_baseline"], start, shift),
               "xpath " + " ".join(nets + ["outp", "outn"]) + " clock_path",
               *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),
-              *options, *NO_OP_ITERATION]
+              *options, *NO_OP_ITERATION, *PATH_TOLERANCES]
     probes = ["v(outp)", "v(outn)", "v(xpath.din)", "v(xpath.dinb)", "v(xpath.clk)", *(f"v(ph{k})" for k in range(8)),
               *(f"v(xpath.c{k})" for k in range(8)), *(f"v(sel{side}{k})" for side in "rf" for k in range(7, -1, -1)),
               "i(vfe)", "i(vck)", "i(vrx)"]

@@ -245,3 +245,31 @@ def test_pair_clocks_come_from_the_netlist_given(tmp_path):
     (tmp_path / "empty.spice").write_text("")
     with pytest.raises(block_stage.BlockError, match="no subcircuit aligner_pair"):
         block_stage.pair_clocks(tmp_path / "empty.spice")
+
+
+def test_divider_keeps_every_device_on_clk():
+    lines, kept = block_stage.divider()
+    assert lines[0] == ".subckt demux_divider clk clk2g rst vdd vss"
+    assert lines[-1] == "xdemux clk clk2g reset vdd_rx 0 demux_divider"
+    assert {"xkp", "xkn", "xdaan", "xdbin", "xp0p", "xcgn"} <= set(kept)
+    assert not {"xc0an", "xc2ip", "xr0an", "xr3ip"} & set(kept)
+    clocked = {line.split()[0].lower() for line in block_stage.cell_lines("demux")
+               if line[0].lower() == "x" and "clk" in block_stage.nodes(line)}
+    assert clocked and clocked <= set(kept)
+
+
+def test_divider_needs_its_clock(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt demux d clk q0 rst vdd vss\n"
+                       "xc0an d clk q0 vss nlvt nfin=1\n"
+                       "xr0an q0 rst vss vss nlvt nfin=1\n"
+                       ".ends demux\n")
+    with pytest.raises(block_stage.BlockError, match="divider"):
+        block_stage.divider(netlist)
+
+
+def test_clock_places_name_no_dropped_demux_device():
+    places = block_stage.clock_places()
+    demux = [place for place in places if place.startswith("xdemux")]
+    assert "xdemux" not in places and len(demux) == 52
+    assert all(place == lane for place, lane in places.items() if place.startswith("xdemux."))
