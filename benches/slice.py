@@ -79,9 +79,9 @@ TERM_STEP = 0.02
 # that attempt is skipped. Source stepping would leave a demultiplexer latch in its other state there.
 NO_OP_ITERATION = [".options noopiter"]
 
-# the sampler decks (an operating point for each of their 55 transients) and the pulse deck go
-# straight to source stepping, which reaches the same operating points as gmin stepping in about a
-# third of the CPU time; the trip points are identical to the last digit
+# the sampler decks, with an operating point for each of their 55 transients, go straight to source
+# stepping, which reaches the same operating points as gmin stepping in about a third of the CPU
+# time; the trip points are identical to the last digit
 SOURCE_STEPPING = [".options noopiter gminsteps=0"]
 
 
@@ -307,7 +307,7 @@ def measure_pulse(setting, code, table):
               "vfe_one vdd_fe_one 0 {vdd}", "vfe_zero vdd_fe_zero 0 {vdd}",
               "vbias vdd_bias 0 {vdd}", "vlim vdd_lim 0 {vdd}",
               *code_sources(code),
-              ".options klu", *SOURCE_STEPPING,
+              ".options klu",
               f".tran 0.5p {stop:.6g} 0 1p"]
     probes = "v(outp_one) v(outn_one) v(outp_zero) v(outn_zero) i(vterm_one) i(vfe_one)"
     alters = mismatch.alter_lines(table, {**front_places("xone"), **front_places("xzero")})

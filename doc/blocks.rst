@@ -54,7 +54,8 @@ Decks
      - cmp, cmp_swapped, r_diff
    * - clock_0 to clock_2
      - eight phase buffers, the gating and merge of both aligners with held selects, bias,
-       interpolator, cml_to_cmos, sampler and demux, the demux held in reset until 0.3 ns
+       interpolator, cml_to_cmos, sampler and the demux's divider (the demux less its capture
+       and retime flops, which load neither clk nor clkb), held in reset until 0.3 ns
      - the lane's bench phases, selects 3 and 3, 3 and 4, 3 and 5
      - duty_pct, phase_error_ui
    * - limiter
@@ -66,7 +67,7 @@ Decks
        aligners and their pair controller, interpolator, converter, sampler, demux and every
        wire load of the lane
      - 1010 CTLE waveform through the CTLE's load resistors, the lane's bench phases,
-       supplies, codes, solver options and time steps
+       supplies, codes, solver options and time steps, with abstol 1e-10 and vntol 1e-5
      - phase0, latency, selects, limiter, buffered phase delay and edge, clock-path power
    * - flop
      - the clock drivers of aligner_pair and sixteen aligner_flop on its two first-column clocks
@@ -82,8 +83,9 @@ the CTLE output for a 1010 pattern, computed from the measured pulse response. T
 is smooth, so it adds no breakpoints, and its edges are those the CTLE gives. Its phase is
 chosen so that rising din edges fall in the middle of the stable window of select 5, and the
 presets are the selects that the model's capture rule gives for those edges. Load is held
-until 0.3 ns and the deck runs to 1.0 ns. Every figure of the path deck is taken from 0.55 ns
-on, and the selects must not change over that window.
+until 0.3 ns and the deck runs to 0.92 ns, which leaves three sampling-clock edges after 0.55 ns
+at every corner. Every figure of the path deck is taken from 0.55 ns on, and the selects must
+not change over that window.
 
 The path deck keeps the whole aligners, although its selects never move. The pointer
 registers and the rotator set how the composed clock starts after the clock supply ramps up,

@@ -906,6 +906,59 @@ Tried and not kept:
 - A pair controller cut to the first-column clock drivers alone moved the limiter rise by
   -0.41 ps, because din lost the update clock driver's gate load.
 
+A second pass aimed at about 120 CPU s a model run, Verilator build and training included.
+Before and after are ``signoff sim signoff/lane.toml model`` at commits 7b4b3be and fb0d6b7
+(schematic); single decks were also rerun by hand from those folders. The machine was shared
+with other runs, so CPU seconds are good to about a fifth. Kept:
+
+- clock cases: the demux is cut to its divider (clock complement, Johnson counter and phase
+  drivers). The capture and retime flops load neither clk nor clkb. Duty moved by -0.009
+  points at tt and -0.001 at ss_cold, the phase errors by 0.0001 UI at most, and a case costs
+  about 15 CPU s in place of 22.
+- sampler decks: source stepping (``noopiter gminsteps=0``) in place of gmin stepping at every
+  operating point. Trip points, sensitivity and aperture are identical to the last digit at
+  every corner, and sampler_0 took 14.7 CPU s in place of 20.0 at tt.
+- path deck: ``abstol=1e-10 vntol=1e-5`` (116 in place of 124 CPU s on the 1.0 ns run at tt,
+  latency +0.015 ps there and -0.03 ps at ss_cold), and a stop at 0.92 ns, which keeps the same
+  last three clock edges at the ss corners and drops a fourth at tt and ff_cold. Together they
+  moved the latency by +0.024 ps at tt and -0.020 ps at ss_cold, the phase edge by +0.035 ps and
+  the timing margin by -0.0002 UI at both.
+
+Tried and not kept:
+
+- ``trtol=14`` on the path deck: 84 in place of 124 CPU s at tt, but the latency moved by
+  +0.34 ps and the phase edge by +0.47 ps. ``chgtol=2e-16``: 97 CPU s, latency +0.20 ps and
+  phase edge +0.22 ps.
+- A conductance of 0.5 mS across each first-stage feedback resistor of the converter until
+  0.30 ns, off at 0.32 ns. At tt the latency was settled from the first cycle of the window
+  (22.687, 22.688, 22.713 and 22.708 ps), but at ss_cold it settled more slowly than without
+  (45.41, 44.27 and 43.92 ps). The composed clock reaches the converter only at about 0.27 ns
+  there, and with the conductance the gate rests at 0.25 to 0.28 V in place of its free
+  0.328 V. Kept on until 0.36 ns it settled ss_hot with doubled wire loads (75.17, 75.04 and
+  75.05 ps) but not ss_cold (45.37, 44.24 and 43.90 ps).
+- Each converter gate held at its input less the settled voltage across its coupling
+  capacitor (32.4 and 77.3 mV at ss_cold, from a 1.8 ns run) until 0.33 ns. The latency still
+  took four cycles to settle (48.5, 44.9, 44.06, 43.78 and 43.72 ps), because holding the gate
+  removes the ripple that the feedback resistor puts on the coupling capacitor, and the first
+  stage's output mean is 30 mV off when the gate is released.
+- Source stepping at the path and clock operating points: the path's took 783 iterations in
+  place of 290, and both left a demux retime latch in its other state. ``gminfactor=3`` on the
+  sampler decks took fewer iterations but more CPU (5.9 in place of 3.7 s for sampler_1).
+  Source stepping at the pulse deck's operating point took 196 iterations in place of 2003
+  (1.2 CPU s less) with the same point at tt, but at ss_hot it moved the pulse peak by
+  +0.002 mV and the CTLE baseline by -0.0006 mV, and the model's eye height with them.
+
+The path runs of 1.8 ns show where the figures stand. The latency settles at 22.70 ps at tt
+and near 43.65 ps at ss_cold, where the bench reads 43.80 ps because the last step is under
+the 0.5 ps noise rule. The limiter delays settle as slowly at ss_cold (rising 28.8, 27.6, 27.0
+and 26.91 ps at 0.2, 0.45, 0.7 and 0.95 ns), so a window that starts before 0.55 ns moves them
+by more than 0.3 ps whatever the converter does. The path deck holds 1427 transistors and
+costs about 20 ms a Newton iteration, with about five iterations a time point, and the clock
+composes only at 0.25 ns. Of the rest at tt, the Verilator build costs 13.8 CPU s (the runtime's
+verilated.cpp 6.9 s and verilated_threads.cpp 3.8 s of it) and the training 13.7 s in the
+Python model (93,000 receiver samples). The budget is out of reach with the deck contents and
+tolerances above: the runs cost 214 to 246 CPU s against 120.
+
 Aligner benches cut to fit their CPU budget
 -------------------------------------------
 
