@@ -907,9 +907,12 @@ Tried and not kept:
   -0.41 ps, because din lost the update clock driver's gate load.
 
 A second pass aimed at about 120 CPU s a model run, Verilator build and training included.
-Before and after are ``signoff sim signoff/lane.toml model`` at commits 7b4b3be and fb0d6b7
-(schematic); single decks were also rerun by hand from those folders. The machine was shared
-with other runs, so CPU seconds are good to about a fifth. Kept:
+Before and after are ``signoff sim signoff/lane.toml model`` at every corner and wire scale
+at commits 1b95796 and 7b4b3be (before) and 5dce9f3 (after), all schematic. The runs at tt,
+ss_cold and ff_cold were made at fb0d6b7, which differs only in the pulse deck's operating-point
+option and gave the same pulse figures there. Single decks were also rerun by hand from those
+folders. The machine was shared with other runs, so CPU seconds are good to about a fifth.
+Kept:
 
 - clock cases: the demux is cut to its divider (clock complement, Johnson counter and phase
   drivers). The capture and retime flops load neither clk nor clkb. Duty moved by -0.009
@@ -948,16 +951,17 @@ Tried and not kept:
   (1.2 CPU s less) with the same point at tt, but at ss_hot it moved the pulse peak by
   +0.002 mV and the CTLE baseline by -0.0006 mV, and the model's eye height with them.
 
-The path runs of 1.8 ns show where the figures stand. The latency settles at 22.70 ps at tt
-and near 43.65 ps at ss_cold, where the bench reads 43.80 ps because the last step is under
-the 0.5 ps noise rule. The limiter delays settle as slowly at ss_cold (rising 28.8, 27.6, 27.0
-and 26.91 ps at 0.2, 0.45, 0.7 and 0.95 ns), so a window that starts before 0.55 ns moves them
-by more than 0.3 ps whatever the converter does. The path deck holds 1427 transistors and
+The path runs of 1.8 ns show where the figures stand. The latency settles at 22.70 ps at tt and
+near 43.65 ps at ss_cold, where the bench reads 43.80 to 43.82 ps because the last step is
+under the 0.5 ps noise rule. The limiter delays settle as slowly at ss_cold (rising 28.8, 27.6,
+27.0 and 26.91 ps at 0.2, 0.45, 0.7 and 0.95 ns), so a window that starts before 0.55 ns moves
+them by more than 0.3 ps whatever the converter does. The path deck holds 1427 transistors and
 costs about 20 ms a Newton iteration, with about five iterations a time point, and the clock
-composes only at 0.25 ns. Of the rest at tt, the Verilator build costs 13.8 CPU s (the runtime's
-verilated.cpp 6.9 s and verilated_threads.cpp 3.8 s of it) and the training 13.7 s in the
-Python model (93,000 receiver samples). The budget is out of reach with the deck contents and
-tolerances above: the runs cost 214 to 246 CPU s against 120.
+composes only at 0.25 ns. Of the rest at tt, the Verilator build costs 13.8 CPU s (the
+runtime's verilated.cpp 6.9 s and verilated_threads.cpp 3.8 s of it) and the training 13.7 s in
+the Python model (93,000 receiver samples). The budget is out of reach with the deck contents
+and tolerances above: the eight runs cost 194 to 246 CPU s against 120 (231 to 307 before), the
+path deck alone 81 to 119 s.
 
 Aligner benches cut to fit their CPU budget
 -------------------------------------------
