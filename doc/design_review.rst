@@ -243,6 +243,40 @@ for both aligners, and two select latches a phase.
      - Budgets by part; see README.md for the counts and the CI time of the last whole run.
      - lane_cpu_s at every corner and the CI time: open, 1664 to 2467 CPU s a lane and 65
        minutes (334 CPU minutes) of CI in the whole .ci/run of 1b95796 (signoff/pending)
+   * - R26
+     - Offset calibration cannot finish on the transistors: load also held the demultiplexer's
+       divider, so clk2g stood still in OFFSET and no word reached the logic, while the model
+       and the C harness kept delivering nibbles.
+     - serious
+     - The demultiplexer has its own reset pin from the logic (demux_reset), released one
+       cycle after the logic's reset and held again only by CTRL.demux_hold; load holds the
+       pointers only. The C harness stops clk2g and the model delivers no nibble while the
+       pin is high.
+     - calibration bench at every corner (nibbles delivered with cal_en and load high on an
+       idle line, and opposite decisions at trim codes -32 and +31), with the fault
+       demux_reset_on_load; logic bench case demux_held
+   * - R27
+     - Pointers start and stay illegal without load.
+     - serious
+     - Load is held from reset until the select release on every start path, a start with
+       both overrides included. A pointer that is not one-hot does not yet force its own
+       load.
+     - logic bench case start_overridden for the first part; the repair and the
+       pointer_start bench are not built (signoff/pending, pointer_repair)
+   * - R31
+     - Load that needs a din edge cannot act on an idle line.
+     - serious
+     - Load opens both latches of the pointer register, so the presets reach the pointers
+       with no din edge, and it wins over every hold.
+     - calibration bench at every corner: both pointers forced two-hot, one-hot at their
+       presets once load returns, with no din edge
+   * - R32
+     - A repair by preset can jump past the separation bound.
+     - moderate
+     - The preset register holds two 3-bit indices, reset to 0 and 0, and refuses a write of a
+       pair more than two steps apart (ALIGN.preset_refused).
+     - logic bench case preset_pair_refused; the repair case beside a locked peer waits for
+       the pointer_start bench (signoff/pending, pointer_repair)
    * - R35
      - The CPU table did not add up.
      - serious
