@@ -17,7 +17,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 STAGES = ROOT / "flow" / "stages.tcl"
 
 CORNERS = ("slow", "fast")
-THREADS = 2
+THREADS = 1
 STAGE_PATH = Path("asap7") / "modalyn" / "base"
 NETLIST = "1_2_yosys.v"
 RUN_NAME = "2_place_route"
