@@ -1062,6 +1062,34 @@ clocks allowed down to metal 2 (531), global routing capacity cut to half on met
 (549), and the metal 2 rails removed (476) did not lower the count. Detailed routing on one
 thread saved about 7% of CPU and doubled the wall time.
 
+Measured again on the tree of commit 7b4b3be (bench ``flow`` by ``signoff sim`` with ``-j 1`` on
+a machine shared with other jobs), the run cost 1145 CPU s, of which detailed routing took
+918 s in passes of 415, 406, 61 and 14 s. The trials below routed again, on one thread, from
+that run's global routing or through the whole flow, and compare the first pass, which sets
+the cost of the second:
+
+- One thread from the same global routing: 357 s and the same 676 violations. Kept, so the
+  flow runs on one thread (commit a5fc9c7). The whole run then cost 1031 CPU s with the same
+  figures and violation counts, and took 18.3 minutes in place of 11.9.
+- Signals on metal 2 to 4, clocks on metal 3 and 4, vertical pins on metal 3: 374 s and 569
+  violations. Not kept.
+- 55% utilisation and density 0.65 on metal 2 to 4, a core of 53 global routing cells across
+  in place of 61: 365 s and 696 violations. Not kept.
+- The metal 2 rails and their vias taken out of the routed database, as a probe and not as a
+  flow setting: 328 s and 661 violations.
+
+Two thirds of the violations after the first pass lie within 0.25 um of the vertical edges of
+its windows, and half are recheck markers that the router sets where it trims a dangling
+piece of wire. They are spread over the whole block, so the second pass routes nearly every
+window again. In a profile of the first pass, 58% of the time went to setting up each window
+(22% to the costs of fixed shapes and 18% to setting up the rule checker) and 40% to routing,
+so the cost of a pass follows the cells and pins rather than the area, the layers or the
+power grid. The two passes alone cost about 780 CPU s on one thread, above the 480 s a run
+of the plan before any other stage, and the fault's run costs as much as the bench (1141 CPU s
+with the patch, setup slack -0.2829 ns). A stop after global routing when the slack there
+already misses by far would save most of the fault's run, but the row judges the routed
+logic, so it was not built.
+
 Sampler, offset and front-end bench cost
 ----------------------------------------
 

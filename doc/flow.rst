@@ -11,7 +11,8 @@ routing and the final report. The libraries of both corners are therefore read o
 staged make flow read them again in each of its 16 OpenROAD runs.
 Density fill is left out, because it is off (``USE_FILL`` is 0) and then only copies a file. The
 SystemVerilog is read by the flow's slang front end (``SYNTH_HDL_FRONTEND = slang``, built
-into Yosys), so no conversion step is needed. OpenROAD runs on two threads.
+into Yosys), so no conversion step is needed. OpenROAD runs on one thread, because a second
+thread added about a tenth to the CPU time of the same run.
 
 Synthesis maps to the slow library. Placement, repair, clock tree synthesis and routing then
 time two corners at once, with the kit's libraries for each:
@@ -154,7 +155,7 @@ Results
 -------
 
 The figures below were printed by the bench ``flow``
-(``signoff sim signoff/lane.toml flow -j 1``) on the tree of commit be88b87. All three rows of
+(``signoff sim signoff/lane.toml flow -j 1``) on the tree of commit a5fc9c7. All three rows of
 the specification that judge the flow were met.
 
 .. list-table::
@@ -188,40 +189,59 @@ The die is 34.9 um square and holds 3468 instances besides the fill cells, of wh
 standard cells cover 422 um² (45% of the core). Detailed routing left 676 violations after its
 first pass, then 22 and 12, and none after its fourth pass.
 
-The run took 10.0 minutes and 1054 CPU s (user and system time of every process) on a machine
-shared with other jobs. The staged make flow of commit 1b2215d, run by ``python3 flow/run.py``
-on the same machine, took 18.7 minutes and 1725 CPU s. Each of its 16 OpenROAD runs spent about
-9 CPU s reading the libraries, and pin access took 166 CPU s in global routing and 180 CPU s
-again in detailed routing. The CPU time of this run went to these stages:
+The run took 18.3 minutes and 1031 CPU s (user and system time of every process) on a machine
+shared with other jobs. The same tree on two threads (commit 7b4b3be, same figures and the same
+violation counts) took 11.9 minutes and 1145 CPU s. The CPU time of the one-thread run went to
+these stages:
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - CPU s
+     - CPU s, one thread
+     - CPU s, two threads
    * - Yosys
-     - 15.7
+     - 13.6
+     - 16.2
    * - reading the netlist and both corners' libraries
-     - 9.0
+     - 7.6
+     - 8.9
    * - floorplan, tap cells and power grid
-     - 5.6
+     - 3.8
+     - 6.2
    * - placement and repair
-     - 44.5
+     - 32.5
+     - 49.5
    * - clock tree
-     - 22.8
-   * - global routing, with pin access (36 CPU s) and repair
-     - 68.6
+     - 16.8
+     - 28.9
+   * - global routing, with pin access and repair
+     - 55.7
+     - 82.3
+   * - pin access, within global routing
+     - 32
+     - 47
    * - detailed routing
-     - 853.7
+     - 870.9
+     - 917.6
+   * - first, second, third and fourth pass of detailed routing
+     - 357, 427, 56, 14
+     - 415, 406, 61, 14
    * - fill cells and final report
-     - 24.6
+     - 23.2
+     - 28.4
 
 The plan (Budgets) gives the flow 8 CPU minutes a run, which is still missed. Detailed routing
-alone exceeds it. Its first pass cost 337 CPU s and its second pass 421 CPU s, because the
-second pass routes every window that holds a violation again from the start, and after the
-first pass the violations lie all over the block. Each window spends about half its time
-setting up its grid, the costs of the fixed shapes around it and the rule checker, before it
-routes a net.
+alone exceeds it, because it routes the whole block twice. Its first pass routes every window
+of 7 by 7 global routing cells (4 um square) and leaves 676 violations. Of these, 329 are
+recheck markers, which the router sets where it trimmed a dangling piece of wire, and two
+thirds of all violations lie within 0.25 um of the vertical window edges, where wires on
+metal 2 cross from one window into the next. The second pass moves the windows by two cells
+and routes again from the start every window that holds a violation, which is nearly every
+window. Each window spends more than half its time setting up its grid, the costs of the fixed cell pins
+around it and the rule checker, before it routes a net, so the cost of a pass follows the
+cells and pins, not the area. The first pass cost within a tenth of the same on a smaller
+core, on metal 2 to 4 only, and with the metal 2 rails taken out.
 
 .. figure:: layout.png
 
@@ -236,10 +256,9 @@ Layout fault
 ``tests/faults/crossing_bound_in_ns.patch`` writes the crossing bound as 0.5, in ns, where
 the asap7 constraints count in ps. The pointer and word paths then have a 0.5 ps limit, and
 the flow bench must report negative setup slack (row ``flow_setup``). The bench was run on a
-copy of the tree of commit be88b87 with the patch applied (``patch -p1``) by the same
+copy of the tree of commit a5fc9c7 with the patch applied (``patch -p1``) by the same
 ``signoff sim`` command. It printed ``setup_slack_ns = -0.2829``, on the path from a FIFO
 memory word to the read data register at the slow corner, so the row ``flow_setup`` was
-missed. Hold slack (0.0239 ns) and routing (0 violations) were met. That run took 11.7 minutes
-and 1261 CPU s. The same fault on the staged flow of commit 1b2215d printed -0.2813 ns and
-took 18.2 minutes and 1829 CPU s on the same machine. The bench and the fault's rerun thus
-take 2315 CPU s together, against the 16 CPU minutes (960 s) of the plan.
+missed. Hold slack (0.0239 ns) and routing (0 violations) were met. That run took 20.2 minutes
+and 1141 CPU s. The bench and the fault's rerun thus take 2172 CPU s together, against the
+16 CPU minutes (960 s) of the plan.
