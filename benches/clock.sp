@@ -1,10 +1,10 @@
 sampling clock duty and interpolator phase with held selects
 
 * held select cases, one after another: the first runs to 1.125 ns and each of the others for
-* 1 ns; as rising and falling phase numbers and the lowest offset bit they are 3 3 0, 3 4 0,
-* 3 5 0, 3 5 1, 3 4 0, 4 3 0, 5 3 0 and 5 3 1, an order in which no rotated select moves more
-* than a step, and the two with the lowest bit set put the earlier select a step further with
-* the pair two apart. The selects switch on a whole UI.
+* 0.875 ns (seven UI); as rising and falling phase numbers and the lowest offset bit they are
+* 3 3 0, 3 4 0, 3 5 0, 3 5 1, 3 4 0, 4 3 0, 5 3 0 and 5 3 1, an order in which no rotated select
+* moves more than a step, and the two with the lowest bit set put the earlier select a step
+* further with the pair two apart. The selects switch on a whole UI.
 
 .subckt select_path c7 c6 c5 c4 c3 c2 c1 c0 selb7 selb6 selb5 selb4 selb3 selb2 selb1 selb0
 + off3 off3b off2 off2b off1 off1b advance advanceb cc ccb vdd vss
@@ -152,10 +152,10 @@ roff1b code_high off1b 1k
 
 * lowest offset bit, which the pair controller passes to the rotator of the earlier select:
 * the rising one in case 3 5 1, the falling one in case 5 3 1
-vadvr advance_rising 0 pwl(0 0 3105p 0 3125p {vdd} 4105p {vdd} 4125p 0)
-vadvrb advance_risingb 0 pwl(0 {vdd} 3105p {vdd} 3125p 0 4105p 0 4125p {vdd})
-vadvf advance_falling 0 pwl(0 0 7105p 0 7125p {vdd})
-vadvfb advance_fallingb 0 pwl(0 {vdd} 7105p {vdd} 7125p 0)
+vadvr advance_rising 0 pwl(0 0 2855p 0 2875p {vdd} 3730p {vdd} 3750p 0)
+vadvrb advance_risingb 0 pwl(0 {vdd} 2855p {vdd} 2875p 0 3730p 0 3750p {vdd})
+vadvf advance_falling 0 pwl(0 0 6355p 0 6375p {vdd})
+vadvfb advance_fallingb 0 pwl(0 {vdd} 6355p {vdd} 6375p 0)
 radvr advance_rising advr 1k
 radvrb advance_risingb advrb 1k
 radvf advance_falling advf 1k
@@ -164,17 +164,17 @@ radvfb advance_fallingb advfb 1k
 * held pointers, each as the complement into its output stage
 vpointerr7 pointerr7 0 {vdd}
 vpointerr6 pointerr6 0 {vdd}
-vpointerr5 pointerr5 0 pwl(0 {vdd} 6105p {vdd} 6125p 0)
-vpointerr4 pointerr4 0 pwl(0 {vdd} 5105p {vdd} 5125p 0 6105p 0 6125p {vdd})
-vpointerr3 pointerr3 0 pwl(0 0 5105p 0 5125p {vdd})
+vpointerr5 pointerr5 0 pwl(0 {vdd} 5480p {vdd} 5500p 0)
+vpointerr4 pointerr4 0 pwl(0 {vdd} 4605p {vdd} 4625p 0 5480p 0 5500p {vdd})
+vpointerr3 pointerr3 0 pwl(0 0 4605p 0 4625p {vdd})
 vpointerr2 pointerr2 0 {vdd}
 vpointerr1 pointerr1 0 {vdd}
 vpointerr0 pointerr0 0 {vdd}
 vpointerf7 pointerf7 0 {vdd}
 vpointerf6 pointerf6 0 {vdd}
-vpointerf5 pointerf5 0 pwl(0 {vdd} 2105p {vdd} 2125p 0 4105p 0 4125p {vdd})
-vpointerf4 pointerf4 0 pwl(0 {vdd} 1105p {vdd} 1125p 0 2105p 0 2125p {vdd} 4105p {vdd} 4125p 0 5105p 0 5125p {vdd})
-vpointerf3 pointerf3 0 pwl(0 0 1105p 0 1125p {vdd} 5105p {vdd} 5125p 0)
+vpointerf5 pointerf5 0 pwl(0 {vdd} 1980p {vdd} 2000p 0 3730p 0 3750p {vdd})
+vpointerf4 pointerf4 0 pwl(0 {vdd} 1105p {vdd} 1125p 0 1980p 0 2000p {vdd} 3730p {vdd} 3750p 0 4605p 0 4625p {vdd})
+vpointerf3 pointerf3 0 pwl(0 0 1105p 0 1125p {vdd} 4605p {vdd} 4625p 0)
 vpointerf2 pointerf2 0 {vdd}
 vpointerf1 pointerf1 0 {vdd}
 vpointerf0 pointerf0 0 {vdd}
@@ -262,12 +262,15 @@ cw24 clk2g 0 {1f*wire_scale}
 
 .control
 set num_threads=1
-tran 2p 8.125n 0 2p
+tran 2p 7.375n 0 2p
 
 * each case is measured from 0.7 ns after its selects switch, and the first from 0.9 ns. At ss
 * with doubled wire loads a case is still settling then, so its figures depend on where the
 * measured period falls: switching the selects 75 ps later read 0.020 against 0.033 UI at ss_cold.
-set starts = ( 0.9n 1.825n 2.825n 3.825n 4.825n 5.825n 6.825n 7.825n )
+* At ff_cold the measured period ends up to about 70 ps after the next case switches, which is
+* safe because a switch takes at least 80 ps to reach clk there; six UI a case would not be. The
+* first switch stays after the first case's measured period, where the supply currents are read.
+set starts = ( 0.9n 1.825n 2.7n 3.575n 4.45n 5.325n 6.2n 7.075n )
 set risings = ( 3 3 3 3 3 4 5 5 )
 set fallings = ( 3 4 5 5 4 3 3 3 )
 set odds = ( 0 0 0 1 0 0 0 1 )
