@@ -1109,3 +1109,155 @@ whole aligners. Its pointers switch 40 to 75 ps sooner than a preset does throug
 register's load pass gate, master and slave, and the case is still settling 0.7 ns later, so
 the figures depend on which period is measured. The selects now switch on a whole UI, 75 ps
 earlier, which reads 45.92% and 0.0333 UI and keeps the stricter reading.
+
+Clock bench against its CPU budget
+----------------------------------
+
+The clock bench cost 191 to 322 CPU s a run in the whole run of 1b95796, against about 100 s
+(18 CPU minutes for its ten runs). On the ss_cold deck with doubled wire loads (commit 7b4b3be,
+schematic) the transient took 4121 time points, none rejected, and 16225 Newton iterations,
+and the operating point 8 s. The step stays at the 2 ps maximum through the whole run, and
+device evaluation takes 91% of the time, so the cost follows the simulated time, the step and
+the 1225 transistors.
+
+At ss with doubled wire loads the figures of a case still move when it is measured. The
+interpolator bias stays between 0.4149 and 0.4151 V through the run, so nothing settles there.
+The handover does settle. After the pointers switch at 5.1 ns at ss_cold, the old rising select
+latch releases 0.44 ns after the rotated select has moved, so the composed clocks change about
+0.5 ns after the switch. The converter's self-bias then recovers from that disturbance with a
+time constant of about 140 ps (duty 41.1, 45.9, 48.5, 49.4 and 50.0% on successive periods).
+The measured period falls inside that recovery, so the reading belongs to the switch itself.
+What is left of the case before carries little into it, as switching 125 ps sooner after the
+case before moved the figures at ss_cold with doubled wire loads by 0.03 points and 0.0003 UI.
+A case therefore cannot be started nearer its held state without changing its reading. The
+start of the run is set by the same two. The composed clocks begin only at 0.235 ns, when the
+select latches first hold, and the converter settles by 0.9 ns. With the clock supply at vdd
+from time zero the operating point still converged, and the start was the same.
+
+The cases now follow each other seven UI apart in place of eight, and the first switch stays
+after the first measured period, where the supply currents are read. A switch takes at least
+80 ps to reach clk at ff_cold, and the measured period ends at most about 70 ps after the next
+switch. Six UI would not do, as the cases of 0.75 ns above showed. With the first switch also
+moved a UI earlier, the figures held but the supply currents of the first case moved by up to
+0.5%, because the switch fell inside their window, so that switch was put back. At ss_cold
+with doubled wire loads the seven-UI deck takes 3734 time points and 14693 Newton iterations,
+9.4% fewer. Every figure of the eight settings is listed below (``signoff sim signoff/lane.toml
+clock --corner X --at wire_scale=W -j 1`` at commit 7cc455b, schematic), with today's from the
+whole run of 1b95796.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wire_scale
+     - duty %, 1b95796
+     - duty %, 7cc455b
+     - phase error UI, 1b95796
+     - phase error UI, 7cc455b
+     - CPU s, 1b95796
+     - CPU s, 7cc455b
+   * - tt
+     - 1
+     - 49.6877
+     - 49.6953
+     - 0.022884
+     - 0.022772
+     - 247.0
+     - 232.4
+   * - tt
+     - 2
+     - 49.2639
+     - 49.2635
+     - 0.0199456
+     - 0.0200256
+     - 286.8
+     - 269.2
+   * - ss_hot
+     - 1
+     - 49.5133
+     - 49.5358
+     - 0.0206696
+     - 0.0207736
+     - 260.0
+     - 218.0
+   * - ss_hot
+     - 2
+     - 46.2054
+     - 46.1992
+     - 0.0336032
+     - 0.0338632
+     - 252.8
+     - 222.1
+   * - ss_cold
+     - 1
+     - 49.3575
+     - 49.2978
+     - 0.018892
+     - 0.018932
+     - 265.4
+     - 203.5
+   * - ss_cold
+     - 2
+     - 45.9174
+     - 45.8968
+     - 0.0332904
+     - 0.0335984
+     - 273.2
+     - 208.9
+   * - ff_cold
+     - 1
+     - 50.4088
+     - 50.4151
+     - 0.011788
+     - 0.01178
+     - 265.8
+     - 270.0
+   * - ff_cold
+     - 2
+     - 49.6707
+     - 49.614
+     - 0.014664
+     - 0.014608
+     - 321.9
+     - 256.5
+
+The clock and buffer power are the same as today's at every setting, as the first case is
+unchanged. The eight runs cost 1881 CPU s against 2173 in the whole run. With the planted
+interpolator fault (pair a fed from one side) the bench reads 0.1176 UI at tt and 0.1169 UI at
+ff_cold, against 0.1177 and 0.1170 UI in the whole run, and the phase row still fails.
+
+The CPU seconds were read while other jobs kept the machine's eight cores busy, so they scatter
+by about 15%. Today's deck read 259 CPU s at tt and 250 CPU s at ss_cold with doubled wire loads
+in the same conditions.
+
+Tried and not kept, each against today's deck at ss_cold with doubled wire loads unless named
+(ngspice on the bench's own deck, schematic):
+
+- A 3 ps maximum step took 3539 points (535 rejected) and 13971 iterations, 14% fewer, and
+  moved the phase error by -0.0007 UI, but the seven-UI deck at ff_cold then stopped with
+  'timestep too small' at 69 ps (xrising.xmerge.low). With 4 ps, 13925 iterations, 815 points
+  rejected and -0.0014 UI.
+- A charge tolerance of 1e-15 with a 3 ps step took 25% fewer iterations on the tt deck cut
+  to 2.3 ns, with the first two cases within 0.04 points and 0.0002 UI, but the whole deck
+  stopped at ff_cold at 0.43 ns (xrising.xmerge.gate0). With 4 and 5 ps steps the cut deck
+  stopped at tt at 0.58 ns (c6) and 0.09 ns (c7). With 2 ps it saved no iteration.
+- Gear integration at 2 ps took 36% more iterations on the cut deck.
+- ``reltol`` of 2e-3 and 3e-3 saved 1.5 and 2.5% of the iterations and moved the second case's
+  phase error by +0.0007 UI. ``abstol=1e-10 vntol=1e-5`` saved 2.5% with the same figures,
+  which was not worth a change of tolerance. ``bypass=1`` changed nothing, as ngspice
+  evaluates every OSDI device at every iteration.
+- ``noopiter gminfactor=3`` halved the operating point at ss_cold with doubled wire loads
+  (5.8 to 2.9 s) and lengthened it at ff_cold (3.5 to 3.8 s).
+- Without the demultiplexer the seven-UI deck took the same iterations with 164 fewer
+  transistors (13%), with the duty within 0.003 points, the phase error 0.0006 UI lower and
+  the clock power 0.5% lower. The demultiplexer's clock input draws the charge of 0.47 to
+  0.63 fF over the corners (driven from an ideal clock), about a fifth of what clk drives, and
+  without it the bench reads a better phase error than the lane would give, so it stays.
+
+The budget is out of reach with the cells the bench measures. The simulated time is set by
+the handover and the converter's recovery, the step by the 2 ps maximum, since longer ones
+stop at ff_cold, and the Newton iterations stay near four a point with every tolerance tried.
+Even with every static block taken out (the demultiplexer, both rotators and both pointer
+output stages, 452 of the 1225 transistors), the seven-UI deck would cost about 0.57 of
+today's run, or 140 to 185 CPU s on the whole run's machine, and those blocks set the select
+edges and the clock load that the figures at ss with doubled wire loads depend on.
