@@ -47,7 +47,7 @@ def bus(prefix, value, width):
     return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width - 1, -1, -1)]
 
 
-def deck(corner, code, sent, stop, solver=0):
+def deck(corner, code, sent, stop, solver=1):
     static = [("cal_en", 0), *bus("term", code["term"], 5), *bus("trim", code["trim"], 6), *bus("off", code["offset"], 4),
               *bus("ctrim", code["ctle_trim"], 2),
               *bus("prer", 1 << code["preset_rising"], 8), *bus("pref", 1 << code["preset_falling"], 8)]
@@ -98,12 +98,13 @@ def deck(corner, code, sent, stop, solver=0):
     return "\n".join(lines) + "\n"
 
 
-# integration settings. Trapezoidal integration with a 3 ps step stops with 'timestep too small' as
-# the sampler decides at some corners: its drains fall 0.65 V within one step while the latch
-# regenerates with a 1.5 to 2 ps time constant, and Newton runs away from the last good point
-# (doc/failures.rst). Gear integration at the same step runs through, so it goes first; a run that
-# still stops is taken again with a 2 ps step
-SOLVERS = [([".options method=gear"], ".tran 5p {stop:.6g} 0 3p"),
+# integration settings, tried in turn; a run that stops with 'timestep too small' is taken again with
+# the next. Trapezoidal integration at a 3 ps cap goes first, then gear at 3 ps and at 2 ps. The block
+# runs of the model bench take gear at 3 ps (the default of deck), because they have no retry and
+# trapezoidal integration has stopped as the sampler decides, where the latch regenerates faster than
+# one step (doc/failures.rst)
+SOLVERS = [([".options method=trap"], ".tran 5p {stop:.6g} 0 3p"),
+           ([".options method=gear"], ".tran 5p {stop:.6g} 0 3p"),
            ([".options method=gear"], ".tran 5p {stop:.6g} 0 2p")]
 
 
