@@ -89,23 +89,22 @@ def deck(corner, code, sent, stop, solver=1):
               "* gets 1 Gohm to ground; 100 pS of gmin on every device (the first lane's setting) stopped",
               "* the run with 'timestep too small' at the first sampling-clock fall after 1.4 ns at ss_cold",
               ".options rshunt=1e9",
-              "* the default charge tolerance (10 fC) is far above the charge of a lane node (0.1 fC on a",
-              "* 0.15 fF wire load), and with it the truncation error never shortens the step where the",
-              "* sampler regenerates",
-              ".options klu chgtol=1e-16",
+              ".options klu",
               *SOLVERS[solver][0], SOLVERS[solver][1].format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # integration settings, tried in turn; a run that stops with 'timestep too small' is taken again with
-# the next. Trapezoidal integration at a 3 ps cap goes first, then gear at 3 ps and at 2 ps. The block
-# runs of the model bench take gear at 3 ps (the default of deck), because they have no retry and
-# trapezoidal integration has stopped as the sampler decides, where the latch regenerates faster than
-# one step (doc/failures.rst)
-SOLVERS = [([".options method=trap"], ".tran 5p {stop:.6g} 0 3p"),
-           ([".options method=gear"], ".tran 5p {stop:.6g} 0 3p"),
-           ([".options method=gear"], ".tran 5p {stop:.6g} 0 2p")]
+# the next. The default charge tolerance (10 fC) is far above the charge of a lane node (0.1 fC on a
+# 0.15 fF wire load), and with it the truncation error never shortens the step where the sampler
+# regenerates. Gear integration with 0.2 fC goes first, then with 0.1 fC at 3 ps and at 2 ps. The block
+# runs of the model bench take gear with 0.1 fC at 3 ps (the default of deck), because they have no
+# retry. Trapezoidal integration at 3 ps is cheaper but stops at ff_cold as the sampler decides, where
+# the latch regenerates faster than one step (doc/failures.rst)
+SOLVERS = [([".options method=gear chgtol=2e-16"], ".tran 5p {stop:.6g} 0 3p"),
+           ([".options method=gear chgtol=1e-16"], ".tran 5p {stop:.6g} 0 3p"),
+           ([".options method=gear chgtol=1e-16"], ".tran 5p {stop:.6g} 0 2p")]
 
 
 def window():
