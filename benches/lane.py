@@ -21,6 +21,8 @@ LEAD = 0.25e-9
 # the channel's pure delay (2 ns, the lossless line of channel/channel.sp) shifts every bit alike,
 # so the deck takes the channel without it and the data reaches the pads right after LEAD
 RELEASE = 0.75e-9
+# the aligners leave their presets until about 3.4 ns at ff_cold and then keep stepping by one select,
+# so the ff_cold margin and the selects read at the end of the run both move with this window
 SETTLE_BITS = 16
 CHECKED_BITS = 127
 VREF = 0.2
@@ -98,10 +100,9 @@ def deck(corner, code, sent, stop, solver=1):
 # integration settings, tried in turn; a run that stops with 'timestep too small' is taken again with
 # the next. The default charge tolerance (10 fC) is far above the charge of a lane node (0.1 fC on a
 # 0.15 fF wire load), and with it the truncation error never shortens the step where the sampler
-# regenerates. Gear integration with 0.2 fC goes first, then with 0.1 fC at 3 ps and at 2 ps. The block
-# runs of the model bench take gear with 0.1 fC at 3 ps (the default of deck), because they have no
-# retry. Trapezoidal integration at 3 ps is cheaper but stops at ff_cold as the sampler decides, where
-# the latch regenerates faster than one step (doc/failures.rst)
+# regenerates. The block runs of the model bench have no retry and keep the second entry, the default
+# of deck. Trapezoidal integration at 3 ps is cheaper but stops at ff_cold as the sampler decides,
+# where the latch regenerates faster than one step (doc/failures.rst)
 SOLVERS = [([".options method=gear chgtol=2e-16"], ".tran 5p {stop:.6g} 0 3p"),
            ([".options method=gear chgtol=1e-16"], ".tran 5p {stop:.6g} 0 3p"),
            ([".options method=gear chgtol=1e-16"], ".tran 5p {stop:.6g} 0 2p")]

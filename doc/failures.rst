@@ -1017,13 +1017,37 @@ rejected, and 5.3 Newton iterations a point.
      - 2133, 825
      - 0.031
      - 0.16
-     - stops at ff_cold and ss_cold on longer decks
+     - stops at ff_cold on the whole lane (below)
    * - trapezoidal, chgtol 1e-15, caps of 1.5, 2 and 2.5 ps
      - 315, 211, 207
      - 2753, 2085, 1683; none rejected
      - 0.039, 0.036, 0.049
      - 0.32, 0.14, 0.23
      - 2 ps stopped at ff_cold at 1.16 ns
+   * - trapezoidal, 3 ps, chgtol 1e-16, xmu 0.45
+     - 294
+     - 2097, 747
+     - 0.340
+     - 0.58
+     - clock over 0.4 ps; other aligner steps at ss_cold
+   * - trapezoidal, 3 ps, chgtol 1e-16, ff_cold and ss_cold cut decks
+     - 372, 255
+     - 2556, 988; 1870, 591
+     - 0.037 (ff_cold)
+     - 0.10 (ff_cold)
+     - runs through both
+   * - trapezoidal, 3 ps, chgtol 1e-16, whole lane at tt, ss_hot, ss_cold
+     - 1433, 1006, 1231
+     - 10672, 8080, 9330; not printed
+     -
+     -
+     - within every bound; stops at ff_cold at 7.516 ns
+   * - gear, 3 ps, chgtol 2e-16, whole lane at tt, ss_hot, ss_cold, ff_cold
+     - 1896, 1389, 1682, 2362
+     - 13190, 10061, 11695, 16026; not printed
+     -
+     -
+     - within every bound, kept
 
 With chgtol at 1e-15 or looser a step cap under the sampler's regeneration time constant (1.5
 to 2 ps) sets nearly every step, so almost no step is rejected, where a third are rejected
@@ -1038,6 +1062,51 @@ accuracy bounds costs at least 200 of today's 470 CPU s on the cut deck, so inte
 settings alone cannot reach the budget, and fewer devices or a shorter window are left to
 try. The stop under trapezoidal integration at a 2 ps cap is the sampler decision described
 above, not yet mended in the circuit.
+
+The rows from xmu 0.45 on were read while other jobs ran on the machine (load 7 to 11 on 8
+cores), so their CPU seconds are high by up to a third, and the whole-lane rows give the lane's
+own ngspice run (lane_cpu_s) and its accepted points. The cut-deck reference at ff_cold is gear
+at 3 ps with chgtol 1e-16 (627 CPU s, 3981 points, 1828 rejected). On today's decks trapezoidal
+integration at a 3 ps cap with chgtol 1e-16 no longer stops at 1.91 ns (ff_cold) or 2.29 ns
+(ss_cold), the instants met with ``xmu=0.3`` on the decks of 12f4e3d. ngspice gives a capacitor
+C the companion conductance C/(h(1-xmu)), so a smaller ``xmu`` takes it further below the
+latch's negative conductance. With ``xmu=0.45`` every sampling-clock edge at tt moved by about
+0.5 ps, and at ss_cold the rising select stepped to 6 at 2.96 ns and the clock edges moved by
+up to 17 ps against plain trapezoidal integration, so 0.4 was not run. ``maxord`` can only
+lower the order of trapezoidal integration, and ``maxord=3`` changed nothing under gear (row
+above).
+
+The whole lane with trapezoidal integration at 3 ps (``signoff sim signoff/lane.toml lane
+--corner X -j 1``, commit 6c5b5f3, schematic) ran through at tt, ss_hot and ss_cold with 0
+errors in 127 bits, eye heights within 0.004 mV, eye widths within 0.0001 UI, sampling margins
+of 0.3121, 0.3176 and 0.2503 UI against 0.3128, 0.3178 and 0.2505, and the same selects, for
+1433, 1006 and 1231 CPU s against 2117, 1664 and 1986 in the whole run of 1b95796. At ff_cold
+it stopped with 'timestep too small' at 7.516 ns as the sampling clock rose through 0.2 V, and
+the same deck run alone reached that instant after 641 CPU s. That is the sampler decision
+described above, and the node named (txp) means nothing. The retry with gear would bring
+ff_cold to about 3100 CPU s, so trapezoidal integration waits for the sampler to be mended.
+
+The lane now integrates with gear at 3 ps and chgtol 2e-16 (commit d1fd081, schematic). At tt,
+ss_hot, ss_cold and ff_cold it finds 0 errors in 127 bits, eye heights within 0.007 mV, eye
+widths within 0.0001 UI, sampling margins of 0.3138, 0.3199, 0.2515 and 0.2553 UI, the same
+selects and energy within 0.05%. It takes about a fifth fewer accepted points at every corner
+and costs 1896, 1389, 1682 and 2362 CPU s. The lane still costs three to four times its 600 s
+budget. The model bench's block runs take the lane's options and have no retry, so they keep
+gear at 3 ps with chgtol 1e-16.
+
+The window does not offer more. In the whole runs of 1b95796 every bit from the first is as
+open at the eye centre as the worst checked bit, so the channel and the CTLE need no settling
+time, and the 32nd nibble after the start of the checked bits is read at 18.24 to 18.28 ns,
+before the checked bits end at 18.625 ns. The eye centre lies 0.143 to 0.177 ns after each
+bit's start and its 13 mV boundary closes by 0.226 ns, so the 8 bits after the checked ones are
+there for the eye's LATEST of 1.5 ns, where 0.5 ns would still hold the whole eye. Both
+aligners, however, keep stepping by one select through the whole run (at tt the rising select
+moves at 7.31, 9.42, 10.81, 15.18, 17.05 and 18.81 ns), and the selects are read at the end of
+the run. Any run that ends before 19.27 ns reads 6 in place of 5 for the rising select at
+ff_cold, so at most 0.35 ns (under 2%) can go. At the start, ff_cold's rising select leaves its
+preset of 6 for 7, 6 and 5 at 1.90, 2.91 and 3.40 ns, and the corner's margin of 0.2567 UI
+comes from the first checked sampling edge at 2.80 ns, while every edge after 4 ns has 0.273 UI
+or more. The window was therefore left as it is.
 
 Logic flow cost
 ---------------
