@@ -21,6 +21,8 @@ LEAD = 0.25e-9
 # the channel's pure delay (2 ns, the lossless line of channel/channel.sp) shifts every bit alike,
 # so the deck takes the channel without it and the data reaches the pads right after LEAD
 RELEASE = 0.75e-9
+# the aligners leave their presets until about 3.4 ns at ff_cold and then keep stepping by one select,
+# so the ff_cold margin and the selects read at the end of the run both move with this window
 SETTLE_BITS = 16
 CHECKED_BITS = 127
 VREF = 0.2
@@ -47,7 +49,7 @@ def bus(prefix, value, width):
     return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width - 1, -1, -1)]
 
 
-def deck(corner, code, sent, stop, solver=0):
+def deck(corner, code, sent, stop, solver=1):
     static = [("cal_en", 0), *bus("term", code["term"], 5), *bus("trim", code["trim"], 6), *bus("off", code["offset"], 4),
               *bus("ctrim", code["ctle_trim"], 2),
               *bus("prer", 1 << code["preset_rising"], 8), *bus("pref", 1 << code["preset_falling"], 8)]
@@ -89,22 +91,21 @@ def deck(corner, code, sent, stop, solver=0):
               "* gets 1 Gohm to ground; 100 pS of gmin on every device (the first lane's setting) stopped",
               "* the run with 'timestep too small' at the first sampling-clock fall after 1.4 ns at ss_cold",
               ".options rshunt=1e9",
-              "* the default charge tolerance (10 fC) is far above the charge of a lane node (0.1 fC on a",
-              "* 0.15 fF wire load), and with it the truncation error never shortens the step where the",
-              "* sampler regenerates",
-              ".options klu chgtol=1e-16",
+              ".options klu",
               *SOLVERS[solver][0], SOLVERS[solver][1].format(stop=stop), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-# integration settings. Trapezoidal integration with a 3 ps step stops with 'timestep too small' as
-# the sampler decides at some corners: its drains fall 0.65 V within one step while the latch
-# regenerates with a 1.5 to 2 ps time constant, and Newton runs away from the last good point
-# (doc/failures.rst). Gear integration at the same step runs through, so it goes first; a run that
-# still stops is taken again with a 2 ps step
-SOLVERS = [([".options method=gear"], ".tran 5p {stop:.6g} 0 3p"),
-           ([".options method=gear"], ".tran 5p {stop:.6g} 0 2p")]
+# integration settings, tried in turn; a run that stops with 'timestep too small' is taken again with
+# the next. The default charge tolerance (10 fC) is far above the charge of a lane node (0.1 fC on a
+# 0.15 fF wire load), and with it the truncation error never shortens the step where the sampler
+# regenerates. The block runs of the model bench have no retry and keep the second entry, the default
+# of deck. Trapezoidal integration at 3 ps is cheaper but stops at ff_cold as the sampler decides,
+# where the latch regenerates faster than one step (doc/failures.rst)
+SOLVERS = [([".options method=gear chgtol=2e-16"], ".tran 5p {stop:.6g} 0 3p"),
+           ([".options method=gear chgtol=1e-16"], ".tran 5p {stop:.6g} 0 3p"),
+           ([".options method=gear chgtol=1e-16"], ".tran 5p {stop:.6g} 0 2p")]
 
 
 def window():
