@@ -3,8 +3,10 @@
 .subckt demux d clk q3 q2 q1 q0 clk2g rst vdd vss
 
 * local clock complement
-xkp clkn clk vdd vdd plvt nfin=2 $ clocks both divider flops
-xkn clkn clk vss vss nlvt nfin=2 $ clocks both divider flops
+* four fins keep the clkn edge near that of clk with doubled wire loads at ss. With two, clkn
+* lagged 20 ps and took 40 ps to swing, so every pass gate stood half open for half a phase.
+xkp clkn clk vdd vdd plvt nfin=4 $ sixteen pass gates and the clkn wire
+xkn clkn clk vss vss nlvt nfin=4 $ sixteen pass gates and the clkn wire
 
 * divide by four
 * a johnson counter of two flops on the falling edge of clk
@@ -24,8 +26,8 @@ xdadn daf clkn dam vss nlvt nfin=1 $ static, minimum
 xdadp daf clk dam vdd plvt nfin=1 $ static, minimum
 xdaen damb clkn ab vss nlvt nfin=1 $ static, minimum
 xdaep damb clk ab vdd plvt nfin=1 $ static, minimum
-xdagp a ab vdd vdd plvt nfin=1 $ static, minimum
-xdagn a ab vss vss nlvt nfin=1 $ static, minimum
+xdagp a ab vdd vdd plvt nfin=2 $ the master of b, p2 and the wire
+xdagn a ab vss vss nlvt nfin=2 $ the master of b, p2 and the wire
 xdasp das rst vdd vdd plvt nfin=1 $ feedback only, minimum
 xdahp dag a das vdd plvt nfin=1 $ feedback only, minimum
 xdahn dag a vss vss nlvt nfin=1 $ static, minimum
@@ -44,14 +46,17 @@ xdbdn dbf clkn dbm vss nlvt nfin=1 $ static, minimum
 xdbdp dbf clk dbm vdd plvt nfin=1 $ static, minimum
 xdben dbmb clkn bb vss nlvt nfin=1 $ static, minimum
 xdbep dbmb clk bb vdd plvt nfin=1 $ static, minimum
-xdbgp b bb vdd vdd plvt nfin=1 $ static, minimum
-xdbgn b bb vss vss nlvt nfin=1 $ static, minimum
-xdbsp dbs rst vdd vdd plvt nfin=1 $ feedback only, minimum
-xdbhp dbg b dbs vdd plvt nfin=1 $ feedback only, minimum
-xdbhn dbg b vss vss nlvt nfin=1 $ static, minimum
+xdbgp b bb vdd vdd plvt nfin=2 $ p3, clk2g and the feedback
+xdbgn b bb vss vss nlvt nfin=2 $ p3, clk2g and the feedback
+* bb is also the data of the first flop, whose master opens onto it while this feedback holds it.
+* At minimum size the master's charge pulled bb to mid-rail and the counter divided by five at
+* ss_hot with doubled wire loads, so the feedback path has two fins.
+xdbsp dbs rst vdd vdd plvt nfin=2 $ holds bb against the master of a
+xdbhp dbg b dbs vdd plvt nfin=2 $ holds bb against the master of a
+xdbhn dbg b vss vss nlvt nfin=2 $ holds bb against the master of a
 xdbsn dbg rst vss vss nlvt nfin=1 $ holds bb low in reset
-xdbin dbg clk bb vss nlvt nfin=1 $ static, minimum
-xdbip dbg clkn bb vdd plvt nfin=1 $ static, minimum
+xdbin dbg clk bb vss nlvt nfin=2 $ holds bb against the master of a
+xdbip dbg clkn bb vdd plvt nfin=2 $ holds bb against the master of a
 
 * 2 GHz phases, one UI apart in the order p0 p1 p2 p3
 xp0p p0 ab vdd vdd plvt nfin=1 $ one capture flop
