@@ -26,7 +26,7 @@ JOBS = (
     ("sampler, offset, front end, termination, demultiplexer",
      ("sampler_char", "sampler_kickback", "sampler_kickback_check", "offset", "frontend_op", "ctle_ac",
       "ctle_compression", "term_ac", "term_code", "frontend_eye", "limiter_tran", "termination", "demux_check",
-      "demux_timing"), 24),
+      "demux_timing", "divider_period"), 24),
     ("logic, reset, tests", ("logic", "reset"), 3),
     ("flow and the layout fault", ("flow",), 16),
 )

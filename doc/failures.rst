@@ -1180,3 +1180,37 @@ to 110 ps, and the forcing fades out with a tanh window so that it sets no break
 lane's charge tolerance of 1e-16 the run cost 259 CPU s (2.1 ns, tt). At 1e-15 it cost 130 CPU s,
 but ff_cold stopped with 'timestep too small' at 68 ps with the forcing removed and load held high
 as well, so the bench runs at 5e-16, which ran through at ff_cold.
+
+Divider slip with doubled wire loads
+------------------------------------
+
+With every wire load doubled, the lane failed at both slow corners and the divider of the
+demultiplexer failed first. At ss_hot the sampling clock kept all its edges, with periods of
+113 to 142 ps, but clk2g ran at 625 ps, so the counter divided by five and the lane received
+108 of its 127 bits. At ss_cold clk2g slipped twice and the lane made 11 errors (lane bench at
+ss_hot and ss_cold with ``--at wire_scale=2.0`` before the mend below, schematic).
+
+The divider fails without the clock path. The demultiplexer and the sampler on an ideal
+100 ps clock with 12 ps edges (bench divider_period, commit ee01cd4 with that bench added,
+schematic) hold six clock periods in every clk2g period at ss_hot and ss_cold. Probing the
+counter on a 113 ps clock at ss_hot showed two causes. The local clkn inverter of two fins
+drove sixteen pass gates and 2 fF of wire, so clkn rose 20 ps after clk fell and took about
+40 ps to swing. For half of each phase every pass gate conducted through one device only. The
+first flop's master also takes its data from bb, the second flop's slave node, which holds only
+through a minimum feedback inverter (its pull-up in series with the reset device) while clk is
+high. When that master opened, its own charge pulled bb from 0.62 to 0.33 V, and the master still
+sat at 0.41 V when clk fell, so the count was lost.
+
+All the trials below were at ss_hot unless named. A clkn inverter of four or six fins passed
+at 113 ps but divided by five at 100 ps. Two-fin counter outputs alone still divided by five at
+113 ps, and the bb feedback path (reset pull-up, feedback inverter and feedback pass gate) at two
+fins alone did so at 100 ps. The four-fin clkn inverter with the two-fin feedback passed at
+100 ps at both slow corners and divided by five at 90 ps. With the counter output inverters at
+two fins as well, the counter divides by four at 90 ps at ss_hot and ss_cold, and this is the
+netlist kept. These trials ran on a deck like divider_period's with other output loads (not
+kept). The divider_period rows now read 0 slips in 9 periods at ss_hot and ss_cold
+(commit 91117c7, schematic).
+
+The lane at wire_scale 2 then received all 127 bits with no error at both slow corners, with
+clk2g periods of 470 to 508 ps. Its sampling margin at ss_cold was 0.239 UI against the 0.25 UI
+row (lane bench, commit 91117c7, schematic), which is the next failure at doubled wire loads.
