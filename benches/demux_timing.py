@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -10,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from modalyn import post  # noqa: E402
 from modalyn.waveform import crossings, read_wrdata, sample  # noqa: E402
 
 UI = 125e-12
@@ -231,24 +231,7 @@ def report(result):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: demux_timing.py [waveform file]", file=sys.stderr)
-        return 2
-    if len(argv) == 2:
-        path = Path(argv[1])
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("demux_timing: SIGNOFF_DIR is not set and no waveform file was given", file=sys.stderr)
-            return 2
-        path = Path(folder) / "demux_timing.dat"
-    try:
-        result = measure(read_waves(path))
-    except ValueError as error:
-        print(f"demux_timing: {error}", file=sys.stderr)
-        return 1
-    print(report(result))
-    return 0
+    return post.main(argv, "demux_timing", read_waves, measure, report)
 
 
 if __name__ == "__main__":

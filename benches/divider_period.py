@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import importlib.util
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from modalyn import post  # noqa: E402
 from modalyn.waveform import crossings  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("demux_timing", ROOT / "benches/demux_timing.py")
@@ -65,24 +65,7 @@ def report(result):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: divider_period.py [waveform file]", file=sys.stderr)
-        return 2
-    if len(argv) == 2:
-        path = Path(argv[1])
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("divider_period: SIGNOFF_DIR is not set and no waveform file was given", file=sys.stderr)
-            return 2
-        path = Path(folder) / "divider_period.dat"
-    try:
-        result = measure(read_waves(path))
-    except ValueError as error:
-        print(f"divider_period: {error}", file=sys.stderr)
-        return 1
-    print(report(result))
-    return 0
+    return post.main(argv, "divider_period", read_waves, measure, report)
 
 
 if __name__ == "__main__":
