@@ -25,9 +25,10 @@ TRIM_LOW, TRIM_HIGH = -32, 31
 # whose decisions all fall on one side of the trim switch, with the sampling clock running, are taken
 NIBBLE_SPAN = (0.4e-9, 0.9e-9)
 CLOCK_RUNNING = 0.25e-9
-# the rows count edges and read full-swing bits, so the charge tolerance is five times the lane's; at
-# ten times it ff_cold stops with 'timestep too small' at 68 ps, with the pointers forced or not
-OPTIONS = [".options rshunt=1e9", ".options klu chgtol=5e-16", ".options method=gear"]
+# the rows count edges and read full-swing bits, so the charge tolerance is 2.5 times the lane's. At
+# 1e-15 ff_cold stops with 'timestep too small' at 68 ps, with the pointers forced or not, and at 5e-16
+# it stops at 90 ps when load also holds the divider
+OPTIONS = [".options rshunt=1e9", ".options klu chgtol=2.5e-16", ".options method=gear"]
 
 # pointers with two bits set, forced through 100 ohm while load is low once the clock supply is up. The
 # forcing fades out before load returns, so only load can repair them; no din edge arrives.
