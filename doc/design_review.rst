@@ -253,8 +253,8 @@ for both aligners, and two select latches a phase.
        pointers only. The C harness stops clk2g and the model delivers no nibble while the
        pin is high.
      - calibration bench at every corner (nibbles delivered with cal_en and load high on an
-       idle line, and opposite decisions at trim codes -32 and +31), with the fault
-       demux_reset_on_load; logic bench case demux_held
+       idle line, and opposite decisions at trim codes -32 and +31), met in the whole run of
+       1484c34, with the fault demux_reset_on_load; logic bench case demux_held, met
    * - R27
      - Pointers start and stay illegal without load.
      - serious
@@ -269,7 +269,7 @@ for both aligners, and two select latches a phase.
      - Load opens both latches of the pointer register, so the presets reach the pointers
        with no din edge, and it wins over every hold.
      - calibration bench at every corner: both pointers forced two-hot, one-hot at their
-       presets once load returns, with no din edge
+       presets once load returns, with no din edge, met in the whole run of 1484c34
    * - R32
      - A repair by preset can jump past the separation bound.
      - moderate
@@ -285,3 +285,13 @@ for both aligners, and two select latches a phase.
        15 minutes.
      - README's cost table from the whole .ci/run of 1b95796: 334 CPU minutes against about
        175, open (signoff/pending, ci_time and lane_cpu_time)
+
+With every wire load doubled, the lane of the trained slice failed at both slow corners in the
+demultiplexer's divider, which divided by five at ss_hot and slipped at ss_cold while the sampling
+clock kept every edge. The local clock complement was too slow for its sixteen pass gates, and the
+first counter flop took its data from a weakly held node of the second. Both were sized up
+(doc/failures.rst, divider slip with doubled wire loads), and the rows divider_short_period_slips
+and divider_short_period_checked hold the divider on a 100 ps clock at wire_scale 2 at ss_hot and
+ss_cold, met in the whole run of 1484c34. The doubled-wire lane then received all 127 bits with no
+error at both corners; its ss_cold sampling margin of 0.239 UI stays open (signoff/pending,
+wire2x_lane).

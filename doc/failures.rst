@@ -1463,3 +1463,12 @@ kept). The divider_period rows now read 0 slips in 9 periods at ss_hot and ss_co
 The lane at wire_scale 2 then received all 127 bits with no error at both slow corners, with
 clk2g periods of 470 to 508 ps. Its sampling margin at ss_cold was 0.239 UI against the 0.25 UI
 row (lane bench, commit 91117c7, schematic), which is the next failure at doubled wire loads.
+
+Calibration fault run stopped at ff_cold
+----------------------------------------
+
+In the whole .ci/run of 1484c34 the calibration bench passed at every corner, but its fault run
+(the demultiplexer reset wired to load again) stopped with 'timestep too small' at 90 ps at
+ff_cold, where load is low for the pointers' forcing and so also releases the divider. A run that
+stops gives no figure, so the fault was not counted as caught. At a charge tolerance of 2.5e-16 and
+1e-16 the same deck ran through its first 0.3 ns, and the bench now runs at 2.5e-16.
