@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import slice as stage  # noqa: E402
-from channel import tx  # noqa: E402
 from modalyn import bits, spice, waveform  # noqa: E402
 from model import mismatch  # noqa: E402
 
@@ -94,6 +93,10 @@ def two_hot(vdd):
 
 def deck(setting, code):
     vdd = setting["vdd"]
+    # the lane's code buses, lowest bit first as the sources have always been written
+    def bits_of(prefix, value, width):
+        return stage.lane.bus(prefix, value, width)[::-1]
+
     static = [("cal_en", 1), *bits_of("term", code["term"], 5), *bits_of("ctrim", code["ctle_trim"], 2),
               *bits_of("off", 0, 4), *bits_of("prer", 1 << code["preset_rising"], 8),
               *bits_of("pref", 1 << code["preset_falling"], 8)]
@@ -125,10 +128,6 @@ def deck(setting, code):
               *(f"v(sel{side}{k})" for side in "rf" for k in range(7, -1, -1))]
     lines += stage.control(alters(mismatch.draw()), ["run", "wrdata calibration.dat " + " ".join(probes)])
     return "\n".join(lines) + "\n"
-
-
-def bits_of(prefix, value, width):
-    return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in range(width)]
 
 
 def decision(time, data, vdd, start, stop):
