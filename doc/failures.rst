@@ -1472,3 +1472,14 @@ In the whole .ci/run of 1484c34 the calibration bench passed at every corner, bu
 ff_cold, where load is low for the pointers' forcing and so also releases the divider. A run that
 stops gives no figure, so the fault was not counted as caught. At a charge tolerance of 2.5e-16 and
 1e-16 the same deck ran through its first 0.3 ns, and the bench now runs at 2.5e-16.
+
+Logic bench cases after the pointer load moved into a flop
+----------------------------------------------------------
+
+With align_load and demux_reset driven from flops (one cycle behind the sequencer state), the
+offset_above_range and offset_below_range cases read cal_en or align_load still high just after
+the ending edge; the cases now wait two cycles before checking the pins. The reset_mid_calibration
+case read STATUS.prbs_sync as 1 after the soft reset, because the line is live and the pointers sit
+on their presets, so the checker is back in sync before STATUS is read; the case now checks that
+the checker is out of sync in OFFSET, on the shorted input, and not after the soft reset. The
+fault checker_without_zero_rule is caught by two cases of the logic bench, as before.
