@@ -1482,4 +1482,5 @@ the ending edge; the cases now wait two cycles before checking the pins. The res
 case read STATUS.prbs_sync as 1 after the soft reset, because the line is live and the pointers sit
 on their presets, so the checker is back in sync before STATUS is read; the case now checks that
 the checker is out of sync in OFFSET, on the shorted input, and not after the soft reset. The
-fault checker_without_zero_rule is caught by two cases of the logic bench, as before.
+fault checker_without_zero_rule is then caught by two cases of the logic bench (idle_line_sweep and
+reset_mid_calibration).
