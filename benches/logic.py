@@ -67,6 +67,8 @@ CASES = (
     Case("start_overridden", "tt", "overridden"),
     Case("demux_held", "tt", "demux_held"),
     Case("preset_pair_refused", "tt", "preset_pair"),
+    Case("soft_reset_on_live_line", "tt", "live_line"),
+    Case("detect_during_search", "tt", "detect_during_search"),
 )
 
 
@@ -203,6 +205,10 @@ class Bench:
         self.words = 0
         self.clk2g_cycles = 0
         self.load_seen = False
+        self.cal_en_seen = False
+        self.data_at_release = False
+        self.loading = True
+        self.detect_forced = None
 
     # The divider in reset holds clk2g low, so the clock is made here from demux_reset. The model still
     # steps every 2 GHz period, because the sampler and the aligners run on while the demux is held.
@@ -224,7 +230,15 @@ class Bench:
         dut = self.dut
         if self.slice is None:
             dut.nibble.value = 0
+            dut.signal_detect.value = 0
             return
+
+        # the far end starts its data once the selects are released
+        loading = int(dut.align_load.value)
+        if self.data_at_release and self.loading and not loading:
+            self.slice.line = "prbs"
+            self.data_at_release = False
+        self.loading = bool(loading)
         controls = {
             "cal_en": int(dut.cal_en.value),
             "offset_trim": dut.offset_trim.value.to_signed(),
@@ -245,6 +259,7 @@ class Bench:
         rising, falling = self.slice.selects()
         dut.select_rising.value = rising
         dut.select_falling.value = falling
+        dut.signal_detect.value = self.slice.detect() if self.detect_forced is None else self.detect_forced
         # a powered-down term_cal parks its output high
         if int(dut.term_enable.value):
             dut.term_cmp.value = self.slice.comparator(int(dut.term_code.value), int(dut.term_swap.value))
@@ -263,6 +278,8 @@ class Bench:
                 self.words += 1
             if dut.align_load.value == 1:
                 self.load_seen = True
+            if dut.cal_en.value == 1:
+                self.cal_en_seen = True
 
     async def watch_fifo(self):
         dut = self.dut
@@ -283,6 +300,10 @@ class Bench:
         dut.term_cmp.value = 0
         dut.select_rising.value = 0
         dut.select_falling.value = 0
+        dut.signal_detect.value = 0
+        self.data_at_release = False
+        self.loading = True
+        self.detect_forced = None
         await ClockCycles(dut.clk, 4)
         dut.rst_n.value = 1
         await ClockCycles(dut.clk, 8)
@@ -356,7 +377,7 @@ async def check_trained(bench, figures, status, cycles, calibrated=("term_done",
     problems = []
     if status["state"] != LOCKED or not status["lock"]:
         problems.append(f"ended in {STATE_NAMES[status['state']]} with lock {status['lock']}")
-    for flag in ("term_timeout", "offset_timeout", "sync_timeout"):
+    for flag in ("term_timeout", "offset_timeout", "offset_line_live", "sync_timeout"):
         if status[flag]:
             problems.append(f"{flag} set")
     for flag in ("term_done", "offset_done"):
@@ -405,19 +426,25 @@ async def check_trained(bench, figures, status, cycles, calibrated=("term_done",
     return problems, summary
 
 
+def idle_until_release(bench, figures):
+    """The line idle from power-up, as offset calibration needs it, with data once the selects are released."""
+    bench.slice = Slice(figures, line="idle")
+    bench.data_at_release = True
+
+
 async def case_cold(bench, case):
     figures = load_figures(case.corner)
-    bench.slice = Slice(figures, line="prbs")
+    idle_until_release(bench, figures)
     status, cycles = await bench.train()
     return await check_trained(bench, figures, status, cycles)
 
 
 async def case_offset_range(bench, case):
     figures = shifted(load_figures(case.corner), case.offset_shift)
-    bench.slice = Slice(figures, line="prbs")
+    idle_until_release(bench, figures)
     status, cycles = await bench.train()
     problems = []
-    expected = {"state": FAILED, "term_done": 1, "offset_done": 0, "offset_timeout": 1,
+    expected = {"state": FAILED, "term_done": 1, "offset_done": 0, "offset_timeout": 1, "offset_line_live": 0,
                 "term_timeout": 0, "sync_timeout": 0, "lock": 0}
     for name, value in expected.items():
         if status[name] != value:
@@ -440,11 +467,10 @@ async def case_idle_sweep(bench, case):
     figures = load_figures(case.corner)
     if case.reverse_trim:
         figures = reversed_trim(figures)
-    bench.slice = Slice(figures, line="prbs")
+    bench.slice = Slice(figures, line="idle")
     start = bench.cycle
     await bench.write("CTRL", start=1)
     await bench.wait_state((RELEASE, LOCKED, FAILED), TRAINING_LIMIT)
-    bench.slice.line = "idle"
     status = await bench.wait_state((LOCKED, FAILED), TRAINING_LIMIT)
     problems = []
     expected = {"state": FAILED, "term_done": 1, "offset_done": 1, "sync_timeout": 1,
@@ -463,7 +489,7 @@ async def case_idle_sweep(bench, case):
 
 async def case_reset(bench, case):
     figures = load_figures(case.corner)
-    bench.slice = Slice(figures, line="prbs")
+    idle_until_release(bench, figures)
     dut = bench.dut
     problems = []
     await bench.write("CTRL", start=1)
@@ -482,7 +508,7 @@ async def case_reset(bench, case):
             problems.append(f"{name} high after soft reset")
     if not int(dut.align_load.value):
         problems.append("align_load low after soft reset")
-    # the checker follows the live line, because a soft reset does not restart it
+    # a soft reset does not restart the checker
     await FallingEdge(dut.clk)
     status = await bench.read("STATUS")
     for name, value in status.items():
@@ -584,9 +610,81 @@ async def case_preset_pair(bench, case):
     return problems, f"{len(PRESET_WRITES)} pairs written"
 
 
+async def expect_line_live(bench, status, trim_before):
+    """The offset stage ended on its own flag, never shorted the input for long, and left OFFSET alone."""
+    problems = []
+    expected = {"state": FAILED, "term_done": 1, "offset_done": 0, "offset_timeout": 0, "offset_line_live": 1,
+                "term_timeout": 0, "sync_timeout": 0, "lock": 0}
+    for name, value in expected.items():
+        if status[name] != value:
+            problems.append(f"{name} {status[name]}, expected {value}")
+    await ClockCycles(bench.dut.clk, 2)
+    await ReadOnly()
+    if int(bench.dut.cal_en.value) or int(bench.dut.align_load.value):
+        problems.append("cal_en or align_load left high")
+    await FallingEdge(bench.dut.clk)
+    trim = signed6((await bench.read("OFFSET"))["trim"])
+    if trim != trim_before:
+        problems.append(f"OFFSET changed from {trim_before} to {trim}")
+    return problems
+
+
+async def case_live_line(bench, case):
+    """Trained and locked, a soft reset and a new start with the data still on the line end with
+    offset_line_live and no short of the input, and a start once the line is idle trains again."""
+    figures = load_figures(case.corner)
+    idle_until_release(bench, figures)
+    status, cycles = await bench.train()
+    problems = []
+    if status["state"] != LOCKED:
+        return [f"first training ended in {STATE_NAMES[status['state']]}"], ""
+    trim = signed6((await bench.read("OFFSET"))["trim"])
+    if not (await bench.read("STATUS"))["signal_detect"]:
+        problems.append("STATUS.signal_detect low with data on the line")
+
+    await bench.write("CTRL", soft_reset=1)
+    bench.cal_en_seen = False
+    status, live_cycles = await bench.train()
+    problems += await expect_line_live(bench, status, trim)
+    if bench.cal_en_seen:
+        problems.append("cal_en rose with data on the line")
+
+    bench.slice.line = "idle"
+    bench.data_at_release = True
+    await ClockCycles(bench.dut.clk, 64)
+    if (await bench.read("STATUS"))["signal_detect"]:
+        problems.append("STATUS.signal_detect high on an idle line")
+    status, again = await bench.train()
+    trained, summary = await check_trained(bench, figures, status, again)
+    problems += [f"start on the idle line: {problem}" for problem in trained]
+    return problems, (f"live line: {STATE_NAMES[FAILED]} with offset_line_live after {live_cycles} cycles, "
+                      f"cal_en never high; idle line: {summary}")
+
+
+async def case_detect_during_search(bench, case):
+    """Data seen by the detect while the search runs ends the stage with offset_line_live."""
+    figures = load_figures(case.corner)
+    idle_until_release(bench, figures)
+    dut = bench.dut
+    trim = signed6((await bench.read("OFFSET"))["trim"])
+    start = bench.cycle
+    await bench.write("CTRL", start=1)
+    while not int(dut.cal_en.value):
+        if bench.cycle - start > TRAINING_LIMIT:
+            return ["cal_en never rose"], ""
+        await RisingEdge(dut.clk)
+    await ClockCycles(dut.clk, 20)
+    bench.detect_forced = 1
+    status = await bench.wait_state((LOCKED, FAILED), TRAINING_LIMIT)
+    bench.detect_forced = None
+    problems = await expect_line_live(bench, status, trim)
+    return problems, f"{STATE_NAMES[status['state']]} after {bench.cycle - start} cycles"
+
+
 CASE_RUNNERS = {"cold": case_cold, "offset_range": case_offset_range, "idle_sweep": case_idle_sweep,
                 "reset": case_reset, "overridden": case_overridden, "demux_held": case_demux_held,
-                "preset_pair": case_preset_pair}
+                "preset_pair": case_preset_pair, "live_line": case_live_line,
+                "detect_during_search": case_detect_during_search}
 
 
 if cocotb is not None:

@@ -56,6 +56,7 @@ module termination_tb;
         .preset_falling (),
         .select_rising  (3'b0),
         .select_falling (3'b0),
+        .signal_detect  (1'b0),
         .ctle_trim      (),
         .word           (),
         .word_valid     ()

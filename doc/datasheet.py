@@ -62,6 +62,7 @@ LOGIC_PORTS = {
     "term_code[4:0]": "termination trim",
     "offset_trim[5:0]": "sampler trim, two's complement",
     "cal_en": "shorts the CTLE input",
+    "signal_detect": "signal detect, high while the line carries data, asynchronous",
     "phase_offset[3:0]": "rotation of the aligner selects in sixteenths of a UI",
     "align_load": "holds both pointers at their presets, from reset until the select release",
     "demux_reset": "holds the demultiplexer's divider in reset, in reset and while CTRL.demux_hold is set",

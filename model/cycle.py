@@ -52,3 +52,6 @@ class Slice:
 
     def selects(self):
         return self.receiver.pointers()
+
+    def detect(self):
+        return self.receiver.detect.level

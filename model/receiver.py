@@ -4,6 +4,7 @@ import math
 import numpy as np
 
 from model import aligner, edges, voltage
+from model.detect import Detect
 
 LINES = ("prbs", "idle")
 # a pointer change reaches the composed clock within one phase period of the update edge
@@ -36,6 +37,7 @@ class Receiver:
         self.now_loaded = False
         self.now_shorted = False
         self.presets = pointers
+        self.detect = Detect()
 
     @property
     def line(self):
@@ -156,4 +158,7 @@ class Receiver:
                     f"rotated selects {apart} steps apart: the interpolator is characterised up to 2")
             self._send_until(self.instant)
             signal = float(voltage.superpose(self.pulse, self.ui, self.symbols, np.array([self.instant]))[0])
+
+        # the model's short is ideal, so the detect reads it as an idle line
+        self.detect.update(signal, self.ui)
         return int(signal > offset)

@@ -20,6 +20,7 @@ module modalyn_logic (
     output logic [4:0]  term_code,
     output logic [5:0]  offset_trim,
     output logic        cal_en,
+    input  logic        signal_detect,
     output logic [3:0]  phase_offset,
     output logic        align_load,
     output logic [2:0]  preset_rising,
@@ -50,12 +51,13 @@ module modalyn_logic (
     logic [15:0] gear_word;
     logic        gear_valid;
     logic        term_cmp_sync;
+    logic        detect_sync;
     logic [5:0]  selects_sync, selects_last, selects_held;
 
     logic [3:0]  state_code;
     logic        term_start, offset_start, sweep_start, abort;
     logic        calibrating_term, calibrating_offset, sweeping, hold_selects, locked, lock_entry;
-    logic        term_finished, offset_finished, term_timeout, offset_timeout, sync_timeout;
+    logic        term_finished, offset_finished, term_timeout, offset_timeout, offset_line_live, sync_timeout;
 
     logic [4:0]  search_term_code;
     logic        search_term_swap, term_done;
@@ -124,6 +126,13 @@ module modalyn_logic (
         .out   (term_cmp_sync)
     );
 
+    modalyn_synchroniser u_detect_sync (
+        .clk   (clk),
+        .rst_n (rst_n_clk),
+        .in    (signal_detect),
+        .out   (detect_sync)
+    );
+
     modalyn_synchroniser #(.WIDTH(6)) u_select_sync (
         .clk   (clk),
         .rst_n (rst_n_clk),
@@ -154,6 +163,8 @@ module modalyn_logic (
         .term_override      (hwif_out.CTRL.term_override.value),
         .offset_override    (hwif_out.CTRL.offset_override.value),
         .timeout_cycles     (hwif_out.TIMEOUT.cycles.value),
+        .idle_cycles        (hwif_out.IDLE_WAIT.cycles.value),
+        .line_live          (detect_sync),
         .term_done          (term_done),
         .offset_done        (offset_done),
         .offset_no_crossing (offset_no_crossing),
@@ -174,6 +185,7 @@ module modalyn_logic (
         .offset_finished    (offset_finished),
         .term_timeout       (term_timeout),
         .offset_timeout     (offset_timeout),
+        .offset_line_live   (offset_line_live),
         .sync_timeout       (sync_timeout)
     );
 
@@ -261,14 +273,16 @@ module modalyn_logic (
     always_comb begin
         hwif_in = '0;
 
-        hwif_in.STATUS.state.next          = state_code;
-        hwif_in.STATUS.term_done.next      = term_finished;
-        hwif_in.STATUS.offset_done.next    = offset_finished;
-        hwif_in.STATUS.offset_timeout.next = offset_timeout;
-        hwif_in.STATUS.term_timeout.next   = term_timeout;
-        hwif_in.STATUS.sync_timeout.next   = sync_timeout;
-        hwif_in.STATUS.lock.next           = locked && prbs_sync;
-        hwif_in.STATUS.prbs_sync.next      = prbs_sync;
+        hwif_in.STATUS.state.next            = state_code;
+        hwif_in.STATUS.term_done.next        = term_finished;
+        hwif_in.STATUS.offset_done.next      = offset_finished;
+        hwif_in.STATUS.offset_timeout.next   = offset_timeout;
+        hwif_in.STATUS.term_timeout.next     = term_timeout;
+        hwif_in.STATUS.sync_timeout.next     = sync_timeout;
+        hwif_in.STATUS.offset_line_live.next = offset_line_live;
+        hwif_in.STATUS.signal_detect.next    = detect_sync;
+        hwif_in.STATUS.lock.next             = locked && prbs_sync;
+        hwif_in.STATUS.prbs_sync.next        = prbs_sync;
 
         // results land in the registers that drive the pins outside their own stage
         hwif_in.TERM.code.next    = search_term_code;

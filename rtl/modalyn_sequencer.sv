@@ -9,6 +9,8 @@ module modalyn_sequencer #(
     input  logic        term_override,
     input  logic        offset_override,
     input  logic [15:0] timeout_cycles,
+    input  logic [15:0] idle_cycles,
+    input  logic        line_live,
 
     input  logic        term_done,
     input  logic        offset_done,
@@ -32,6 +34,7 @@ module modalyn_sequencer #(
     output logic        offset_finished,
     output logic        term_timeout,
     output logic        offset_timeout,
+    output logic        offset_line_live,
     output logic        sync_timeout
 );
 
@@ -48,10 +51,12 @@ module modalyn_sequencer #(
     state_t      state;
     logic [15:0] elapsed;
     logic        expired;
+    logic [15:0] quiet;
+    logic        searching;
 
     assign state_code         = state;
     assign calibrating_term   = (state == TERM);
-    assign calibrating_offset = (state == OFFSET);
+    assign calibrating_offset = (state == OFFSET) && searching;
     assign sweeping           = (state == SWEEP);
     assign locked             = (state == LOCKED);
 
@@ -66,16 +71,19 @@ module modalyn_sequencer #(
         if (!rst_n) begin
             state           <= IDLE;
             elapsed         <= '0;
-            term_start      <= 1'b0;
-            offset_start    <= 1'b0;
-            sweep_start     <= 1'b0;
-            abort           <= 1'b0;
-            lock_entry      <= 1'b0;
-            term_finished   <= 1'b0;
-            offset_finished <= 1'b0;
-            term_timeout    <= 1'b0;
-            offset_timeout  <= 1'b0;
-            sync_timeout    <= 1'b0;
+            term_start       <= 1'b0;
+            offset_start     <= 1'b0;
+            sweep_start      <= 1'b0;
+            abort            <= 1'b0;
+            lock_entry       <= 1'b0;
+            term_finished    <= 1'b0;
+            offset_finished  <= 1'b0;
+            term_timeout     <= 1'b0;
+            offset_timeout   <= 1'b0;
+            offset_line_live <= 1'b0;
+            sync_timeout     <= 1'b0;
+            quiet            <= '0;
+            searching        <= 1'b0;
         end else begin
             term_start   <= 1'b0;
             offset_start <= 1'b0;
@@ -84,29 +92,36 @@ module modalyn_sequencer #(
             lock_entry   <= 1'b0;
             elapsed      <= (elapsed == 16'hFFFF) ? elapsed : elapsed + 16'd1;
 
+            // idle line count, restarted by every high of the detect
+            if (line_live) quiet <= '0;
+            else if (quiet != 16'hFFFF) quiet <= quiet + 16'd1;
+
             if (soft_reset) begin
-                state           <= IDLE;
-                abort           <= 1'b1;
-                term_finished   <= 1'b0;
-                offset_finished <= 1'b0;
-                term_timeout    <= 1'b0;
-                offset_timeout  <= 1'b0;
-                sync_timeout    <= 1'b0;
+                state            <= IDLE;
+                abort            <= 1'b1;
+                searching        <= 1'b0;
+                term_finished    <= 1'b0;
+                offset_finished  <= 1'b0;
+                term_timeout     <= 1'b0;
+                offset_timeout   <= 1'b0;
+                offset_line_live <= 1'b0;
+                sync_timeout     <= 1'b0;
             end else begin
                 case (state)
                     IDLE, LOCKED, FAILED: if (start) begin
-                        term_finished   <= 1'b0;
-                        offset_finished <= 1'b0;
-                        term_timeout    <= 1'b0;
-                        offset_timeout  <= 1'b0;
-                        sync_timeout    <= 1'b0;
-                        elapsed         <= '0;
+                        term_finished    <= 1'b0;
+                        offset_finished  <= 1'b0;
+                        term_timeout     <= 1'b0;
+                        offset_timeout   <= 1'b0;
+                        offset_line_live <= 1'b0;
+                        sync_timeout     <= 1'b0;
+                        elapsed          <= '0;
                         if (!term_override) begin
                             term_start <= 1'b1;
                             state      <= TERM;
                         end else if (!offset_override) begin
-                            offset_start <= 1'b1;
-                            state        <= OFFSET;
+                            searching <= 1'b0;
+                            state     <= OFFSET;
                         end else begin
                             state <= RELEASE;
                         end
@@ -116,8 +131,8 @@ module modalyn_sequencer #(
                         term_finished <= 1'b1;
                         elapsed       <= '0;
                         if (!offset_override) begin
-                            offset_start <= 1'b1;
-                            state        <= OFFSET;
+                            searching <= 1'b0;
+                            state     <= OFFSET;
                         end else begin
                             state <= RELEASE;
                         end
@@ -127,13 +142,31 @@ module modalyn_sequencer #(
                         state        <= FAILED;
                     end
 
-                    OFFSET: if (offset_done && !offset_no_crossing) begin
+                    // The search shorts the CTLE input only after idle_cycles of an idle line, and data seen
+                    // before or during it fails the stage, because a search on data ends at any code.
+                    OFFSET: if (!searching) begin
+                        if (expired) begin
+                            offset_line_live <= 1'b1;
+                            abort            <= 1'b1;
+                            state            <= FAILED;
+                        end else if (!line_live && quiet >= idle_cycles) begin
+                            offset_start <= 1'b1;
+                            searching    <= 1'b1;
+                        end
+                    end else if (line_live) begin
+                        offset_line_live <= 1'b1;
+                        abort            <= 1'b1;
+                        searching        <= 1'b0;
+                        state            <= FAILED;
+                    end else if (offset_done && !offset_no_crossing) begin
                         offset_finished <= 1'b1;
+                        searching       <= 1'b0;
                         elapsed         <= '0;
                         state           <= RELEASE;
                     end else if ((offset_done && offset_no_crossing) || expired) begin
                         offset_timeout <= 1'b1;
                         abort          <= 1'b1;
+                        searching      <= 1'b0;
                         state          <= FAILED;
                     end
 

@@ -151,6 +151,7 @@ void *rtl_open(void)
     top.term_cmp = 0;
     top.select_rising = 0;
     top.select_falling = 0;
+    top.signal_detect = 0;
     top.eval();
     return rtl;
 }
@@ -229,13 +230,15 @@ uint32_t rtl_bus_data(void *handle)
     return static_cast<Rtl *>(handle)->data;
 }
 
-void rtl_set_inputs(void *handle, uint32_t nibble, uint32_t term_cmp, uint32_t select_rising, uint32_t select_falling)
+void rtl_set_inputs(void *handle, uint32_t nibble, uint32_t term_cmp, uint32_t select_rising, uint32_t select_falling,
+                    uint32_t signal_detect)
 {
     Vmodalyn_logic &top = *static_cast<Rtl *>(handle)->top;
     top.nibble = nibble & 0xF;
     top.term_cmp = term_cmp & 1;
     top.select_rising = select_rising & 7;
     top.select_falling = select_falling & 7;
+    top.signal_detect = signal_detect & 1;
 }
 
 void rtl_get_outputs(void *handle, rtl_outputs *outputs)

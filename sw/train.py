@@ -110,7 +110,7 @@ def rtl_library(folder=BUILD):
         "rtl_bus_write": (ctypes.c_int, [handle, ctypes.c_uint32, ctypes.c_uint32]),
         "rtl_bus_busy": (ctypes.c_int, [handle]),
         "rtl_bus_data": (ctypes.c_uint32, [handle]),
-        "rtl_set_inputs": (None, [handle] + [ctypes.c_uint32] * 4),
+        "rtl_set_inputs": (None, [handle] + [ctypes.c_uint32] * 5),
         "rtl_get_outputs": (None, [handle, ctypes.POINTER(RtlOutputs)]),
     }
     return typed(library, signatures)
@@ -140,12 +140,17 @@ def typed(library, signatures):
 # the RTL closed around the model
 
 class Harness:
-    def __init__(self, library, figures, line="prbs"):
+    """The line is idle from power-up, as offset calibration needs it, and data starts when align_load
+    first falls, as from a far end that sends once the receiver releases its selects."""
+
+    def __init__(self, library, figures, line="idle", data_at_release=True):
         self.library = library
         self.handle = library.rtl_open()
         self.outputs = RtlOutputs()
         library.rtl_reset(self.handle)
         self.slice = Slice(figures, line) if figures is not None else None
+        self.data_at_release = data_at_release
+        self.loading = True
 
     def close(self):
         if self.handle:
@@ -174,6 +179,10 @@ class Harness:
     def cycle_2g(self):
         if self.slice is not None:
             pins = self.pins()
+            if self.data_at_release and self.loading and not pins["align_load"]:
+                self.slice.line = "prbs"
+                self.data_at_release = False
+            self.loading = bool(pins["align_load"])
             controls = {name: pins[name] for name in ("cal_en", "offset_trim", "phase_offset", "align_load",
                                                       "preset_rising", "preset_falling")}
             bits = self.slice.step(controls)
@@ -183,7 +192,7 @@ class Harness:
             rising, falling = self.slice.selects()
             # a powered-down term_cal parks its output high
             comparator = self.slice.comparator(pins["term_code"], pins["term_swap"]) if pins["term_enable"] else 1
-            self.library.rtl_set_inputs(self.handle, nibble, comparator, rising, falling)
+            self.library.rtl_set_inputs(self.handle, nibble, comparator, rising, falling, self.slice.detect())
         self.library.rtl_step_2g(self.handle, 1)
 
     def wait(self, cycles):
@@ -284,6 +293,7 @@ class Case:
     cold: bool = False
     offset_shift: float = 0.0
     fault: str = None
+    live_line: bool = False
 
 
 def cases(corners):
@@ -291,6 +301,7 @@ def cases(corners):
     return ([Case(f"cold_{corner}", corner, "locked", cold=True) for corner in corners] +
             [Case("offset_above_range", first, "offset_timeout", offset_shift=OUT_OF_RANGE_V),
              Case("offset_below_range", first, "offset_timeout", offset_shift=-OUT_OF_RANGE_V),
+             Case("offset_on_live_line", first, "offset_line_live", live_line=True),
              Case("wrong_id", first, "wrong_id", fault="wrong_id"),
              Case("readback_mismatch", first, "readback_mismatch", fault="dropped_timeout_write"),
              Case("status_never_settles", first, "poll_timeout", fault="status_never_settles")])
@@ -309,7 +320,8 @@ def run_case(case, figures, ctle_trim, rtl, training):
 
     # a model or bus stop ends this case as a miss and the others still run
     try:
-        with Harness(rtl, figures) as harness:
+        line = "prbs" if case.live_line else "idle"
+        with Harness(rtl, figures, line) as harness:
             found, cycles = train(training, harness, ctle_trim, case.fault)
     except (ValueError, TrainingError) as problem:
         return {**result, "found": "stopped", "passed": False, "cycles": 0, "report": None, "problem": str(problem)}

@@ -109,6 +109,8 @@ static int32_t outcome(uint32_t status)
         return FIELD(status, STATUS, LOCK) ? MODALYN_TRAINING_LOCKED : MODALYN_TRAINING_NO_LOCK;
     if (FIELD(status, STATUS, TERM_TIMEOUT))
         return MODALYN_TRAINING_TERM_TIMEOUT;
+    if (FIELD(status, STATUS, OFFSET_LINE_LIVE))
+        return MODALYN_TRAINING_OFFSET_LINE_LIVE;
     if (FIELD(status, STATUS, OFFSET_TIMEOUT))
         return MODALYN_TRAINING_OFFSET_TIMEOUT;
     if (FIELD(status, STATUS, SYNC_TIMEOUT))
@@ -203,6 +205,7 @@ const char *modalyn_training_name(int32_t code)
     case MODALYN_TRAINING_FAILED_UNFLAGGED: return "failed_unflagged";
     case MODALYN_TRAINING_NO_LOCK: return "no_lock";
     case MODALYN_TRAINING_BAD_SETTINGS: return "bad_settings";
+    case MODALYN_TRAINING_OFFSET_LINE_LIVE: return "offset_line_live";
     default: return "unknown";
     }
 }

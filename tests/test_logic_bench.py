@@ -141,5 +141,8 @@ def test_register_map_matches_plan():
     registers = logic.register_map()
     words = {name: entry["address"] // 4 for name, entry in registers.items()}
     assert words == {"ID": 0, "CTRL": 1, "STATUS": 2, "TERM": 3, "OFFSET": 4, "ALIGN": 5, "TIMEOUT": 6,
-                     "PRBS_BITS": 7, "PRBS_ERRORS": 8, "CTLE": 9}
+                     "PRBS_BITS": 7, "PRBS_ERRORS": 8, "CTLE": 9, "IDLE_WAIT": 10}
     assert registers["CTLE"]["fields"]["trim"] == (0, 2)
+    assert registers["IDLE_WAIT"]["fields"]["cycles"] == (0, 16)
+    assert registers["STATUS"]["fields"]["offset_line_live"] == (11, 1)
+    assert registers["STATUS"]["fields"]["signal_detect"] == (12, 1)

@@ -45,6 +45,7 @@ def results(build, hand_path):
     ("cold_tt", "locked"),
     ("offset_above_range", "offset_timeout"),
     ("offset_below_range", "offset_timeout"),
+    ("offset_on_live_line", "offset_line_live"),
     ("wrong_id", "wrong_id"),
     ("readback_mismatch", "readback_mismatch"),
     ("status_never_settles", "poll_timeout"),
@@ -80,9 +81,17 @@ def test_offset_beyond_the_trim_range_leaves_the_trim_and_flags(results):
         assert report["offset_trim"] == 0
 
 
+def test_live_line_flags_and_leaves_the_trim(results):
+    report = results["offset_on_live_line"]["report"]
+    assert report["state"] == 6
+    assert report["status"] & 0x800 and report["status"] & 0x1000
+    assert not report["status"] & 0x60
+    assert report["offset_trim"] == 0
+
+
 def test_faults_give_distinct_codes(results):
-    found = [results[name]["found"] for name in ("cold_tt", "offset_above_range", "wrong_id", "readback_mismatch",
-                                                 "status_never_settles")]
+    found = [results[name]["found"] for name in ("cold_tt", "offset_above_range", "offset_on_live_line", "wrong_id",
+                                                 "readback_mismatch", "status_never_settles")]
     assert len(set(found)) == len(found)
 
 
@@ -146,6 +155,8 @@ def train_on(registers, build, **changes):
     (0x635, "locked"),
     (0x086, "term_timeout"),
     (0x056, "offset_timeout"),
+    (0x816, "offset_line_live"),
+    (0x1816, "offset_line_live"),
     (0x136, "sync_timeout"),
     (0x036, "failed_unflagged"),
     (0x035, "no_lock"),
@@ -227,6 +238,26 @@ def test_demux_reset_only_from_reset_and_the_hold(build):
         library.rtl_close(handle)
 
 
+def test_harness_line_is_idle_until_the_release(build, hand_path):
+    with train.Harness(train.rtl_library(build), model_figures.load(hand_path)) as harness:
+        harness.wait(200)
+        assert (harness.slice.line, harness.slice.detect()) == ("idle", 0)
+        harness.write(0x05, 0x10)
+        harness.write(0x05, 0x00)
+        harness.wait(200)
+        assert harness.pins()["align_load"] == 1
+        assert harness.slice.line == "idle"
+
+
+def test_harness_data_starts_at_the_release(build, hand_path):
+    with train.Harness(train.rtl_library(build), model_figures.load(hand_path)) as harness:
+        harness.write(0x01, 0x0D)
+        harness.wait(200)
+        assert harness.pins()["align_load"] == 0
+        assert (harness.slice.line, harness.slice.detect()) == ("prbs", 1)
+        assert harness.read(0x02) & 0x1000
+
+
 def test_load_puts_the_model_pointers_on_the_presets(build, hand_path):
     figures = model_figures.load(hand_path)
     with train.Harness(train.rtl_library(build), figures) as harness:
@@ -271,7 +302,7 @@ def test_garbled_figures_fail(tmp_path, build, capsys):
 
 def test_bench_step_returns_codes_and_rows(build, hand_path):
     lines, rows, codes = train.bench(hand_path, CTLE_TRIM, build)
-    assert len(lines) == rows["training_cases"] == 6
+    assert len(lines) == rows["training_cases"] == 7
     assert rows["training_failures"] == 0
     assert codes["trim"] == HAND_TRIM and codes["ctle_trim"] == CTLE_TRIM
     assert set(codes) == {"term", "trim", "offset", "ctle_trim", "preset_rising", "preset_falling"}

@@ -93,6 +93,7 @@ module modalyn_regs (
         logic PRBS_BITS;
         logic PRBS_ERRORS;
         logic CTLE;
+        logic IDLE_WAIT;
     } decoded_reg_strb_t;
     decoded_reg_strb_t decoded_reg_strb;
     logic decoded_err;
@@ -117,6 +118,7 @@ module modalyn_regs (
         decoded_reg_strb.PRBS_BITS = cpuif_req_masked & (cpuif_addr == 6'h1c) & !cpuif_req_is_wr;
         decoded_reg_strb.PRBS_ERRORS = cpuif_req_masked & (cpuif_addr == 6'h20) & !cpuif_req_is_wr;
         decoded_reg_strb.CTLE = cpuif_req_masked & (cpuif_addr == 6'h24);
+        decoded_reg_strb.IDLE_WAIT = cpuif_req_masked & (cpuif_addr == 6'h28);
         decoded_err = '0;
     end
 
@@ -203,6 +205,12 @@ module modalyn_regs (
                 logic load_next;
             } trim;
         } CTLE;
+        struct packed {
+            struct packed {
+                logic [15:0] next;
+                logic load_next;
+            } cycles;
+        } IDLE_WAIT;
     } field_combo_t;
     field_combo_t field_combo;
 
@@ -264,6 +272,11 @@ module modalyn_regs (
                 logic [1:0] value;
             } trim;
         } CTLE;
+        struct packed {
+            struct packed {
+                logic [15:0] value;
+            } cycles;
+        } IDLE_WAIT;
     } field_storage_t;
     field_storage_t field_storage;
 
@@ -630,6 +643,29 @@ module modalyn_regs (
         end
     end
     assign hwif_out.CTLE.trim.value = field_storage.CTLE.trim.value;
+    // Field: modalyn.IDLE_WAIT.cycles
+    always_comb begin
+        logic [15:0] next_c;
+        logic load_next_c;
+        next_c = field_storage.IDLE_WAIT.cycles.value;
+        load_next_c = '0;
+        if(decoded_reg_strb.IDLE_WAIT && decoded_req_is_wr) begin // SW write
+            next_c = (field_storage.IDLE_WAIT.cycles.value & ~decoded_wr_biten[15:0]) | (decoded_wr_data[15:0] & decoded_wr_biten[15:0]);
+            load_next_c = '1;
+        end
+        field_combo.IDLE_WAIT.cycles.next = next_c;
+        field_combo.IDLE_WAIT.cycles.load_next = load_next_c;
+    end
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
+            field_storage.IDLE_WAIT.cycles.value <= 16'h40;
+        end else begin
+            if(field_combo.IDLE_WAIT.cycles.load_next) begin
+                field_storage.IDLE_WAIT.cycles.value <= field_combo.IDLE_WAIT.cycles.next;
+            end
+        end
+    end
+    assign hwif_out.IDLE_WAIT.cycles.value = field_storage.IDLE_WAIT.cycles.value;
 
     //--------------------------------------------------------------------------
     // Write response
@@ -673,6 +709,8 @@ module modalyn_regs (
             readback_data_var[8] = hwif_in.STATUS.sync_timeout.next;
             readback_data_var[9] = hwif_in.STATUS.lock.next;
             readback_data_var[10] = hwif_in.STATUS.prbs_sync.next;
+            readback_data_var[11] = hwif_in.STATUS.offset_line_live.next;
+            readback_data_var[12] = hwif_in.STATUS.signal_detect.next;
         end
         if(rd_mux_addr == 6'hc) begin
             readback_data_var[4:0] = field_storage.TERM.code.value;
@@ -700,6 +738,9 @@ module modalyn_regs (
         end
         if(rd_mux_addr == 6'h24) begin
             readback_data_var[1:0] = field_storage.CTLE.trim.value;
+        end
+        if(rd_mux_addr == 6'h28) begin
+            readback_data_var[15:0] = field_storage.IDLE_WAIT.cycles.value;
         end
         readback_data = readback_data_var;
         readback_done = decoded_req & ~decoded_req_is_wr;

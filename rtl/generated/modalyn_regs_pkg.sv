@@ -6,7 +6,7 @@ package modalyn_regs_pkg;
 
     localparam MODALYN_REGS_DATA_WIDTH = 32;
     localparam MODALYN_REGS_MIN_ADDR_WIDTH = 6;
-    localparam MODALYN_REGS_SIZE = 'h28;
+    localparam MODALYN_REGS_SIZE = 'h2c;
 
     typedef struct packed {
         logic [3:0] next;
@@ -41,6 +41,14 @@ package modalyn_regs_pkg;
     } modalyn__STATUS__prbs_sync__in_t;
 
     typedef struct packed {
+        logic next;
+    } modalyn__STATUS__offset_line_live__in_t;
+
+    typedef struct packed {
+        logic next;
+    } modalyn__STATUS__signal_detect__in_t;
+
+    typedef struct packed {
         modalyn__STATUS__state__in_t state;
         modalyn__STATUS__term_done__in_t term_done;
         modalyn__STATUS__offset_done__in_t offset_done;
@@ -49,6 +57,8 @@ package modalyn_regs_pkg;
         modalyn__STATUS__sync_timeout__in_t sync_timeout;
         modalyn__STATUS__lock__in_t lock;
         modalyn__STATUS__prbs_sync__in_t prbs_sync;
+        modalyn__STATUS__offset_line_live__in_t offset_line_live;
+        modalyn__STATUS__signal_detect__in_t signal_detect;
     } modalyn__STATUS__in_t;
 
     typedef struct packed {
@@ -228,11 +238,20 @@ package modalyn_regs_pkg;
     } modalyn__CTLE__out_t;
 
     typedef struct packed {
+        logic [15:0] value;
+    } modalyn__IDLE_WAIT__cycles__out_t;
+
+    typedef struct packed {
+        modalyn__IDLE_WAIT__cycles__out_t cycles;
+    } modalyn__IDLE_WAIT__out_t;
+
+    typedef struct packed {
         modalyn__CTRL__out_t CTRL;
         modalyn__TERM__out_t TERM;
         modalyn__OFFSET__out_t OFFSET;
         modalyn__ALIGN__out_t ALIGN;
         modalyn__TIMEOUT__out_t TIMEOUT;
         modalyn__CTLE__out_t CTLE;
+        modalyn__IDLE_WAIT__out_t IDLE_WAIT;
     } modalyn__out_t;
 endpackage

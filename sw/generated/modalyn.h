@@ -76,6 +76,12 @@ extern "C" {
 #define MODALYN__STATUS__PRBS_SYNC_bm 0x400
 #define MODALYN__STATUS__PRBS_SYNC_bp 10
 #define MODALYN__STATUS__PRBS_SYNC_bw 1
+#define MODALYN__STATUS__OFFSET_LINE_LIVE_bm 0x800
+#define MODALYN__STATUS__OFFSET_LINE_LIVE_bp 11
+#define MODALYN__STATUS__OFFSET_LINE_LIVE_bw 1
+#define MODALYN__STATUS__SIGNAL_DETECT_bm 0x1000
+#define MODALYN__STATUS__SIGNAL_DETECT_bp 12
+#define MODALYN__STATUS__SIGNAL_DETECT_bw 1
 
 // reg - modalyn::TERM
 #define MODALYN__TERM__CODE_bm 0x1f
@@ -138,6 +144,12 @@ extern "C" {
 #define MODALYN__CTLE__TRIM_bw 2
 #define MODALYN__CTLE__TRIM_reset 0x0
 
+// reg - modalyn::IDLE_WAIT
+#define MODALYN__IDLE_WAIT__CYCLES_bm 0xffff
+#define MODALYN__IDLE_WAIT__CYCLES_bp 0
+#define MODALYN__IDLE_WAIT__CYCLES_bw 16
+#define MODALYN__IDLE_WAIT__CYCLES_reset 0x40
+
 // addrmap - modalyn
 typedef struct __attribute__ ((__packed__)) {
     uint32_t ID;
@@ -150,10 +162,11 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t PRBS_BITS;
     uint32_t PRBS_ERRORS;
     uint32_t CTLE;
+    uint32_t IDLE_WAIT;
 } modalyn_t;
 
 
-static_assert(sizeof(modalyn_t) == 0x28, "Packing error");
+static_assert(sizeof(modalyn_t) == 0x2c, "Packing error");
 
 #ifdef __cplusplus
 }
