@@ -69,8 +69,8 @@ module modalyn_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state           <= IDLE;
-            elapsed         <= '0;
+            state            <= IDLE;
+            elapsed          <= '0;
             term_start       <= 1'b0;
             offset_start     <= 1'b0;
             sweep_start      <= 1'b0;
