@@ -1,7 +1,10 @@
 aligner first-column flop: a 56 ps din pulse against phase edges across a step
 
-* earliest phase offset of this run, moved by the sweep below
+* earliest phase offset of this run, moved by the sweep below, and each phase's own lead, moved
+* by the balance search
 .param first=-18p
+.param hold=0
+.param leadr0=0 leadr1=0 leadr2=0 leadr3=0 leadf0=0 leadf1=0 leadf2=0 leadf3=0
 
 .options klu
 
@@ -9,7 +12,7 @@ vsupply vdd 0 {vdd}
 
 * din pulses, one to set the flops and then the narrowest one, both 56 ps with 15 ps edges.
 * 500 ohm is about the on-resistance of the limiter's output driver.
-vdin dinsource 0 pwl(0 0 42.5p 0 57.5p {vdd} 98.5p {vdd} 113.5p 0 192.5p 0 207.5p {vdd} 248.5p {vdd} 263.5p 0)
+vdin dinsource 0 pwl(0 0 42.5p 0 57.5p {vdd} 98.5p {vdd} 113.5p 0 192.5p 0 207.5p {vdd} {248.5p+hold} {vdd} {263.5p+hold} 0)
 rdin dinsource din 500
 
 * first-column clock of the rising aligner, and the update clock's first two stages as the rest of
@@ -30,14 +33,14 @@ cuclk uclk 0 {0.15f*wire_scale}
 
 * phase edges of 20 ps through 100 ohm, like a phase buffer's. Four rise and four fall 9 ps
 * apart, so nine runs 1 ps apart cover offsets -18 to +17 ps from the din edge.
-vrise0 risesource0 0 pwl(0 0 {190p+first} 0 {210p+first} {vdd})
-vrise1 risesource1 0 pwl(0 0 {199p+first} 0 {219p+first} {vdd})
-vrise2 risesource2 0 pwl(0 0 {208p+first} 0 {228p+first} {vdd})
-vrise3 risesource3 0 pwl(0 0 {217p+first} 0 {237p+first} {vdd})
-vfall0 fallsource0 0 pwl(0 {vdd} {190p+first} {vdd} {210p+first} 0)
-vfall1 fallsource1 0 pwl(0 {vdd} {199p+first} {vdd} {219p+first} 0)
-vfall2 fallsource2 0 pwl(0 {vdd} {208p+first} {vdd} {228p+first} 0)
-vfall3 fallsource3 0 pwl(0 {vdd} {217p+first} {vdd} {237p+first} 0)
+vrise0 risesource0 0 pwl(0 0 {190p+first+leadr0} 0 {210p+first+leadr0} {vdd})
+vrise1 risesource1 0 pwl(0 0 {199p+first+leadr1} 0 {219p+first+leadr1} {vdd})
+vrise2 risesource2 0 pwl(0 0 {208p+first+leadr2} 0 {228p+first+leadr2} {vdd})
+vrise3 risesource3 0 pwl(0 0 {217p+first+leadr3} 0 {237p+first+leadr3} {vdd})
+vfall0 fallsource0 0 pwl(0 {vdd} {190p+first+leadf0} {vdd} {210p+first+leadf0} 0)
+vfall1 fallsource1 0 pwl(0 {vdd} {199p+first+leadf1} {vdd} {219p+first+leadf1} 0)
+vfall2 fallsource2 0 pwl(0 {vdd} {208p+first+leadf2} {vdd} {228p+first+leadf2} 0)
+vfall3 fallsource3 0 pwl(0 {vdd} {217p+first+leadf3} {vdd} {237p+first+leadf3} 0)
 rrise0 risesource0 rise0 100
 rrise1 risesource1 rise1 100
 rrise2 risesource2 rise2 100
@@ -161,6 +164,118 @@ echo bubble_bits = $&bubble_bits
 echo unresolved_bits = $&unresolved_bits
 echo settle_ps = $&settle_ps
 echo window_ps = $&window_ps
+
+* balance search: four rising and four falling flops spread over a bracket around the flips that
+* the sweep found, with the second din pulse held 100 ps longer so the masters stay closed. The
+* first run checks both ends and each later run shrinks the bracket five-fold. The side is the sign
+* of master against masterb 130 ps after the din edge; the captured output is no guide here,
+* because near balance the master reopening on the falling din edge decides it
+set master = .master
+set inverted = .masterb
+let lowrise = (fliprise - 5)*1e-12
+let highrise = (fliprise + 2)*1e-12
+let lowfall = (flipfall - 5)*1e-12
+let highfall = (flipfall + 2)*1e-12
+let placedrise = 0*vector(4)
+let placedfall = 0*vector(4)
+let sides = 0*vector(8)
+let growth = 0*vector(4)
+alterparam first = 0
+alterparam hold = 100p
+let search = 0
+while search lt 5
+  foreach flop 0 1 2 3
+    let share = ($flop + 1)/5 + (search eq 0)*($flop/3 - ($flop + 1)/5)
+    let const.placedrise[$flop] = lowrise + (highrise - lowrise)*share
+    let const.placedfall[$flop] = lowfall + (highfall - lowfall)*share
+    let leadrise = placedrise[$flop] - $flop*9e-12
+    let leadfall = placedfall[$flop] - $flop*9e-12
+    alterparam leadr$flop = $&leadrise
+    alterparam leadf$flop = $&leadfall
+  end
+
+  * the last run, with its flops within about 0.01 ps of balance, gives tau. Its tolerance is
+  * tightened because the default one is about 0.3 mV, a third of the smallest level measured
+  if search eq 4
+    option reltol=1e-5
+  end
+  reset
+  tran 0.25p 330p 0 0.25p uic
+  let ending = time[length(time) - 1]
+  if ending lt 329.9e-12
+    echo aligner_flop: balance search run $&const.search stopped at $&ending s, no figures
+    quit 1
+  end
+
+  * sides, 1 where the flop takes its edge (master high for a rising phase, low for a falling one)
+  let last = length(time) - 1
+  foreach flop 0 1 2 3
+    let const.sides[$flop] = v(xrise$flop$master)[last] gt v(xrise$flop$inverted)[last]
+    let const.sides[$flop + 4] = v(xfall$flop$master)[last] lt v(xfall$flop$inverted)[last]
+  end
+
+  * first instants after the din edge at which the outer flops' masters are 1 and 10 mV apart
+  let half = 0.5*v(vdd)[0]
+  let dinedge = -1
+  meas tran dinedge when v(din)=$&half rise=2
+  let after = time lt dinedge
+  let apart = abs(v(xrise0.master) - v(xrise3.master))
+  let const.growth[0] = vecmin(time + (after + (apart lt 0.001)))
+  let const.growth[1] = vecmin(time + (after + (apart lt 0.01)))
+  let apart = abs(v(xfall0.master) - v(xfall3.master))
+  let const.growth[2] = vecmin(time + (after + (apart lt 0.001)))
+  let const.growth[3] = vecmin(time + (after + (apart lt 0.01)))
+  destroy all
+  setplot const
+
+  if search eq 0
+    let ends = sides[0]*(1 - sides[3])*sides[4]*(1 - sides[7])
+    if ends eq 0
+      echo aligner_flop: the balance lies outside 5 ps before to 2 ps after a capture flip, no tau
+      quit 1
+    end
+  end
+
+  * the first flop on the far side closes the bracket from above, the last one before it from below
+  foreach flop 3 2 1 0
+    if sides[$flop] eq 0
+      let highrise = placedrise[$flop]
+    end
+    if sides[$flop + 4] eq 0
+      let highfall = placedfall[$flop]
+    end
+  end
+  foreach flop 0 1 2 3
+    if sides[$flop] eq 1
+      if placedrise[$flop] lt highrise
+        let lowrise = placedrise[$flop]
+      end
+    end
+    if sides[$flop + 4] eq 1
+      if placedfall[$flop] lt highfall
+        let lowfall = placedfall[$flop]
+      end
+    end
+  end
+  let search = search + 1
+end
+
+* tau from the growth of the difference between two flops near balance from 1 to 10 mV, which
+* takes ln(10) time constants; a level never reached reads as 1 s
+let tau = 0*vector(2)
+let tau[0] = (growth[1] - growth[0])/ln(10)*1e12
+let tau[1] = (growth[3] - growth[2])/ln(10)*1e12
+if vecmax(growth) gt 1e-9
+  echo aligner_flop: two flops near balance never drew 10 mV apart, no tau
+  quit 1
+end
+if vecmin(tau) le 0
+  echo aligner_flop: no growth between 1 and 10 mV, no tau
+  quit 1
+end
+echo tau for rising and falling phase edges, ps: $&tau
+let tau_ps = vecmax(tau)
+echo tau_ps = $&tau_ps
 
 * cost of this run, for the bench cost table
 shell sh $ROOT/benches/ngspice_cpu.sh

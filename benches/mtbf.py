@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Mean time between pointer corruptions of one lane at the bench's corner: the first-column flop's
+regeneration from its bench deck, and the data edges from the front end's pulse response and the
+limiter's tracking run, as the model bench's block stage measures them."""
+
+import os
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import slice as blocks_stage  # noqa: E402
+from modalyn import spice  # noqa: E402
+from model import edges as model_edges  # noqa: E402
+from model import figures as figure_file  # noqa: E402
+from model import mismatch, mtbf, voltage  # noqa: E402
+
+FLOP_DECK = ROOT / "benches" / "aligner_flop.sp"
+FLOP_FIGURES = ("tau_ps", "window_ps", "settle_ps")
+
+# each flip of the flop bench is found on a 1 ps grid, so its window is known to within 1 ps
+WINDOW_GRID = 1e-12
+
+
+def flop_deck(setting):
+    title, body = FLOP_DECK.read_text().split("\n", 1)
+    return "\n".join([title, f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"', body])
+
+
+def measure_flop(setting):
+    os.environ.setdefault("ROOT", str(ROOT))
+    echoed, _ = blocks_stage.simulate(setting, flop_deck(setting), "flop", wave=False)
+    values = {name: blocks_stage.need(echoed, name, "flop") for name in FLOP_FIGURES}
+    return mtbf.Flop(tau=values["tau_ps"] * 1e-12, window=values["window_ps"] * 1e-12 + WINDOW_GRID,
+                     settle=values["settle_ps"] * 1e-12)
+
+
+def measure_edges(setting):
+    code = blocks_stage.codes(setting["corner"])
+    table = mismatch.draw()
+    front = blocks_stage.measure_pulse(setting, code, table)
+    track = blocks_stage.measure_track(setting, front, table)
+    pulse = figure_file.Pulse(dt=front["pulse"]["dt"], t0=front["pulse"]["t0"], v=np.array(front["pulse"]["v"]))
+    limiter = figure_file.Limiter(delay_rise=track["delay_rise"], delay_fall=track["delay_fall"],
+                                  time_constant=track["time_constant"])
+    figures = SimpleNamespace(ui=blocks_stage.UI, pulse=pulse, limiter=limiter)
+    return model_edges.pattern_edges(figures, voltage.PATTERN)
+
+
+def report(found, flop):
+    lines = ["formula: MTBF is 1 / sum over both aligners of f_update * P, with",
+             "P = window * max over phase of mean over edges of g(phase - t_edge) * exp(-(t_pulse - settle) / tau),",
+             "g the 1 ps rms jitter density, t_pulse the din pulse after the edge (the first column's master",
+             "regenerates until its slave closes), window the flop bench's window plus its 1 ps grid",
+             f"tau_ps = {flop.tau * 1e12:.4f}",
+             f"window_used_ps = {flop.window * 1e12:.4f}",
+             f"settle_ps = {flop.settle * 1e12:.4f}"]
+    for side in ("rising", "falling"):
+        lines += [f"{side}_updates_per_us = {found[side]['updates_per_s'] * 1e-6:.2f}",
+                  f"{side}_narrowest_pulse_ps = {found[side]['narrowest_s'] * 1e12:.3f}",
+                  f"{side}_trial_probability = {found[side]['probability']:.4g}"]
+    years = found["mtbf_s"] / mtbf.SECONDS_PER_YEAR
+    lines.append(f"mtbf_years = {years:.6g}")
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        setting = blocks_stage.corner()
+        flop = measure_flop(setting)
+        edges = measure_edges(setting)
+        found = mtbf.lane_mtbf(edges, flop, blocks_stage.UI, len(voltage.PATTERN))
+    except (blocks_stage.BlockError, mtbf.MtbfError, mismatch.NetlistError, spice.SpiceError, ValueError) as problem:
+        sys.exit(f"mtbf: {problem}")
+    print(report(found, flop))
+    print(f"cpu_s = {spice.process_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()
