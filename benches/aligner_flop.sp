@@ -214,17 +214,25 @@ while search lt 5
     let const.sides[$flop + 4] = v(xfall$flop$master)[last] lt v(xfall$flop$inverted)[last]
   end
 
-  * first instants after the din edge at which the outer flops' masters are 1 and 10 mV apart
+  * first instants at which the outer flops' masters are 1 and 10 mV apart, after the din edge
+  * because their inputs differ by far less before it
   let half = 0.5*v(vdd)[0]
-  let dinedge = -1
+  let dinedge = 1
   meas tran dinedge when v(din)=$&half rise=2
-  let after = time lt dinedge
   let apart = abs(v(xrise0.master) - v(xrise3.master))
-  let const.growth[0] = vecmin(time + (after + (apart lt 0.001)))
-  let const.growth[1] = vecmin(time + (after + (apart lt 0.01)))
+  let grown = 1
+  let grownmore = 1
+  meas tran grown when apart=0.001 rise=1
+  meas tran grownmore when apart=0.01 rise=1
+  let const.growth[0] = grown - 1*(grown lt dinedge)
+  let const.growth[1] = grownmore
   let apart = abs(v(xfall0.master) - v(xfall3.master))
-  let const.growth[2] = vecmin(time + (after + (apart lt 0.001)))
-  let const.growth[3] = vecmin(time + (after + (apart lt 0.01)))
+  let grown = 1
+  let grownmore = 1
+  meas tran grown when apart=0.001 rise=1
+  meas tran grownmore when apart=0.01 rise=1
+  let const.growth[2] = grown - 1*(grown lt dinedge)
+  let const.growth[3] = grownmore
   destroy all
   setplot const
 
@@ -261,12 +269,17 @@ while search lt 5
 end
 
 * tau from the growth of the difference between two flops near balance from 1 to 10 mV, which
-* takes ln(10) time constants; a level never reached reads as 1 s
+* takes ln(10) time constants; a level never reached keeps its 1 s, and one reached before the
+* din edge is marked negative
 let tau = 0*vector(2)
 let tau[0] = (growth[1] - growth[0])/ln(10)*1e12
 let tau[1] = (growth[3] - growth[2])/ln(10)*1e12
 if vecmax(growth) gt 1e-9
   echo aligner_flop: two flops near balance never drew 10 mV apart, no tau
+  quit 1
+end
+if vecmin(growth) lt 0
+  echo aligner_flop: two flops near balance were 1 mV apart before the din edge, no tau
   quit 1
 end
 if vecmin(tau) le 0

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Mean time between pointer corruptions of one lane at the bench's corner: the first-column flop's
-regeneration from its bench deck, and the data edges from the front end's pulse response and the
-limiter's tracking run, as the model bench's block stage measures them."""
+"""Mean time between pointer corruptions of one lane at the bench's corner: the regeneration of the
+first and second columns from their bench decks, and the data edges from the front end's pulse
+response and the limiter's tracking run, as the model bench's block stage measures them."""
 
 import os
 import sys
@@ -22,22 +22,32 @@ from model import mismatch, mtbf, voltage  # noqa: E402
 
 FLOP_DECK = ROOT / "benches" / "aligner_flop.sp"
 FLOP_FIGURES = ("tau_ps", "window_ps", "settle_ps")
+RETIME_DECK = ROOT / "benches" / "aligner_retime.sp"
+RETIME_FIGURES = ("tau_ps", "clock_to_q_ps")
 
 # each flip of the flop bench is found on a 1 ps grid, so its window is known to within 1 ps
 WINDOW_GRID = 1e-12
 
 
-def flop_deck(setting):
-    title, body = FLOP_DECK.read_text().split("\n", 1)
+def bench_deck(setting, deck):
+    title, body = Path(deck).read_text().split("\n", 1)
     return "\n".join([title, f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"', body])
 
 
-def measure_flop(setting):
+def bench_figures(setting, deck, name, figures):
     os.environ.setdefault("ROOT", str(ROOT))
-    echoed, _ = blocks_stage.simulate(setting, flop_deck(setting), "flop", wave=False)
-    values = {name: blocks_stage.need(echoed, name, "flop") for name in FLOP_FIGURES}
-    return mtbf.Flop(tau=values["tau_ps"] * 1e-12, window=values["window_ps"] * 1e-12 + WINDOW_GRID,
-                     settle=values["settle_ps"] * 1e-12)
+    echoed, _ = blocks_stage.simulate(setting, bench_deck(setting, deck), name, wave=False)
+    return {figure: blocks_stage.need(echoed, figure, name) * 1e-12 for figure in figures}
+
+
+def measure_flop(setting):
+    values = bench_figures(setting, FLOP_DECK, "flop", FLOP_FIGURES)
+    return mtbf.Flop(tau=values["tau_ps"], window=values["window_ps"] + WINDOW_GRID, settle=values["settle_ps"])
+
+
+def measure_retime(setting):
+    values = bench_figures(setting, RETIME_DECK, "retime", RETIME_FIGURES)
+    return mtbf.Stage(tau=values["tau_ps"], settle=values["clock_to_q_ps"])
 
 
 def measure_edges(setting):
@@ -52,14 +62,19 @@ def measure_edges(setting):
     return model_edges.pattern_edges(figures, voltage.PATTERN)
 
 
-def report(found, flop):
-    lines = ["formula: MTBF is 1 / sum over both aligners of f_update * P, with",
-             "P = window * max over phase of mean over edges of g(phase - t_edge) * exp(-(t_pulse - settle) / tau),",
+def report(found, flop, second):
+    lines = ["formula: the lane's MTBF is 1 / (sum over both aligners of f_update * P), where P, the chance",
+             "that one update leaves the boundary flop undecided, is window * max over phase of the mean over",
+             "edges of g(phase - t_edge) * exp(-(t_pulse - settle) / tau - (t_next - clock_to_q) / tau_second),",
              "g the 1 ps rms jitter density, t_pulse the din pulse after the edge (the first column's master",
-             "regenerates until its slave closes), window the flop bench's window plus its 1 ps grid",
+             "regenerates until its slave closes), t_next the high pulse after the next rising din edge (the",
+             "second column's master regenerates until its slave closes), window the flop bench's window plus",
+             "its 1 ps grid",
              f"tau_ps = {flop.tau * 1e12:.4f}",
              f"window_used_ps = {flop.window * 1e12:.4f}",
-             f"settle_ps = {flop.settle * 1e12:.4f}"]
+             f"settle_ps = {flop.settle * 1e12:.4f}",
+             f"second_tau_ps = {second.tau * 1e12:.4f}",
+             f"second_clock_to_q_ps = {second.settle * 1e12:.4f}"]
     for side in ("rising", "falling"):
         lines += [f"{side}_updates_per_us = {found[side]['updates_per_s'] * 1e-6:.2f}",
                   f"{side}_narrowest_pulse_ps = {found[side]['narrowest_s'] * 1e12:.3f}",
@@ -73,11 +88,12 @@ def main():
     try:
         setting = blocks_stage.corner()
         flop = measure_flop(setting)
+        second = measure_retime(setting)
         edges = measure_edges(setting)
-        found = mtbf.lane_mtbf(edges, flop, blocks_stage.UI, len(voltage.PATTERN))
+        found = mtbf.lane_mtbf(edges, flop, blocks_stage.UI, len(voltage.PATTERN), second)
     except (blocks_stage.BlockError, mtbf.MtbfError, mismatch.NetlistError, spice.SpiceError, ValueError) as problem:
         sys.exit(f"mtbf: {problem}")
-    print(report(found, flop))
+    print(report(found, flop, second))
     print(f"cpu_s = {spice.process_seconds():.1f}")
 
 

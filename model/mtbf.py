@@ -17,20 +17,37 @@ class MtbfError(ValueError):
     pass
 
 
+def _check(owner, name, value, zero_allowed=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MtbfError(f"{owner} {name} must be a finite number, not {value!r}")
+    if value < 0 or (value == 0 and not zero_allowed):
+        raise MtbfError(f"{owner} {name} must be positive, not {value!r}")
+
+
 @dataclass(frozen=True)
-class Flop:
-    """Regeneration of the flop that decides a pointer move, as the flop bench measures it."""
+class Stage:
+    """A regenerating stage: its time constant, and the time from its clock edge to a settled output
+    for an input well clear of balance."""
     tau: float
-    window: float
     settle: float
 
     def __post_init__(self):
-        for name in ("tau", "window", "settle"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise MtbfError(f"flop {name} must be a finite number, not {value!r}")
-            if value < 0 or (name == "tau" and value == 0):
-                raise MtbfError(f"flop {name} must be positive, not {value!r}")
+        _check("stage", "tau", self.tau, zero_allowed=False)
+        _check("stage", "settle", self.settle)
+
+    def survival(self, resolutions):
+        """Share of near-balance decisions still open after each resolution time."""
+        return np.exp(-np.maximum(np.asarray(resolutions, dtype=float) - self.settle, 0.0) / self.tau)
+
+
+@dataclass(frozen=True)
+class Flop(Stage):
+    """The first column's flop, with the metastability window of its flop bench."""
+    window: float = 0.0
+
+    def __post_init__(self):
+        super().__post_init__()
+        _check("flop", "window", self.window, zero_allowed=False)
 
 
 def pulses(edges, period):
@@ -49,19 +66,18 @@ def pulses(edges, period):
     return [(time, width, rising) for time, width, rising in zip(times, widths, kinds)]
 
 
-def trial_probability(times, resolutions, flop, ui, jitter=JITTER_RMS, grid=GRID):
-    """Probability that one update leaves the boundary flop unresolved, with the flop's phase at the
-    worst place in the UI. Each edge arrives with Gaussian jitter about its time; an arrival within
-    the window, at the flop's phase, leaves the flop undecided after the settle time, and each time
-    constant of resolution beyond it divides that by e:
-        P = window * max over phase of mean over edges of g(phase - t_edge) * exp(-(r_edge - settle)/tau)
+def trial_probability(times, survival, window, ui, jitter=JITTER_RMS, grid=GRID):
+    """Probability that one update leaves the boundary flop undecided, with the flop's phase at the
+    worst place in the UI. Each edge arrives with Gaussian jitter about its time, and an arrival
+    within the window at the flop's phase leaves a decision open with the edge's survival:
+        P = window * max over phase of mean over edges of g(phase - t_edge) * survival_edge
     with g the jitter's density, wrapped to one UI."""
     times = np.asarray(times, dtype=float)
-    resolutions = np.asarray(resolutions, dtype=float)
-    if times.size == 0 or times.size != resolutions.size:
-        raise MtbfError("each edge needs one arrival time and one resolution time")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(resolutions))):
-        raise MtbfError("an edge time or resolution time is not finite")
+    survival = np.asarray(survival, dtype=float)
+    if times.size == 0 or times.size != survival.size:
+        raise MtbfError("each edge needs one arrival time and one survival")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(survival))):
+        raise MtbfError("an edge time or survival is not finite")
     if jitter <= 0 or ui <= 0:
         raise MtbfError("jitter and UI must be positive")
 
@@ -69,30 +85,33 @@ def trial_probability(times, resolutions, flop, ui, jitter=JITTER_RMS, grid=GRID
     offset = (phases[:, None] - times[None, :]) % ui
     density = sum(np.exp(-0.5 * ((offset + wrap * ui) / jitter) ** 2) for wrap in (-1, 0, 1))
     density /= jitter * math.sqrt(2 * math.pi)
-    surviving = np.exp(-np.maximum(resolutions - flop.settle, 0.0) / flop.tau)
-    return float(flop.window * np.max(density @ surviving) / times.size)
+    return float(window * np.max(density @ survival) / times.size)
 
 
-def lane_mtbf(edges, flop, ui, bits, jitter=JITTER_RMS):
+def lane_mtbf(edges, flop, ui, bits, second=None, jitter=JITTER_RMS):
     """Mean time between pointer corruptions of one lane, in seconds, and the figures behind it. Each
-    aligner's boundary flop makes one trial at every data edge of its kind and resolves for the din
-    pulse that follows it, which closes its slave."""
+    aligner's boundary flop makes one trial at every data edge of its kind. Its master regenerates
+    for the din pulse that follows the edge, until its slave closes. A regenerating second column,
+    closed on the next rising din edge, adds the high pulse that follows that edge."""
     period = bits * ui
+    listed = pulses(edges, period)
+    count = len(listed)
     found = {}
     rate = 0.0
     for rising in (True, False):
-        chosen = [(time, width) for time, width, kind in pulses(edges, period) if kind == rising]
-        times = np.array([time for time, _ in chosen])
-        widths = np.array([width for _, width in chosen])
-        probability = trial_probability(times % ui, widths, flop, ui, jitter)
+        chosen = [index for index, (_, _, kind) in enumerate(listed) if kind == rising]
+        times = np.array([listed[index][0] for index in chosen])
+        widths = np.array([listed[index][1] for index in chosen])
+        survival = flop.survival(widths)
+        if second is not None:
+            # the next rising edge is the one after a falling edge, or the one after the falling
+            # edge that follows a rising one
+            later = [(index + (2 if rising else 1)) % count for index in chosen]
+            survival = survival * second.survival([listed[index][1] for index in later])
+        probability = trial_probability(times % ui, survival, flop.window, ui, jitter)
         updates = len(chosen) / period
         rate += updates * probability
         found["rising" if rising else "falling"] = {"updates_per_s": updates, "probability": probability,
                                                     "narrowest_s": float(widths.min())}
     found["mtbf_s"] = math.inf if rate == 0 else 1 / rate
     return found
-
-
-def pattern_pulses(figures, symbols=voltage.PATTERN):
-    """Data edges of the repeating pattern from the model's pulse response and limiter."""
-    return model_edges.pattern_edges(figures, symbols)

@@ -12,6 +12,8 @@ from model import mtbf  # noqa: E402
 
 UI = 125e-12
 FLOP = mtbf.Flop(tau=5e-12, window=2e-12, settle=25e-12)
+SECOND = mtbf.Stage(tau=4e-12, settle=20e-12)
+PEAK = 1 / (1e-12 * math.sqrt(2 * math.pi))
 
 
 def bench():
@@ -38,6 +40,23 @@ def test_known_answer():
     assert found["mtbf_s"] == pytest.approx(1 / (4e9 * (rising + falling)), rel=1e-6)
 
 
+def test_second_column_adds_the_next_high_pulse():
+    # rising edges at 0 and 250 ps, falling at 100 and 375 ps; each trial's second column closes on
+    # the next rising edge and resolves for the high pulse after it
+    edges = [(0, 0.0, 0.0, True), (1, 0.0, 100e-12, False), (2, 0.0, 250e-12, True), (3, 0.0, 375e-12, False)]
+    found = mtbf.lane_mtbf(edges, FLOP, UI, 4, second=SECOND)
+
+    def chance(first, second):
+        return math.exp(-(first - 25e-12) / 5e-12 - (second - 20e-12) / 4e-12)
+
+    rising = 2e-12 * PEAK * (chance(100e-12, 125e-12) + chance(125e-12, 100e-12)) / 2
+    falling_density = PEAK * (math.exp(-0.5 * 100 ** 2) * chance(150e-12, 125e-12) + chance(125e-12, 100e-12)) / 2
+    assert found["rising"]["probability"] == pytest.approx(rising, rel=1e-6)
+    assert found["falling"]["probability"] == pytest.approx(2e-12 * falling_density, rel=1e-6)
+    alone = mtbf.lane_mtbf(edges, FLOP, UI, 4)
+    assert found["mtbf_s"] > alone["mtbf_s"] * math.exp(15)
+
+
 def test_pulse_follows_its_own_edge():
     # swapping the pulses swaps the probabilities, so a swapped edge kind is caught
     found = mtbf.lane_mtbf(two_edges(150e-12, 100e-12), FLOP, UI, 2)
@@ -58,21 +77,20 @@ def test_worst_phase_in_either_order(times):
     # two edges 30 ps apart, the one with the shorter resolution dominates wherever it is listed
     short = 60e-12 if times[0] == 10e-12 else 90e-12
     long = 150e-12 - short
-    probability = mtbf.trial_probability(times, (short, long), FLOP, UI)
-    peak = 1 / (1e-12 * math.sqrt(2 * math.pi))
-    expected = 2e-12 * peak * math.exp(-(min(short, long) - 25e-12) / 5e-12) / 2
+    probability = mtbf.trial_probability(times, FLOP.survival((short, long)), FLOP.window, UI)
+    expected = 2e-12 * PEAK * math.exp(-(min(short, long) - 25e-12) / 5e-12) / 2
     assert probability == pytest.approx(expected, rel=1e-3)
 
 
 def test_jitter_spreads_the_arrivals():
-    narrow = mtbf.trial_probability([10e-12], [100e-12], FLOP, UI, jitter=1e-12)
-    wide = mtbf.trial_probability([10e-12], [100e-12], FLOP, UI, jitter=2e-12)
+    narrow = mtbf.trial_probability([10e-12], [1e-6], 2e-12, UI, jitter=1e-12)
+    wide = mtbf.trial_probability([10e-12], [1e-6], 2e-12, UI, jitter=2e-12)
     assert wide == pytest.approx(narrow / 2, rel=1e-3)
 
 
 def test_jitter_wraps_round_the_ui():
-    early = mtbf.trial_probability([0.0], [100e-12], FLOP, UI)
-    late = mtbf.trial_probability([UI - 0.01e-12], [100e-12], FLOP, UI)
+    early = mtbf.trial_probability([0.0], [1e-6], 2e-12, UI)
+    late = mtbf.trial_probability([UI - 0.01e-12], [1e-6], 2e-12, UI)
     assert late == pytest.approx(early, rel=1e-3)
 
 
@@ -91,7 +109,9 @@ def test_missing_or_unordered_edges_fail():
     with pytest.raises(mtbf.MtbfError):
         mtbf.lane_mtbf([(0, 0.0, 10e-12, True), (1, 0.0, 60e-12, True)], FLOP, UI, 2)
     with pytest.raises(mtbf.MtbfError):
-        mtbf.trial_probability([10e-12], [float("nan")], FLOP, UI)
+        mtbf.trial_probability([10e-12], [float("nan")], 2e-12, UI)
+    with pytest.raises(mtbf.MtbfError):
+        mtbf.Stage(tau=-4e-12, settle=20e-12)
 
 
 def test_bench_needs_every_flop_figure(tmp_path, monkeypatch):
@@ -106,10 +126,13 @@ def test_bench_needs_every_flop_figure(tmp_path, monkeypatch):
     flop = module.measure_flop(setting)
     assert flop.window == pytest.approx(3e-12)
     assert flop.tau == pytest.approx(4e-12)
+    monkeypatch.setattr(module.blocks_stage, "simulate", lambda *args, **kwargs: ({"tau_ps": 4.0}, None))
+    with pytest.raises(module.blocks_stage.BlockError, match="clock_to_q_ps"):
+        module.measure_retime(setting)
 
 
 def test_flop_deck_keeps_its_control():
-    text = bench().flop_deck({"header": "/x/header.spice", "netlist": "/x/cells.spice"})
+    text = bench().bench_deck({"header": "/x/header.spice", "netlist": "/x/cells.spice"}, bench().FLOP_DECK)
     lines = text.splitlines()
     assert lines[0].startswith("aligner first-column flop")
     assert lines[1:3] == ['.include "/x/header.spice"', '.include "/x/cells.spice"']
