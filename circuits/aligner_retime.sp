@@ -9,8 +9,8 @@
 * input pass gate, so the master still follows its input
 xmastern d clkb master vss nlvt nfin=2 $ overdrives the keeper with the first column's output
 xmasterp d clk master vdd plvt nfin=2 $ matched to xmastern
-xmasterin masterb master vss vss nslvt nfin=3 $ regeneration, masterb is lightly loaded
-xmasterip masterb master vdd vdd pslvt nfin=3 $ matched to xmasterin
+xmasterin masterb master vss vss nslvt nfin=4 $ regeneration, masterb is lightly loaded
+xmasterip masterb master vdd vdd pslvt nfin=4 $ matched to xmasterin
 xkeepn master masterb vss vss nslvt nfin=1 $ regenerative keeper, minimum
 xkeepp master masterb vdd vdd pslvt nfin=1 $ matched to xkeepn
 
