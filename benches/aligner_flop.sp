@@ -165,10 +165,10 @@ echo unresolved_bits = $&unresolved_bits
 echo settle_ps = $&settle_ps
 echo window_ps = $&window_ps
 
-* balance search: four rising and four falling flops spread over a bracket around the flips that
-* the sweep found, with the second din pulse held 100 ps longer so the masters stay closed. The
-* first run checks both ends and each later run shrinks the bracket five-fold. The side is the sign
-* of master against masterb 130 ps after the din edge; the captured output is no guide here,
+* balance search with four rising and four falling flops spread over a bracket around the flips
+* that the sweep found, and the second din pulse held 100 ps longer so the masters stay closed. The
+* first and last runs place flops on both ends, and each run between shrinks the bracket five-fold. The side is the sign
+* of master against masterb 130 ps after the din edge. The captured output is no guide here,
 * because near balance the master reopening on the falling din edge decides it
 set master = .master
 set inverted = .masterb
@@ -183,9 +183,9 @@ let growth = 0*vector(4)
 alterparam first = 0
 alterparam hold = 100p
 let search = 0
-while search lt 5
+while search lt 6
   foreach flop 0 1 2 3
-    let share = ($flop + 1)/5 + (search eq 0)*($flop/3 - ($flop + 1)/5)
+    let share = ($flop + 1)/5 + ((search eq 0) + (search eq 5))*($flop/3 - ($flop + 1)/5)
     let const.placedrise[$flop] = lowrise + (highrise - lowrise)*share
     let const.placedfall[$flop] = lowfall + (highfall - lowfall)*share
     let leadrise = placedrise[$flop] - $flop*9e-12
@@ -194,9 +194,10 @@ while search lt 5
     alterparam leadf$flop = $&leadfall
   end
 
-  * the last run, with its flops within about 0.01 ps of balance, gives tau. Its tolerance is
-  * tightened because the default one is about 0.3 mV, a third of the smallest level measured
-  if search eq 4
+  * the last run, with its outer flops on the ends of a bracket about 0.004 ps wide, gives tau. Its
+  * tolerance is tightened because the default one is about 0.3 mV, a third of the smallest level
+  * measured
+  if search eq 5
     option reltol=1e-5
   end
   reset
@@ -236,10 +237,10 @@ while search lt 5
   destroy all
   setplot const
 
-  if search eq 0
+  if (search eq 0) + (search eq 5) gt 0
     let ends = sides[0]*(1 - sides[3])*sides[4]*(1 - sides[7])
     if ends eq 0
-      echo aligner_flop: the balance lies outside 5 ps before to 2 ps after a capture flip, no tau
+      echo aligner_flop: the end flops do not straddle the balance, which should lie 5 ps before to 2 ps after a capture flip, no tau
       quit 1
     end
   end
@@ -269,7 +270,7 @@ while search lt 5
 end
 
 * tau from the growth of the difference between two flops near balance from 1 to 10 mV, which
-* takes ln(10) time constants; a level never reached keeps its 1 s, and one reached before the
+* takes ln(10) time constants. A level never reached keeps its 1 s, and one reached before the
 * din edge is marked negative
 let tau = 0*vector(2)
 let tau[0] = (growth[1] - growth[0])/ln(10)*1e12

@@ -7,7 +7,7 @@ aligner second-column flop: regeneration after its master closes, and clock to o
 
 vsupply vdd 0 {vdd}
 
-* din: a first pulse, then the edge that closes the masters, held high for 150 ps.
+* din has a first pulse, then the edge that closes the masters, held high for 150 ps.
 * 500 ohm is about the on-resistance of the limiter's output driver.
 vdin dinsource 0 pwl(0 0 42.5p 0 57.5p {vdd} 98.5p {vdd} 113.5p 0 192.5p 0 207.5p {vdd} 357.5p {vdd} 372.5p 0)
 rdin dinsource din 500
@@ -22,7 +22,7 @@ cuclk uclk 0 {0.15f*wire_scale}
 
 * four flops whose input rises near the din edge, for the balance search, and two whose input
 * changes while din is low, for clock to output. Each input is driven through an inverter sized as
-* the first column's output; the master's keeper decides a level held through the low phase long
+* the first column's output. The master's keeper decides a level held through the low phase long
 * before the edge, so only a race with the edge leaves the master near balance as it closes
 vlevel0 levelsource0 0 pwl(0 {vdd} {edge0} {vdd} {edge0+10p} 0)
 vlevel1 levelsource1 0 pwl(0 {vdd} {edge1} {vdd} {edge1+10p} 0)
@@ -60,8 +60,8 @@ cqfall qfall 0 {0.6f*wire_scale}
 .control
 set num_threads=1
 
-* balance search on the input edge: the first run checks the bracket's ends and each later run
-* shrinks it five-fold. The side is the sign of master against masterb just before din falls
+* balance search on the input edge. The first and last runs place flops on both ends of the
+* bracket, and each run between shrinks it five-fold. The side is the sign of master against masterb just before din falls
 setplot const
 set master = .master
 set inverted = .masterb
@@ -74,14 +74,15 @@ let clocktoq = 0*vector(2)
 let search = 0
 while search lt 8
   foreach flop 0 1 2 3
-    let share = ($flop + 1)/5 + (search eq 0)*($flop/3 - ($flop + 1)/5)
+    let share = ($flop + 1)/5 + ((search eq 0) + (search eq 7))*($flop/3 - ($flop + 1)/5)
     let const.placed[$flop] = low + (high - low)*share
     let edge = placed[$flop]
     alterparam edge$flop = $&edge
   end
 
-  * the last run, with its flops within about 0.001 ps of balance, gives tau. Its tolerance is
-  * tightened because the default one is about 0.3 mV, a third of the smallest level measured
+  * the last run, with its outer flops on the ends of a bracket about 0.002 ps wide, gives tau. Its
+  * tolerance is tightened because the default one is about 0.3 mV, a third of the smallest level
+  * measured
   if search eq 7
     option reltol=1e-5
   end
@@ -129,9 +130,9 @@ while search lt 8
     echo aligner_retime: a flop did not take its changed input after the din edge, no figures
     quit 1
   end
-  if search eq 0
+  if (search eq 0) + (search eq 7) gt 0
     if sides[0] + 1 - sides[3] lt 2
-      echo aligner_retime: the balance lies outside input edges at 150 to 240 ps, no figures
+      echo aligner_retime: the end flops do not straddle the balance, which should lie between input edges at 150 and 240 ps, no figures
       quit 1
     end
   end
@@ -154,7 +155,7 @@ while search lt 8
 end
 
 * tau from the growth of the difference between two flops near balance from 1 to 10 mV, which
-* takes ln(10) time constants; a level never reached keeps its 1 s, and one reached before the
+* takes ln(10) time constants. A level never reached keeps its 1 s, and one reached before the
 * din edge is marked negative
 if vecmax(growth) gt 1e-9
   echo aligner_retime: two flops near balance never drew 10 mV apart, no regeneration
