@@ -166,9 +166,9 @@ echo settle_ps = $&settle_ps
 echo window_ps = $&window_ps
 
 * balance search with four rising and four falling flops spread over a bracket around the flips
-* that the sweep found, and the second din pulse held 100 ps longer so the masters stay closed. The
-* first and last runs place flops on both ends, and each run between shrinks the bracket five-fold. The side is the sign
-* of master against masterb 130 ps after the din edge. The captured output is no guide here,
+* that the sweep found, and the second din pulse held 100 ps longer so the masters stay closed.
+* Each run places flops on both ends of the bracket and shrinks it three-fold. The side is the sign
+* of master against masterb 100 ps after the din edge. The captured output is no guide here,
 * because near balance the master reopening on the falling din edge decides it
 set master = .master
 set inverted = .masterb
@@ -179,13 +179,13 @@ let highfall = (flipfall + 2)*1e-12
 let placedrise = 0*vector(4)
 let placedfall = 0*vector(4)
 let sides = 0*vector(8)
-let growth = 0*vector(4)
+let growth = 1 + 0*vector(4)
 alterparam first = 0
 alterparam hold = 100p
 let search = 0
-while search lt 6
+while search lt 7
   foreach flop 0 1 2 3
-    let share = ($flop + 1)/5 + ((search eq 0) + (search eq 5))*($flop/3 - ($flop + 1)/5)
+    let share = $flop/3
     let const.placedrise[$flop] = lowrise + (highrise - lowrise)*share
     let const.placedfall[$flop] = lowfall + (highfall - lowfall)*share
     let leadrise = placedrise[$flop] - $flop*9e-12
@@ -194,16 +194,13 @@ while search lt 6
     alterparam leadf$flop = $&leadfall
   end
 
-  * the last run, with its outer flops on the ends of a bracket about 0.004 ps wide, gives tau. Its
-  * tolerance is tightened because the default one is about 0.3 mV, a third of the smallest level
-  * measured
-  if search eq 5
-    option reltol=1e-5
-  end
+  * a tight tolerance, because the default one is about 0.3 mV, a third of the smallest level
+  * measured. Reset restores the deck's options, so it is set for each run
   reset
-  tran 0.25p 330p 0 0.25p uic
+  option reltol=1e-5
+  tran 0.25p 300p 0 0.25p uic
   let ending = time[length(time) - 1]
-  if ending lt 329.9e-12
+  if ending lt 299.9e-12
     echo aligner_flop: balance search run $&const.search stopped at $&ending s, no figures
     quit 1
   end
@@ -215,37 +212,104 @@ while search lt 6
     let const.sides[$flop + 4] = v(xfall$flop$master)[last] lt v(xfall$flop$inverted)[last]
   end
 
-  * first instants at which the outer flops' masters are 1 and 10 mV apart, after the din edge
-  * because their inputs differ by far less before it
+  * first instants from 10 ps before the din edge at which two neighbouring flops' masters are 1
+  * and 10 mV apart, kept from the latest pair that ends on opposite sides and was still less than
+  * 1 mV apart at the din edge. The
+  * flops share one time step, so a flop's side can change with the others' places, and the last
+  * bracket need not hold
   let half = 0.5*v(vdd)[0]
   let dinedge = 1
   meas tran dinedge when v(din)=$&half rise=2
-  let apart = abs(v(xrise0.master) - v(xrise3.master))
+  let apart = abs(v(xrise0.master) - v(xrise1.master))*(time gt dinedge - 10e-12)
   let grown = 1
   let grownmore = 1
-  meas tran grown when apart=0.001 rise=1
-  meas tran grownmore when apart=0.01 rise=1
-  let const.growth[0] = grown - 1*(grown lt dinedge)
-  let const.growth[1] = grownmore
-  let apart = abs(v(xfall0.master) - v(xfall3.master))
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[0] - const.sides[1])*(grown gt dinedge)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[0] = grown
+    let const.growth[1] = grownmore
+  end
+  let apart = abs(v(xrise1.master) - v(xrise2.master))*(time gt dinedge - 10e-12)
   let grown = 1
   let grownmore = 1
-  meas tran grown when apart=0.001 rise=1
-  meas tran grownmore when apart=0.01 rise=1
-  let const.growth[2] = grown - 1*(grown lt dinedge)
-  let const.growth[3] = grownmore
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[1] - const.sides[2])*(grown gt dinedge)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[0] = grown
+    let const.growth[1] = grownmore
+  end
+  let apart = abs(v(xrise2.master) - v(xrise3.master))*(time gt dinedge - 10e-12)
+  let grown = 1
+  let grownmore = 1
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[2] - const.sides[3])*(grown gt dinedge)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[0] = grown
+    let const.growth[1] = grownmore
+  end
+  let apart = abs(v(xfall0.master) - v(xfall1.master))*(time gt dinedge - 10e-12)
+  let grown = 1
+  let grownmore = 1
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[4] - const.sides[5])*(grown gt dinedge)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[2] = grown
+    let const.growth[3] = grownmore
+  end
+  let apart = abs(v(xfall1.master) - v(xfall2.master))*(time gt dinedge - 10e-12)
+  let grown = 1
+  let grownmore = 1
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[5] - const.sides[6])*(grown gt dinedge)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[2] = grown
+    let const.growth[3] = grownmore
+  end
+  let apart = abs(v(xfall2.master) - v(xfall3.master))*(time gt dinedge - 10e-12)
+  let grown = 1
+  let grownmore = 1
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[6] - const.sides[7])*(grown gt dinedge)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[2] = grown
+    let const.growth[3] = grownmore
+  end
   destroy all
   setplot const
 
-  if (search eq 0) + (search eq 5) gt 0
+  if search eq 0
     let ends = sides[0]*(1 - sides[3])*sides[4]*(1 - sides[7])
     if ends eq 0
-      echo aligner_flop: the end flops do not straddle the balance, which should lie 5 ps before to 2 ps after a capture flip, no tau
+      echo aligner_flop: the balance lies outside 5 ps before to 2 ps after a capture flip, no tau
       quit 1
     end
   end
 
-  * the first flop on the far side closes the bracket from above, the last one before it from below
+  * the first flop on the far side closes the bracket from above, the last one before it from
+  * below. Kickback into the shared clock moves each flop's balance with the others' places by up
+  * to about 0.02 ps, so a run that finds both ends on one side moves the bracket by its width
+  let widthrise = highrise - lowrise
+  let widthfall = highfall - lowfall
+  let countrise = sides[0] + sides[1] + sides[2] + sides[3]
+  let countfall = sides[4] + sides[5] + sides[6] + sides[7]
   foreach flop 3 2 1 0
     if sides[$flop] eq 0
       let highrise = placedrise[$flop]
@@ -266,21 +330,28 @@ while search lt 6
       end
     end
   end
+  if countrise eq 0
+    let lowrise = placedrise[0] - widthrise
+  end
+  if countrise eq 4
+    let highrise = placedrise[3] + widthrise
+  end
+  if countfall eq 0
+    let lowfall = placedfall[0] - widthfall
+  end
+  if countfall eq 4
+    let highfall = placedfall[3] + widthfall
+  end
   let search = search + 1
 end
 
 * tau from the growth of the difference between two flops near balance from 1 to 10 mV, which
-* takes ln(10) time constants. A level never reached keeps its 1 s, and one reached before the
-* din edge is marked negative
+* takes ln(10) time constants; a level never reached keeps its 1 s
 let tau = 0*vector(2)
 let tau[0] = (growth[1] - growth[0])/ln(10)*1e12
 let tau[1] = (growth[3] - growth[2])/ln(10)*1e12
 if vecmax(growth) gt 1e-9
-  echo aligner_flop: two flops near balance never drew 10 mV apart, no tau
-  quit 1
-end
-if vecmin(growth) lt 0
-  echo aligner_flop: two flops near balance were 1 mV apart before the din edge, no tau
+  echo aligner_flop: no two flops on either side of balance drew from 1 to 10 mV apart, no tau
   quit 1
 end
 if vecmin(tau) le 0

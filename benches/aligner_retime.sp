@@ -1,7 +1,7 @@
 aligner second-column flop: regeneration after its master closes, and clock to output
 
-* time of each searching flop's input edge, moved by the balance search
-.param edge0=150p edge1=180p edge2=210p edge3=240p
+* level at which each searching flop's master is held, moved by the balance search
+.param level0=0.15 level1=0.28 level2=0.42 level3=0.55
 
 .options klu
 
@@ -20,32 +20,40 @@ xuclkp uclk updateb vdd vdd plvt nfin=6
 cupdateb updateb 0 {0.15f*wire_scale}
 cuclk uclk 0 {0.15f*wire_scale}
 
-* four flops whose input rises near the din edge, for the balance search, and two whose input
-* changes while din is low, for clock to output. Each input is driven through an inverter sized as
-* the first column's output. The master's keeper decides a level held through the low phase long
-* before the edge, so only a race with the edge leaves the master near balance as it closes
-vlevel0 levelsource0 0 pwl(0 {vdd} {edge0} {vdd} {edge0+10p} 0)
-vlevel1 levelsource1 0 pwl(0 {vdd} {edge1} {vdd} {edge1+10p} 0)
-vlevel2 levelsource2 0 pwl(0 {vdd} {edge2} {vdd} {edge2+10p} 0)
-vlevel3 levelsource3 0 pwl(0 {vdd} {edge3} {vdd} {edge3+10p} 0)
+* four flops for the balance search. A switch of 1 ohm holds each master at its level until 30 ps
+* after the din edge, when the master's input pass gate is off, and then lets it go. Driven from its
+* input instead, the master is bistable while din is low, because its keeper outweighs the pass
+* gate near mid-rail, and it decides long before the edge. Their inputs are held high. Two flops
+* whose input changes while din is low give clock to output. Every input is driven through an
+* inverter sized as the first column's output
+vlevel0 levelsource0 0 {level0}
+vlevel1 levelsource1 0 {level1}
+vlevel2 levelsource2 0 {level2}
+vlevel3 levelsource3 0 {level3}
+vhold holding 0 pwl(0 {vdd} 230p {vdd} 231p 0)
+shold0 levelsource0 xretime0.master holding 0 holder
+shold1 levelsource1 xretime1.master holding 0 holder
+shold2 levelsource2 xretime2.master holding 0 holder
+shold3 levelsource3 xretime3.master holding 0 holder
+.model holder sw(vt=0.3 ron=1 roff=1e12)
+xdriven0 input0 0 0 0 nlvt nfin=2
+xdriverp0 input0 0 vdd vdd plvt nfin=2
+xdriven1 input1 0 0 0 nlvt nfin=2
+xdriverp1 input1 0 vdd vdd plvt nfin=2
+xdriven2 input2 0 0 0 nlvt nfin=2
+xdriverp2 input2 0 vdd vdd plvt nfin=2
+xdriven3 input3 0 0 0 nlvt nfin=2
+xdriverp3 input3 0 vdd vdd plvt nfin=2
 vrise risesource 0 pwl(0 {vdd} 140p {vdd} 150p 0)
 vfall fallsource 0 pwl(0 0 140p 0 150p {vdd})
-xdriven0 level0 levelsource0 0 0 nlvt nfin=2
-xdriverp0 level0 levelsource0 vdd vdd plvt nfin=2
-xdriven1 level1 levelsource1 0 0 nlvt nfin=2
-xdriverp1 level1 levelsource1 vdd vdd plvt nfin=2
-xdriven2 level2 levelsource2 0 0 nlvt nfin=2
-xdriverp2 level2 levelsource2 vdd vdd plvt nfin=2
-xdriven3 level3 levelsource3 0 0 nlvt nfin=2
-xdriverp3 level3 levelsource3 vdd vdd plvt nfin=2
 xdrivenrise rise risesource 0 0 nlvt nfin=2
 xdriverprise rise risesource vdd vdd plvt nfin=2
 xdrivenfall fall fallsource 0 0 nlvt nfin=2
 xdriverpfall fall fallsource vdd vdd plvt nfin=2
-xretime0 level0 uclk updateb q0 vdd 0 aligner_retime
-xretime1 level1 uclk updateb q1 vdd 0 aligner_retime
-xretime2 level2 uclk updateb q2 vdd 0 aligner_retime
-xretime3 level3 uclk updateb q3 vdd 0 aligner_retime
+xretime0 input0 uclk updateb q0 vdd 0 aligner_retime
+xretime1 input1 uclk updateb q1 vdd 0 aligner_retime
+xretime2 input2 uclk updateb q2 vdd 0 aligner_retime
+xretime3 input3 uclk updateb q3 vdd 0 aligner_retime
 xretimerise rise uclk updateb qrise vdd 0 aligner_retime
 xretimefall fall uclk updateb qfall vdd 0 aligner_retime
 
@@ -60,47 +68,46 @@ cqfall qfall 0 {0.6f*wire_scale}
 .control
 set num_threads=1
 
-* balance search on the input edge. The first and last runs place flops on both ends of the
-* bracket, and each run between shrinks it five-fold. The side is the sign of master against masterb just before din falls
+* balance search on the held level. Each run places flops on both ends of the bracket and shrinks
+* it three-fold. The side is 1 where the master ends low, as
+* it does below balance, taken 120 ps after the din edge
 setplot const
 set master = .master
 set inverted = .masterb
-let low = 150e-12
-let high = 240e-12
+let low = 0.15
+let high = 0.55
 let placed = 0*vector(4)
 let sides = 0*vector(4)
-let growth = 0*vector(2)
+let growth = 1 + 0*vector(2)
 let clocktoq = 0*vector(2)
 let search = 0
 while search lt 8
   foreach flop 0 1 2 3
-    let share = ($flop + 1)/5 + ((search eq 0) + (search eq 7))*($flop/3 - ($flop + 1)/5)
+    let share = $flop/3
     let const.placed[$flop] = low + (high - low)*share
-    let edge = placed[$flop]
-    alterparam edge$flop = $&edge
+    let level = placed[$flop]
+    alterparam level$flop = $&level
   end
 
-  * the last run, with its outer flops on the ends of a bracket about 0.002 ps wide, gives tau. Its
-  * tolerance is tightened because the default one is about 0.3 mV, a third of the smallest level
-  * measured
-  if search eq 7
-    option reltol=1e-5
-  end
+  * a tight tolerance, because the default one is about 0.3 mV, a third of the smallest level
+  * measured. Reset restores the deck's options, so it is set for each run
   reset
-  tran 0.25p 355p 0 0.25p uic
+  option reltol=1e-5
+  tran 0.25p 320p 0 0.25p uic
   let ending = time[length(time) - 1]
-  if ending lt 354.9e-12
+  if ending lt 319.9e-12
     echo aligner_retime: balance search run $&const.search stopped at $&ending s, no figures
     quit 1
   end
 
   let last = length(time) - 1
   foreach flop 0 1 2 3
-    let const.sides[$flop] = v(xretime$flop$master)[last] gt v(xretime$flop$inverted)[last]
+    let const.sides[$flop] = v(xretime$flop$master)[last] lt v(xretime$flop$inverted)[last]
   end
 
-  * first instants at which the outer flops' masters are 1 and 10 mV apart, after the din edge
-  * because their inputs differ by far less before it
+  * first instants after the switches open at which two neighbouring flops' masters are 1 and 10 mV
+  * apart, kept from the latest pair that ends on opposite sides and was still less than 1 mV apart
+  * as they opened.
   let half = 0.5*v(vdd)[0]
   let dinedge = -1
   meas tran dinedge when v(din)=$&half rise=2
@@ -108,13 +115,42 @@ while search lt 8
     echo aligner_retime: no second din edge, no figures
     quit 1
   end
-  let apart = abs(v(xretime0.master) - v(xretime3.master))
+  let apart = abs(v(xretime0.master) - v(xretime1.master))*(time gt 231e-12)
   let grown = 1
   let grownmore = 1
-  meas tran grown when apart=0.001 rise=1
-  meas tran grownmore when apart=0.01 rise=1
-  let const.growth[0] = grown - 1*(grown lt dinedge)
-  let const.growth[1] = grownmore
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[0] - const.sides[1])*(grown gt 231e-12)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[0] = grown
+    let const.growth[1] = grownmore
+  end
+  let apart = abs(v(xretime1.master) - v(xretime2.master))*(time gt 231e-12)
+  let grown = 1
+  let grownmore = 1
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[1] - const.sides[2])*(grown gt 231e-12)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[0] = grown
+    let const.growth[1] = grownmore
+  end
+  let apart = abs(v(xretime2.master) - v(xretime3.master))*(time gt 231e-12)
+  let grown = 1
+  let grownmore = 1
+  if vecmax(apart) gt 0.01
+    meas tran grown when apart=0.001 rise=1
+    meas tran grownmore when apart=0.01 rise=1
+  end
+  let straddled = abs(const.sides[2] - const.sides[3])*(grown gt 231e-12)*(grownmore lt 1)
+  if straddled gt 0
+    let const.growth[0] = grown
+    let const.growth[1] = grownmore
+  end
 
   * clock to output of the flops whose input changed, a failed measure keeping its sentinel
   let risen = -1
@@ -130,15 +166,18 @@ while search lt 8
     echo aligner_retime: a flop did not take its changed input after the din edge, no figures
     quit 1
   end
-  if (search eq 0) + (search eq 7) gt 0
+  if search eq 0
     if sides[0] + 1 - sides[3] lt 2
-      echo aligner_retime: the end flops do not straddle the balance, which should lie between input edges at 150 and 240 ps, no figures
+      echo aligner_retime: the balance lies outside levels of 0.15 to 0.55 V, no figures
       quit 1
     end
   end
 
-  * an input that rises too late leaves the master low. The first flop that ends low closes the
-  * bracket from above, the last one before it from below
+  * the first flop that ends high closes the bracket from above, the last one before it from below.
+  * Kickback into the shared clock moves each flop's balance with the others' places, so a run that
+  * finds both ends on one side moves the bracket by its width
+  let width = high - low
+  let taken = sides[0] + sides[1] + sides[2] + sides[3]
   foreach flop 3 2 1 0
     if sides[$flop] eq 0
       let high = placed[$flop]
@@ -151,18 +190,19 @@ while search lt 8
       end
     end
   end
+  if taken eq 0
+    let low = placed[0] - width
+  end
+  if taken eq 4
+    let high = placed[3] + width
+  end
   let search = search + 1
 end
 
 * tau from the growth of the difference between two flops near balance from 1 to 10 mV, which
-* takes ln(10) time constants. A level never reached keeps its 1 s, and one reached before the
-* din edge is marked negative
+* takes ln(10) time constants; a level never reached keeps its 1 s
 if vecmax(growth) gt 1e-9
-  echo aligner_retime: two flops near balance never drew 10 mV apart, no regeneration
-  quit 1
-end
-if vecmin(growth) lt 0
-  echo aligner_retime: two flops near balance were 1 mV apart before the din edge, no tau
+  echo aligner_retime: no two flops on either side of balance drew from 1 to 10 mV apart, no regeneration
   quit 1
 end
 let tau_ps = (growth[1] - growth[0])/ln(10)*1e12
@@ -172,7 +212,7 @@ if tau_ps le 0
 end
 let clock_to_q_ps = vecmax(clocktoq)
 let balance = (low + high)/2
-echo balance with the input edge at $&balance s
+echo balance at $&balance V
 echo tau_ps = $&tau_ps
 echo clock_to_q_ps = $&clock_to_q_ps
 
