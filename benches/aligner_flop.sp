@@ -78,6 +78,7 @@ let takenrise = 0*vector(36)
 let takenfall = 0*vector(36)
 let unresolvedrun = 0*vector(9)
 let settlerun = 0*vector(9)
+let clockdelay = 0*vector(9)
 
 * offset sweep
 let run = 0
@@ -104,6 +105,19 @@ while run lt 9
     echo aligner_flop: run $&const.run has no second din edge, no figures
     quit 1
   end
+
+  * delay of the first-column clock after din, the shorter of its two edges, from which the
+  * slave's closing is reckoned
+  let clockrise = -1
+  let clockfall = -1
+  let dinfall = 1
+  meas tran clockrise when v(rclk)=$&half rise=2
+  meas tran clockfall when v(rclk)=$&half fall=2
+  meas tran dinfall when v(din)=$&half fall=2
+  let delays = vector(2)
+  let delays[0] = clockrise - dinedge
+  let delays[1] = clockfall - dinfall
+  let const.clockdelay[const.run] = vecmin(delays)*1e12
 
   * final value, the last time on the other side of mid-rail, and the distance from a rail
   let rail = v(vdd)[0]
@@ -164,6 +178,12 @@ echo bubble_bits = $&bubble_bits
 echo unresolved_bits = $&unresolved_bits
 echo settle_ps = $&settle_ps
 echo window_ps = $&window_ps
+let clock_delay_ps = vecmin(clockdelay)
+if clock_delay_ps le 0
+  echo aligner_flop: no first-column clock edge after din, no figures
+  quit 1
+end
+echo clock_delay_ps = $&clock_delay_ps
 
 * balance search with four rising and four falling flops spread over a bracket around the flips
 * that the sweep found, and the second din pulse held 100 ps longer so the masters stay closed.

@@ -80,6 +80,7 @@ let placed = 0*vector(4)
 let sides = 0*vector(4)
 let growth = 1 + 0*vector(2)
 let clocktoq = 0*vector(2)
+let clockdelay = 0
 let search = 0
 while search lt 8
   foreach flop 0 1 2 3
@@ -159,6 +160,21 @@ while search lt 8
   meas tran fallen when v(qfall)=$&half fall=last
   let const.clocktoq[0] = (risen - dinedge)*1e12
   let const.clocktoq[1] = (fallen - dinedge)*1e12
+
+  * delay of the update clock after din on the first pulse, the shorter of its two edges, from which
+  * the slave's closing is reckoned
+  let clockrise = -1
+  let clockfall = -1
+  let dinrise = 1
+  let dinfall = 1
+  meas tran clockrise when v(uclk)=$&half rise=1
+  meas tran clockfall when v(uclk)=$&half fall=1
+  meas tran dinrise when v(din)=$&half rise=1
+  meas tran dinfall when v(din)=$&half fall=1
+  let delays = vector(2)
+  let delays[0] = clockrise - dinrise
+  let delays[1] = clockfall - dinfall
+  let const.clockdelay = vecmin(delays)*1e12
   destroy all
   setplot const
 
@@ -215,6 +231,12 @@ let balance = (low + high)/2
 echo balance at $&balance V
 echo tau_ps = $&tau_ps
 echo clock_to_q_ps = $&clock_to_q_ps
+let clock_delay_ps = clockdelay
+if clock_delay_ps le 0
+  echo aligner_retime: no update clock edge after din, no figures
+  quit 1
+end
+echo clock_delay_ps = $&clock_delay_ps
 
 * cost of this run, for the bench cost table
 shell sh $ROOT/benches/ngspice_cpu.sh

@@ -21,9 +21,9 @@ from model import figures as figure_file  # noqa: E402
 from model import mismatch, mtbf, voltage  # noqa: E402
 
 FLOP_DECK = ROOT / "benches" / "aligner_flop.sp"
-FLOP_FIGURES = ("tau_ps", "window_ps", "settle_ps")
+FLOP_FIGURES = ("tau_ps", "window_ps", "settle_ps", "clock_delay_ps")
 RETIME_DECK = ROOT / "benches" / "aligner_retime.sp"
-RETIME_FIGURES = ("tau_ps", "clock_to_q_ps")
+RETIME_FIGURES = ("tau_ps", "clock_to_q_ps", "clock_delay_ps")
 
 # each flip of the flop bench is found on a 1 ps grid, so its window is known to within 1 ps
 WINDOW_GRID = 1e-12
@@ -40,14 +40,16 @@ def bench_figures(setting, deck, name, figures):
     return {figure: blocks_stage.need(echoed, figure, name) * 1e-12 for figure in figures}
 
 
-def measure_flop(setting):
-    values = bench_figures(setting, FLOP_DECK, "flop", FLOP_FIGURES)
-    return mtbf.Flop(tau=values["tau_ps"], window=values["window_ps"] + WINDOW_GRID, settle=values["settle_ps"])
-
-
-def measure_retime(setting):
-    values = bench_figures(setting, RETIME_DECK, "retime", RETIME_FIGURES)
-    return mtbf.Stage(tau=values["tau_ps"], settle=values["clock_to_q_ps"])
+def measure_stages(setting):
+    """Both columns. The falling aligner's second column closes on the rising din edge before its first
+    column's slave does, so the first column is given the shorter of the two clock delays."""
+    flop = bench_figures(setting, FLOP_DECK, "flop", FLOP_FIGURES)
+    retime = bench_figures(setting, RETIME_DECK, "retime", RETIME_FIGURES)
+    first = mtbf.Flop(tau=flop["tau_ps"], settle=flop["settle_ps"],
+                      delay=min(flop["clock_delay_ps"], retime["clock_delay_ps"]),
+                      window=flop["window_ps"] + WINDOW_GRID)
+    second = mtbf.Stage(tau=retime["tau_ps"], settle=retime["clock_to_q_ps"], delay=retime["clock_delay_ps"])
+    return first, second
 
 
 def measure_edges(setting):
@@ -65,16 +67,19 @@ def measure_edges(setting):
 def report(found, flop, second):
     lines = ["formula: the lane's MTBF is 1 / (sum over both aligners of f_update * P), where P, the chance",
              "that one update leaves the boundary flop undecided, is window * max over phase of the mean over",
-             "edges of g(phase - t_edge) * exp(-(t_pulse - settle) / tau - (t_next - clock_to_q) / tau_second),",
-             "g the 1 ps rms jitter density, t_pulse the din pulse after the edge (the first column's master",
-             "regenerates until its slave closes), t_next the high pulse after the next rising din edge (the",
-             "second column's master regenerates until its slave closes), window the flop bench's window plus",
-             "its 1 ps grid",
+             "edges of g(phase - t_edge) * exp(-(t_pulse + delay - settle) / tau)",
+             "* exp(-(t_next + delay_second - clock_to_q) / tau_second), with g the 1 ps rms jitter density,",
+             "t_pulse the din pulse after the edge (the first column's master regenerates until its slave",
+             "closes, or the second column closes), t_next the high pulse after the next rising din edge (the",
+             "second column's master regenerates until its own slave closes), the delays those of the clocks",
+             "after din, and window the flop bench's window plus its 1 ps grid",
              f"tau_ps = {flop.tau * 1e12:.4f}",
              f"window_used_ps = {flop.window * 1e12:.4f}",
              f"settle_ps = {flop.settle * 1e12:.4f}",
+             f"delay_ps = {flop.delay * 1e12:.4f}",
              f"second_tau_ps = {second.tau * 1e12:.4f}",
-             f"second_clock_to_q_ps = {second.settle * 1e12:.4f}"]
+             f"second_clock_to_q_ps = {second.settle * 1e12:.4f}",
+             f"second_delay_ps = {second.delay * 1e12:.4f}"]
     for side in ("rising", "falling"):
         lines += [f"{side}_updates_per_us = {found[side]['updates_per_s'] * 1e-6:.2f}",
                   f"{side}_narrowest_pulse_ps = {found[side]['narrowest_s'] * 1e12:.3f}",
@@ -87,8 +92,7 @@ def report(found, flop, second):
 def main():
     try:
         setting = blocks_stage.corner()
-        flop = measure_flop(setting)
-        second = measure_retime(setting)
+        flop, second = measure_stages(setting)
         edges = measure_edges(setting)
         found = mtbf.lane_mtbf(edges, flop, blocks_stage.UI, len(voltage.PATTERN), second)
     except (blocks_stage.BlockError, mtbf.MtbfError, mismatch.NetlistError, spice.SpiceError, ValueError) as problem:

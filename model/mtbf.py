@@ -26,18 +26,22 @@ def _check(owner, name, value, zero_allowed=True):
 
 @dataclass(frozen=True)
 class Stage:
-    """A regenerating stage: its time constant, and the time from its clock edge to a settled output
-    for an input well clear of balance."""
+    """A regenerating stage: its time constant, the time from the din edge to a settled output for an
+    input well clear of balance, and the delay of its clock after din, by which its slave closes
+    after the din pulse ends."""
     tau: float
     settle: float
+    delay: float = 0.0
 
     def __post_init__(self):
         _check("stage", "tau", self.tau, zero_allowed=False)
         _check("stage", "settle", self.settle)
+        _check("stage", "delay", self.delay)
 
-    def survival(self, resolutions):
-        """Share of near-balance decisions still open after each resolution time."""
-        return np.exp(-np.maximum(np.asarray(resolutions, dtype=float) - self.settle, 0.0) / self.tau)
+    def survival(self, pulses):
+        """Share of near-balance decisions still open when the slave closes, after each din pulse."""
+        left = np.asarray(pulses, dtype=float) + self.delay - self.settle
+        return np.exp(-np.maximum(left, 0.0) / self.tau)
 
 
 @dataclass(frozen=True)

@@ -114,21 +114,33 @@ def test_missing_or_unordered_edges_fail():
         mtbf.Stage(tau=-4e-12, settle=20e-12)
 
 
-def test_bench_needs_every_flop_figure(tmp_path, monkeypatch):
+def test_bench_needs_every_figure(tmp_path, monkeypatch):
     module = bench()
     setting = {"folder": str(tmp_path), "header": "header.spice", "netlist": "cells.spice"}
-    monkeypatch.setattr(module.blocks_stage, "simulate",
-                        lambda *args, **kwargs: ({"tau_ps": 4.0, "window_ps": 2.0}, None))
-    with pytest.raises(module.blocks_stage.BlockError, match="settle_ps"):
-        module.measure_flop(setting)
-    monkeypatch.setattr(module.blocks_stage, "simulate",
-                        lambda *args, **kwargs: ({"tau_ps": 4.0, "window_ps": 2.0, "settle_ps": 40.0}, None))
-    flop = module.measure_flop(setting)
-    assert flop.window == pytest.approx(3e-12)
-    assert flop.tau == pytest.approx(4e-12)
-    monkeypatch.setattr(module.blocks_stage, "simulate", lambda *args, **kwargs: ({"tau_ps": 4.0}, None))
-    with pytest.raises(module.blocks_stage.BlockError, match="clock_to_q_ps"):
-        module.measure_retime(setting)
+    printed = {"flop": {"tau_ps": 4.0, "window_ps": 2.0, "settle_ps": 40.0, "clock_delay_ps": 16.0},
+               "retime": {"tau_ps": 4.5, "clock_to_q_ps": 39.0, "clock_delay_ps": 11.0}}
+    monkeypatch.setattr(module.blocks_stage, "simulate", lambda setting, text, name, **kwargs: (printed[name], None))
+    first, second = module.measure_stages(setting)
+    assert first.window == pytest.approx(3e-12)
+    assert first.tau == pytest.approx(4e-12)
+    assert first.delay == pytest.approx(11e-12)
+    assert second.settle == pytest.approx(39e-12)
+    assert second.delay == pytest.approx(11e-12)
+
+    # the falling aligner's first column ends on the update clock only when that is the earlier one
+    printed["retime"]["clock_delay_ps"] = 20.0
+    assert module.measure_stages(setting)[0].delay == pytest.approx(16e-12)
+    for name, figure in (("flop", "settle_ps"), ("retime", "clock_to_q_ps"), ("flop", "clock_delay_ps")):
+        kept = printed[name].pop(figure)
+        with pytest.raises(module.blocks_stage.BlockError, match=figure):
+            module.measure_stages(setting)
+        printed[name][figure] = kept
+
+
+def test_clock_delay_lengthens_resolution():
+    delayed = mtbf.Flop(tau=5e-12, window=2e-12, settle=25e-12, delay=10e-12)
+    ratio = delayed.survival([100e-12])[0] / FLOP.survival([100e-12])[0]
+    assert ratio == pytest.approx(math.exp(-2), rel=1e-9)
 
 
 def test_flop_deck_keeps_its_control():
