@@ -3,8 +3,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import edges as model_edges
-from model import voltage
 from model.timing import JITTER_RMS
 
 SECONDS_PER_YEAR = 365.25 * 24 * 3600
