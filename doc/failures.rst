@@ -1484,3 +1484,50 @@ on their presets, so the checker is back in sync before STATUS is read; the case
 the checker is out of sync in OFFSET, on the shorted input, and not after the soft reset. The
 fault checker_without_zero_rule is then caught by two cases of the logic bench (idle_line_sweep and
 reset_mid_calibration).
+
+Live-line case that put the data back
+-------------------------------------
+
+The first run of the logic bench's soft_reset_on_live_line case reset the bench's own tracker of
+align_load to its loading state while the pin was low, so the bench saw a select release at once
+and put the data back on the line, and the detect stayed high where the case wanted an idle line.
+The tracker now follows align_load only through the bench's drive step (commit 57437b4).
+
+First-column and second-column time constants
+---------------------------------------------
+
+The pointer MTBF with the first column alone, its keeper loop on lvt devices and a dynamic second
+column, was 3.5e-13 years at ss_hot with doubled wire loads, against 10 years. The first column's
+regeneration time constant there was 8.4 ps. Each trial below ran on the flop bench at ss_hot with
+``--at wire_scale=2.0`` (schematic).
+
+- First column, keeper loop on lvt at 2 or 3 fins, or slvt at 2 fins: the phase edge no longer
+  overdrives the keeper, and the capture flip moves outside the bench's sweep.
+- First column, inverter and keeper slvt at 1 fin: 5.86 ps, settle 49.4 ps, 3 bits unresolved.
+  Inverter at 2 fins: 4.56 ps, none unresolved. Inverter at 3 fins: 4.23 ps, settle 45.4 ps, kept.
+  Inverter at 4 fins: 4.13 ps, settle 49.7 ps.
+- Second column made to regenerate while din is high: an lvt keeper gave 5.32 ps, slvt 4.67 ps,
+  slvt with a 3-fin inverter 4.79 ps and 5.4 to 6.4 years; a 4-fin inverter 4.55 ps, kept. A
+  keeper at 2 fins wins over the write.
+- With the first column's output inverter at 1 fin the second column's keeper won the write, so it
+  is at 2 fins. A 1-fin nmos slave gate passed a high in about 50 ps, so it is one slvt nmos at 2
+  fins.
+
+The MTBF is then 857 years at ss_hot and 2.9e7 years at ss_cold with doubled wires (bench mtbf,
+commit 9724f7b, schematic), and aligner_flop leaves no bit unresolved at wire_scale 2 at either
+slow corner, against 8 and 1 before.
+
+Time constant measures that misled
+----------------------------------
+
+Near balance the first column's master reopens on the falling din edge, so the captured output
+says what the master decided after reopening, not at the capture. The balance search now judges
+the sign of the master with din held 100 ps longer. The resolution time against the input offset
+was not monotonic below 0.01 ps, and the slope of log|master - masterb| gave 13 ps on one column,
+because the pair balances about 25 mV off zero. Tau is now the time two flops that straddle
+balance take to move from 1 to 10 mV apart, over ln 10. An ngspice ``reset`` restores the deck's
+own options, so the tolerance is set again after each one. Kickback into the shared clock moves
+each flop's balance by up to 0.02 ps with the others' positions, so every run keeps flops at both
+ends of the bracket. An unclocked keeper makes the second column's master bistable while
+transparent, so it decides long before the clock edge; the bench holds each master at its level
+through a 1 ohm switch that opens after the clock edge.
