@@ -15,6 +15,12 @@ rfeedn gaten firstn {1meg*rscale}
 xfirstnn firstn gaten vss vss nslvt nfin=3 $ about 2 ff seen by the ctle
 xfirstnp firstn gaten vdd vdd pslvt nfin=4 $ near equal drive at the trip point
 
+* idle state, din low and dinb high
+* the pulls shift each first-stage output by about vdd/2 times rfeed over rpull, which beats the
+* stage-to-stage trip mismatch that otherwise leaves din and dinb at mid-rail or at random rails
+rpullp gatep vss {15meg*rscale}
+rpulln gaten vdd {15meg*rscale}
+
 * second stage, also self-biased
 rsecondp firstp secondp {100k*rscale}
 xsecondpn secondp firstp vss vss nslvt nfin=6 $ fanout of two
