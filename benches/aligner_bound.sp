@@ -148,7 +148,7 @@ roff1 low off1 1k
 roff0 high off0 1k
 
 * pair controller and both aligners from their second columns, wired as in the lane
-xpair din dinb load off3 off2 off1 off0 earlyr later earlyf latef selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0
+xpair din dinb load high off3 off2 off1 off0 earlyr later earlyf latef selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0
 + selbrising7 selbrising6 selbrising5 selbrising4 selbrising3 selbrising2 selbrising1 selbrising0
 + selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0
 + rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b

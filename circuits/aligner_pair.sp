@@ -1,5 +1,5 @@
 .include devices.sp
-.subckt aligner_pair din dinb load off3 off2 off1 off0 earlyr later earlyf latef
+.subckt aligner_pair din dinb load detect off3 off2 off1 off0 earlyr later earlyf latef
 + pr7 pr6 pr5 pr4 pr3 pr2 pr1 pr0 prb7 prb6 prb5 prb4 prb3 prb2 prb1 prb0
 + pf7 pf6 pf5 pf4 pf3 pf2 pf1 pf0
 + rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b
@@ -26,7 +26,7 @@ xlateclkp lateclk uclk vdd vdd plvt nfin=1 $ matched to xlateclkn
 
 * pointer clocks; load holds both latches open. The master opens one gate later than the
 * slave closes, so a settled next pointer cannot run through on the falling din edge
-xloadbn loadb load vss vss nlvt nfin=2 $ unloaded, see the mux controls below
+xloadbn loadb load vss vss nlvt nfin=2 $ the clear gate and wire
 xloadbp loadb load vdd vdd plvt nfin=2 $ matched to xloadbn
 xslavebn1 slaveonb uclk vss vss nlvt nfin=3 $ sixteen slave and keeper gates
 xslavebn2 slaveonb load vss vss nlvt nfin=3 $ as xslavebn1
@@ -41,32 +41,39 @@ xmasterbp2 masteronb load masterbf vdd plvt nfin=3 $ as xmasterbp1
 xmastern masteron masteronb vss vss nlvt nfin=2 $ as xmasterbn1
 xmasterp masteron masteronb vdd vdd plvt nfin=2 $ matched to xmastern
 
-* wanted moves from the taps: late high wants up, early and late both low want down; none under
-* load, so the first update after load remembers no want from before it
+* wants cleared under load and while detect is low (idle line). Every update clock then stores
+* a cleared want, so the first move after load or after idle needs two agreeing wants on live
+* data; a held want would be stale, as the dynamic last-want flops leak over an idle time
+xclearn1 clear loadb clearf vss nlvt nfin=1 $ minimum
+xclearn2 clearf detect vss vss nlvt nfin=1 $ minimum
+xclearp1 clear loadb vdd vdd plvt nfin=1 $ minimum
+xclearp2 clear detect vdd vdd plvt nfin=1 $ minimum
+
+* wanted moves from the taps: late high wants up, early and late both low want down
 xlatebrn latebr later vss vss nlvt nfin=1 $ minimum
 xlatebrp latebr later vdd vdd plvt nfin=1 $ minimum
 xwantuprn1 wantupr latebr vss vss nlvt nfin=1 $ minimum
-xwantuprn2 wantupr load vss vss nlvt nfin=1 $ minimum
+xwantuprn2 wantupr clear vss vss nlvt nfin=1 $ minimum
 xwantuprp1 wantuprf latebr vdd vdd plvt nfin=1 $ minimum
-xwantuprp2 wantupr load wantuprf vdd plvt nfin=1 $ minimum
+xwantuprp2 wantupr clear wantuprf vdd plvt nfin=1 $ minimum
 xwantdownrn1 wantdownr earlyr vss vss nlvt nfin=1 $ minimum
 xwantdownrn2 wantdownr later vss vss nlvt nfin=1 $ minimum
-xwantdownrn3 wantdownr load vss vss nlvt nfin=1 $ minimum
+xwantdownrn3 wantdownr clear vss vss nlvt nfin=1 $ minimum
 xwantdownrp1 wantdownrf1 earlyr vdd vdd plvt nfin=1 $ minimum
 xwantdownrp2 wantdownrf2 later wantdownrf1 vdd plvt nfin=1 $ minimum
-xwantdownrp3 wantdownr load wantdownrf2 vdd plvt nfin=1 $ minimum
+xwantdownrp3 wantdownr clear wantdownrf2 vdd plvt nfin=1 $ minimum
 xlatebfn latebf latef vss vss nlvt nfin=1 $ minimum
 xlatebfp latebf latef vdd vdd plvt nfin=1 $ minimum
 xwantupfn1 wantupf latebf vss vss nlvt nfin=1 $ minimum
-xwantupfn2 wantupf load vss vss nlvt nfin=1 $ minimum
+xwantupfn2 wantupf clear vss vss nlvt nfin=1 $ minimum
 xwantupfp1 wantupff latebf vdd vdd plvt nfin=1 $ minimum
-xwantupfp2 wantupf load wantupff vdd plvt nfin=1 $ minimum
+xwantupfp2 wantupf clear wantupff vdd plvt nfin=1 $ minimum
 xwantdownfn1 wantdownf earlyf vss vss nlvt nfin=1 $ minimum
 xwantdownfn2 wantdownf latef vss vss nlvt nfin=1 $ minimum
-xwantdownfn3 wantdownf load vss vss nlvt nfin=1 $ minimum
+xwantdownfn3 wantdownf clear vss vss nlvt nfin=1 $ minimum
 xwantdownfp1 wantdownff1 earlyf vdd vdd plvt nfin=1 $ minimum
 xwantdownfp2 wantdownff2 latef wantdownff1 vdd plvt nfin=1 $ minimum
-xwantdownfp3 wantdownf load wantdownff2 vdd plvt nfin=1 $ minimum
+xwantdownfp3 wantdownf clear wantdownff2 vdd plvt nfin=1 $ minimum
 
 * last wants, dynamic flops on the update clock
 xlastuprn1 wantupr updateb lastuprm vss nlvt nfin=1 $ minimum
@@ -223,8 +230,8 @@ xdownfbp6 downfb wishuprb downff4 vdd plvt nfin=2 $ as xupfbn1
 xdownfn downf downfb vss vss nlvt nfin=2 $ as xuprn1
 xdownfp downf downfb vdd vdd plvt nfin=2 $ matched to xdownfn
 
-* mux controls of both pointers. The pointer muxes take nmos gates only, so loadb, uprb, downrb,
-* stayrb and stayfb drive wire alone; they stay while the model bench's flop deck names them
+* mux controls of both pointers. The pointer muxes take nmos gates only, so uprb, downrb, stayrb
+* and stayfb drive wire alone; they stay while the model bench's flop deck names them
 xuprbn uprb upr vss vss nlvt nfin=2 $ unloaded, see above
 xuprbp uprb upr vdd vdd plvt nfin=2 $ matched to xuprbn
 xdownrbn downrb downr vss vss nlvt nfin=2 $ as xuprbn
@@ -347,5 +354,7 @@ cw67 laterpos vss {0.15f*wire_scale}
 cw68 off0b vss {0.15f*wire_scale}
 cw69 advrf vss {0.15f*wire_scale}
 cw70 advff vss {0.15f*wire_scale}
+cw71 clear vss {0.15f*wire_scale}
+cw72 clearf vss {0.15f*wire_scale}
 
 .ends aligner_pair
