@@ -24,7 +24,7 @@ xbuffer1 ph1 c1 vdd_ck vss phase_buffer
 xbuffer0 ph0 c0 vdd_ck vss phase_buffer
 
 * rising and falling aligners and their pair controller
-xaligners din dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0
+xaligners din dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load vdd_ck prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0
 + pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
 + ccr ccrb ccf ccfb selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0
 + self7 self6 self5 self4 self3 self2 self1 self0 vdd_ck vss aligners
