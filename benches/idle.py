@@ -24,8 +24,8 @@ SWING_MVPPD = 120.0
 
 # line plan, from the first data edge at 0
 IDLE_START = 20 * UI
-DATA_RETURN = 44 * UI
-STOP = 62 * UI
+DATA_RETURN = 52 * UI
+STOP = 70 * UI
 LOAD_RELEASE = 0.3e-9
 
 # pointers preset at their lock at tt, where din rises between phases 0 and 1; the pattern starts 64

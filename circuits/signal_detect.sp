@@ -35,12 +35,12 @@ rpeakn outcommon peakgaten {2meg*rscale}
 * peak of the signal against a follower on the common mode
 * slvt at a low current keeps the followers under threshold, where their shared source follows
 * the higher gate; the comparator reads the peak through a divider, whose drop is the threshold
-xrectp vdd peakgatep peak vss nslvt nfin=1 $ matched to xref
-xrectn vdd peakgaten peak vss nslvt nfin=1 $ matched to xref
+xrectp vdd peakgatep peak vss nslvt nfin=4 $ matched to xref
+xrectn vdd peakgaten peak vss nslvt nfin=4 $ matched to xref
 rpeak peak rect {26k*rscale}
 rrect rect vss {74k*rscale}
-cpeak peak vss {10f*cscale}
-xref vdd outcommon ref vss nslvt nfin=2 $ the two rect followers in one
+cpeak peak vss {30f*cscale}
+xref vdd outcommon ref vss nslvt nfin=8 $ the two rect followers in one
 rref ref vss {100k*rscale}
 cref ref vss {2f*cscale}
 
@@ -50,10 +50,10 @@ rhold hold vss {60k*rscale}
 
 * comparator, high when the peak stands above the reference
 rtail vdd tail {30k*rscale}
-xcomparerect mirror rect tail vdd pslvt nfin=4 $ offset under a fifth of the divider drop
-xcompareref compared ref tail vdd pslvt nfin=4 $ matched to xcomparerect
-xmirrorin mirror mirror vss vss nslvt nfin=2 $ mirror
-xmirrorout compared mirror vss vss nslvt nfin=2 $ matched to xmirrorin
+xcomparerect mirror rect tail vdd pslvt nfin=8 $ offset under a fifth of the divider drop
+xcompareref compared ref tail vdd pslvt nfin=8 $ matched to xcomparerect
+xmirrorin mirror mirror vss vss nslvt nfin=4 $ mirror
+xmirrorout compared mirror vss vss nslvt nfin=4 $ matched to xmirrorin
 
 * output
 xbuffern detectb compared vss vss nslvt nfin=2 $ with xbufferp, a trip point near 0.25 V, under the comparator's output high
