@@ -5,7 +5,7 @@
 * each pair stays near linear over the data swing, so the common mode of its outputs holds with
 * data. The second stage is ac coupled, because the first stage's offset times its gain would
 * leave the second at one rail
-xfirstp firstn inp firstcommon vss nlvt nfin=4 $ four fins, half the offset of xsecondp
+xfirstp firstn inp firstcommon vss nlvt nfin=4 $ four fins for a lower offset than xsecondp
 xfirstn firstp inn firstcommon vss nlvt nfin=4 $ matched to xfirstp
 rfirstp vdd firstp {100k*rscale}
 rfirstn vdd firstn {100k*rscale}
