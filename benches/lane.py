@@ -83,7 +83,7 @@ def deck(corner, code, sent, stop, solver=1):
         lines += [f"bph{k} ph{k}_source 0 v=time < {bottom:.6g} ? 0 : {{vdd}}/2*(1+{shape})",
                   f"rph{k} ph{k}_source ph{k} 100"]
     ports = ["padp", "padn", "vref", "cal_en", *(name for name, _ in static if name != "cal_en"),
-             "load", "demux_reset", *(f"ph{k}" for k in range(7, -1, -1)), "q3", "q2", "q1", "q0", "clk2g",
+             "load", "demux_reset", *(f"ph{k}" for k in range(7, -1, -1)), "q3", "q2", "q1", "q0", "clk2g", "detect",
              *(f"selr{k}" for k in range(7, -1, -1)), *(f"self{k}" for k in range(7, -1, -1)), "vdd_fe", "vdd_ck", "vdd_rx", "0"]
     lines += ["", "xchannel txp txn padp padn channel_undelayed", "xlane " + " ".join(ports) + " lane",
               *(f"cq{n} q{n} 0 {{2f*wire_scale}}" for n in range(4)),

@@ -1019,7 +1019,7 @@ def path_nets(outer, code, presets):
             port = "0"
         elif port == "demux_reset":
             port = "load"
-        elif not (port in supplies or port in ("vref", "load", "clk2g") or re.fullmatch(r"(ph|q|selr|self)\d", port)):
+        elif not (port in supplies or port in ("vref", "load", "clk2g", "detect") or re.fullmatch(r"(ph|q|selr|self)\d", port)):
             raise BlockError(f"the path run does not know what drives lane port {port}")
         nets.append(port)
     return lines, nets

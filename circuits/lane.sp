@@ -1,6 +1,6 @@
 .subckt lane padp padn vref cal_en term4 term3 term2 term1 term0 trim5 trim4 trim3 trim2 trim1 trim0
 + off3 off2 off1 off0 ctrim1 ctrim0 prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0 pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
-+ load demux_reset ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 q3 q2 q1 q0 clk2g
++ load demux_reset ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 q3 q2 q1 q0 clk2g detect
 + selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 self7 self6 self5 self4 self3 self2 self1 self0
 + vdd_fe vdd_ck vdd_rx vss
 
@@ -13,6 +13,9 @@ xctle2 midp midn vss outp outn bias_ctle ctrim1 ctrim0 vdd_fe vss ctle
 * data edges
 xlimiter outp outn din dinb vdd_fe vss limiter
 
+* line activity, to the aligners' hold and to the logic
+xdetect outp outn detect vdd_fe vss signal_detect
+
 * phase buffers
 xbuffer7 ph7 c7 vdd_ck vss phase_buffer
 xbuffer6 ph6 c6 vdd_ck vss phase_buffer
@@ -24,7 +27,7 @@ xbuffer1 ph1 c1 vdd_ck vss phase_buffer
 xbuffer0 ph0 c0 vdd_ck vss phase_buffer
 
 * rising and falling aligners and their pair controller
-xaligners din dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load vdd_ck prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0
+xaligners din dinb c7 c6 c5 c4 c3 c2 c1 c0 off3 off2 off1 off0 load detect prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0
 + pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0
 + ccr ccrb ccf ccfb selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0
 + self7 self6 self5 self4 self3 self2 self1 self0 vdd_ck vss aligners
@@ -72,4 +75,5 @@ cw29 clkp vss {1f*wire_scale}
 cw30 clkn vss {1f*wire_scale}
 cw31 clk vss {1f*wire_scale}
 cw32 clkb vss {1f*wire_scale}
+cw33 detect vss {1f*wire_scale}
 .ends lane

@@ -41,6 +41,7 @@ SLICE_PORTS = {
     "ph[7:0]": ("in", "eight 8 GHz phases, 15.6 ps apart"),
     "q[3:0]": ("out", "demultiplexed decisions, q0 oldest"),
     "clk2g": ("out", "2 GHz divided clock, q valid at its falling edge"),
+    "detect": ("out", "signal detect, high while the CTLE output carries data; holds both pointers while low"),
     "selr[7:0], self[7:0]": ("out", "rising and falling aligner pointers, one-hot"),
     "vdd_fe": ("supply", "termination, bias, CTLE and limiter"),
     "vdd_ck": ("supply", "phase buffers, aligners, interpolator and converter"),
