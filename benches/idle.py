@@ -159,14 +159,13 @@ def aligner_lines(hold):
 
 
 def mismatch_alters():
-    """The lane's own draw on the limiter and aligner devices, and the signal detect's own draw."""
-    places = {"xlimiter": "xlimiter", "xpair": "xaligners.xpair"}
+    """The lane's own draw on the limiter, signal detect and aligner devices."""
+    places = {"xlimiter": "xlimiter", "xdetect": "xdetect", "xpair": "xaligners.xpair"}
     places.update({f"xbuffer{k}": f"xbuffer{k}" for k in range(8)})
     for side in SIDES:
         for cell in ("xflop", "xretime", "xpointer"):
             places.update({f"x{side}.{cell}{k}": f"xaligners.x{side}.{cell}{k}" for k in range(8)})
-    alters = mismatch.alter_lines(mismatch.draw(top="lane"), places)
-    return alters + mismatch.alter_lines(mismatch.draw(top="signal_detect"), {"xdetect": ""})
+    return mismatch.alter_lines(mismatch.draw(top="lane"), places)
 
 
 def deck(header, netlist, rest, alters, hold=True):

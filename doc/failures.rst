@@ -1531,3 +1531,54 @@ each flop's balance by up to 0.02 ps with the others' positions, so every run ke
 ends of the bracket. An unclocked keeper makes the second column's master bistable while
 transparent, so it decides long before the clock edge; the bench holds each master at its level
 through a 1 ohm switch that opens after the clock edge.
+
+Limiter at mid-rail on an idle line
+-----------------------------------
+
+With both inputs at the common mode the limiter's self-biased stages sat at their trip points, so
+din and dinb idled at 0.37 to 0.40 V and the limiter drew 425 to 1010 uA (operating point, no
+mismatch). With mismatch the second stage amplifies the trip mismatch between the stages, and over
+20 seeds din idled high at 3 at every corner, and 15 to 17 of 20 seeds did not idle at din low and
+dinb high at ss_hot and ff_cold. Pulls of 15 Mohm on the first-stage gates shift each first-stage
+output by about 23 mV, so din idles low and dinb high at all of 100 seeds at ss_hot and ff_cold, and
+the idle current is 117 to 285 uA. Pulls of 40 and 30 Mohm left 11 and 5 of 100 seeds wrong at
+ss_hot; 20 Mohm left none, with a worst din of 0.033 V. The offset delays rising din edges by 4 to
+7 ps and advances falling ones by 4 to 6 ps (limiter_tran duty 45.3 to 47.0% against 50.1 to
+50.5%; at a 37 mVppd input the front-end duty falls to 28 to 36%). The interpolator averages the
+rising and falling aligners, so the sampling instant moves by 0.2 to 0.3 ps. A pull switched by
+the detect would avoid the skew but needs a limiter port (limiter_tran and front-end benches,
+commit 3d94979, schematic).
+
+Signal detect trials
+--------------------
+
+- AC-coupled inverter amplifiers: their nonlinearity moved their bias under data, so the detect
+  did not release for tens of ns, and it chattered at ss_hot. Replaced by resistor-loaded pairs.
+- One pair: a gain of about 4, because the followers track at about 0.75 of the gate swing, so the
+  assert level was 72 to 83 mVppd at ss_hot. A second pair was added.
+- Two DC-coupled pairs: the first pair's offset (40 mV at tt) saturated the second. The second is
+  now AC coupled, and its outputs are AC coupled onto their common mode, because its own offset
+  made the rectifier half-wave.
+- A threshold from a current ratio through ln(k) came out 2.7 times larger at ss_hot than at
+  ss_cold; a divider drop sets it now.
+- An output inverter tripping near 0.31 V sat under the comparator's 0.35 V high and chattered; it
+  now trips near 0.25 V. A capacitive divider at the second stage loaded the first to about
+  300 MHz and also chattered; it was removed.
+- The operating point with hysteresis failed at ss_cold and ff_cold; the benches set
+  ``.nodeset v(detect)=0``.
+- The first committed detect (86ba784) did not release at two of seven mismatch draws at tt and
+  one at ss_hot. Followers of 4 and 8 fins, an 8-fin comparator pair and a 30 fF peak capacitor
+  mend it (bbc2103). On seeds 1 to 6, seed 1 still chatters once at tt and ss_cold, and at ff_cold
+  four seeds release in 4.3 to 5.5 ns against 1.3 ns at the fixed seed.
+
+Pointers on an idle line without the hold
+-----------------------------------------
+
+The idle bench run with the pair controller's detect tied high (``benches/idle.py --no-hold``,
+commit e56ee9d, schematic) moved the pointers 7 times at tt and 5 times at ss_hot over the 4 ns of
+seeded noise edges; at tt the falling pointer went 0, 1, 2 and the rising 0, 7, 6, 5, both became
+not one-hot and neither relocked. With the hold no pointer moves and both are back within one step
+at once. The first idle decks stopped at their initial point (a B-source divided by v(vdd) under
+uic; now by {vdd}), kept din stuck because the initial state came from an operating point without
+the mismatch alters, and started from a preset of 2 where the lock at tt is 0, so the pointers
+walked to 6 within 2.5 ns.
