@@ -1026,16 +1026,21 @@ def path_nets(outer, code, presets):
 
 
 def placement(clock, limiter, pointer):
-    """Time shift of the 1010 waveform that puts rising din edges mid-way in the window of pointer."""
+    """Time shift of the 1010 waveform that puts rising din edges in the window of pointer, and the falling
+    ones as far inside their own window. The limiter's idle offset moves falling din edges about half a
+    step ahead of rising ones, so the two sit either side of the window's middle, half their skew apart."""
     phase0 = clock["phase0"]
     decision = FLOP_PROVISIONAL + clock["buffer_delay"]
-    target = phase0 + (pointer + 0.5) * STEP + decision
     omega = 2 * math.pi / (2 * UI)
     grid = np.arange(0, 2 * UI, 0.05e-12)
     values = sum(amplitude * np.cos(number * omega * grid + phase) for number, amplitude, phase in limiter["terms"])
     rising = grid[np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))]
-    if rising.size != 1:
-        raise BlockError(f"path: the 1010 waveform crosses upwards {rising.size} times a period")
+    falling = grid[np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))]
+    if rising.size != 1 or falling.size != 1:
+        raise BlockError(f"path: the 1010 waveform crosses {rising.size} times upwards and {falling.size} times "
+                         "downwards a period")
+    skew = (falling[0] + limiter["delay_fall"] - rising[0] - limiter["delay_rise"] + UI / 2) % UI - UI / 2
+    target = phase0 + (pointer + 0.5) * STEP + decision - skew / 2
     return float((target - rising[0] - limiter["delay_rise"]) % UI)
 
 
