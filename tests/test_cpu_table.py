@@ -72,7 +72,7 @@ def test_bench_missing_from_run_fails(tmp_path):
 
 def test_bench_outside_every_job_fails(tmp_path):
     with pytest.raises(cpu_table.CpuError, match="no CI job"):
-        cpu_table.table([], {**BENCHES, "idle": "parts"})
+        cpu_table.table([], {**BENCHES, "eye_scan": "parts"})
 
 
 def test_ci_total_adds_user_and_system(tmp_path):
