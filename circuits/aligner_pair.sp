@@ -21,25 +21,28 @@ xupdatebn updateb din vss vss nlvt nfin=6 $ twenty second-column and filter flop
 xupdatebp updateb din vdd vdd plvt nfin=6 $ matched to xupdatebn
 xuclkn uclk updateb vss vss nlvt nfin=6 $ as xupdatebn, and the pointer clocks
 xuclkp uclk updateb vdd vdd plvt nfin=6 $ matched to xuclkn
-xlateclkn lateclk uclk vss vss nlvt nfin=1 $ delays the master clock, see below
-xlateclkp lateclk uclk vdd vdd plvt nfin=1 $ matched to xlateclkn
 
-* pointer clocks; load holds both latches open. The master opens one gate later than the
-* slave closes, so a settled next pointer cannot run through on the falling din edge
-xloadbn loadb load vss vss nlvt nfin=2 $ the clear gate and wire
+* pointer clocks from the one update edge, each gated by the other latch's later clock line, so
+* the master is shut before the slave opens on rising din and the slave is shut before the
+* master opens on falling din; load holds both latches open
+xloadbn loadb load vss vss nlvt nfin=2 $ the clear and slave gates and wire
 xloadbp loadb load vdd vdd plvt nfin=2 $ matched to xloadbn
-xslavebn1 slaveonb uclk vss vss nlvt nfin=3 $ sixteen slave and keeper gates
-xslavebn2 slaveonb load vss vss nlvt nfin=3 $ as xslavebn1
-xslavebp1 slavebf uclk vdd vdd plvt nfin=4 $ two in series
-xslavebp2 slaveonb load slavebf vdd plvt nfin=4 $ as xslavebp1
-xslaven slaveon slaveonb vss vss nlvt nfin=3 $ as xslavebn1
-xslavep slaveon slaveonb vdd vdd plvt nfin=3 $ matched to xslaven
-xmasterbn1 masteronb lateclk vss vss nlvt nfin=2 $ sixteen master gates
-xmasterbn2 masteronb load vss vss nlvt nfin=2 $ as xmasterbn1
-xmasterbp1 masterbf lateclk vdd vdd plvt nfin=3 $ two in series
-xmasterbp2 masteronb load masterbf vdd plvt nfin=3 $ as xmasterbp1
+xmasterbn1 masteronb load vss vss nlvt nfin=2 $ sixteen master and keeper gates
+xmasterbn2 masteronb updateb masterbf1 vss nlvt nfin=3 $ two in series
+xmasterbn3 masterbf1 slaveonb vss vss nlvt nfin=3 $ as xmasterbn2
+xmasterbp1 masterbf2 load vdd vdd plvt nfin=4 $ two in series
+xmasterbp2 masteronb updateb masterbf2 vdd plvt nfin=4 $ as xmasterbp1
+xmasterbp3 masteronb slaveonb masterbf2 vdd plvt nfin=4 $ as xmasterbp1
 xmastern masteron masteronb vss vss nlvt nfin=2 $ as xmasterbn1
 xmasterp masteron masteronb vdd vdd plvt nfin=2 $ matched to xmastern
+xslaveonn1 slaveon loadb slavef1 vss nlvt nfin=4 $ sixteen slave and keeper gates, two in series
+xslaveonn2 slavef1 updateb vss vss nlvt nfin=4 $ as xslaveonn1
+xslaveonn3 slavef1 masteron vss vss nlvt nfin=4 $ as xslaveonn1
+xslaveonp1 slaveon loadb vdd vdd plvt nfin=2 $ sixteen slave and keeper gates
+xslaveonp2 slavef2 updateb vdd vdd plvt nfin=4 $ two in series
+xslaveonp3 slaveon masteron slavef2 vdd plvt nfin=4 $ as xslaveonp2
+xslavebn slaveonb slaveon vss vss nlvt nfin=3 $ sixteen slave and keeper gates
+xslavebp slaveonb slaveon vdd vdd plvt nfin=3 $ matched to xslavebn
 
 * wants cleared under load and while detect is low (idle line). Every update clock then stores
 * a cleared want, so the first move after load or after idle needs two agreeing wants on live
@@ -284,9 +287,10 @@ xoff3bn off3b off3 vss vss nlvt nfin=1 $ as xoff1bn
 xoff3bp off3b off3 vdd vdd plvt nfin=1 $ as xoff1bp
 
 * wire loads
-cw1 lateclk vss {0.15f*wire_scale}
-cw2 slavebf vss {0.15f*wire_scale}
-cw3 masterbf vss {0.15f*wire_scale}
+cw1 masterbf1 vss {0.15f*wire_scale}
+cw2 masterbf2 vss {0.15f*wire_scale}
+cw3 slavef1 vss {0.15f*wire_scale}
+cw73 slavef2 vss {0.15f*wire_scale}
 cw4 latebr vss {0.15f*wire_scale}
 cw5 wantupr vss {0.15f*wire_scale}
 cw6 wantuprf vss {0.15f*wire_scale}
