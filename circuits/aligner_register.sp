@@ -4,8 +4,8 @@
 
 * next pointer bit; exactly one of load, stay, up and down is high
 * nmos pass gates only, so a high reaches next a threshold below vdd; the master keeper restores
-* it to the rail as the master closes
-xloadn preset load next vss nslvt nfin=1 $ slvt, the passed high stays above 0.5 V at ss_cold
+* it to the rail as the master closes, which needs the master inverter's low trip point
+xloadn preset load next vss nslvt nfin=1 $ slvt, the passed high is 0.44 V at ss_cold with doubled wires
 xstayn pointer stay next vss nslvt nfin=1 $ as xloadn
 xupn below up next vss nslvt nfin=1 $ as xloadn
 xdownn above down next vss nslvt nfin=1 $ as xloadn
@@ -13,7 +13,7 @@ xdownn above down next vss nslvt nfin=1 $ as xloadn
 * master, open while din is low or load is high; static, because din can stop high on an idle line
 xmastern next masteron master vss nlvt nfin=1 $ minimum
 xmasterp next masteronb master vdd plvt nfin=1 $ matched to xmastern
-xmasterin masterb master vss vss nlvt nfin=1 $ minimum
+xmasterin masterb master vss vss nslvt nfin=2 $ trips near 0.25 V; at 0.39 V a passed high fell at ss_cold
 xmasterip masterb master vdd vdd plvt nfin=1 $ minimum, its input idles a threshold low
 xholdn1 master masteronb holdf1 vss nlvt nfin=1 $ keeper, minimum
 xholdn2 holdf1 masterb vss vss nlvt nfin=1 $ keeper, minimum
