@@ -151,15 +151,16 @@ roff0 high off0 1k
 xpair din dinb load high off3 off2 off1 off0 earlyr later earlyf latef selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0
 + selbrising7 selbrising6 selbrising5 selbrising4 selbrising3 selbrising2 selbrising1 selbrising0
 + selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0
-+ rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b
++ selbfalling7 selbfalling6 selbfalling5 selbfalling4 selbfalling3 selbfalling2 selbfalling1 selbfalling0
++ rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb loading off3b off2b off1b
 + advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb vdd 0 aligner_pair
 xrising capturedrising7 capturedrising6 capturedrising5 capturedrising4 capturedrising3 capturedrising2 capturedrising1 capturedrising0 uclk updateb
 + masteron masteronb slaveon slaveonb c7 c6 c5 c4 c3 c2 c1 c0 off3 off3b off2 off2b off1 off1b advr advrb
-+ load stayr upr downr prerising7 prerising6 prerising5 prerising4 prerising3 prerising2 prerising1 prerising0 earlyr later ccrising ccrisingb
++ loading stayr upr downr prerising7 prerising6 prerising5 prerising4 prerising3 prerising2 prerising1 prerising0 earlyr later ccrising ccrisingb
 + selrising7 selrising6 selrising5 selrising4 selrising3 selrising2 selrising1 selrising0 selbrising7 selbrising6 selbrising5 selbrising4 selbrising3 selbrising2 selbrising1 selbrising0 vdd 0 pointer_side
 xfalling capturedfalling7 capturedfalling6 capturedfalling5 capturedfalling4 capturedfalling3 capturedfalling2 capturedfalling1 capturedfalling0 uclk updateb
 + masteron masteronb slaveon slaveonb c7 c6 c5 c4 c3 c2 c1 c0 off3 off3b off2 off2b off1 off1b advf advfb
-+ load stayf upf downf prefalling7 prefalling6 prefalling5 prefalling4 prefalling3 prefalling2 prefalling1 prefalling0 earlyf latef ccfalling ccfallingb
++ loading stayf upf downf prefalling7 prefalling6 prefalling5 prefalling4 prefalling3 prefalling2 prefalling1 prefalling0 earlyf latef ccfalling ccfallingb
 + selfalling7 selfalling6 selfalling5 selfalling4 selfalling3 selfalling2 selfalling1 selfalling0 selbfalling7 selbfalling6 selbfalling5 selbfalling4 selbfalling3 selbfalling2 selbfalling1 selbfalling0 vdd 0 pointer_side
 
 * wire on the first-column clocks, the controls and the pointers
@@ -229,6 +230,7 @@ cw63 selbfalling4 0 {0.15f*wire_scale}
 cw64 selbfalling5 0 {0.15f*wire_scale}
 cw65 selbfalling6 0 {0.15f*wire_scale}
 cw66 selbfalling7 0 {0.15f*wire_scale}
+cw67 loading 0 {0.15f*wire_scale}
 
 * interpolator input replicas and lane wire on each composed clock
 rccrising1 ccrising ccrisingdivider {8k*rscale}
@@ -309,6 +311,47 @@ let valid = (risingbits eq 1)*(fallingbits eq 1)*(v(load) lt half)
 let apart = abs(rising - falling)
 let apart = apart - (apart gt 4)*(2*apart - 8)
 let max_separation = vecmax(apart*valid)
+
+* longest spell with a pointer not one-hot while load is low, and repairs that load the presets
+* while load is low, from the end of start-up; a legal move is not one-hot for a few picoseconds.
+* The end of a spell is sought from just after its start: sought from the start itself, ngspice
+* returned an infinite time at tt
+let illegal = (((risingbits ne 1) + (fallingbits ne 1)) gt 0)*(v(load) lt half)
+let longest_illegal_ps = 0
+let count = 1
+let going = 1
+while going gt 0
+  let rise = -1
+  meas tran rise when illegal=0.5 rise=$&count
+  if rise lt 0
+    let going = 0
+  else
+    let fall = -1
+    let later = rise + 0.1e-12
+    meas tran fall when illegal=0.5 fall=1 from=$&later
+    if fall lt rise
+      let fall = time[length(time)-1]
+    end
+    let span = (fall - rise)*1e12
+    let longest_illegal_ps = longest_illegal_ps + (span - longest_illegal_ps)*(span gt longest_illegal_ps)
+    let count = count + 1
+  end
+end
+let repairs = 0
+let count = 1
+let going = 1
+while going gt 0
+  let rise = -1
+  meas tran rise when v(loading)=$&half rise=$&count from=100p
+  if rise lt 0
+    let going = 0
+  else
+    let external = 0
+    meas tran external find v(load) at=$&rise
+    let repairs = repairs + (external lt 0.5*half)
+    let count = count + 1
+  end
+end
 
 * selects at the end of each case
 let endfirst = (time gt 3370e-12)*(time lt 3380e-12)
@@ -471,6 +514,8 @@ print missing_edges
 print extra_edges
 print min_pulse_ps
 print bound_moves
+print longest_illegal_ps
+print repairs
 
 * cost of this run, for the bench cost table
 shell sh $ROOT/benches/ngspice_cpu.sh

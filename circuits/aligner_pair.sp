@@ -1,8 +1,8 @@
 .include devices.sp
 .subckt aligner_pair din dinb load detect off3 off2 off1 off0 earlyr later earlyf latef
 + pr7 pr6 pr5 pr4 pr3 pr2 pr1 pr0 prb7 prb6 prb5 prb4 prb3 prb2 prb1 prb0
-+ pf7 pf6 pf5 pf4 pf3 pf2 pf1 pf0
-+ rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b
++ pf7 pf6 pf5 pf4 pf3 pf2 pf1 pf0 pfb7 pfb6 pfb5 pfb4 pfb3 pfb2 pfb1 pfb0
++ rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb loading off3b off2b off1b
 + advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb vdd vss
 
 * first-column clocks, one pair for each data edge and equally loaded; they run under load too,
@@ -24,13 +24,11 @@ xuclkp uclk updateb vdd vdd plvt nfin=6 $ matched to xuclkn
 
 * pointer clocks from the one update edge, each gated by the other latch's later clock line, so
 * the master is shut before the slave opens on rising din and the slave is shut before the
-* master opens on falling din; load holds both latches open
-xloadbn loadb load vss vss nlvt nfin=2 $ the clear and slave gates and wire
-xloadbp loadb load vdd vdd plvt nfin=2 $ matched to xloadbn
-xmasterbn1 masteronb load vss vss nlvt nfin=2 $ sixteen master and keeper gates
+* master opens on falling din; load or a repair holds both latches open
+xmasterbn1 masteronb loading vss vss nlvt nfin=2 $ sixteen master and keeper gates
 xmasterbn2 masteronb updateb masterbf1 vss nlvt nfin=3 $ two in series
 xmasterbn3 masterbf1 slaveonb vss vss nlvt nfin=3 $ as xmasterbn2
-xmasterbp1 masterbf2 load vdd vdd plvt nfin=4 $ two in series
+xmasterbp1 masterbf2 loading vdd vdd plvt nfin=4 $ two in series
 xmasterbp2 masteronb updateb masterbf2 vdd plvt nfin=4 $ as xmasterbp1
 xmasterbp3 masteronb slaveonb masterbf2 vdd plvt nfin=4 $ as xmasterbp1
 xmastern masteron masteronb vss vss nlvt nfin=2 $ as xmasterbn1
@@ -44,9 +42,75 @@ xslaveonp3 slaveon masteron slavef2 vdd plvt nfin=4 $ as xslaveonp2
 xslavebn slaveonb slaveon vss vss nlvt nfin=3 $ sixteen slave and keeper gates
 xslavebp slaveonb slaveon vdd vdd plvt nfin=3 $ matched to xslavebn
 
-* wants cleared under load and while detect is low (idle line). Every update clock then stores
-* a cleared want, so the first move after load or after idle needs two agreeing wants on live
-* data; a held want would be stale, as the dynamic last-want flops leak over an idle time
+* pointer check: a pointer with no bit set, or with two neighbouring bits set, discharges check.
+* It is precharged while din is high and judged while the master is open, which starts only once
+* the slave has shut, so a move in progress is never judged. A legal pair leaves check high, so a
+* judgement cut short by a narrow din pulse can only delay a repair. Patterns whose set bits are
+* all apart (bits 0 and 4) are not seen; they can only come from power-up, where load is held
+xcheckp check updateb vdd vdd plvt nfin=2 $ precharge of twenty drains
+xcheckfoot checkfoot masteron vss vss nlvt nfin=4 $ foot of every check path
+xneighbourr1 check pr1 neighbourr1 vss nlvt nfin=1 $ minimum, shared by two pairs
+xneighbourr10 neighbourr1 pr0 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourr12 neighbourr1 pr2 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourr3 check pr3 neighbourr3 vss nlvt nfin=1 $ minimum, shared by two pairs
+xneighbourr32 neighbourr3 pr2 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourr34 neighbourr3 pr4 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourr5 check pr5 neighbourr5 vss nlvt nfin=1 $ minimum, shared by two pairs
+xneighbourr54 neighbourr5 pr4 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourr56 neighbourr5 pr6 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourr7 check pr7 neighbourr7 vss nlvt nfin=1 $ minimum, shared by two pairs
+xneighbourr76 neighbourr7 pr6 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourr70 neighbourr7 pr0 checkfoot vss nlvt nfin=1 $ minimum
+xemptyr0 check prb0 emptyr1 vss nslvt nfin=2 $ eight in series, slvt to discharge within a 94 ps din low
+xemptyr1 emptyr1 prb1 emptyr2 vss nslvt nfin=2 $ as xemptyr0
+xemptyr2 emptyr2 prb2 emptyr3 vss nslvt nfin=2 $ as xemptyr0
+xemptyr3 emptyr3 prb3 emptyr4 vss nslvt nfin=2 $ as xemptyr0
+xemptyr4 emptyr4 prb4 emptyr5 vss nslvt nfin=2 $ as xemptyr0
+xemptyr5 emptyr5 prb5 emptyr6 vss nslvt nfin=2 $ as xemptyr0
+xemptyr6 emptyr6 prb6 emptyr7 vss nslvt nfin=2 $ as xemptyr0
+xemptyr7 emptyr7 prb7 checkfoot vss nslvt nfin=2 $ as xemptyr0
+xneighbourf1 check pf1 neighbourf1 vss nlvt nfin=1 $ minimum, shared by two pairs
+xneighbourf10 neighbourf1 pf0 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourf12 neighbourf1 pf2 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourf3 check pf3 neighbourf3 vss nlvt nfin=1 $ minimum, shared by two pairs
+xneighbourf32 neighbourf3 pf2 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourf34 neighbourf3 pf4 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourf5 check pf5 neighbourf5 vss nlvt nfin=1 $ minimum, shared by two pairs
+xneighbourf54 neighbourf5 pf4 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourf56 neighbourf5 pf6 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourf7 check pf7 neighbourf7 vss nlvt nfin=1 $ minimum, shared by two pairs
+xneighbourf76 neighbourf7 pf6 checkfoot vss nlvt nfin=1 $ minimum
+xneighbourf70 neighbourf7 pf0 checkfoot vss nlvt nfin=1 $ minimum
+xemptyf0 check pfb0 emptyf1 vss nslvt nfin=2 $ as xemptyr0
+xemptyf1 emptyf1 pfb1 emptyf2 vss nslvt nfin=2 $ as xemptyr0
+xemptyf2 emptyf2 pfb2 emptyf3 vss nslvt nfin=2 $ as xemptyr0
+xemptyf3 emptyf3 pfb3 emptyf4 vss nslvt nfin=2 $ as xemptyr0
+xemptyf4 emptyf4 pfb4 emptyf5 vss nslvt nfin=2 $ as xemptyr0
+xemptyf5 emptyf5 pfb5 emptyf6 vss nslvt nfin=2 $ as xemptyr0
+xemptyf6 emptyf6 pfb6 emptyf7 vss nslvt nfin=2 $ as xemptyr0
+xemptyf7 emptyf7 pfb7 checkfoot vss nslvt nfin=2 $ as xemptyr0
+
+* repair flop: the check at the end of the din-low phase, held for one update period
+xmendmn check updateb mendm vss nlvt nfin=1 $ minimum
+xmendmp check uclk mendm vdd plvt nfin=1 $ minimum
+xmendbn mendb mendm vss vss nlvt nfin=1 $ minimum
+xmendbp mendb mendm vdd vdd plvt nfin=1 $ minimum
+xmendn mendb uclk mend vss nlvt nfin=1 $ minimum, mend is refreshed at every update
+xmendp mendb updateb mend vdd plvt nfin=1 $ minimum
+
+* load or a repair; the repair waits for detect, as the check is only refreshed by data edges
+xloadbn1 loadb load vss vss nlvt nfin=2 $ xloadingn and wire
+xloadbn2 loadb mend loadf1 vss nlvt nfin=2 $ two in series
+xloadbn3 loadf1 detect vss vss nlvt nfin=2 $ as xloadbn2
+xloadbp1 loadf2 load vdd vdd plvt nfin=3 $ two in series
+xloadbp2 loadb mend loadf2 vdd plvt nfin=3 $ as xloadbp1
+xloadbp3 loadb detect loadf2 vdd plvt nfin=3 $ as xloadbp1
+xloadingn loading loadb vss vss nlvt nfin=3 $ sixteen preset gates, the pointer clocks and stays
+xloadingp loading loadb vdd vdd plvt nfin=3 $ matched to xloadingn
+
+* wants cleared under load or a repair and while detect is low (idle line). Every update clock
+* then stores a cleared want, so the first move after load or after idle needs two agreeing wants
+* on live data; a held want would be stale, as the dynamic last-want flops leak over an idle time
 xclearn1 clear loadb clearf vss nlvt nfin=1 $ minimum
 xclearn2 clearf detect vss vss nlvt nfin=1 $ minimum
 xclearp1 clear loadb vdd vdd plvt nfin=1 $ minimum
@@ -241,18 +305,18 @@ xdownrbn downrb downr vss vss nlvt nfin=2 $ as xuprbn
 xdownrbp downrb downr vdd vdd plvt nfin=2 $ as xuprbp
 xstayrbp1 stayrf1 upr vdd vdd plvt nfin=3 $ three in series
 xstayrbp2 stayrf2 downr stayrf1 vdd plvt nfin=3 $ as xstayrbp1
-xstayrbp3 stayr load stayrf2 vdd plvt nfin=3 $ as xstayrbp1
+xstayrbp3 stayr loading stayrf2 vdd plvt nfin=3 $ as xstayrbp1
 xstayrbn1 stayr upr vss vss nlvt nfin=1 $ minimum
 xstayrbn2 stayr downr vss vss nlvt nfin=1 $ minimum
-xstayrbn3 stayr load vss vss nlvt nfin=1 $ minimum
+xstayrbn3 stayr loading vss vss nlvt nfin=1 $ minimum
 xstayrn stayrb stayr vss vss nlvt nfin=2 $ unloaded, see above
 xstayrp stayrb stayr vdd vdd plvt nfin=2 $ matched to xstayrn
 xstayfbp1 stayff1 upf vdd vdd plvt nfin=3 $ three in series
 xstayfbp2 stayff2 downf stayff1 vdd plvt nfin=3 $ as xstayfbp1
-xstayfbp3 stayf load stayff2 vdd plvt nfin=3 $ as xstayfbp1
+xstayfbp3 stayf loading stayff2 vdd plvt nfin=3 $ as xstayfbp1
 xstayfbn1 stayf upf vss vss nlvt nfin=1 $ minimum
 xstayfbn2 stayf downf vss vss nlvt nfin=1 $ minimum
-xstayfbn3 stayf load vss vss nlvt nfin=1 $ minimum
+xstayfbn3 stayf loading vss vss nlvt nfin=1 $ minimum
 xstayfn stayfb stayf vss vss nlvt nfin=2 $ unloaded, see above
 xstayfp stayfb stayf vdd vdd plvt nfin=2 $ matched to xstayfn
 
@@ -291,6 +355,35 @@ cw1 masterbf1 vss {0.15f*wire_scale}
 cw2 masterbf2 vss {0.15f*wire_scale}
 cw3 slavef1 vss {0.15f*wire_scale}
 cw73 slavef2 vss {0.15f*wire_scale}
+cw74 check vss {0.15f*wire_scale}
+cw75 checkfoot vss {0.15f*wire_scale}
+cw76 mend vss {0.15f*wire_scale}
+cw101 mendm vss {0.15f*wire_scale}
+cw102 mendb vss {0.15f*wire_scale}
+cw77 loadf1 vss {0.15f*wire_scale}
+cw78 loadf2 vss {0.15f*wire_scale}
+cw79 neighbourr1 vss {0.15f*wire_scale}
+cw80 neighbourr3 vss {0.15f*wire_scale}
+cw81 neighbourr5 vss {0.15f*wire_scale}
+cw82 neighbourr7 vss {0.15f*wire_scale}
+cw83 neighbourf1 vss {0.15f*wire_scale}
+cw84 neighbourf3 vss {0.15f*wire_scale}
+cw85 neighbourf5 vss {0.15f*wire_scale}
+cw86 neighbourf7 vss {0.15f*wire_scale}
+cw87 emptyr1 vss {0.15f*wire_scale}
+cw88 emptyr2 vss {0.15f*wire_scale}
+cw89 emptyr3 vss {0.15f*wire_scale}
+cw90 emptyr4 vss {0.15f*wire_scale}
+cw91 emptyr5 vss {0.15f*wire_scale}
+cw92 emptyr6 vss {0.15f*wire_scale}
+cw93 emptyr7 vss {0.15f*wire_scale}
+cw94 emptyf1 vss {0.15f*wire_scale}
+cw95 emptyf2 vss {0.15f*wire_scale}
+cw96 emptyf3 vss {0.15f*wire_scale}
+cw97 emptyf4 vss {0.15f*wire_scale}
+cw98 emptyf5 vss {0.15f*wire_scale}
+cw99 emptyf6 vss {0.15f*wire_scale}
+cw100 emptyf7 vss {0.15f*wire_scale}
 cw4 latebr vss {0.15f*wire_scale}
 cw5 wantupr vss {0.15f*wire_scale}
 cw6 wantuprf vss {0.15f*wire_scale}

@@ -3,16 +3,16 @@
 
 * rising and falling aligners
 xrising rclk rclkb uclk updateb masteron masteronb slaveon slaveonb c7 c6 c5 c4 c3 c2 c1 c0
-+ off3 off3b off2 off2b off1 off1b advr advrb load stayr upr downr
++ off3 off3b off2 off2b off1 off1b advr advrb loading stayr upr downr
 + prer7 prer6 prer5 prer4 prer3 prer2 prer1 prer0 earlyr later ccr ccrb selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 selbr7 selbr6 selbr5 selbr4 selbr3 selbr2 selbr1 selbr0 vdd vss aligner
 xfalling fclk fclkb uclk updateb masteron masteronb slaveon slaveonb c7 c6 c5 c4 c3 c2 c1 c0
-+ off3 off3b off2 off2b off1 off1b advf advfb load stayf upf downf
++ off3 off3b off2 off2b off1 off1b advf advfb loading stayf upf downf
 + pref7 pref6 pref5 pref4 pref3 pref2 pref1 pref0 earlyf latef ccf ccfb self7 self6 self5 self4 self3 self2 self1 self0 selbf7 selbf6 selbf5 selbf4 selbf3 selbf2 selbf1 selbf0 vdd vss aligner
 
 * pair controller on rising din
 xpair din dinb load detect off3 off2 off1 off0 earlyr later earlyf latef selr7 selr6 selr5 selr4 selr3 selr2 selr1 selr0 selbr7 selbr6 selbr5 selbr4 selbr3 selbr2 selbr1 selbr0
-+ self7 self6 self5 self4 self3 self2 self1 self0
-+ rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b
++ self7 self6 self5 self4 self3 self2 self1 self0 selbf7 selbf6 selbf5 selbf4 selbf3 selbf2 selbf1 selbf0
++ rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb loading off3b off2b off1b
 + advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb vdd vss aligner_pair
 
 * wire loads
@@ -82,5 +82,6 @@ cw63 selbf4 vss {0.15f*wire_scale}
 cw64 selbf5 vss {0.15f*wire_scale}
 cw65 selbf6 vss {0.15f*wire_scale}
 cw66 selbf7 vss {0.15f*wire_scale}
+cw67 loading vss {0.15f*wire_scale}
 
 .ends aligners
