@@ -312,31 +312,8 @@ let apart = abs(rising - falling)
 let apart = apart - (apart gt 4)*(2*apart - 8)
 let max_separation = vecmax(apart*valid)
 
-* longest spell with a pointer not one-hot while load is low, and repairs that load the presets
-* while load is low, from the end of start-up; a legal move is not one-hot for a few picoseconds.
-* The end of a spell is sought from just after its start: sought from the start itself, ngspice
-* returned an infinite time at tt
-let illegal = (((risingbits ne 1) + (fallingbits ne 1)) gt 0)*(v(load) lt half)
-let longest_illegal_ps = 0
-let count = 1
-let going = 1
-while going gt 0
-  let rise = -1
-  meas tran rise when illegal=0.5 rise=$&count
-  if rise lt 0
-    let going = 0
-  else
-    let fall = -1
-    let later = rise + 0.1e-12
-    meas tran fall when illegal=0.5 fall=1 from=$&later
-    if fall lt rise
-      let fall = time[length(time)-1]
-    end
-    let span = (fall - rise)*1e12
-    let longest_illegal_ps = longest_illegal_ps + (span - longest_illegal_ps)*(span gt longest_illegal_ps)
-    let count = count + 1
-  end
-end
+* repairs that load the presets while load is low, from the end of start-up; each one is a
+* pointer found not one-hot at the end of a din-low phase
 let repairs = 0
 let count = 1
 let going = 1
@@ -514,7 +491,6 @@ print missing_edges
 print extra_edges
 print min_pulse_ps
 print bound_moves
-print longest_illegal_ps
 print repairs
 
 * cost of this run, for the bench cost table

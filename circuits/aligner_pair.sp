@@ -22,17 +22,23 @@ xupdatebp updateb din vdd vdd plvt nfin=6 $ matched to xupdatebn
 xuclkn uclk updateb vss vss nlvt nfin=6 $ as xupdatebn, and the pointer clocks
 xuclkp uclk updateb vdd vdd plvt nfin=6 $ matched to xuclkn
 
-* pointer clocks from the one update edge, each gated by the other latch's later clock line, so
-* the master is shut before the slave opens on rising din and the slave is shut before the
-* master opens on falling din; load or a repair holds both latches open
+* pointer clocks from the one update edge. The master shuts on updateb and opens two light gates
+* after it, on lateclk, so it is shut before the slave opens on rising din and opens after the slave
+* has shut on falling din; the slave opens only once masteron is low. Load or a repair holds both
+* open. With the slave's clock lines in the master's opening path instead, a 62 ps din low at ss_cold
+* with doubled wires never opened the master
+xearlyclkn earlyclk updateb vss vss nlvt nfin=1 $ minimum; uclk is slower under its twenty flops
+xearlyclkp earlyclk updateb vdd vdd plvt nfin=1 $ minimum
+xlateclkn lateclk earlyclk vss vss nlvt nfin=2 $ the master clock gates
+xlateclkp lateclk earlyclk vdd vdd plvt nfin=2 $ matched to xlateclkn
 xmasterbn1 masteronb loading vss vss nlvt nfin=2 $ sixteen master and keeper gates
 xmasterbn2 masteronb updateb masterbf1 vss nlvt nfin=3 $ two in series
-xmasterbn3 masterbf1 slaveonb vss vss nlvt nfin=3 $ as xmasterbn2
+xmasterbn3 masterbf1 lateclk vss vss nlvt nfin=3 $ as xmasterbn2
 xmasterbp1 masterbf2 loading vdd vdd plvt nfin=4 $ two in series
 xmasterbp2 masteronb updateb masterbf2 vdd plvt nfin=4 $ as xmasterbp1
-xmasterbp3 masteronb slaveonb masterbf2 vdd plvt nfin=4 $ as xmasterbp1
-xmastern masteron masteronb vss vss nlvt nfin=2 $ as xmasterbn1
-xmasterp masteron masteronb vdd vdd plvt nfin=2 $ matched to xmastern
+xmasterbp3 masteronb lateclk masterbf2 vdd plvt nfin=4 $ as xmasterbp1
+xmastern masteron masteronb vss vss nlvt nfin=3 $ sixteen master and keeper gates, the slave clock and the check foot
+xmasterp masteron masteronb vdd vdd plvt nfin=3 $ matched to xmastern
 xslaveonn1 slaveon loadb slavef1 vss nlvt nfin=4 $ sixteen slave and keeper gates, two in series
 xslaveonn2 slavef1 updateb vss vss nlvt nfin=4 $ as xslaveonn1
 xslaveonn3 slavef1 masteron vss vss nlvt nfin=4 $ as xslaveonn1
@@ -352,6 +358,8 @@ xoff3bp off3b off3 vdd vdd plvt nfin=1 $ as xoff1bp
 
 * wire loads
 cw1 masterbf1 vss {0.15f*wire_scale}
+cw103 lateclk vss {0.15f*wire_scale}
+cw104 earlyclk vss {0.15f*wire_scale}
 cw2 masterbf2 vss {0.15f*wire_scale}
 cw3 slavef1 vss {0.15f*wire_scale}
 cw73 slavef2 vss {0.15f*wire_scale}

@@ -5,10 +5,10 @@
 * next pointer bit; exactly one of load, stay, up and down is high
 * nmos pass gates only, so a high reaches next a threshold below vdd; the master keeper restores
 * it to the rail as the master closes, which needs the master inverter's low trip point
-xloadn preset load next vss nslvt nfin=1 $ slvt, the passed high is 0.44 V at ss_cold with doubled wires
-xstayn pointer stay next vss nslvt nfin=1 $ as xloadn
-xupn below up next vss nslvt nfin=1 $ as xloadn
-xdownn above down next vss nslvt nfin=1 $ as xloadn
+xloadn preset load next vss nslvt nfin=2 $ slvt, two fins, so the 0.44 V passed high reaches the master in a 62 ps din low
+xstayn pointer stay next vss nslvt nfin=2 $ as xloadn
+xupn below up next vss nslvt nfin=2 $ as xloadn
+xdownn above down next vss nslvt nfin=2 $ as xloadn
 
 * master, open while din is low or load is high; static, because din can stop high on an idle line
 xmastern next masteron master vss nlvt nfin=1 $ minimum
