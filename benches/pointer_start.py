@@ -140,7 +140,8 @@ def deck(setting):
                   f"c{clock}1 {clock}divider 0 {{2f*cscale}}", f"r{clock}3 {clock}divider {clock}gate {{5k*rscale}}",
                   f"c{clock}2 {clock}gate 0 {{2f*cscale}}", f"cw{clock} {clock} 0 {{1f*wire_scale}}"]
     lines += ["", "* forced pointers", *forced(vdd), "", ".options klu"]
-    probes = ["v(din)", "v(load)", "v(ccr)", "v(ccf)", *(f"v(sel{side}{k})" for side in "rf" for k in range(7, -1, -1))]
+    probes = ["v(din)", "v(load)", "v(xaligners.loading)", "v(ccr)", "v(ccf)",
+              *(f"v(sel{side}{k})" for side in "rf" for k in range(7, -1, -1))]
     # the operating point of two aligners with every latch undecided does not converge, so the run
     # starts from zero (uic) and load sets the presets
     body = [f"tran 5p {STOP:.4g} 0 3p uic", "wrdata pointer_start.dat " + " ".join(probes)]
@@ -226,7 +227,8 @@ def held_pattern(data, time, vdd, case):
 
 
 def figures(data, vdd):
-    needed = ["time", "v(din)", "v(load)", "v(ccr)", "v(ccf)", *(f"v(sel{side}{k})" for side in "rf" for k in range(8))]
+    needed = ["time", "v(din)", "v(load)", "v(xaligners.loading)", "v(ccr)", "v(ccf)",
+              *(f"v(sel{side}{k})" for side in "rf" for k in range(8))]
     missing = [name for name in needed if name not in data]
     if missing:
         raise stage.BlockError(f"pointer_start: no {', '.join(missing)} in the run's output")
@@ -246,7 +248,10 @@ def figures(data, vdd):
                                                          for index in (rising, falling))
     last = CASES[-1]
     instant = instants[last["name"]]
-    after = (time >= (last["end"] if instant is None else instant)) & (rising >= 0) & (falling >= 0)
+    # the presets reach the two pointers a few picoseconds apart, so the pair is judged once the
+    # repair has let go of both registers
+    settled = data["v(xaligners.loading)"] < vdd / 2
+    after = (time >= (last["end"] if instant is None else instant)) & (rising >= 0) & (falling >= 0) & settled
     found["start_edges"] = max(found[f"{case['name']}_edges"] for case in CASES[:2])
     found["repair_edges"] = found[f"{last['name']}_edges"]
     found["max_separation"] = int(separation(rising[after], falling[after]).max()) if after.any() else 8

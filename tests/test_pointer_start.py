@@ -33,7 +33,7 @@ def run(settle=(40e-12, 40e-12, 40e-12), finals=((3, 5), (3, 5), (0, 0)), walk=N
         at, pair = walk
         for k in np.flatnonzero(time >= at):
             patterns["r"][k], patterns["f"][k] = {pair[0]}, {pair[1]}
-    data = {"time": time, "v(din)": din, "v(load)": np.zeros(time.size)}
+    data = {"time": time, "v(din)": din, "v(load)": np.zeros(time.size), "v(xaligners.loading)": np.zeros(time.size)}
     for side in "rf":
         for bit in range(8):
             data[f"v(sel{side}{bit})"] = np.array([VDD if bit in pattern else 0.0 for pattern in patterns[side]])
@@ -71,6 +71,17 @@ def test_separation_in_either_order():
     assert pointer_start.figures(run(walk=(2.3e-9, (3, 0))), VDD)["max_separation"] == 3
     assert pointer_start.figures(run(walk=(2.3e-9, (7, 1))), VDD)["max_separation"] == 2
     assert pointer_start.figures(run(walk=(2.3e-9, (1, 7))), VDD)["max_separation"] == 2
+
+
+def test_separation_while_the_repair_holds_the_registers_is_left_out():
+    data = run()
+    time = data["time"]
+    spell = (time >= 2.3e-9) & (time < 2.31e-9)
+    data["v(selr0)"] = np.where(spell, 0.0, data["v(selr0)"])
+    data["v(selr3)"] = np.where(spell, VDD, data["v(selr3)"])
+    assert pointer_start.figures(data, VDD)["max_separation"] == 3
+    data["v(xaligners.loading)"] = np.where((time > 2.29e-9) & (time < 2.32e-9), VDD, 0.0)
+    assert pointer_start.figures(data, VDD)["max_separation"] == 0
 
 
 def test_two_missing_clock_edges():
