@@ -25,15 +25,15 @@ xuclkp uclk updateb vdd vdd plvt nfin=6 $ matched to xuclkn
 * pointer clocks from the one update edge. The master shuts on updateb and opens two light gates
 * after it, on lateclk, so it is shut before the slave opens on rising din and opens after the slave
 * has shut on falling din; the slave opens only once masteron is low. Load or a repair holds both
-* open. With the slave's clock lines in the master's opening path instead, a 62 ps din low at ss_cold
-* with doubled wires never opened the master
-xearlyclkn earlyclk updateb vss vss nlvt nfin=1 $ minimum; uclk is slower under its twenty flops
-xearlyclkp earlyclk updateb vdd vdd plvt nfin=1 $ minimum
-xlateclkn lateclk earlyclk vss vss nlvt nfin=2 $ the master clock gates
-xlateclkp lateclk earlyclk vdd vdd plvt nfin=2 $ matched to xlateclkn
+* open. The master's window is its din-low phase less about two gates; with doubled wires at the
+* slow corners a 62 ps din low needs the wide lateclk chain and master clock gates
+xearlyclkn earlyclk updateb vss vss nlvt nfin=2 $ xlateclkn; uclk is slower under its twenty flops
+xearlyclkp earlyclk updateb vdd vdd plvt nfin=2 $ matched to xearlyclkn
+xlateclkn lateclk earlyclk vss vss nlvt nfin=3 $ the master clock gates
+xlateclkp lateclk earlyclk vdd vdd plvt nfin=3 $ matched to xlateclkn
 xmasterbn1 masteronb loading vss vss nlvt nfin=2 $ sixteen master and keeper gates
-xmasterbn2 masteronb updateb masterbf1 vss nlvt nfin=3 $ two in series
-xmasterbn3 masterbf1 lateclk vss vss nlvt nfin=3 $ as xmasterbn2
+xmasterbn2 masteronb updateb masterbf1 vss nlvt nfin=5 $ two in series; the master's opening sets its window
+xmasterbn3 masterbf1 lateclk vss vss nlvt nfin=5 $ as xmasterbn2
 xmasterbp1 masterbf2 loading vdd vdd plvt nfin=4 $ two in series
 xmasterbp2 masteronb updateb masterbf2 vdd plvt nfin=4 $ as xmasterbp1
 xmasterbp3 masteronb lateclk masterbf2 vdd plvt nfin=4 $ as xmasterbp1
@@ -54,7 +54,7 @@ xslavebp slaveonb slaveon vdd vdd plvt nfin=3 $ matched to xslavebn
 * judgement cut short by a narrow din pulse can only delay a repair. Patterns whose set bits are
 * all apart (bits 0 and 4) are not seen; they can only come from power-up, where load is held
 xcheckp check updateb vdd vdd plvt nfin=2 $ precharge of twenty drains
-xcheckfoot checkfoot masteron vss vss nlvt nfin=4 $ foot of every check path
+xcheckfoot checkfoot masteron vss vss nlvt nfin=2 $ foot of every check path, small on masteron
 xneighbourr1 check pr1 neighbourr1 vss nlvt nfin=1 $ minimum, shared by two pairs
 xneighbourr10 neighbourr1 pr0 checkfoot vss nlvt nfin=1 $ minimum
 xneighbourr12 neighbourr1 pr2 checkfoot vss nlvt nfin=1 $ minimum
