@@ -27,7 +27,7 @@ xuclkp uclk updateb vdd vdd plvt nfin=6 $ matched to xuclkn
 * has shut on falling din; the slave opens only once masteron is low. Load or a repair holds both
 * open. The master's window is its din-low phase less about two gates; with doubled wires at the
 * slow corners a 62 ps din low needs the wide lateclk chain and master clock gates
-xearlyclkn earlyclk updateb vss vss nlvt nfin=2 $ xlateclkn; uclk is slower under its twenty flops
+xearlyclkn earlyclk updateb vss vss nlvt nfin=2 $ drives lateclk; uclk is slower under its twenty flops
 xearlyclkp earlyclk updateb vdd vdd plvt nfin=2 $ matched to xearlyclkn
 xlateclkn lateclk earlyclk vss vss nlvt nfin=3 $ the master clock gates
 xlateclkp lateclk earlyclk vdd vdd plvt nfin=3 $ matched to xlateclkn
