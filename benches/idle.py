@@ -133,7 +133,7 @@ def column_cell():
 
 
 def aligner_lines(hold):
-    pair_nets = ("rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb off3b off2b off1b "
+    pair_nets = ("rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb loading off3b off2b off1b "
                  "advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb")
     detect = "detect" if hold else "vdd"
     selr = " ".join(f"selr{k}" for k in range(7, -1, -1))
@@ -142,12 +142,12 @@ def aligner_lines(hold):
     selbf = " ".join(f"selbf{k}" for k in range(7, -1, -1))
     phases = " ".join(f"c{k}" for k in range(7, -1, -1))
     lines = [f"xpair dinal dinbal load {detect} 0 0 0 0 earlyr later earlyf latef {selr}",
-             f"+ {selbr}", f"+ {self_}", f"+ {pair_nets} vdd 0 aligner_pair",
+             f"+ {selbr}", f"+ {self_} {selbf}", f"+ {pair_nets} vdd 0 aligner_pair",
              "xrising rclk rclkb uclk updateb masteron masteronb slaveon slaveonb " + phases,
-             "+ load stayr upr downr " + " ".join(f"prer{k}" for k in range(7, -1, -1)) + " earlyr later",
+             "+ loading stayr upr downr " + " ".join(f"prer{k}" for k in range(7, -1, -1)) + " earlyr later",
              f"+ {selr} {selbr} vdd 0 idle_column",
              "xfalling fclk fclkb uclk updateb masteron masteronb slaveon slaveonb " + phases,
-             "+ load stayf upf downf " + " ".join(f"pref{k}" for k in range(7, -1, -1)) + " earlyf latef",
+             "+ loading stayf upf downf " + " ".join(f"pref{k}" for k in range(7, -1, -1)) + " earlyf latef",
              f"+ {self_} {selbf} vdd 0 idle_column"]
     for index, net in enumerate(pair_nets.split() + ["earlyr", "later", "earlyf", "latef"]):
         lines.append(f"cwpair{index} {net} 0 {{0.15f*wire_scale}}")
