@@ -1582,3 +1582,33 @@ at once. The first idle decks stopped at their initial point (a B-source divided
 uic; now by {vdd}), kept din stuck because the initial state came from an operating point without
 the mismatch alters, and started from a preset of 2 where the lock at tt is 0, so the pointers
 walked to 6 within 2.5 ns.
+
+Pointer register clocks and the weak high
+-----------------------------------------
+
+The first cut of the master-before-slave clocking gated each pointer latch's clock by the other's
+(commit 7334c6b). At ss_cold with doubled wire loads the new bit's master then read the
+multiplexer's passed high of 0.44 V as low as it shut, because its inverter tripped near 0.39 V;
+both pointers went empty and the bound case's deadlock start was not released. The master inverter
+is now on nslvt at 2 fins and trips near 0.25 V (2167b1a). The master's opening also waited on the
+slave's clock lines, which each drive 32 gates, so a 62.5 ps din low never opened it and decided
+moves never reached the pointers. The master now shuts on updateb, two gates after din, and opens
+on a light two-gate chain (earlyclk, lateclk), and the multiplexer is on 2 fins (a087e8c). Even so
+the bound case emptied the pointers at both slow corners with doubled wires, and 0.3 fF on earlyclk
+decided it; a wider lateclk chain and master-clock pull-down mend it (3359593). aligner_bound at
+wire_scale 2 at ss_hot and ss_cold then keeps both pointers one-hot through the bound case, the
+longest non-one-hot spell being an ordinary move of 15 and 12 ps (schematic).
+
+Pointer repair first cut
+------------------------
+
+The domino check first drove the repair directly. Its foot (masteron) rises about 55 ps after din
+falls at tt, so in a 94 ps din low the check reached only 0.24 V, and the repair came as half-level
+pulses that repaired nothing. A flop now samples the check at rising din and holds the repair for
+one update period, and the empty chains are on slvt devices. During the repair at tt the presets
+reached the two registers 3 ps apart, so the pair passed (3, 0) while the repair held both; the
+separation row of pointer_start judges once the repair has let go. The repair of one case was still
+held during the next case's load pulse and loaded the new presets, which the bench's own check of
+the forced patterns caught; the cases are now an update period apart. The aligner_bound figure of
+the longest non-one-hot spell came from a ``meas`` that can return an infinite time, which signoff
+refuses, so the bench counts repairs instead.
