@@ -259,10 +259,13 @@ for both aligners, and two select latches a phase.
      - Pointers start and stay illegal without load.
      - serious
      - Load is held from reset until the select release on every start path, a start with
-       both overrides included. A pointer that is not one-hot does not yet force its own
-       load.
-     - logic bench case start_overridden for the first part; the repair and the
-       pointer_start bench are not built (signoff/pending, pointer_repair)
+       both overrides included. A domino check in the pair controller, judged while the
+       pointer masters are open, finds an empty pointer or two neighbouring bits set; a flop
+       takes it at rising din and loads both presets for one update period. A pattern whose
+       set bits are all apart (such as 0 and 4) comes only from power-up and is left to load.
+     - logic bench case start_overridden, met; pointer_start bench at every corner (empty
+       and two-hot starts: din edges until both are one-hot, at most 4), met in the whole
+       .ci/run of CIRUN; pointer_repairs_in_lock (no repair in aligner_bound), met
    * - R31
      - Load that needs a din edge cannot act on an idle line.
      - serious
@@ -273,10 +276,57 @@ for both aligners, and two select latches a phase.
    * - R32
      - A repair by preset can jump past the separation bound.
      - moderate
-     - The preset register holds two 3-bit indices, reset to 0 and 0, and refuses a write of a
-       pair more than two steps apart (ALIGN.preset_refused).
-     - logic bench case preset_pair_refused; the repair case beside a locked peer waits for
-       the pointer_start bench (signoff/pending, pointer_repair)
+     - The repair loads both presets together, and the preset register holds two 3-bit
+       indices, reset to 0 and 0, and refuses a write of a pair more than two steps apart
+       (ALIGN.preset_refused), so a repair always leaves a legal pair.
+     - logic bench case preset_pair_refused, met; pointer_start case of a split falling
+       pointer beside a locked rising one: separation at most 2 once the repair lets go, and
+       no composed-clock edge lost or added, met in the whole .ci/run of CIRUN
+   * - R28
+     - An idle line leaves din at mid-rail and the aligners free.
+     - moderate
+     - signal_detect on the CTLE outputs asserts detect while the line carries data and
+       releases it on an idle line, with hysteresis. While detect is low the pair controller
+       clears the stored wants, so both aligners stay and the first move after data returns
+       needs two agreeing wants. 15 Mohm pulls on the limiter's first-stage gates give din
+       low and dinb high on an idle line.
+     - idle bench at every corner (seeded noise edges on din while detect is low: no pointer
+       move, relock within 16 UI), and the signal_detect bench (levels and times), met in the
+       whole .ci/run of CIRUN
+   * - R29
+     - The second flop column adds no resolution.
+     - moderate
+     - The second column's master regenerates while din is high, after the first column's
+       slave has closed, and the first column's keeper loop is on slvt devices.
+     - aligner_flop and aligner_retime benches at every corner (time constant, window and
+       settling), met in the whole .ci/run of CIRUN; pointer_mtbf (below)
+   * - R30
+     - The pointer register's master could still be open as its slave opened.
+     - moderate
+     - The master shuts on updateb and opens on a two-gate chain after it; the slave opens
+       only once the master is shut, and shuts before the master opens again. Load or a
+       repair still opens both latches. The master's inverter trips near 0.25 V, under the
+       multiplexer's weak high.
+     - aligner_bound at wire_scale 2 at ss_hot and ss_cold with the pointers probed:
+       separation at most 2, deadlock start released, no pointer empty (schematic, commit
+       3359593); the doubled-wire lane was not rerun on this register (signoff/pending,
+       wire2x_lane)
+   * - R33
+     - The signal detect never reached the sequencer.
+     - serious
+     - The detect is synchronised into the logic, read in STATUS.signal_detect and by the
+       sequencer. OFFSET raises cal_en only after 64 cycles of idle line (IDLE_WAIT), and a
+       live line ends the stage with STATUS.offset_line_live. The model and the C harness
+       give the detect as the block does.
+     - logic bench cases soft_reset_on_live_line and detect_during_search, met, with the
+       fault detect_not_at_sequencer caught; training case offset_on_live_line, met
+   * - R34
+     - The MTBF row was not well posed.
+     - serious
+     - The MTBF is per lane at the PRBS7 update rate, with the arrival density from the
+       model's edges with 1 ps rms jitter at the worst phase, both columns' regeneration up
+       to their slaves' closing counted, at ss_hot and ss_cold with doubled wire loads.
+     - pointer_mtbf (at least 10 years), met in the whole .ci/run of CIRUN
    * - R35
      - The CPU table did not add up.
      - serious
