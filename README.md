@@ -16,6 +16,7 @@ II.B), scaled from 1 Gb/s to 8 Gb/s.
  0.45 Vppd   300 mm FR4,      100 ohm,    7.5 dB  7.5 dB  |   StrongARM  1:4, /4
  25 ps       2 vias,          5-bit trim  at 4 GHz        |   offset trim
  50 ohm      14 dB at 4 GHz                               |                   ^ clk
+                                                          +-- signal_detect -- detect --> pair controller, logic
                                                           +-- limiter -- din --+-- rising aligner --- ccr --+
                                                                          dinb -+-- falling aligner -- ccf --+-- interpolator -- cml_to_cmos
                                                                                +-- pair controller (moves both, on rising din)
@@ -56,16 +57,41 @@ phases are selected. The hold term reads the other latches alone, never the sele
 slowly falling select cannot release its own latch early (Design failures). Load holds both
 pointers at their presets and clears the wants.
 
+The pointer register's master shuts on the inverted update clock and opens two gates later,
+and its slave opens only once the master is shut, so a settled next pointer never runs
+through. Load opens both latches, so the presets reach the pointers with no din edge. A domino
+check in the pair controller, judged while the masters are open, finds a pointer that is empty
+or has two neighbouring bits set, as a split update would leave it; a flop takes the check at
+rising din and loads both presets for one update period, and the preset register holds only a
+pair at most two steps apart, so the repair leaves a legal pair. Patterns with bits set further
+apart come only from power-up, where the logic holds load.
+
+The second column's master regenerates while din is high, after the first column's slave has
+closed, so both columns resolve a boundary flop that sampled near balance. The pointer MTBF
+(benches/mtbf.py) counts both, at the PRBS7 update rate with 1 ps rms jitter on the model's
+edges, at the slow corners with doubled wire loads.
+
+signal_detect compares the peak of the CTLE output, after two resistor-loaded gain stages, with
+its common mode, and asserts detect while the line carries data, with hysteresis. While detect
+is low the pair controller clears the stored wants, so noise on an idle line cannot walk the
+pointers, and the first move after data returns needs two agreeing wants. On an idle line the
+limiter rests with din low and dinb high, from 15 Mohm pulls on its first-stage gates, which
+also delay rising din edges by about 5 ps and advance falling ones by as much; the interpolator
+averages the two aligners, so the sampling instant moves by a fraction of a ps. The detect goes
+to the logic, which starts offset calibration only after 64 cycles of idle line.
+
 | part | transistors | plan's budget |
 |---|---|---|
-| aligner, each (circuits/aligner.sp) | 788 | 800 |
-| pair controller (circuits/aligner_pair.sp) | 242 | 150 |
-| whole lane (circuits/lane.sp) | 2146 | about 2000 |
+| aligner, each (circuits/aligner.sp) | 796 | 800 |
+| pair controller (circuits/aligner_pair.sp) | 306 | 150 |
+| signal detect (circuits/signal_detect.sp) | 16 | |
+| whole lane (circuits/lane.sp) | 2242 | about 2000 |
 
 The counts are instances of the device wrappers in circuits/, counted through the
 hierarchy. The pointer register's next-pointer multiplexer is four NMOS pass gates whose
 weak high the master's keeper restores when the master closes, which brings the aligner under
-its budget. The pair controller is still 92 over its own.
+its budget. The pair controller is 156 over its own, of which the pointer check, its flop and
+the repair's load gate take 56.
 
 ## Results
 
