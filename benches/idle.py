@@ -168,7 +168,13 @@ def mismatch_alters():
     return mismatch.alter_lines(mismatch.draw(top="lane"), places)
 
 
-def deck(header, netlist, rest, alters, hold=True):
+# gear stops with 'timestep too small' at ff_cold at 0.42 ns, and trapezoidal integration stalls at
+# ss_hot during the idle line (doc/failures.rst), so a run that stops under gear is taken again with
+# trapezoidal integration
+METHODS = ("method=gear", "method=trap")
+
+
+def deck(header, netlist, rest, alters, hold=True, method=0):
     count = int(round(STOP / UI))
     lines = ["idle line between data, pointers held by the signal detect",
              f'.include "{header}"', f'.include "{netlist}"', "", *column_cell(), "",
@@ -202,7 +208,7 @@ def deck(header, netlist, rest, alters, hold=True):
             lines.append(f"rpre{side}{k} {'high' if k == PRESET else '0'} pre{side}{k} 1k")
     lines += ["", "* pair controller, columns and pointers of both aligners", *aligner_lines(hold), ""]
     lines += [f".ic {' '.join(f'v({node})={value:.6g}' for node, value in sorted(rest.items()))}",
-              ".options klu",
+              f".options klu {METHODS[method]}",
               f".tran 5p {STOP:.6e} 0 3p uic",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               *alters, "run",
@@ -356,8 +362,15 @@ def main(argv):
     try:
         alters = mismatch_alters()
         rest = rest_state(folder, header, netlist, alters)
-        spice.run(deck(header, netlist, rest, alters, hold=not args.no_hold), "idle", folder,
-                  ["idle.dat"], error=IdleError)
+        for method in range(len(METHODS)):
+            try:
+                spice.run(deck(header, netlist, rest, alters, hold=not args.no_hold, method=method), "idle", folder,
+                          ["idle.dat"], error=IdleError)
+                break
+            except IdleError as problem:
+                if "timestep too small" not in str(problem).lower() or method == len(METHODS) - 1:
+                    raise
+                print(f"idle: {METHODS[method]} stopped, taken again with {METHODS[method + 1]}", file=sys.stderr)
         figures = measure(waveform.read_wrdata(folder / "idle.dat"))
     except (IdleError, ValueError, mismatch.NetlistError) as problem:
         print(f"idle: {problem}", file=sys.stderr)
