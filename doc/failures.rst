@@ -1612,3 +1612,27 @@ held during the next case's load pulse and loaded the new presets, which the ben
 the forced patterns caught; the cases are now an update period apart. The aligner_bound figure of
 the longest non-one-hot spell came from a ``meas`` that can return an infinite time, which signoff
 refuses, so the bench counts repairs instead.
+
+Idle bench integration
+----------------------
+
+On the final pair controller and second column the idle deck with trapezoidal integration (KLU,
+3 ps cap, default charge tolerance) stalled at ss_hot at 5.19 ns, during the idle line, with time
+no longer advancing. With gear integration it ran at tt, ss_hot and ss_cold (167 to 182 CPU s) and
+stopped at ff_cold with 'timestep too small' at 0.42 ns. On the ss_hot deck a charge tolerance of
+1e-15 under gear, and 2e-16 under either method, stalled at 5.19 and 5.92 ns; on the ff_cold deck
+trapezoidal integration with 2e-16 ran through. The bench now runs gear and takes a run that stops
+again with trapezoidal integration, which at ff_cold meets every row (signoff sim at 4ecb0f2,
+schematic). The node that stalls ss_hot was not found.
+
+Lane margin with the limiter's idle pulls
+-----------------------------------------
+
+With the signal detect, the pointer repair and the regenerating second column, the lane at tt had
+a sampling margin of 0.2576 UI (lane bench at cb93975, schematic), against 0.3167 UI in the whole
+run of 527a20c. The same netlist without the limiter's 15 Mohm pulls gave 0.3167 UI at tt, so the
+pulls' skew of rising against falling din edges costs the tt margin about 0.06 UI, where the
+interpolator's averaging had been expected to cancel it. The row (0.25 UI) is still met at every
+corner: 0.2576 (tt), 0.3024 (ss_hot), 0.2542 (ss_cold) and 0.2769 UI (ff_cold). A pull switched off
+while detect is high would remove the skew with data present; it needs a limiter port and was not
+built.
