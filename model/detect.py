@@ -1,10 +1,12 @@
 import math
 
-# thresholds on the differential peak at the CTLE output, until the circuit's own are measured
-ASSERT_V = 0.05
-RELEASE_V = 0.03
-# envelope decay of the detector's peak hold
-HOLD_S = 10e-9
+# thresholds on the differential peak at the CTLE output: half the largest assert and release levels of
+# the signal_detect bench over the corners (54.0 and 34.3 mVppd at ss_hot, schematic)
+ASSERT_V = 0.027
+RELEASE_V = 0.017
+# envelope decay of the detector's peak hold: the bench releases 1.2 to 1.8 ns after 200 mVppd stops,
+# a fall from 0.1 V to RELEASE_V, so about 1 ns
+HOLD_S = 1e-9
 
 
 class Detect:
