@@ -309,8 +309,8 @@ for both aligners, and two select latches a phase.
        multiplexer's weak high.
      - aligner_bound at wire_scale 2 at ss_hot and ss_cold with the pointers probed:
        separation at most 2, deadlock start released, no pointer empty (schematic, commit
-       3359593); the doubled-wire lane was not rerun on this register (signoff/pending,
-       wire2x_lane)
+       3359593); the lane at wire_scale 2 at both slow corners on 47a81a0: no error in 127
+       bits, ss_cold sampling margin 0.1875 UI, open (signoff/pending, wire2x_lane)
    * - R33
      - The signal detect never reached the sequencer.
      - serious
