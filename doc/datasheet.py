@@ -43,7 +43,7 @@ SLICE_PORTS = {
     "clk2g": ("out", "2 GHz divided clock, q valid at its falling edge"),
     "detect": ("out", "signal detect, high while the CTLE output carries data; holds both pointers while low"),
     "selr[7:0], self[7:0]": ("out", "rising and falling aligner pointers, one-hot"),
-    "vdd_fe": ("supply", "termination, bias, CTLE and limiter"),
+    "vdd_fe": ("supply", "termination, bias, CTLE, limiter and signal detect"),
     "vdd_ck": ("supply", "phase buffers, aligners, interpolator and converter"),
     "vdd_rx": ("supply", "sampler and demultiplexer"),
     "vss": ("supply", "ground"),
@@ -72,7 +72,7 @@ LOGIC_PORTS = {
     "ctle_trim[1:0]": "CTLE degeneration capacitor trim",
     "word[15:0], word_valid": "received words in the clk domain, word[0] oldest",
 }
-SUPPLIES = (("vfe", "vdd_fe", "termination, bias, CTLE, limiter"),
+SUPPLIES = (("vfe", "vdd_fe", "termination, bias, CTLE, limiter, signal detect"),
             ("vck", "vdd_ck", "phase buffers, aligners, interpolator, converter"),
             ("vrx", "vdd_rx", "sampler, demultiplexer"))
 
@@ -85,7 +85,9 @@ BUDGET = (("aligner quantisation after training", 0.0625),
 JITTER_UI = 0.056
 RETRAIN_C = 50
 GROUPS = {"lane": "Lane", "frontend": "Front end", "termination": "Termination", "sampler": "Sampler and demultiplexer",
-          "aligner": "Aligners", "clock": "Sampling clock", "model": "Budget model", "logic": "Logic"}
+          "aligner": "Aligners", "clock": "Sampling clock", "model": "Budget model", "logic": "Logic",
+          "calibration": "Offset calibration", "idle": "Idle line and signal detect", "pointer_start": "Pointer start",
+          "demux": "Demultiplexer", "flow": "Logic flow"}
 
 BLOCK_DIAGRAM = r"""
 TX model --> channel --> pads --> rx_term --> ctle --> ctle --+--> sampler --> demux --> q[3:0], clk2g --> logic
@@ -93,6 +95,7 @@ TX model --> channel --> pads --> rx_term --> ctle --> ctle --+--> sampler --> d
 25 ps        14 dB at 4 GHz       5-bit trim  4 GHz each      |    offset trim   ^                         PRBS7 checker,
                                                               |                  | clk                     sequencer,
                                                               +--> limiter       |                         registers
+                                                              +--> signal_detect --> detect to the pair controller and the logic
                                                                      |           |                           |
                                                                  din, dinb       |                           v
                                                                      v           |                   codes to the slice

@@ -265,7 +265,7 @@ for both aligners, and two select latches a phase.
        set bits are all apart (such as 0 and 4) comes only from power-up and is left to load.
      - logic bench case start_overridden, met; pointer_start bench at every corner (empty
        and two-hot starts: din edges until both are one-hot, at most 4), met in the whole
-       .ci/run of CIRUN; pointer_repairs_in_lock (no repair in aligner_bound), met
+       .ci/run of 47a81a0; pointer_repairs_in_lock (no repair in aligner_bound), met
    * - R31
      - Load that needs a din edge cannot act on an idle line.
      - serious
@@ -281,7 +281,7 @@ for both aligners, and two select latches a phase.
        (ALIGN.preset_refused), so a repair always leaves a legal pair.
      - logic bench case preset_pair_refused, met; pointer_start case of a split falling
        pointer beside a locked rising one: separation at most 2 once the repair lets go, and
-       no composed-clock edge lost or added, met in the whole .ci/run of CIRUN
+       no composed-clock edge lost or added, met in the whole .ci/run of 47a81a0
    * - R28
      - An idle line leaves din at mid-rail and the aligners free.
      - moderate
@@ -292,14 +292,14 @@ for both aligners, and two select latches a phase.
        low and dinb high on an idle line.
      - idle bench at every corner (seeded noise edges on din while detect is low: no pointer
        move, relock within 16 UI), and the signal_detect bench (levels and times), met in the
-       whole .ci/run of CIRUN
+       whole .ci/run of 47a81a0
    * - R29
      - The second flop column adds no resolution.
      - moderate
      - The second column's master regenerates while din is high, after the first column's
        slave has closed, and the first column's keeper loop is on slvt devices.
      - aligner_flop and aligner_retime benches at every corner (time constant, window and
-       settling), met in the whole .ci/run of CIRUN; pointer_mtbf (below)
+       settling), met in the whole .ci/run of 47a81a0; pointer_mtbf (below)
    * - R30
      - The pointer register's master could still be open as its slave opened.
      - moderate
@@ -326,7 +326,7 @@ for both aligners, and two select latches a phase.
      - The MTBF is per lane at the PRBS7 update rate, with the arrival density from the
        model's edges with 1 ps rms jitter at the worst phase, both columns' regeneration up
        to their slaves' closing counted, at ss_hot and ss_cold with doubled wire loads.
-     - pointer_mtbf (at least 10 years), met in the whole .ci/run of CIRUN
+     - pointer_mtbf (at least 10 years), met in the whole .ci/run of 47a81a0
    * - R35
      - The CPU table did not add up.
      - serious
