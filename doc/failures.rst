@@ -1516,8 +1516,9 @@ regeneration time constant there was 8.4 ps. Each trial below ran on the flop be
 The MTBF is then 857 years at ss_hot and 2.9e7 years at ss_cold with doubled wires (bench mtbf,
 commit 9724f7b, schematic), and aligner_flop leaves no bit unresolved at wire_scale 2 at either
 slow corner, against 8 and 1 before. With the pointer register's new clocks merged, the whole run
-of 47a81a0 gives 29.1 years at ss_hot and 1.6e6 years at ss_cold, because the figure rests on the
-clock buffers' delay after the din pulse, which the new clocking changed.
+of 47a81a0 gives 29.1 years at ss_hot and 1.6e6 years at ss_cold. The ss_hot figure leans on the
+credit for the clock buffers' delay after the din pulse (5.4 years without it on 9724f7b), and the
+pair controller's clocks and loads changed with the merge; the drop was not traced further.
 
 Time constant measures that misled
 ----------------------------------
