@@ -279,16 +279,9 @@ def moves(index):
 
 
 def measure(waves):
-    probes = ["v(vdd)", "v(load)", "v(detect)", "v(dinal)"] + [f"v(sel{side}{k})" for side in "rf" for k in range(8)]
-    missing = [probe for probe in probes if probe not in waves]
-    if missing:
-        raise IdleError(f"missing column {', '.join(missing)}")
+    probes = ["v(load)", "v(detect)", "v(dinal)"] + [f"v(sel{side}{k})" for side in "rf" for k in range(8)]
+    vdd = waveform.checked_run(waves, probes, STOP, IdleError)
     time = waves["time"]
-    if time[-1] < STOP * 0.999:
-        raise IdleError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {STOP * 1e9:.3f} ns")
-    vdd = float(np.median(waves["v(vdd)"]))
-    if not 0.5 < vdd < 1.0:
-        raise IdleError(f"supply {vdd:.4g} V is not a 0.7 V corner's")
 
     detect = waves["v(detect)"]
     falls = waveform.crossings(time, detect, vdd / 2, "fall")

@@ -115,15 +115,8 @@ def single(edges, window, what):
 
 
 def measure(waves):
-    for probe in ("v(vdd)", "v(swing)", "v(detect)", "i(vsupply)"):
-        if probe not in waves:
-            raise DetectError(f"missing column {probe}")
+    vdd = waveform.checked_run(waves, ("v(swing)", "v(detect)", "i(vsupply)"), STOP, DetectError)
     time = waves["time"]
-    if time[-1] < STOP * 0.999:
-        raise DetectError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {STOP * 1e9:.3f} ns")
-    vdd = float(np.median(waves["v(vdd)"]))
-    if not 0.5 < vdd < 1.0:
-        raise DetectError(f"supply {vdd:.4g} V is not a 0.7 V corner's")
     detect = waves["v(detect)"]
     rises = waveform.crossings(time, detect, vdd / 2, "rise")
     falls = waveform.crossings(time, detect, vdd / 2, "fall")

@@ -61,6 +61,19 @@ def read_wrdata(path):
     return waves
 
 
+def checked_run(waves, probes, stop, error=ValueError):
+    """The supply of a run that wrote every probe and reached stop; error otherwise."""
+    missing = [probe for probe in ("v(vdd)", *probes) if probe not in waves]
+    if missing:
+        raise error(f"missing column {', '.join(missing)}")
+    if waves["time"][-1] < stop * 0.999:
+        raise error(f"the run ends at {waves['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    vdd = float(np.median(waves["v(vdd)"]))
+    if not 0.5 < vdd < 1.0:
+        raise error(f"supply {vdd:.4g} V is not a 0.7 V corner's")
+    return vdd
+
+
 def check_trace(time, signal):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)

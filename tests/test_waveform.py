@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from modalyn import waveform
 from modalyn.waveform import crossings, read_wrdata, sample
 
 SUPPLY = Path(__file__).parent / "cases" / "measure_supply.txt"
@@ -111,3 +112,27 @@ def test_sample_interpolates():
 def test_sample_outside_record_fails(instants):
     with pytest.raises(ValueError, match="outside"):
         sample([0.0, 1.0, 3.0], [2.0, 4.0, -4.0], instants)
+
+
+def run_waves(stop=2e-9, vdd=0.7):
+    time = np.linspace(0.0, stop, 5)
+    return {"time": time, "v(vdd)": np.full(5, vdd), "v(out)": np.zeros(5)}
+
+
+def test_checked_run_gives_the_supply():
+    assert waveform.checked_run(run_waves(vdd=0.665), ["v(out)"], 2e-9) == pytest.approx(0.665)
+
+
+def test_checked_run_refuses_a_missing_probe():
+    with pytest.raises(ValueError, match="missing column v\\(in\\)"):
+        waveform.checked_run(run_waves(), ["v(out)", "v(in)"], 2e-9)
+
+
+def test_checked_run_refuses_a_short_run():
+    with pytest.raises(ValueError, match="before 4.000 ns"):
+        waveform.checked_run(run_waves(stop=2e-9), ["v(out)"], 4e-9)
+
+
+def test_checked_run_refuses_a_supply_off_the_corners():
+    with pytest.raises(ValueError, match="not a 0.7 V corner's"):
+        waveform.checked_run(run_waves(vdd=1.4), ["v(out)"], 2e-9)
