@@ -1639,3 +1639,14 @@ interpolator's averaging had been expected to cancel it. The row (0.25 UI) is st
 corner: 0.2576 (tt), 0.3024 (ss_hot), 0.2542 (ss_cold) and 0.2769 UI (ff_cold). A pull switched off
 while detect is high would remove the skew with data present; it needs a limiter port and was not
 built.
+
+Path run selects moved after the limiter's idle pulls
+-----------------------------------------------------
+
+With the limiter's idle pulls the model bench's loaded path run stopped at tt and ss_cold with
+"the selects moved from (5, 5) to (5, 4) in the measured window" (lane bench at the merge of the
+signal detect, schematic). The run placed the rising din edges in the middle of their window, and
+the pulls bring falling edges about 0.4 step (6 ps) ahead of rising ones, so the falling edges sat
+on their window's edge and the falling pointer stepped. The path run now places the rising and
+falling edges either side of the middle, half their skew apart (benches/slice.py, placement), and
+runs through at every corner.

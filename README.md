@@ -77,8 +77,9 @@ its common mode, and asserts detect while the line carries data, with hysteresis
 is low the pair controller clears the stored wants, so noise on an idle line cannot walk the
 pointers, and the first move after data returns needs two agreeing wants. On an idle line the
 limiter rests with din low and dinb high, from 15 Mohm pulls on its first-stage gates, which
-also delay rising din edges by about 5 ps and advance falling ones by as much; the interpolator
-averages the two aligners, so the sampling instant moves by a fraction of a ps. The detect goes
+also delay rising din edges by 4 to 7 ps and advance falling ones by 4 to 6 ps (limiter_tran at
+3d94979, schematic). The interpolator averages the two aligners, but the lane's sampling margin at
+tt still fell from 0.317 to 0.258 UI with them (doc/failures.rst, signoff/pending). The detect goes
 to the logic, which starts offset calibration only after 64 cycles of idle line.
 
 | part | transistors | plan's budget |
