@@ -53,18 +53,11 @@ def aligner_cells():
     pair = [rewired(line) if line.split()[-1] == "aligner" else line for line in stage.cell_lines("aligners")]
     pair[0] = pair[0].replace(" aligners ", " aligners_calibration ", 1)
     pair[-1] = ".ends aligners_calibration"
-    lane = [idle(line) if line.lower().startswith("xaligners ") else line for line in stage.cell_lines("lane")]
+    lane = [line.rsplit(" ", 1)[0] + " aligners_calibration" if line.lower().startswith("xaligners ") else line
+            for line in stage.cell_lines("lane")]
     lane[0] = lane[0].replace(" lane ", " lane_calibration ", 1)
     lane[-1] = ".ends lane_calibration"
     return [*aligner, *pair, *lane]
-
-
-def idle(line):
-    """The aligners' instance in the lane, on the reduced cell and with detect low, as the signal detect
-    holds it on an idle line."""
-    words = line.split()
-    words[1 + stage.ports("aligners").index("detect")] = "vss"
-    return " ".join(words[:-1] + ["aligners_calibration"])
 
 
 def alters(table):
