@@ -27,6 +27,10 @@ STEP = UI / 8
 CIRCUITS = ROOT / "circuits"
 VREF = lane.VREF
 
+# the lane's own draw; make lane-draw sets MODALYN_DRAW to train and run the lane as a chip with
+# another draw of the same mismatch
+DRAW = int(os.environ.get("MODALYN_DRAW", mismatch.SEED))
+
 # isolated bit of the pulse decks: its start, the record around it and the grid
 PULSE_START = 0.1e-9
 PULSE_T0 = -0.05e-9
@@ -1181,7 +1185,7 @@ def lane_rows(setting, path, code):
     figures = figure_file.load(path)
     codes, training = trained_codes(path, code)
     predicted = budget.run(figures, {name: codes[name] for name in budget.CODE_NAMES})
-    alters = mismatch.alter_lines(mismatch.draw(), {"xlane": ""})
+    alters = mismatch.alter_lines(mismatch.draw(DRAW), {"xlane": ""})
     measured = lane.run(setting["corner"], setting["vdd"], codes, alters)
     rows = {**{f"model_{name}": value for name, value in training.items()}, **measured}
     rows["eye_agreement_pct"] = agreement(predicted["eye_height_mv"], measured["eye_height_mv"])
@@ -1198,7 +1202,7 @@ def lane_rows(setting, path, code):
 
 def block_stage(setting):
     code = codes(setting["corner"])
-    table = mismatch.draw()
+    table = mismatch.draw(DRAW)
     began = spice.spent
     front_figures = measure_pulse(setting, code, table)
     ctle = measure_ctle(setting, code, table)
@@ -1217,7 +1221,7 @@ def block_stage(setting):
         "corner": setting["corner"], "vdd": setting["vdd"], "temp": setting["temp"],
         "wire_scale": setting["wire_scale"], "ui": UI,
         "generated_by": f"python3 benches/slice.py model, corner {setting['corner']}",
-        "mismatch_seed": mismatch.SEED,
+        "mismatch_seed": DRAW,
         "pulse": front_figures["pulse"],
         "ctle_baseline": front_figures["ctle_baseline"],
         "limiter": {**path["limiter"], "time_constant": track["time_constant"]},
@@ -1265,6 +1269,7 @@ def block_stage(setting):
         "sensitivity_mv": sampler["sensitivity"] * 1e3,
         "term_cal_flips": sum(1 for a, b in zip(term_cal["cmp"], term_cal["cmp"][1:]) if a != b),
         "block_pj_per_bit": figures["energy"]["pj_per_bit"],
+        "mismatch_seed": DRAW,
         "blocks_cpu_s": cpu,
     }
     for name, value in rows.items():
