@@ -28,9 +28,10 @@ VREF = 0.2
 OP_PLACES = ("xterm", "xbias", "xctle1", "xctle2")
 EYE_PLACES = ("xterm", "xbias", "xctle1", "xctle2", "xlimiter")
 
-# threshold offsets in sigmas of each device, every other device of the front end at zero
+# threshold offsets in sigmas of each device, every other device of the front end at zero: the
+# three bias devices that move the ctle current most, each towards a larger current
 NAMED_CASES = {
-    "replica_low": {"xbias.xpcommon": 1.5, "xbias.xncommon_diode": -1.5, "xbias.xncommon": 1.5},
+    "bias_high": {"xbias.xnctle": -1.5, "xbias.xpctle": 1.5, "xbias.xnamp": -1.5},
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
