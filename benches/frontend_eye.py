@@ -30,24 +30,30 @@ def ctle_trim(corner):
     return table[corner]["ctle_trim"]
 
 
+def static_sources(term, trim):
+    """Supply, reference, and the termination and degeneration trim codes through 1 kohm."""
+    lines = ["* supplies, reference and codes",
+             "vsupply vdd 0 {vdd}",
+             f"vvref vref_source 0 {VREF}",
+             "rvref vref_source vref 1k",
+             "rcal 0 cal_en 1k"]
+    for bit in range(4, -1, -1):
+        level = (term >> bit) & 1
+        lines += [f"vterm{bit} term{bit}_source 0 {{{level}*vdd}}", f"rterm{bit} term{bit}_source term{bit} 1k"]
+    for bit in (1, 0):
+        level = (trim >> bit) & 1
+        lines += [f"vctrim{bit} ctrim{bit}_source 0 {{{level}*vdd}}", f"rctrim{bit} ctrim{bit}_source ctrim{bit} 1k"]
+    return lines
+
+
 def deck(sent, stop, trim):
-    code = [(TERM_CODE >> bit) & 1 for bit in range(4, -1, -1)]
     lines = ["front end eye through the channel",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/channel/channel.sp"',
              tx.fragment(tx.levels(sent), LEAD, f"prbs7, {len(sent)} bits"),
-             "* supplies, reference and codes",
-             "vsupply vdd 0 {vdd}",
-             f"vvref vref_source 0 {VREF}",
-             "rvref vref_source vref 1k",
-             "rcal 0 cal_en 1k"]
-    for bit, level in zip(range(4, -1, -1), code):
-        lines += [f"vterm{bit} term{bit}_source 0 {{{level}*vdd}}", f"rterm{bit} term{bit}_source term{bit} 1k"]
-    for bit in (1, 0):
-        level = (trim >> bit) & 1
-        lines += [f"vctrim{bit} ctrim{bit}_source 0 {{{level}*vdd}}", f"rctrim{bit} ctrim{bit}_source ctrim{bit} 1k"]
-    lines += ["",
+             *static_sources(TERM_CODE, trim),
+             "",
               "* channel and front end",
               "xchannel txp txn padp padn channel",
               "xterm padp padn inp inn term4 term3 term2 term1 term0 vdd 0 rx_term",

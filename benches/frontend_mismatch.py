@@ -21,7 +21,6 @@ from model import mismatch  # noqa: E402
 
 # seeds 1 to 50, so a draw that one chip in ten would carry turns up about five times
 SEEDS = tuple(range(1, 51))
-VREF = 0.2
 
 # the limiter is AC-coupled and the detect takes the CTLE outputs on gates, so neither draws DC
 # current from the stages whose operating point is taken; the eye runs take the limiter as load
@@ -87,35 +86,25 @@ def op_deck(code, tables):
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              "",
-             "* supplies, reference and codes",
-             "vsupply vdd 0 {vdd}",
-             f"vvref vref_source 0 {VREF}",
-             "rvref vref_source vref 1k",
-             "rcal 0 cal_en 1k"]
-    for bit in range(4, -1, -1):
-        level = (code["term"] >> bit) & 1
-        lines += [f"vterm{bit} term{bit}_source 0 {{{level}*vdd}}", f"rterm{bit} term{bit}_source term{bit} 1k"]
-    for bit in (1, 0):
-        level = (code["ctle_trim"] >> bit) & 1
-        lines += [f"vctrim{bit} ctrim{bit}_source 0 {{{level}*vdd}}", f"rctrim{bit} ctrim{bit}_source ctrim{bit} 1k"]
-    lines += ["",
-              "* idle line, board coupling and the transmitter's 50 ohm",
-              "rsourcep boardp 0 50",
-              "rsourcen boardn 0 50",
-              "ccouplep boardp padp 100n",
-              "ccouplen boardn padn 100n",
-              "",
-              "* front end as placed in the lane",
-              "xterm padp padn inp inn term4 term3 term2 term1 term0 vdd 0 rx_term",
-              "xbias vref bias_ctle bias_interp vdd 0 bias",
-              "xctle1 inp inn cal_en midp midn bias_ctle ctrim1 ctrim0 vdd 0 ctle",
-              "xctle2 midp midn 0 outp outn bias_ctle ctrim1 ctrim0 vdd 0 ctle",
-              "",
-              "* interpolator tails, four fins at a 0.2 v drain",
-              "xinterp interp_drain bias_interp 0 0 nlvt nfin=4",
-              "vinterp interp_drain 0 0.2",
-              "",
-              "* wire loads"]
+             *frontend_eye.static_sources(code["term"], code["ctle_trim"]),
+             "",
+             "* idle line, board coupling and the transmitter's 50 ohm",
+             "rsourcep boardp 0 50",
+             "rsourcen boardn 0 50",
+             "ccouplep boardp padp 100n",
+             "ccouplen boardn padn 100n",
+             "",
+             "* front end as placed in the lane",
+             "xterm padp padn inp inn term4 term3 term2 term1 term0 vdd 0 rx_term",
+             "xbias vref bias_ctle bias_interp vdd 0 bias",
+             "xctle1 inp inn cal_en midp midn bias_ctle ctrim1 ctrim0 vdd 0 ctle",
+             "xctle2 midp midn 0 outp outn bias_ctle ctrim1 ctrim0 vdd 0 ctle",
+             "",
+             "* interpolator tails, four fins at a 0.2 v drain",
+             "xinterp interp_drain bias_interp 0 0 nlvt nfin=4",
+             "vinterp interp_drain 0 0.2",
+             "",
+             "* wire loads"]
     for number, net in enumerate(("inp", "inn", "midp", "midn", "outp", "outn", "bias_ctle", "bias_interp"), 1):
         lines.append(f"cw{number} {net} 0 {{0.15f*wire_scale}}")
     lines += ["", ".control", "set num_threads=1"]

@@ -25,8 +25,8 @@ JOBS = (
     ("calibration, pointer start and idle", ("calibration", "pointer_start", "idle", "signal_detect"), 40),
     ("sampler, offset, front end, termination, demultiplexer",
      ("sampler_char", "sampler_kickback", "sampler_kickback_check", "offset", "frontend_op", "ctle_ac",
-      "ctle_compression", "term_ac", "term_code", "frontend_eye", "limiter_tran", "termination", "demux_check",
-      "demux_timing", "divider_period"), 24),
+      "ctle_compression", "term_ac", "term_code", "frontend_eye", "frontend_mismatch", "bias_startup", "limiter_tran",
+      "termination", "demux_check", "demux_timing", "divider_period"), 24),
     ("logic, reset, tests", ("logic", "reset"), 3),
     ("flow and the layout fault", ("flow",), 16),
 )

@@ -5,6 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 the requirements and the plan alone. Each finding below was shown with a failing case, and
 the plan was changed for each. A second reading of the plan added S1 to S4, which were
 entered here after the shortest simulation that would show each, where one could be run.
+M1 was found later on the netlist, over mismatch draws of the front end.
 Each "met" or "open" below is the outcome of the whole ``signoff run signoff/lane.toml``
 whose lane figures README.md gives, on the schematic.
 
@@ -335,6 +336,12 @@ for both aligners, and two select latches a phase.
        15 minutes.
      - README's cost table from the whole .ci/run of 1b95796: 334 CPU minutes against about
        175, open (signoff/pending, ci_time and lane_cpu_time)
+   * - M1
+     - Ordinary mismatch draws moved the bias replica's input level and crushed the first
+       CTLE stage (ss_cold eye 1.2 mVppd).
+     - serious
+     - Level from a divider of the termination's ratio; matching devices four times larger.
+     - frontend_mismatch rows over 50 draws, met
 
 With every wire load doubled, the lane of the trained slice failed at both slow corners in the
 demultiplexer's divider, which divided by five at ss_hot and slipped at ss_cold while the sampling

@@ -1650,3 +1650,45 @@ the pulls bring falling edges about 0.4 step (6 ps) ahead of rising ones, so the
 on their window's edge and the falling pointer stepped. The path run now places the rising and
 falling edges either side of the middle, half their skew apart (benches/slice.py, placement), and
 runs through at every corner.
+
+CTLE bias under mismatch draws
+------------------------------
+
+The CTLE tail replica's pair took its gate from a node held one load drop under vdd by a 5 uA
+sink through 47 kohm, and that sink was a PMOS copy into an NMOS mirror, three one-fin devices.
+Their threshold offsets moved the replica's gate, while the real input pair sits at the pads'
+common mode, which does not move with them.
+With the gate low the replica's tail fell into triode, the loop raised bias_ctle until the
+replica carried its current, and the real tails, higher on their curves, carried about twice
+theirs. Over 50 fixed draws of the termination, bias and both CTLE stages (frontend_mismatch at
+bf917b9, schematic) the first stage's load drop reached 0.413 (tt), 0.430 (ss_hot), 0.503
+(ss_cold) and 0.369 V (ff_cold) against a design value of 0.25 V, five of the draws put its
+output common mode near 0.2 V at ss_cold, and with draw 11 the CTLE-output eye through the
+channel at ss_cold was 1.2 mVppd and 0.175 UI. The three devices at 1.5 sigma each (+15, -15 and
++15 mV) gave a load drop of 0.497 V there. Every earlier mismatch run used the one fixed draw of
+the lane, in which the bias is not disturbed, and the operating-point rows ran without mismatch.
+
+Two changes were tried, each judged over the same 50 draws at the four corners:
+
+1. The replica's gate from a 70k/130k divider, the termination's centre-tap ratio, so that it
+   sits at the pads' common mode with no threshold in it. No draw crushed the stage, but the
+   first stage's load drop still spread from 0.183 to 0.318 V. One-at-a-time offsets of one
+   sigma showed the rest: about 10 to 15 mV of load drop each from the error amplifier's pair
+   and mirror, the reference source, the CTLE copy and the tail replica, 33 mV sigma in all.
+2. As 1, with the error amplifier, its second stage, the reference source, the CTLE copy and the
+   tail replica at four times their fins, and the copies at four times their current (80 uA,
+   with the sense resistor at 2.5 kohm), so each sigma halves. The load drop spread is 0.214 to
+   0.285 V and the smallest eye at the two extreme draws is 139.7 mVppd and 0.826 UI. This one
+   is kept. The bias draws 129 uA more at ss_cold (frontend_op, 199 against 70 uA).
+
+``make lane-draw`` trains and runs the lane at ss_cold as a chip with draw 11 on every device.
+Before the change (bf917b9) the lane received 6 errors in 127 checked bits from the codes trained
+on its own model (termination 4, trim 29, offset 1, CTLE 0, presets 3 and 2), with a CTLE-output
+eye of 2.6 mVppd and 0.255 UI, while the model built from that draw's block figures predicted
+95.1 mVppd and no error. After it (cfbdf00, runs/lane_draw_11_ss_cold.txt) the lane received
+all 127 bits, with an eye of 188.3 mVppd and 0.860 UI and a sampling margin of 0.301 UI, every
+row of the lane bench met (schematic).
+
+The named case of the bench now moves the three bias devices with the largest effect on the CTLE
+current (the tail replica, the CTLE copy and the amplifier's mirror output) by 1.5 sigma each
+towards a larger current, because the three devices of the old case are gone.

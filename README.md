@@ -87,7 +87,7 @@ to the logic, which starts offset calibration only after 64 cycles of idle line.
 | aligner, each (circuits/aligner.sp) | 796 | 800 |
 | pair controller (circuits/aligner_pair.sp) | 306 | 150 |
 | signal detect (circuits/signal_detect.sp) | 16 | |
-| whole lane (circuits/lane.sp) | 2242 | about 2000 |
+| whole lane (circuits/lane.sp) | 2239 | about 2000 |
 
 The counts are instances of the device wrappers in circuits/, counted through the
 hierarchy. The pointer register's next-pointer multiplexer is four NMOS pass gates whose
