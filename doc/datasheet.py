@@ -29,7 +29,8 @@ PLOTS = (("eye_wire2x.png", "CTLE-output eye of the transistor lane at ss_hot an
 # tables of the pins that no source describes in words
 SLICE_PORTS = {
     "padp, padn": ("in", "receive pads, AC-coupled differential line"),
-    "vref": ("in", "bias reference voltage of the CTLE and interpolator bias"),
+    "vref": ("in", "bias reference, 0.2 V, at which every figure was measured (the benches drive it through "
+                   "1 kohm). The CTLE and interpolator currents scale with it, so it must be held at 0.2 V."),
     "cal_en": ("in", "shorts the CTLE input for offset calibration"),
     "term[4:0]": ("in", "termination trim, from the logic"),
     "trim[5:0]": ("in", "sampler offset trim, two's complement"),
@@ -57,7 +58,9 @@ LOGIC_PORTS = {
     "apb_pwdata[31:0]": "write data",
     "apb_pready, apb_prdata[31:0], apb_pslverr": "APB3 response, apb_pslverr always 0",
     "nibble[3:0]": "demultiplexer outputs q3 to q0, nibble[0] oldest",
-    "term_cmp": "term_cal comparator, 1 when the replica leg is above the reference resistor",
+    "term_cmp": "term_cal comparator, 1 when the replica leg is above the reference resistor. rref takes an "
+                "800 ohm resistor from vdd, off chip. The calibrated termination follows it one for one, so its "
+                "tolerance adds to the termination's.",
     "term_swap": "exchanges the comparator inputs",
     "term_enable": "powers term_cal up while the termination is calibrated",
     "term_code[4:0]": "termination trim",

@@ -65,8 +65,10 @@ Clocks
      - falling
      - recovered clock divided by four in the demux
 
-``clk2g`` carries a setup uncertainty of 16 ps, because each aligner move shifts the
-recovered clock by half a phase step (7.8 ps) and both aligners can move in the same cycle.
+``clk2g`` carries a setup uncertainty of 16 ps, which covers a move of each aligner in the
+same cycle at an ideal half phase step (2 x 7.8 ps). On the transistors a move can be larger,
+so a ``clk2g`` period can be shorter than 500 ps less 16 ps, and the setup slack must cover the
+rest.
 A derate of 5% is applied to every delay (1.05 late, 0.95 early) in the constraints, so the
 flow repairs and reports with it.
 

@@ -9,8 +9,9 @@ set io_delay [expr {0.2 * $clk_period}]
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name clk2g -period $clk2g_period [get_ports clk2g]
 
-# each aligner move shifts the recovered clock by half a phase step (7.8 ps), and both aligners
-# may move in one cycle, so a clk2g period can be 16 ps short
+# 16 ps covers a move of each aligner in one cycle at an ideal half phase step (7.8 ps); on the
+# transistors a move can be larger, so a clk2g period can be shorter and the setup slack must
+# cover the rest
 set_clock_uncertainty -setup 16 [get_clocks clk2g]
 
 set_timing_derate -late 1.05
