@@ -69,8 +69,8 @@ apart come only from power-up, where the logic holds load.
 The second column's master regenerates while din is high, after the first column's slave has
 closed, so both columns resolve a boundary flop that sampled near balance. The pointer MTBF
 (benches/mtbf.py) counts both, at the PRBS7 update rate with 1 ps rms jitter on the model's
-edges, at the slow corners with doubled wire loads: 29.1 years at ss_hot and 1.6e6 years at
-ss_cold in the whole run of 47a81a0 (schematic time constants), against 10 years.
+edges, at the slow corners with doubled wire loads: 30.9 years at ss_hot and 1.6e6 years at
+ss_cold in the whole run of b2dac99 (schematic time constants), against 10 years.
 
 signal_detect compares the peak of the CTLE output, after two resistor-loaded gain stages, with
 its common mode, and asserts detect while the line carries data, with hysteresis. While detect
@@ -100,7 +100,8 @@ the repair's load gate take 56.
 Every figure names the run that made it and whether it comes from the schematic (the
 transistor netlists of circuits/ in ngspice, with estimated wire loads of 0.15 fF a net and
 1 fF a phase net; no layout exists) or from the budget model. The run below is `bash .ci/run`
-on a clean clone of commit 47a81a0 with an empty HOME (`signoff run signoff/lane.toml`, 8 cores).
+on a clean clone of commit b2dac99 with an empty HOME (`signoff run signoff/lane.toml`, 8 cores,
+nothing else on the machine).
 
 The lane bench first measures the blocks at its corner, trains the logic and the C code on the
 model built from them, and then runs the whole transistor lane from the codes found, with one
@@ -112,16 +113,26 @@ distance from a sampling edge to the plus and minus 13 mV eye.
 
 | corner | codes: term, trim, offset, ctle, presets | errors / bits (schematic) | eye height, mVppd (schematic / model) | width at +-13 mV, UI (schematic / model) | selects at the end (schematic / model) | sampling instant and spread, UI (schematic) | sampling margin, UI (schematic / model) | agreement, eye / margin (%) | energy, pJ/bit (schematic) | lane CPU, s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16, -4, 3, 1, 7 7 | 0 / 127 | 165.3 / 163.0 | 0.793 / 0.743 | 6 7 / 6 7 | +0.10, 0.14 | 0.258 / 0.233 | 1.4 / 9.5 | 0.250 | 1919 |
-| ss_hot | 3, -4, 0, 0, 0 7 | 0 / 127 | 164.3 / 157.6 | 0.800 / 0.748 | 7 7 / 0 0 | +0.08, 0.18 | 0.302 / 0.311 | 4.1 / 2.8 | 0.207 | 1404 |
-| ss_cold | 4, -3, 1, 0, 7 7 | 0 / 127 | 176.1 / 172.7 | 0.800 / 0.752 | 7 7 / 7 6 | -0.11, 0.14 | 0.254 / 0.264 | 1.9 / 3.7 | 0.194 | 1727 |
-| ff_cold | 28, -5, 6, 3, 6 7 | 0 / 127 | 163.1 / 161.6 | 0.779 / 0.727 | 6 6 / 6 7 | +0.04, 0.13 | 0.277 / 0.298 | 1.0 / 7.6 | 0.323 | 2348 |
+| tt | 16, -4, 3, 1, 7 7 | 0 / 127 | 164.7 / 162.2 | 0.792 / 0.743 | 6 7 / 6 7 | +0.10, 0.14 | 0.257 / 0.232 | 1.5 / 9.7 | 0.262 | 1012 |
+| ss_hot | 3, -4, 0, 0, 7 0 | 0 / 127 | 152.2 / 147.5 | 0.790 / 0.735 | 7 7 / 7 0 | +0.20, 0.18 | 0.292 / 0.302 | 3.1 / 3.3 | 0.211 | 780 |
+| ss_cold | 4, -3, 1, 0, 0 7 | 0 / 127 | 171.0 / 167.5 | 0.796 / 0.748 | 7 7 / 7 6 | -0.08, 0.19 | 0.253 / 0.261 | 2.0 / 3.2 | 0.202 | 914 |
+| ff_cold | 28, -5, 6, 3, 6 7 | 0 / 127 | 164.4 / 163.5 | 0.781 / 0.727 | 6 6 / 6 7 | +0.04, 0.13 | 0.279 / 0.297 | 0.5 / 6.3 | 0.343 | 1238 |
 
 Every corner carries PRBS7 without error from the trained codes, samples at least 0.25 UI from
-the plus and minus 13 mV eye, and agrees with the model within 9.5%. The presets are the selects
+the plus and minus 13 mV eye, and agrees with the model within 9.7%. The presets are the selects
 that training read most often after lock. The lane CPU seconds are those of the corner's ngspice
 lane run alone, with gear integration at a 3 ps step (Design failures, on the sampler's decision),
 while the whole sign-off shared the 8 cores.
+
+The bias sets the CTLE tails from vref over an on-chip resistor, through a replica of the input
+pair whose gate sits at the pads' common mode by a divider of the termination's ratio. Over 50
+fixed mismatch draws of the termination, bias and both CTLE stages (frontend_mismatch, same run)
+the load drops of both stages stay within 0.214 and 0.285 V at every corner, against 0.25 V
+within 20%, and the CTLE-output eye through the channel at the draws with the largest and the
+smallest current is at least 150.6 mVppd and 0.839 UI at the slow corners. `make lane-draw` trains
+and runs the lane as a chip with another draw: with draw 11 at ss_cold it received all 127 bits,
+with an eye of 188.3 mVppd and a sampling margin of 0.301 UI (runs/lane_draw_11_ss_cold.txt,
+cfbdf00, schematic).
 
 doc/lane_eye.png shows the CTLE-output eye of each corner with the sampling clock's rising edges
 folded onto it, drawn by benches/plot_eye.py from the lane waveforms of an earlier run
@@ -137,7 +148,7 @@ lane at wire_scale 2 on 47a81a0 has no error at ss_hot and ss_cold, and its ss_c
 of 0.1875 UI misses the 0.25 UI row; that miss and the sampler's doubled-wire rows stand in
 signoff/pending.
 
-<!-- every row: generated by doc/readme_results.py from bash .ci/run on a clean clone of 47a81a0 -->
+<!-- every row: generated by doc/readme_results.py from bash .ci/run on a clean clone of b2dac99 -->
 | row | limit | at | tt | ss_hot | ss_cold | ff_cold | unit | from |
 |---|---|---|---|---|---|---|---|---|
 | aligner_bound_extra | at most 0 |  | 0 | 0 | 0 | 0 | edges | schematic |
@@ -156,30 +167,39 @@ signoff/pending.
 | aligner_step_extra | at most 0 |  | 0 | 0 | 0 | 0 | edges | schematic |
 | aligner_step_missing | at most 0 |  | 0 | 0 | 0 | 0 | edges | schematic |
 | aligner_step_pulse | at least 40 |  | 50.49 | 53.56 | 51.21 | 49.21 | ps | schematic |
+| bias_startup_fast | at least 0.235, at most 0.265 |  | 0.2513 | 0.251 | 0.2479 | 0.2521 | V | schematic |
+| bias_startup_slow | at least 0.235, at most 0.265 |  | 0.2513 | 0.2509 | 0.2479 | 0.2521 | V | schematic |
 | calibration_nibbles | at least 4 |  | 5 | 4 | 4 | 4 | nibbles | schematic |
 | calibration_pointers | at least 1 |  | 1 | 1 | 1 | 1 | flag | schematic |
 | calibration_trim_decisions | at least 1 |  | 1 | 1 | 1 | 1 | flag | schematic |
 | clock_check_duty | at least 43.9, at most 44.1 |  | 44 |  |  |  | % | configured |
 | clock_check_phase | at least 0.0315, at most 0.0325 |  | 0.032 |  |  |  | UI | configured |
-| clock_duty | at least 45, at most 55 |  |  | 49.56 | 49.28 |  | % | schematic |
-| clock_duty_every_corner | at least 45, at most 55 |  | 49.72 |  |  | 50.44 | % | schematic |
+| clock_duty | at least 45, at most 55 |  |  | 49.55 | 49.28 |  | % | schematic |
+| clock_duty_every_corner | at least 45, at most 55 |  | 49.71 |  |  | 50.44 | % | schematic |
 | clock_phase | at most 0.05 |  |  | 0.02102 | 0.01907 |  | UI | schematic |
-| clock_phase_every_corner | at most 0.05 |  | 0.02286 |  |  | 0.01181 | UI | schematic |
-| clock_phase_wire2x | at most 0.05 (stretch) | wire_scale=2.0 | 0.02003 | 0.03386 | 0.03363 | 0.01432 | UI | schematic |
+| clock_phase_every_corner | at most 0.05 |  | 0.02285 |  |  | 0.01167 | UI | schematic |
+| clock_phase_wire2x | at most 0.05 (stretch) | wire_scale=2.0 | 0.02002 | 0.03387 | 0.03364 | 0.01418 | UI | schematic |
 | cold_training | at most 0 |  | 0 | 0 | 0 | 0 | cases | model |
-| ctle_boost_band | at least 10.6, at most 16.6 |  | 14.64 | 13.07 | 14.3 | 16.17 | dB | schematic |
-| ctle_chain_peaking | at least 12 |  | 14.64 | 13.07 | 14.3 | 16.17 | dB | schematic |
-| ctle_compression_4g | at most 0.6 |  | 0.3671 | 0.4339 | 0.4865 | 0.3592 | dB | schematic |
-| ctle_compression_slow | at most 0.5 |  | 0.1434 | 0.3132 | 0.1219 | 0.1 | dB | schematic |
-| ctle_eye_height | at least 40 |  |  | 164.3 | 176.1 |  | mVppd | schematic |
-| ctle_eye_width | at least 0.45 |  |  | 0.8678 | 0.8532 |  | UI | schematic |
-| ctle_first_cm | at least 0.4, at most 0.5 |  | 0.4477 | 0.4097 | 0.4148 | 0.4831 | V | schematic |
-| ctle_first_load_drop | at least 0.235, at most 0.265 |  | 0.2523 | 0.2553 | 0.2502 | 0.2519 | V | schematic |
-| ctle_gain_above_4g | at most 1.5 |  | 0.7868 | 0.3379 | 0.5809 | 0.9708 | dB | schematic |
-| ctle_load_drop | at least 0.235, at most 0.265 |  | 0.251 | 0.2493 | 0.2454 | 0.2527 | V | schematic |
-| ctle_output_cm | at least 0.4, at most 0.5 |  | 0.449 | 0.4157 | 0.4196 | 0.4823 | V | schematic |
-| ctle_stage1_peaking | at least 6, at most 9.5 |  | 7.335 | 6.63 | 7.249 | 8.096 | dB | schematic |
-| ctle_stage2_peaking | at least 6, at most 9.5 |  | 7.309 | 6.445 | 7.049 | 8.076 | dB | schematic |
+| ctle_boost_band | at least 10.6, at most 16.6 |  | 14.65 | 13.2 | 14.37 | 16.17 | dB | schematic |
+| ctle_chain_peaking | at least 12 |  | 14.65 | 13.2 | 14.37 | 16.17 | dB | schematic |
+| ctle_compression_4g | at most 0.6 |  | 0.3681 | 0.4367 | 0.4906 | 0.3592 | dB | schematic |
+| ctle_compression_slow | at most 0.5 |  | 0.1428 | 0.2991 | 0.12 | 0.1001 | dB | schematic |
+| ctle_eye_height | at least 40 |  |  | 152.2 | 171 |  | mVppd | schematic |
+| ctle_eye_height_draws | at least 40 |  |  | 150.6 | 168.4 |  | mVppd | schematic |
+| ctle_eye_width | at least 0.45 |  |  | 0.8592 | 0.8504 |  | UI | schematic |
+| ctle_eye_width_draws | at least 0.45 |  |  | 0.8466 | 0.8391 |  | UI | schematic |
+| ctle_first_cm | at least 0.4, at most 0.5 |  | 0.4487 | 0.4141 | 0.417 | 0.4829 | V | schematic |
+| ctle_first_load_drop | at least 0.235, at most 0.265 |  | 0.2513 | 0.2509 | 0.248 | 0.2521 | V | schematic |
+| ctle_first_load_drop_bias_high | at least 0.2, at most 0.3 |  | 0.2842 | 0.2805 | 0.28 | 0.2866 | V | schematic |
+| ctle_first_load_drop_draws_high | at most 0.3 |  | 0.2814 | 0.2769 | 0.2772 | 0.284 | V | schematic |
+| ctle_first_load_drop_draws_low | at least 0.2 |  | 0.2174 | 0.2225 | 0.2141 | 0.2159 | V | schematic |
+| ctle_gain_above_4g | at most 1.5 |  | 0.7837 | 0.3269 | 0.5733 | 0.9712 | dB | schematic |
+| ctle_load_drop | at least 0.235, at most 0.265 |  | 0.2502 | 0.2464 | 0.2439 | 0.2528 | V | schematic |
+| ctle_load_drop_draws_high | at most 0.3 |  | 0.2775 | 0.2647 | 0.2631 | 0.285 | V | schematic |
+| ctle_load_drop_draws_low | at least 0.2 |  | 0.2227 | 0.2259 | 0.2191 | 0.2223 | V | schematic |
+| ctle_output_cm | at least 0.4, at most 0.5 |  | 0.4498 | 0.4186 | 0.4211 | 0.4822 | V | schematic |
+| ctle_stage1_peaking | at least 6, at most 9.5 |  | 7.337 | 6.656 | 7.264 | 8.096 | dB | schematic |
+| ctle_stage2_peaking | at least 6, at most 9.5 |  | 7.317 | 6.541 | 7.109 | 8.076 | dB | schematic |
 | demux_bits | at least 48 |  | 52 | 52 | 52 | 52 | bits | schematic |
 | demux_errors | at most 0 |  | 0 | 0 | 0 | 0 | bits | schematic |
 | demux_hold_margin | at least -8 |  | 47.36 | 43.2 | 44.96 | 49.59 | ps | schematic |
@@ -190,32 +210,33 @@ signoff/pending.
 | demux_timing_captures | at most 0 |  | 0 | 0 | 0 | 0 | bits | schematic |
 | divider_short_period_checked | at least 8 | wire_scale=2.0 |  | 9 | 9 |  | periods | schematic |
 | divider_short_period_slips | at most 0 | wire_scale=2.0 |  | 0 | 0 |  | periods | schematic |
-| energy | at most 1.8 |  | 0.2497 |  |  |  | pJ/bit | schematic |
-| eye_agreement | at most 20 |  | 1.388 | 4.051 | 1.898 | 0.963 | % | schematic |
+| energy | at most 1.8 |  | 0.2621 |  |  |  | pJ/bit | schematic |
+| eye_agreement | at most 20 |  | 1.509 | 3.086 | 2.018 | 0.513 | % | schematic |
 | flow_hold | at least 0 |  | 0.0236 |  |  |  | ns | configured |
 | flow_setup | at least 0 |  | 0.0247 |  |  |  | ns | configured |
 | flow_violations | at most 0 |  | 0 |  |  |  | violations | configured |
-| frontend_eye_height_target | at least 80 |  |  | 165.8 | 192 |  | mVppd | schematic |
-| frontend_eye_width_target | at least 0.7 |  |  | 0.7929 | 0.8005 |  | UI | schematic |
+| frontend_eye_height_target | at least 80 |  |  | 163.3 | 190 |  | mVppd | schematic |
+| frontend_eye_width_target | at least 0.7 |  |  | 0.7909 | 0.7993 |  | UI | schematic |
 | idle_detect_assert | at most 1000 |  | 305.9 | 802.3 | 366.2 | 170.2 | ps | schematic |
 | idle_detect_release | at most 1500 |  | 1315 | 902.4 | 1479 | 1224 | ps | schematic |
 | idle_noise_edges | at least 8 |  | 19 | 24 | 18 | 18 | edges | schematic |
 | idle_pointer_moves | at most 0 |  | 0 | 0 | 0 | 0 | moves | schematic |
 | idle_relock | at most 16 |  | 0 | 0 | 0 | 0 | UI | schematic |
 | idle_relocked | at least 1 |  | 1 | 1 | 1 | 1 | flag | schematic |
-| lane_sampling_margin | at least 0.25 |  | 0.2576 | 0.3024 | 0.2542 | 0.2769 | UI | schematic |
+| lane_sampling_margin | at least 0.25 |  | 0.2573 | 0.2921 | 0.2529 | 0.279 | UI | schematic |
 | lane_training_failures | at most 0 |  | 0 | 0 | 0 | 0 | cases | model |
 | limiter_edges | at most 20 |  | 9.202 | 12.85 | 10.81 | 7.297 | ps | schematic |
 | limiter_follows_data | at least 32, at most 32 |  | 32 | 32 | 32 | 32 | edges | schematic |
-| limiter_self_bias | at most 9.5 |  | 0.3823 | 0.1353 | 0.4635 | 0.3848 | mV | schematic |
+| limiter_self_bias | at most 9.5 |  | 0.3801 | 0.1253 | 0.4525 | 0.3847 | mV | schematic |
 | limiter_swing | at least 90 |  | 100.6 | 100.1 | 101 | 100.6 | % | schematic |
 | limiter_toggles | at least 1.95, at most 2.05 |  | 2.005 | 2.003 | 2.005 | 2.006 | GHz | schematic |
 | limiter_toggles_complement | at least 1.95, at most 2.05 |  | 1.996 | 1.998 | 1.996 | 1.994 | GHz | schematic |
 | logic_bench | at most 0 |  | 0 |  |  |  | cases | configured |
 | logic_cases | at least 4 |  | 14 |  |  |  | cases | configured |
-| margin_agreement | at most 20 |  | 9.534 | 2.824 | 3.697 | 7.631 | % | schematic |
+| margin_agreement | at most 20 |  | 9.71 | 3.321 | 3.194 | 6.298 | % | schematic |
+| mismatch_draws | at least 50 |  | 50 | 50 | 50 | 50 | draws | schematic |
 | offset_samples | at least 25 |  | 25 | 25 | 25 | 25 | samples | schematic |
-| pointer_mtbf | at least 10 | wire_scale=2.0 |  | 29.07 | 1.609e+06 |  | years | schematic |
+| pointer_mtbf | at least 10 | wire_scale=2.0 |  | 30.94 | 1.602e+06 |  | years | schematic |
 | pointer_repairs_in_lock | at most 0 |  | 0 | 0 | 0 | 0 | repairs | schematic |
 | pointer_start_edges | at most 4 |  | 2 | 2 | 2 | 2 | edges | schematic |
 | pointer_start_extra | at most 0 |  | 0 | 0 | 0 | 0 | edges | schematic |
@@ -232,7 +253,7 @@ signoff/pending.
 | return_loss | at least 12 |  | 17.75 | 16.27 | 16.27 | 19.47 | dB | schematic |
 | sampler_aperture | at most 3.75 |  | 2.891 | 3.594 | 3.281 | 2.422 | ps | schematic |
 | sampler_clk_to_q | at most 50 |  | 30.06 | 40.4 | 37.06 | 23.77 | ps | schematic |
-| sampler_kickback | at most 1 |  | 0.00766 | 0.03168 | 0.01519 | 0.01386 | mV | schematic |
+| sampler_kickback | at most 1 |  | 0.00755 | 0.03029 | 0.01519 | 0.01389 | mV | schematic |
 | sampler_kickback_check_left | at least 1.76, at most 1.8 |  | 1.779 |  |  |  | mV | configured |
 | sampler_kickback_check_peak | at least 8.9, at most 9.2 |  | 9.041 |  |  |  | mV | configured |
 | sampler_offset | at most 8 |  | 2.402 | 2.09 | 2.441 | 2.246 | mV | schematic |
@@ -257,10 +278,10 @@ signoff/pending.
 | term_trim_reaches_low | at most 98 |  | 78.96 | 96.78 | 95.32 | 62.61 | ohm | schematic |
 | term_trim_step | at most 3 |  | 2.222 | 2.107 | 2.189 | 2.271 | % | schematic |
 | termination_ohm | at least 92, at most 108 |  | 100 | 100.6 | 100.6 | 99.87 | ohm | schematic |
-| timing_margin | at least 0.15 (stretch) |  | 0.1568 | 0.2247 | 0.1824 | 0.2217 | UI | model |
-| timing_margin_wire2x | at least 0.15 (stretch) | wire_scale=2.0 | 0.1649 | 0.2056 | 0.2091 | 0.1454 | UI | model |
+| timing_margin | at least 0.15 (stretch) |  | 0.1561 | 0.2205 | 0.1797 | 0.2204 | UI | model |
+| timing_margin_wire2x | at least 0.15 (stretch) | wire_scale=2.0 | 0.1646 | 0.1944 | 0.2105 | 0.147 | UI | model |
 | training_cases | at least 2 |  | 7 | 7 | 7 | 7 | cases | model |
-| training_time | at most 4 (stretch) |  | 1.762 | 1.798 | 1.762 | 1.798 | us | model |
+| training_time | at most 4 (stretch) |  | 1.798 | 1.762 | 1.762 | 1.798 | us | model |
 <!-- end of every row -->
 
 The channel's SDD21 at 4 GHz is 14.00 dB with both pads (doc/channel_loss.png, made by
@@ -271,20 +292,16 @@ in runs/crossings.txt. There the CTLE's peaking and boost band miss their rows w
 20% off, because its trim is at the end of its range (signoff/pending).
 
 The C training code, driving the Verilator-built RTL against the model of each corner's block
-figures, locked every cold training (1.762 us, model) and flagged both offsets beyond the trim
-range. The logic bench (cocotb with Icarus) passed its 9 cases and the reset test found no
-unknown output among 78. The logic routes on asap7 with 0.033 ns of setup and 0.024 ns of hold
-slack over the slow and fast corners with a 5% derate and no routing violation (doc/flow.rst,
-doc/layout.png).
+figures, locked every cold training (1.762 to 1.798 us, model) and flagged both offsets beyond
+the trim range. The logic bench (cocotb with Icarus) passed its 14 cases and the reset test found
+no unknown output among 79. The logic routes on asap7 with 0.0247 ns of setup and 0.0236 ns of
+hold slack over the slow and fast corners with a 5% derate and no routing violation
+(doc/flow.rst, doc/layout.png).
 
-The whole `.ci/run` of that run took 65.0 minutes on 8 cores and 333.9 CPU minutes by the
-shell's times, against about 77 minutes and 506 CPU minutes for 97d1f09. The first 12 minutes
-shared the machine with four other simulations. It ended SIGNOFF PASS: the specification check
-passed 90 of 90 items in 3235 s, and the four planted faults were each caught in 528 s (the
-logic fault by the logic bench, the trim-pair fault by the model bench's cold_training row, the
-interpolator fault by the clock bench's phase row and the crossing-bound fault by the flow's
-setup slack). The lane takes 157 of the 334 CPU minutes. The plan's budget of about 175 CPU
-minutes for today's benches is missed (signoff/pending, ci_time and lane_cpu_time).
+The whole `.ci/run` of that run took 31.7 minutes on 8 cores and 182.9 CPU minutes by the
+shell's times, with nothing else on the machine. It ended SIGNOFF PASS: the specification check
+passed 127 of 127 items in 1374 s, and the six planted faults were each caught in 458 s. The lane
+takes 73.5 of the 183 CPU minutes (Simulation cost).
 
 The lane is noiseless, as ngspice devices are in transient, so a clean count proves the
 bits that were checked and no error rate.
@@ -294,10 +311,8 @@ bits that were checked and no error rate.
 Every bench prints the CPU seconds of its run as `cpu_s` (a deck through benches/ngspice_cpu.sh,
 a command bench for its whole process tree), and .ci/run keeps the CPU of the whole check in
 build/ci_times.txt. `make cpu-table` writes the table below from a whole run, grouped by the CI
-jobs of the plan with each job's budget. These are recorded figures of one run on a shared
-machine, not rows: no gate reads them. The run of 47a81a0 below shared its 8 cores with two
-doubled-wire lane runs for its first 40 minutes, so its figures are high: the flow, whose
-netlist did not change, cost 1017 to 1178 CPU s a run against 827 to 883 in the run of 527a20c.
+jobs of the plan with each job's budget. These are recorded figures of one run, not rows: no
+gate reads them. The run of b2dac99 below had the 8-core machine to itself.
 
 The lane and model benches write the same block-stage decks at a corner. A deck that an earlier
 run of the same build simulated cleanly, with the same text, includes, models and simulator, is
@@ -305,50 +320,52 @@ not simulated again: modalyn/spice.py copies that run's log and outputs from bui
 and logs the run as reused in the bench's cpu.txt. Whichever of the two benches reaches a corner
 first pays for its block stage.
 
-<!-- cpu table: generated by doc/cpu_table.py from bash .ci/run on a clean clone of 47a81a0 -->
+<!-- cpu table: generated by doc/cpu_table.py from bash .ci/run on a clean clone of b2dac99 -->
 | CI job | bench | runs | CPU s a run | CPU minutes | job budget, CPU minutes |
 |---|---|---|---|---|---|
-| lane | lane | 4 | 1614 to 2608 | 139.1 | |
-| lane | all | | | 139.1 | 60 |
-| model | model | 12 (4 for faults) | 33 to 234 | 29.5 | |
-| model | all | | | 29.5 | 24 |
-| clock | clock | 10 (2 for faults) | 166 to 283 | 36.9 | |
+| lane | lane | 4 | 890 to 1369 | 73.5 | |
+| lane | all | | | 73.5 | 60 |
+| model | model | 12 (4 for faults) | 16 to 144 | 16.1 | |
+| model | all | | | 16.1 | 24 |
+| clock | clock | 10 (2 for faults) | 93 to 127 | 17.7 | |
 | clock | clock_check | 1 | 0 | 0.0 | |
-| clock | all | | | 36.9 | 18 |
-| aligner step, bound and flop | aligner_step | 4 | 78 to 127 | 6.8 | |
-| aligner step, bound and flop | aligner_bound | 4 | 221 to 276 | 15.8 | |
-| aligner step, bound and flop | aligner_flop | 4 | 35 to 56 | 3.0 | |
-| aligner step, bound and flop | aligner_retime | 4 | 20 to 25 | 1.5 | |
-| aligner step, bound and flop | mtbf | 2 | 87 to 96 | 3.0 | |
-| aligner step, bound and flop | all | | | 30.1 | 30 |
-| calibration, pointer start and idle | calibration | 8 (4 for faults) | 165 to 304 | 31.3 | |
-| calibration, pointer start and idle | pointer_start | 4 | 123 to 154 | 9.1 | |
-| calibration, pointer start and idle | idle | 4 | 213 to 249 | 15.1 | |
-| calibration, pointer start and idle | signal_detect | 4 | 7 to 12 | 0.7 | |
-| calibration, pointer start and idle | all | | | 56.2 | 40 |
-| sampler, offset, front end, termination, demultiplexer | sampler_char | 4 | 121 to 154 | 9.4 | |
-| sampler, offset, front end, termination, demultiplexer | sampler_kickback | 4 | 15 to 18 | 1.1 | |
+| clock | all | | | 17.7 | 18 |
+| aligner step, bound and flop | aligner_step | 4 | 47 to 76 | 4.1 | |
+| aligner step, bound and flop | aligner_bound | 4 | 113 to 135 | 8.3 | |
+| aligner step, bound and flop | aligner_flop | 4 | 23 to 26 | 1.6 | |
+| aligner step, bound and flop | aligner_retime | 4 | 9 to 12 | 0.7 | |
+| aligner step, bound and flop | mtbf | 2 | 41 to 44 | 1.4 | |
+| aligner step, bound and flop | all | | | 16.1 | 30 |
+| calibration, pointer start and idle | calibration | 8 (4 for faults) | 92 to 151 | 15.8 | |
+| calibration, pointer start and idle | pointer_start | 4 | 53 to 67 | 4.0 | |
+| calibration, pointer start and idle | idle | 4 | 88 to 98 | 6.2 | |
+| calibration, pointer start and idle | signal_detect | 4 | 4 to 5 | 0.3 | |
+| calibration, pointer start and idle | all | | | 26.2 | 40 |
+| sampler, offset, front end, termination, demultiplexer | sampler_char | 4 | 52 to 69 | 4.2 | |
+| sampler, offset, front end, termination, demultiplexer | sampler_kickback | 4 | 6 to 8 | 0.5 | |
 | sampler, offset, front end, termination, demultiplexer | sampler_kickback_check | 1 | 1 | 0.0 | |
-| sampler, offset, front end, termination, demultiplexer | offset | 4 | 86 to 118 | 6.9 | |
-| sampler, offset, front end, termination, demultiplexer | frontend_op | 4 | 2 to 4 | 0.2 | |
+| sampler, offset, front end, termination, demultiplexer | offset | 4 | 43 to 54 | 3.3 | |
+| sampler, offset, front end, termination, demultiplexer | frontend_op | 4 | 1 to 2 | 0.1 | |
 | sampler, offset, front end, termination, demultiplexer | ctle_ac | 4 | 0 to 1 | 0.0 | |
-| sampler, offset, front end, termination, demultiplexer | ctle_compression | 4 | 4 to 6 | 0.4 | |
+| sampler, offset, front end, termination, demultiplexer | ctle_compression | 4 | 3 | 0.2 | |
 | sampler, offset, front end, termination, demultiplexer | term_ac | 4 | 0 | 0.0 | |
-| sampler, offset, front end, termination, demultiplexer | term_code | 4 | 1 to 2 | 0.1 | |
-| sampler, offset, front end, termination, demultiplexer | frontend_eye | 4 | 11 to 16 | 0.9 | |
-| sampler, offset, front end, termination, demultiplexer | limiter_tran | 4 | 1 to 2 | 0.1 | |
-| sampler, offset, front end, termination, demultiplexer | termination | 4 | 4 to 8 | 0.4 | |
-| sampler, offset, front end, termination, demultiplexer | demux_check | 4 | 37 to 44 | 2.7 | |
-| sampler, offset, front end, termination, demultiplexer | demux_timing | 4 | 32 to 36 | 2.3 | |
-| sampler, offset, front end, termination, demultiplexer | divider_period | 2 | 22 to 24 | 0.8 | |
-| sampler, offset, front end, termination, demultiplexer | all | | | 25.3 | 24 |
-| logic, reset, tests | logic | 3 (2 for faults) | 41 to 53 | 2.4 | |
+| sampler, offset, front end, termination, demultiplexer | term_code | 4 | 1 | 0.0 | |
+| sampler, offset, front end, termination, demultiplexer | frontend_eye | 4 | 7 to 8 | 0.5 | |
+| sampler, offset, front end, termination, demultiplexer | frontend_mismatch | 4 | 20 to 22 | 1.4 | |
+| sampler, offset, front end, termination, demultiplexer | bias_startup | 4 | 8 to 9 | 0.5 | |
+| sampler, offset, front end, termination, demultiplexer | limiter_tran | 4 | 1 | 0.1 | |
+| sampler, offset, front end, termination, demultiplexer | termination | 4 | 2 to 3 | 0.2 | |
+| sampler, offset, front end, termination, demultiplexer | demux_check | 4 | 16 to 17 | 1.1 | |
+| sampler, offset, front end, termination, demultiplexer | demux_timing | 4 | 13 to 14 | 0.9 | |
+| sampler, offset, front end, termination, demultiplexer | divider_period | 2 | 8 to 9 | 0.3 | |
+| sampler, offset, front end, termination, demultiplexer | all | | | 13.3 | 24 |
+| logic, reset, tests | logic | 3 (2 for faults) | 32 to 36 | 1.7 | |
 | logic, reset, tests | reset | 1 | 0 | 0.0 | |
-| logic, reset, tests | all | | | 2.4 | 3 |
-| flow and the layout fault | flow | 2 (1 for faults) | 1017 to 1178 | 36.6 | |
-| flow and the layout fault | all | | | 36.6 | 16 |
-| every bench | all | 126 | | 356.1 | 215 |
-| .ci/run | benches, tests, build and signoff | | | 359.2 | |
+| logic, reset, tests | all | | | 1.7 | 3 |
+| flow and the layout fault | flow | 2 (1 for faults) | 454 to 523 | 16.3 | |
+| flow and the layout fault | all | | | 16.3 | 16 |
+| every bench | all | 134 | | 181.0 | 215 |
+| .ci/run | benches, tests, build and signoff | | | 182.9 | |
 <!-- end of cpu table -->
 
 ## Set-up and use
@@ -364,6 +381,7 @@ OPEN means that every failed item stands in signoff/pending.
 | `make check` | regenerates the channel and checks it against the committed netlist, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make training` | builds the RTL with Verilator and the C training code with gcc, and runs every training case on the committed block figures of the four corners |
 | `make figures` | remakes tests/cases/figures_<corner>.json from the model bench's block stage |
+| `make lane-draw` | trains and runs the lane bench at one corner (DRAW_CORNER, ss_cold) as a chip with another mismatch draw (DRAW, 11) in place of the fixed one, and records it in runs/ |
 | `make crossings` | runs each block's shortest bench at the crossed corners and records every row in runs/crossings.txt |
 | `make regs` | regenerates the register block and the C header from rtl/modalyn.rdl |
 | `make flow` | takes the logic through the stock OpenROAD flow on asap7 in build/flow, prints the slack and routing figures and writes the routed GDS (doc/flow.rst) |
