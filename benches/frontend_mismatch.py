@@ -7,7 +7,6 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import frontend_eye  # noqa: E402
+import lane  # noqa: E402
 from channel import tx  # noqa: E402
 from modalyn import eye, spice  # noqa: E402
 from model import mismatch  # noqa: E402
@@ -41,13 +41,6 @@ POINT = re.compile(r"^point case=(\S+) " + " ".join(f"{field}=({NUMBER})" for fi
 
 class MismatchError(ValueError):
     pass
-
-
-def lane_codes(corner):
-    table = tomllib.loads((ROOT / "tests/cases/lane_codes.toml").read_text())
-    if corner not in table:
-        raise MismatchError(f"tests/cases/lane_codes.toml has no codes for corner {corner}")
-    return table[corner]
 
 
 def front_devices(places):
@@ -215,7 +208,7 @@ def smallest_eye(eyes):
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    code = lane_codes(corner)
+    code = lane.codes(corner)
     tables = cases(front_devices(OP_PLACES))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     done = spice.run(op_deck(code, tables), "points", folder, error=MismatchError)

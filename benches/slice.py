@@ -206,10 +206,9 @@ def lane_pieces(setting, stop):
 
 
 def simulate(setting, text, name, wave=True, extra=()):
-    """Run one deck in the bench folder; any figure that its log echoes must be well formed. The lane and
-    model benches write the same block decks at a corner, so the second of them reuses the first's run."""
+    """Run one deck in the bench folder; any figure that its log echoes must be well formed."""
     folder = Path(setting["folder"])
-    done = spice.run(text, name, folder, [f"{name}.dat"] if wave else [], extra, error=BlockError, reuse=True)
+    done = spice.run(text, name, folder, [f"{name}.dat"] if wave else [], extra, error=BlockError)
     echoed = {}
     for line in done.log.splitlines():
         match = re.match(r"^(\w+) = (\S+)\s*$", line)

@@ -1692,3 +1692,21 @@ row of the lane bench met (schematic).
 The named case of the bench now moves the three bias devices with the largest effect on the CTLE
 current (the tail replica, the CTLE copy and the amplifier's mirror output) by 1.5 sigma each
 towards a larger current, because the three devices of the old case are gone.
+
+Front-end mismatch bench operating points
+-----------------------------------------
+
+With the limiter and the signal detect in the operating-point deck, about one case in ten needed
+gmin or source stepping, and one at ss_hot failed all of them and the transient operating point.
+The limiter's self-biased, AC-coupled stages were the cause: the termination, bias and CTLE alone
+converged directly in every case. Neither draws DC current from the CTLE, so the deck now holds
+those four blocks, and the eye runs keep the limiter as load.
+
+Bias start-up bench
+-------------------
+
+Fed like the operating-point decks, through the board's 100 nF coupling, the pads stayed near
+ground for hundreds of microseconds after the supply ramp and the first stage never drew current,
+so the bench leaves the pads to the termination. With a 1 ns step cap the fast ramp stopped with
+'timestep too small' at 21 ns as the loop snapped on, where 20 ps runs through; the fast run keeps
+20 ps and the slow ramp, whose nodes move slowly, 5 ns.
