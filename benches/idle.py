@@ -45,6 +45,17 @@ SIDES = ("rising", "falling")
 # longest time a pointer may spend between two one-hot values in one move
 MOVE_TIME = 60e-12
 
+# quiet idle: din rests at the limiter's own idle output with no edge, and the run starts from the
+# levels that the pointer check and the repair flop leak to over a long idle. The preset register
+# is rewritten two steps from the lock after load, so a repair on the return of data would show as
+# a jump of two steps
+QUIET_RETURN = 1.0e-9
+QUIET_STOP = QUIET_RETURN + 28 * UI
+QUIET_PRESET = (PRESET + 2) % 8
+QUIET_PRESET_MOVE = 0.5e-9
+LEAKED_LOW = ("xpair.check", "xpair.mendm")
+LEAKED_HIGH = ("xpair.mendb", "xpair.mend")
+
 
 class IdleError(ValueError):
     pass
@@ -64,7 +75,10 @@ def phase_sources():
     return lines
 
 
-def swing_points():
+def swing_points(quiet=False):
+    if quiet:
+        return [(0.0, 0.0), (QUIET_RETURN - EDGE / 2, 0.0), (QUIET_RETURN + EDGE / 2, SWING_MVPPD),
+                (QUIET_STOP, SWING_MVPPD)]
     return [(0.0, SWING_MVPPD), (IDLE_START - EDGE / 2, SWING_MVPPD), (IDLE_START + EDGE / 2, 0.0),
             (DATA_RETURN - EDGE / 2, 0.0), (DATA_RETURN + EDGE / 2, SWING_MVPPD), (STOP, SWING_MVPPD)]
 
@@ -132,7 +146,7 @@ def column_cell():
     return lines
 
 
-def aligner_lines(hold):
+def aligner_lines(hold, din="dinal", dinb="dinbal"):
     pair_nets = ("rclk rclkb fclk fclkb uclk updateb masteron masteronb slaveon slaveonb loadb loading off3b off2b off1b "
                  "advr advrb advf advfb upr uprb downr downrb stayr stayrb upf upfb downf downfb stayf stayfb")
     detect = "detect" if hold else "vdd"
@@ -141,7 +155,7 @@ def aligner_lines(hold):
     self_ = " ".join(f"self{k}" for k in range(7, -1, -1))
     selbf = " ".join(f"selbf{k}" for k in range(7, -1, -1))
     phases = " ".join(f"c{k}" for k in range(7, -1, -1))
-    lines = [f"xpair dinal dinbal load {detect} 0 0 0 0 earlyr later earlyf latef {selr}",
+    lines = [f"xpair {din} {dinb} load {detect} 0 0 0 0 earlyr later earlyf latef {selr}",
              f"+ {selbr}", f"+ {self_} {selbf}", f"+ {pair_nets} vdd 0 aligner_pair",
              "xrising rclk rclkb uclk updateb masteron masteronb slaveon slaveonb " + phases,
              "+ loading stayr upr downr " + " ".join(f"prer{k}" for k in range(7, -1, -1)) + " earlyr later",
@@ -168,19 +182,39 @@ def mismatch_alters():
     return mismatch.alter_lines(mismatch.draw(top="lane"), places)
 
 
-# gear stops with 'timestep too small' at ff_cold at 0.42 ns, and trapezoidal integration stalls at
-# ss_hot during the idle line (doc/failures.rst), so a run that stops under gear is taken again with
-# trapezoidal integration
+# gear stops with 'timestep too small' at ff_cold at 0.42 ns (doc/failures.rst), so a run that stops
+# under gear is taken again with trapezoidal integration. Without a path to ground on every node both
+# methods stall during the idle line; 1 Tohm gives one and leaks a dynamic node's 1 fF over a
+# millisecond, far slower than the devices themselves
 METHODS = ("method=gear", "method=trap")
+SHUNT = "rshunt=1e12"
 
 
-def deck(header, netlist, rest, alters, hold=True, method=0):
-    count = int(round(STOP / UI))
-    lines = ["idle line between data, pointers held by the signal detect",
-             f'.include "{header}"', f'.include "{netlist}"', "", *column_cell(), "",
+def preset_lines(quiet):
+    """Preset inputs through 1k; in the quiet case the lock's bits swap with QUIET_PRESET's after load."""
+    lines = []
+    move = f"{QUIET_PRESET_MOVE - 10e-12:.6e} {{vdd}} {QUIET_PRESET_MOVE + 10e-12:.6e}"
+    for side in ("r", "f"):
+        for k in range(8):
+            if quiet and k == PRESET:
+                lines.append(f"vpre{side}{k} presource{side}{k} 0 pwl(0 {{vdd}} {move} 0)")
+            elif quiet and k == QUIET_PRESET:
+                lines.append(f"vpre{side}{k} presource{side}{k} 0 pwl(0 0 {move.replace('{vdd}', '0')} {{vdd}})")
+            else:
+                lines.append(f"vpre{side}{k} presource{side}{k} 0 {'{vdd}' if k == PRESET else '0'}")
+            lines.append(f"rpre{side}{k} presource{side}{k} pre{side}{k} 1k")
+    return lines
+
+
+def deck(header, netlist, rest, alters, hold=True, method=0, quiet=False, vdd=None):
+    stop = QUIET_STOP if quiet else STOP
+    count = int(round(stop / UI))
+    title = ("quiet idle line, then data, from a leaked pointer check and repair flop" if quiet else
+             "idle line between data, pointers held by the signal detect")
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', "", *column_cell(), "",
              "vsupply vdd 0 {vdd}", "", "* bench phases and phase buffers", *phase_sources(), "",
              "* swing in volts ppd, times a +-1 prbs7 pattern, at the ctle output impedance"]
-    lines += pwl("vswing", "swing", [(f"{time:.6e}", f"{value * 1e-3:.6g}") for time, value in swing_points()])
+    lines += pwl("vswing", "swing", [(f"{time:.6e}", f"{value * 1e-3:.6g}") for time, value in swing_points(quiet)])
     lines += pwl("vpattern", "pattern", [(f"{time:.6e}", f"{value:g}") for time, value in pattern_points(count)])
     lines += [f"bsourcep sourcep 0 v={COMMON_MODE}+v(swing)*v(pattern)/4",
               f"bsourcen sourcen 0 v={COMMON_MODE}-v(swing)*v(pattern)/4",
@@ -192,27 +226,33 @@ def deck(header, netlist, rest, alters, hold=True, method=0):
               "xlimiter outp outn din dinb vdd 0 limiter",
               "xdetect outp outn detect vdd 0 signal_detect",
               "cdin din 0 {1f*wire_scale}", "cdinb dinb 0 {1f*wire_scale}",
-              "cdetect detect 0 {1f*wire_scale}", "",
-              "* seeded noise edges replace din and dinb while detect is low, through the limiter's driver",
-              "* resistance"]
-    lines += pwl("vnoise", "noise", noise_points(noise_edges()))
-    lines += ["bdinmux dinmux 0 v=(v(din)*v(detect)+v(noise)*({vdd}-v(detect)))/{vdd}",
-              "bdinbmux dinbmux 0 v=(v(dinb)*v(detect)+({vdd}-v(noise))*({vdd}-v(detect)))/{vdd}",
-              "rdinmux dinmux dinal 500", "rdinbmux dinbmux dinbal 500",
-              "cwdinal dinal 0 {0.15f*wire_scale}", "cwdinbal dinbal 0 {0.15f*wire_scale}", "",
-              "* load holds both pointers at their presets until it falls",
+              "cdetect detect 0 {1f*wire_scale}", ""]
+    if not quiet:
+        lines += ["* seeded noise edges replace din and dinb while detect is low, through the limiter's driver",
+                  "* resistance"]
+        lines += pwl("vnoise", "noise", noise_points(noise_edges()))
+        lines += ["bdinmux dinmux 0 v=(v(din)*v(detect)+v(noise)*({vdd}-v(detect)))/{vdd}",
+                  "bdinbmux dinbmux 0 v=(v(dinb)*v(detect)+({vdd}-v(noise))*({vdd}-v(detect)))/{vdd}",
+                  "rdinmux dinmux dinal 500", "rdinbmux dinbmux dinbal 500",
+                  "cwdinal dinal 0 {0.15f*wire_scale}", "cwdinbal dinbal 0 {0.15f*wire_scale}", ""]
+    lines += ["* load holds both pointers at their presets until it falls",
               f"vload loadsource 0 pwl(0 {{vdd}} {LOAD_RELEASE - 10e-12:.6e} {{vdd}} {LOAD_RELEASE + 10e-12:.6e} 0)",
-              "rload loadsource load 1k", "vhigh high 0 {vdd}"]
-    for side in ("r", "f"):
-        for k in range(8):
-            lines.append(f"rpre{side}{k} {'high' if k == PRESET else '0'} pre{side}{k} 1k")
-    lines += ["", "* pair controller, columns and pointers of both aligners", *aligner_lines(hold), ""]
-    lines += [f".ic {' '.join(f'v({node})={value:.6g}' for node, value in sorted(rest.items()))}",
-              f".options klu {METHODS[method]}",
-              f".tran 5p {STOP:.6e} 0 3p uic",
+              "rload loadsource load 1k", *preset_lines(quiet)]
+    pins = ("din", "dinb") if quiet else ("dinal", "dinbal")
+    lines += ["", "* pair controller, columns and pointers of both aligners", *aligner_lines(hold, *pins), ""]
+    start = dict(rest)
+    if quiet:
+        if vdd is None:
+            raise IdleError("the quiet case needs the corner's supply for its leaked levels")
+        start.update({node: 0.0 for node in LEAKED_LOW})
+        start.update({node: vdd for node in LEAKED_HIGH})
+    probes = "v(vdd) v(load) v(detect) " + ("v(loading)" if quiet else "v(dinal)")
+    lines += [f".ic {' '.join(f'v({node})={value:.6g}' for node, value in sorted(start.items()))}",
+              f".options klu {SHUNT} {METHODS[method]}",
+              f".tran 5p {stop:.6e} 0 3p uic",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               *alters, "run",
-              "wrdata idle.dat v(vdd) v(load) v(detect) v(dinal) " +
+              f"wrdata {'idle_quiet' if quiet else 'idle'}.dat {probes} " +
               " ".join(f"v(sel{side}{k})" for side in ("r", "f") for k in range(8)),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -278,6 +318,58 @@ def moves(index):
     return int(np.count_nonzero(np.diff(index) != 0))
 
 
+def relock(time, pointers, before, start):
+    """UI from start to the instant after which both pointers stay within a step of before, and whether
+    that instant comes before the end of the run."""
+    after = time >= start
+    near = np.ones(np.count_nonzero(after), dtype=bool)
+    for side in "rf":
+        for position, value in enumerate(pointers[side][after]):
+            if value < 0 or distance(int(value), before[side]) > 1:
+                near[position] = False
+    if not near[-1]:
+        return (time[-1] - start) / UI, 0
+    away = np.flatnonzero(~near)
+    first = time[after][away[-1] + 1] if away.size else start
+    return (first - start) / UI, 1
+
+
+def measure_quiet(waves):
+    """Repairs and relock when data returns to a line that was idle with no edge."""
+    probes = ["v(load)", "v(detect)", "v(loading)"] + [f"v(sel{side}{k})" for side in "rf" for k in range(8)]
+    vdd = waveform.checked_run(waves, probes, QUIET_STOP, IdleError)
+    time = waves["time"]
+
+    detect_rises = waveform.crossings(time, waves["v(detect)"], vdd / 2, "rise")
+    if np.any(detect_rises < QUIET_RETURN):
+        raise IdleError("quiet: detect rises before the data returns, so the line was not idle")
+    if detect_rises.size == 0:
+        raise IdleError("quiet: detect never rises after the data returns")
+    load_falls = waveform.crossings(time, waves["v(load)"], vdd / 2, "fall")
+    if load_falls.size != 1 or load_falls[0] > QUIET_PRESET_MOVE:
+        raise IdleError("quiet: load does not fall once before the presets move")
+
+    pointers = {side: indices(waves, side, vdd) for side in "rf"}
+    lock = {side: int(np.interp(QUIET_RETURN, time, pointers[side])) for side in "rf"}
+    if min(lock.values()) < 0:
+        raise IdleError(f"quiet: a pointer is not one-hot as data returns ({lock})")
+
+    # a repair is a rise of loading once load itself has let go
+    loading = waves["v(loading)"]
+    settled = time > load_falls[0] + MOVE_TIME
+    if loading[settled][0] > vdd / 2:
+        raise IdleError("quiet: loading is still high after load falls")
+    repairs = waveform.crossings(time[settled], loading[settled], vdd / 2, "rise")
+
+    relock_ui, relocked = relock(time, pointers, lock, QUIET_RETURN)
+    return {"quiet_repairs": int(repairs.size),
+            "quiet_relock_ui": relock_ui,
+            "quiet_relocked": relocked,
+            "quiet_assert_ps": (float(detect_rises[0]) - QUIET_RETURN) * 1e12,
+            "quiet_rising_lock": lock["r"], "quiet_falling_lock": lock["f"],
+            "quiet_rising_after": int(pointers["r"][-1]), "quiet_falling_after": int(pointers["f"][-1])}
+
+
 def measure(waves):
     probes = ["v(load)", "v(detect)", "v(dinal)"] + [f"v(sel{side}{k})" for side in "rf" for k in range(8)]
     vdd = waveform.checked_run(waves, probes, STOP, IdleError)
@@ -309,19 +401,7 @@ def measure(waves):
     noise = waveform.crossings(time, waves["v(dinal)"], vdd / 2, "rise")
     noise_edges_seen = int(np.count_nonzero((noise > released) & (noise < asserted)))
 
-    # relock: from the return of data, the first instant after which both pointers stay within a step
-    after = time >= DATA_RETURN
-    near = np.ones(np.count_nonzero(after), dtype=bool)
-    for side in "rf":
-        for position, value in enumerate(pointers[side][after]):
-            if value < 0 or distance(int(value), before[side]) > 1:
-                near[position] = False
-    if near[-1]:
-        away = np.flatnonzero(~near)
-        first = time[after][away[-1] + 1] if away.size else DATA_RETURN
-        relock_ui, relocked = (first - DATA_RETURN) / UI, 1
-    else:
-        relock_ui, relocked = (time[-1] - DATA_RETURN) / UI, 0
+    relock_ui, relocked = relock(time, pointers, before, DATA_RETURN)
 
     final = {side: int(pointers[side][-1]) for side in "rf"}
     return {"idle_moves": idle_moves,
@@ -335,10 +415,26 @@ def measure(waves):
             "rising_after": final["r"], "falling_after": final["f"]}
 
 
+NAMES = ("idle_moves", "relock_ui", "relocked", "release_ps", "assert_ps", "held_ns", "noise_edges",
+         "rising_before", "falling_before", "rising_after", "falling_after")
+QUIET_NAMES = ("quiet_repairs", "quiet_relock_ui", "quiet_relocked", "quiet_assert_ps", "quiet_rising_lock",
+               "quiet_falling_lock", "quiet_rising_after", "quiet_falling_after")
+
+
 def report(figures):
-    names = ("idle_moves", "relock_ui", "relocked", "release_ps", "assert_ps", "held_ns", "noise_edges",
-             "rising_before", "falling_before", "rising_after", "falling_after")
-    return "\n".join(f"{name} = {figures[name]:.6g}" for name in names)
+    return "\n".join(f"{name} = {figures[name]:.6g}" for name in NAMES + QUIET_NAMES)
+
+
+def simulate(text, name, folder):
+    """One run; a run that stops under gear is taken again with trapezoidal integration."""
+    for method in range(len(METHODS)):
+        try:
+            spice.run(text(method), name, folder, [f"{name}.dat"], error=IdleError)
+            return waveform.read_wrdata(folder / f"{name}.dat")
+        except IdleError as problem:
+            if "timestep too small" not in str(problem).lower() or method == len(METHODS) - 1:
+                raise
+            print(f"{name}: {METHODS[method]} stopped, taken again with {METHODS[method + 1]}", file=sys.stderr)
 
 
 def main(argv):
@@ -353,18 +449,19 @@ def main(argv):
         print("idle: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", ""))
+    except ValueError:
+        print("idle: SIGNOFF_VDD must be set to the corner's supply", file=sys.stderr)
+        return 2
+    try:
         alters = mismatch_alters()
         rest = rest_state(folder, header, netlist, alters)
-        for method in range(len(METHODS)):
-            try:
-                spice.run(deck(header, netlist, rest, alters, hold=not args.no_hold, method=method), "idle", folder,
-                          ["idle.dat"], error=IdleError)
-                break
-            except IdleError as problem:
-                if "timestep too small" not in str(problem).lower() or method == len(METHODS) - 1:
-                    raise
-                print(f"idle: {METHODS[method]} stopped, taken again with {METHODS[method + 1]}", file=sys.stderr)
-        figures = measure(waveform.read_wrdata(folder / "idle.dat"))
+        hold = not args.no_hold
+        figures = measure(simulate(lambda method: deck(header, netlist, rest, alters, hold=hold, method=method),
+                                   "idle", folder))
+        figures.update(measure_quiet(simulate(
+            lambda method: deck(header, netlist, rest, alters, hold=hold, method=method, quiet=True, vdd=vdd),
+            "idle_quiet", folder)))
     except (IdleError, ValueError, mismatch.NetlistError) as problem:
         print(f"idle: {problem}", file=sys.stderr)
         return 1

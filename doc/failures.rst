@@ -1628,6 +1628,28 @@ trapezoidal integration with 2e-16 ran through. The bench now runs gear and take
 again with trapezoidal integration, which at ff_cold meets every row (signoff sim at 4ecb0f2,
 schematic). The node that stalls ss_hot was not found.
 
+Once the pair controller held its check while detect is low (below), the idle deck stalled at
+every corner under gear too, at 5.18 to 5.21 ns during the idle line, with the signal detect's
+first-stage nodes moving by microvolts from step to step and time no longer advancing. At tt a
+charge tolerance of 1e-16 under gear and trapezoidal integration stalled at the same instant,
+and 1 Gohm or 1 Tohm from every node to ground ran through. The idle decks keep 1 Tohm, which
+leaks a dynamic node's 1 fF over a millisecond and leaves the leakage that the quiet case is
+about to the devices. The node without a path to ground was not found.
+
+Quiet idle line and the pointer repair
+--------------------------------------
+
+On an idle line with no noise edge din rests low, so the pointer check is neither precharged nor
+refreshed while its foot is on, and it leaks low through the one off device of every empty chain.
+The repair flop's master follows it and mend leaks high, so the first data after a long idle
+could fire a repair that loads both presets. The idle bench's quiet case starts check and the
+repair flop at those leaked levels, with din at the limiter's own idle output and the presets
+rewritten two steps from the lock after load. On the pair controller of d5a88a7 the return of
+data fired one repair at tt and at ss_cold (both pointers to the presets and back within 11.9 and
+12.0 UI, signoff sim, schematic). A plvt device now holds check precharged and an nlvt device
+clears mend while detect is low, so the first repair after detect comes from a check taken on
+data. With them the quiet case fired no repair at any corner and both pointers stayed at the lock.
+
 Lane margin with the limiter's idle pulls
 -----------------------------------------
 

@@ -141,3 +141,112 @@ def test_deck_ties_detect_high_without_the_hold():
     free = idle.deck("h", "n", {"detect": 0.0}, [], hold=False)
     assert "xpair dinal dinbal load detect " in held
     assert "xpair dinal dinbal load vdd " in free
+
+
+QUIET_TIME = np.arange(0.0, idle.QUIET_STOP + 1e-12, 1e-12)
+QUIET_ASSERT = idle.QUIET_RETURN + 300e-12
+
+
+def quiet_level(edges, first=0.0):
+    points_t, points_v = [0.0], [first]
+    now = first
+    for edge in edges:
+        points_t += [edge - RAMP / 2, edge + RAMP / 2]
+        points_v += [now, VDD - now]
+        now = VDD - now
+    points_t.append(QUIET_TIME[-1])
+    points_v.append(now)
+    return np.interp(QUIET_TIME, points_t, points_v)
+
+
+def quiet_pointer(changes, start):
+    """One-hot bits on QUIET_TIME: index start, then each (time, index) of changes, moves overlapping 20 ps."""
+    spans = {k: [] for k in range(8)}
+    current, since = start, 0.0
+    for when, index in changes:
+        spans[current].append((since, when + 10e-12))
+        current, since = index, when - 10e-12
+    spans[current].append((since, QUIET_TIME[-1] + 1e-12))
+    waves = {}
+    for k in range(8):
+        edges = [edge for span in spans[k] for edge in span if 0 < edge < QUIET_TIME[-1]]
+        waves[k] = quiet_level(edges, VDD if spans[k] and spans[k][0][0] == 0.0 else 0.0)
+    return waves
+
+
+def quiet_waves(repairs=(), rising=(), falling=(), detect=QUIET_ASSERT):
+    loading_edges = [idle.LOAD_RELEASE] + [edge for start in repairs for edge in (start, start + 200e-12)]
+    result = {"time": QUIET_TIME, "v(vdd)": np.full(QUIET_TIME.size, VDD),
+              "v(load)": quiet_level([idle.LOAD_RELEASE], VDD), "v(detect)": quiet_level([detect]),
+              "v(loading)": quiet_level(loading_edges, VDD)}
+    for side, changes in (("r", rising), ("f", falling)):
+        for k, bit in quiet_pointer(changes, idle.PRESET).items():
+            result[f"v(sel{side}{k})"] = bit
+    return result
+
+
+def test_quiet_return_without_repair():
+    figures = idle.measure_quiet(quiet_waves())
+    assert figures["quiet_repairs"] == 0
+    assert figures["quiet_relocked"] == 1 and figures["quiet_relock_ui"] == 0
+    assert figures["quiet_assert_ps"] == pytest.approx(300, abs=1)
+    assert (figures["quiet_rising_lock"], figures["quiet_falling_lock"]) == (idle.PRESET, idle.PRESET)
+
+
+def test_quiet_repair_jumps_to_the_presets_and_back():
+    jump = QUIET_ASSERT + 20e-12
+    back = idle.QUIET_RETURN + 10 * idle.UI
+    figures = idle.measure_quiet(quiet_waves(repairs=[jump], rising=[(jump + 50e-12, idle.QUIET_PRESET),
+                                                                     (back, idle.PRESET)]))
+    assert figures["quiet_repairs"] == 1
+    assert figures["quiet_relock_ui"] == pytest.approx(10, abs=0.2)
+
+
+def test_quiet_repairs_are_each_counted():
+    first = QUIET_ASSERT + 20e-12
+    second = first + 8 * idle.UI
+    figures = idle.measure_quiet(quiet_waves(repairs=[first, second]))
+    assert figures["quiet_repairs"] == 2
+
+
+def test_quiet_relock_takes_the_later_aligner_in_both_orders():
+    jump = QUIET_ASSERT + 20e-12
+    early, late = idle.QUIET_RETURN + 5 * idle.UI, idle.QUIET_RETURN + 12 * idle.UI
+    away = [(jump, idle.QUIET_PRESET)]
+    first = idle.measure_quiet(quiet_waves(rising=away + [(early, idle.PRESET)], falling=away + [(late, idle.PRESET)]))
+    second = idle.measure_quiet(quiet_waves(rising=away + [(late, idle.PRESET)], falling=away + [(early, idle.PRESET)]))
+    assert first["quiet_relock_ui"] == pytest.approx(12, abs=0.2)
+    assert second["quiet_relock_ui"] == pytest.approx(12, abs=0.2)
+
+
+def test_quiet_pointer_left_at_the_presets_never_relocks():
+    figures = idle.measure_quiet(quiet_waves(rising=[(QUIET_ASSERT + 50e-12, idle.QUIET_PRESET)]))
+    assert figures["quiet_relocked"] == 0
+
+
+def test_quiet_detect_before_the_data_fails():
+    with pytest.raises(ValueError, match="not idle"):
+        idle.measure_quiet(quiet_waves(detect=idle.QUIET_RETURN - 200e-12))
+
+
+def test_quiet_loading_stuck_high_fails():
+    broken = quiet_waves()
+    broken["v(loading)"] = np.full(QUIET_TIME.size, VDD)
+    with pytest.raises(ValueError, match="loading"):
+        idle.measure_quiet(broken)
+
+
+def test_quiet_missing_loading_fails():
+    broken = quiet_waves()
+    del broken["v(loading)"]
+    with pytest.raises(ValueError, match="missing column"):
+        idle.measure_quiet(broken)
+
+
+def test_quiet_deck_starts_from_the_leaked_levels():
+    text = idle.deck("h", "n", {"detect": 0.0}, [], quiet=True, vdd=0.7)
+    assert "v(xpair.check)=0 " in text and "v(xpair.mend)=0.7" in text
+    assert "xpair din dinb load detect " in text and "vnoise" not in text
+    assert f"vprer{idle.QUIET_PRESET} " in text and "pwl(" in text.split(f"vprer{idle.QUIET_PRESET} ")[1].splitlines()[0]
+    with pytest.raises(ValueError):
+        idle.deck("h", "n", {"detect": 0.0}, [], quiet=True)
