@@ -42,6 +42,9 @@ set_load 4 [all_outputs]
 # rst_n reaches only the clear pins of the two reset synchronisers, which retime its release
 set_false_path -from [get_ports rst_n]
 
+# signal_detect is asynchronous and only sets the detect catch, which a two-flop synchroniser retimes
+set_false_path -from [get_ports signal_detect]
+
 # clk and clk2g are unrelated. The fifo crossing is bounded rather than cut: one clk2g period
 # on the data path keeps the skew between gray pointer bits below one write, and lets a word
 # settle before its pointer clears the two-flop synchroniser. Any other path between the clocks

@@ -51,7 +51,7 @@ module modalyn_logic (
     logic [15:0] gear_word;
     logic        gear_valid;
     logic        term_cmp_sync;
-    logic        detect_sync;
+    logic        detect_caught, detect_sync;
     logic [5:0]  selects_sync, selects_last, selects_held;
 
     logic [3:0]  state_code;
@@ -126,10 +126,19 @@ module modalyn_logic (
         .out   (term_cmp_sync)
     );
 
+    // A detect high shorter than a clk period can fall between two samples, so it sets this flop
+    // asynchronously, and the flop is cleared only once the synchroniser has passed it on. The synthesis
+    // front end takes one asynchronous control a flop, so the reset clears it on clk. A 1 left by
+    // power-up without clk reads as a detect high of a few cycles after the reset.
+    always_ff @(posedge clk or posedge signal_detect) begin
+        if (signal_detect)                  detect_caught <= 1'b1;
+        else if (!rst_n_clk || detect_sync) detect_caught <= 1'b0;
+    end
+
     modalyn_synchroniser u_detect_sync (
         .clk   (clk),
         .rst_n (rst_n_clk),
-        .in    (signal_detect),
+        .in    (detect_caught),
         .out   (detect_sync)
     );
 

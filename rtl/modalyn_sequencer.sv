@@ -143,7 +143,9 @@ module modalyn_sequencer #(
                     end
 
                     // The search shorts the CTLE input only after idle_cycles of an idle line, and data seen
-                    // before or during it fails the stage, because a search on data ends at any code.
+                    // before or during it fails the stage, because a search on data ends at any code. The
+                    // time-out restarts with the search, so a line that goes idle late still gets a whole
+                    // search and never ends with offset_timeout.
                     OFFSET: if (!searching) begin
                         if (expired) begin
                             offset_line_live <= 1'b1;
@@ -152,6 +154,7 @@ module modalyn_sequencer #(
                         end else if (!line_live && quiet >= idle_cycles) begin
                             offset_start <= 1'b1;
                             searching    <= 1'b1;
+                            elapsed      <= '0;
                         end
                     end else if (line_live) begin
                         offset_line_live <= 1'b1;
