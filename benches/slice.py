@@ -75,6 +75,9 @@ TRACK_GRID = 2e-12
 TRACK_FROM = 0.5e-9
 TRACK_CONSTANTS = 1e-9 * 2 ** (np.arange(33) / 4)
 
+# the short's divider is read at these frequencies, inside the data band, and the least is kept
+SHORT_FREQUENCIES = (1e9, 4e9)
+
 TERM_REFERENCE = 800.0
 TERM_STEP = 0.02
 
@@ -285,6 +288,16 @@ def transmitter(suffix, levels):
     return lines
 
 
+def held_transmitter(suffix):
+    """Transmitter legs resting at the common mode, driven in antiphase by 1 V differential in an ac run."""
+    lines = []
+    for leg, phase in (("p", 0), ("n", 180)):
+        lines += [f"vtx{leg}{suffix} tx_src{leg}{suffix} 0 dc {tx.COMMON_MODE:.6g} ac 0.5 {phase}",
+                  f"rtx{leg}{suffix} tx_src{leg}{suffix} tx{leg}{suffix} {tx.SOURCE_R:g}",
+                  f"ctx{leg}{suffix} tx{leg}{suffix} 0 {tx.PAD_C:g}"]
+    return lines
+
+
 def isolated(level, start):
     """Corners of a line resting at level with one bit of the other level starting at start."""
     rise = tx.RAMP / 2
@@ -340,10 +353,11 @@ def measure_pulse(setting, code, table):
 # offset of CTLE and sampler with cal_en, against trim code
 
 def measure_ctle(setting, code, table):
-    """CTLE output with the line idle, then shorted by cal_en, and its differential output resistance."""
+    """CTLE output with the line idle, then shorted by cal_en, its differential output resistance, and the
+    part of a live line that the short leaves at the CTLE input."""
     lines = head("CTLE output offset and resistance", setting)
     lines += [f'.include "{ROOT / "channel/channel.sp"}"', *front("front"), "",
-              "* idle line", *transmitter("_one", [(0.0, 0)]),
+              "* idle line", *held_transmitter("_one"),
               front_instance("xone", "front", "_one"),
               "vterm vdd_term_one 0 {vdd}", "vfe vdd_fe_one 0 {vdd}",
               "vbias vdd_bias 0 {vdd}", "vlim vdd_lim 0 {vdd}",
@@ -356,13 +370,38 @@ def measure_ctle(setting, code, table):
             f"alter vcal_en dc = {setting['vdd']:.6g}",
             "op", "let shorted = v(outp_one)-v(outn_one)", 'echo "shorted = $&shorted"', "destroy all",
             "alter iinj dc = 10u",
-            "op", "let rdiff = (v(outp_one)-v(outn_one)-shorted)/10u", 'echo "rdiff = $&rdiff"']
+            "op", "let rdiff = (v(outp_one)-v(outn_one)-shorted)/10u", 'echo "rdiff = $&rdiff"', "destroy all",
+            "alter iinj dc = 0"]
+
+    # a live line at the CTLE input, open and then shorted; the channel is AC coupled, so no DC level serves
+    for short, cal_en in (("open", 0), ("shorted", setting["vdd"])):
+        body.append(f"alter vcal_en dc = {cal_en:.6g}")
+        for index, frequency in enumerate(SHORT_FREQUENCIES):
+            name = f"line_{short}_{index}"
+            body += [f"let {name} = 0", f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                     f"let {name} = mag(v(xone.inp)-v(xone.inn))", f'echo "{name} = $&{name}"', "destroy all"]
     alters = mismatch.alter_lines(table, front_places("xone"))
     echoed, _ = simulate(setting, "\n".join(lines + control(alters, body)) + "\n", "ctle", wave=False)
     found = {name: need(echoed, name, "ctle") for name in ("baseline", "common_mode", "shorted", "rdiff")}
     if not 100 < found["rdiff"] < 10e3:
         raise BlockError(f"ctle: differential output resistance {found['rdiff']:.4g} ohm is implausible")
+    found["short_pass"] = short_pass(*([need(echoed, f"line_{short}_{index}", "ctle")
+                                        for index in range(len(SHORT_FREQUENCIES))] for short in ("open", "shorted")))
     return found
+
+
+def short_pass(opened, shorted):
+    """Least part of the line's swing at the CTLE input that the short leaves, over the frequencies run."""
+    if len(opened) != len(SHORT_FREQUENCIES) or len(shorted) != len(SHORT_FREQUENCIES):
+        raise BlockError(f"ctle: {len(opened)} and {len(shorted)} line swings for {len(SHORT_FREQUENCIES)} frequencies")
+    ratios = []
+    for frequency, swing, left in zip(SHORT_FREQUENCIES, opened, shorted):
+        if not swing > 1e-3:
+            raise BlockError(f"ctle: {swing * 1e3:.4g} mV of the line reaches the CTLE input at {frequency:.3g} Hz")
+        ratios.append(left / swing)
+        if not 0 < ratios[-1] <= 1:
+            raise BlockError(f"ctle: the short leaves {ratios[-1]:.4g} of the line at {frequency:.3g} Hz, outside 0 to 1")
+    return min(ratios)
 
 
 # a decision at 26 ps, read at 100 ps once the clock is low and the output latch holds it
@@ -1223,6 +1262,7 @@ def block_stage(setting):
         "mismatch_seed": DRAW,
         "pulse": front_figures["pulse"],
         "ctle_baseline": front_figures["ctle_baseline"],
+        "ctle_short_pass": ctle["short_pass"],
         "limiter": {**path["limiter"], "time_constant": track["time_constant"]},
         "path": {key: path[key] for key in ("phase0", "decision", "decision_fall", "latency", "selects")},
         "clock": {"duty_pct": clock["duty_pct"], "phase_error_ui": clock["phase_error_ui"]},
@@ -1263,6 +1303,7 @@ def block_stage(setting):
         "sampler_offset_mv": sampler["offset"] * 1e3,
         "sampler_trim_step_mv": sampler["trim_step"] * 1e3,
         "ctle_shorted_mv": ctle["shorted"] * 1e3,
+        "ctle_short_pass_pct": ctle["short_pass"] * 100,
         "aperture_ps": sampler["aperture"] * 1e12,
         "aperture_delay_ps": sampler["aperture_delay"] * 1e12,
         "sensitivity_mv": sampler["sensitivity"] * 1e3,

@@ -84,6 +84,10 @@ interval that ends at that edge:
    * - load
      - Load holds both pointers at their presets and clears the wants, so the first move
        after release comes at the second rising edge.
+   * - detect
+     - While the model's signal detect is low, a rising edge clears the wants and moves
+       neither pointer, as the pair controller does, so the first move after the detect
+       asserts needs two agreeing wants.
    * - rotation
      - The upper three bits of the phase offset rotate both pointers. The lowest bit
        advances the rotated select that is earlier (the falling one when they are equal).
@@ -137,6 +141,10 @@ wrong sign stops the model with a message that names the figure.
    * - ctle_baseline
      - V
      - differential CTLE output with the line idle
+   * - ctle_short_pass
+     - 1
+     - part of a live line's differential swing at the CTLE input that remains with cal_en
+       asserted, the lesser of two ac runs at 1 and 4 GHz (above 0, at most 1)
    * - limiter.delay_rise, limiter.delay_fall
      - s
      - CTLE-output crossing to din rising mid-rail (rising data) and to dinb rising mid-rail
@@ -189,8 +197,9 @@ wrong sign stops the model with a message that names the figure.
 
 An input-referred offset is the differential CTLE output, above its idle baseline, at which
 the sampler's decision flips. The sampler decides 1 when the CTLE output above its baseline
-exceeds the offset at the present trim code. With cal_en asserted the signal is zero, so the
-decision is 1 exactly when the trimmed offset is negative. The offset bench prints the
+exceeds the offset at the present trim code. With cal_en asserted the signal is scaled by
+ctle_short_pass, because the short is a transistor beside the termination. On an idle line the
+signal is then zero, so the decision is 1 exactly when the trimmed offset is negative. The offset bench prints the
 opposite sign (its raw and residual figures are the negated flip points).
 
 Cycle face
@@ -218,9 +227,11 @@ call per clk2g cycle.
 
 The controls are cal_en (0 or 1), offset_trim (-32 to 31), phase_offset (0 to 15),
 align_load (0 or 1), preset_rising and preset_falling (0 to 7). With cal_en asserted the CTLE
-input is shorted, so the decisions follow the trimmed offset and no data edge reaches the
-aligners. The transmitter's PRBS7 generator runs from the first bit whether or not the line
-is idle, and each new bit is sent as the line stands when it is generated. A step with the
+input is shorted, and the line's signal at the sampler and at the detect is scaled by
+ctle_short_pass, so a live line still reads as live and its decisions follow the data. The din
+edges are taken at their open-line instants. The signal detect is a peak-hold envelope of the
+sampled signal with the thresholds of ``model/detect.py``. The transmitter's PRBS7 generator
+runs from the first bit whether or not the line is idle, and each new bit is sent as the line stands when it is generated. A step with the
 line carrying PRBS7 and the rotated selects more than two steps apart stops with an error,
 because the interpolator has no figure there and the transistors lose clock edges (the design
 review, R1). The slice is deterministic.

@@ -78,9 +78,12 @@ class Pair:
 
     # at each rising din edge the wants come from the columns retimed at the edge before, and
     # the columns retimed now (rising, then falling) are kept for the next one
-    def update(self, columns, loaded=False, presets=None):
+    def update(self, columns, loaded=False, presets=None, held=False):
         if loaded:
             self.load(presets)
+        elif held:
+            # detect low clears the wants and holds both pointers
+            self.last = (STAY, STAY)
         elif self.columns is not None:
             column_rising, column_falling = self.columns
             wants = (want(*taps(column_rising, self.rising)), want(*taps(column_falling, self.falling)))

@@ -86,6 +86,7 @@ class Figures:
     ui: float
     pulse: Pulse
     ctle_baseline: float
+    ctle_short_pass: float
     limiter: Limiter
     path: ClockPath
     clock: Clock
@@ -184,6 +185,9 @@ def from_dict(data, source="figures"):
         read.fail("pulse.v", "has no positive sample, so it holds no main cursor")
 
     baseline = read.number(data, "ctle_baseline", "ctle_baseline")
+    short_pass = read.number(data, "ctle_short_pass", "ctle_short_pass", "positive")
+    if short_pass > 1:
+        read.fail("ctle_short_pass", f"must be at most 1, not {short_pass!r}")
 
     table = read.section("limiter")
     limiter = Limiter(delay_rise=read.number(table, "delay_rise", "limiter.delay_rise", "positive"),
@@ -234,7 +238,7 @@ def from_dict(data, source="figures"):
     energy = read.number(table, "pj_per_bit", "energy.pj_per_bit", "positive")
 
     return Figures(corner=corner, vdd=vdd, temp=temp, wire_scale=wire_scale, ui=ui, pulse=pulse,
-                   ctle_baseline=baseline, limiter=limiter, path=path, clock=clock, sampler=sampler,
+                   ctle_baseline=baseline, ctle_short_pass=short_pass, limiter=limiter, path=path, clock=clock, sampler=sampler,
                    term_cal=term_cal, pj_per_bit=energy)
 
 

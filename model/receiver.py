@@ -99,16 +99,13 @@ class Receiver:
         while self.events and self.events[0][0] <= time:
             edge, rising = heapq.heappop(self.events)
 
-            # with cal_en the CTLE input is shorted, so no edge reaches din
-            if self.now_shorted:
-                continue
             decision = path.decision if rising else path.decision_fall
             column = aligner.capture(edge, path.phase0, decision, self.ui)
             if rising:
                 columns = None
                 if self.capture_rising is not None and self.capture_falling is not None:
                     columns = (self.capture_rising, self.capture_falling)
-                self.pair.update(columns, self.now_loaded, self.presets)
+                self.pair.update(columns, self.now_loaded, self.presets, held=not self.detect.level)
                 self.capture_rising = column
                 self._record(edge + HANDOVER_UI * self.ui)
             else:
@@ -150,15 +147,14 @@ class Receiver:
 
         # the offset is the input at which the decision flips
         offset = self.figures.sampler.offset_at(controls["offset_trim"])
-        if self.now_shorted:
-            signal = 0.0
-        else:
-            if apart > 2 and self.line == "prbs":
-                raise ValueError(
-                    f"rotated selects {apart} steps apart: the interpolator is characterised up to 2")
-            self._send_until(self.instant)
-            signal = float(voltage.superpose(self.pulse, self.ui, self.symbols, np.array([self.instant]))[0])
+        if apart > 2 and self.line == "prbs" and not self.now_shorted:
+            raise ValueError(f"rotated selects {apart} steps apart: the interpolator is characterised up to 2")
+        self._send_until(self.instant)
+        signal = float(voltage.superpose(self.pulse, self.ui, self.symbols, np.array([self.instant]))[0])
 
-        # the model's short is ideal, so the detect reads it as an idle line
+        # The short across the CTLE input is a transistor beside the termination, not a wire, so a live
+        # line keeps most of its swing under cal_en. Its edges still reach din, where load holds the aligners.
+        if self.now_shorted:
+            signal *= self.figures.ctle_short_pass
         self.detect.update(signal, self.ui)
         return int(signal > offset)

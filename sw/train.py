@@ -29,6 +29,8 @@ CLK2G_PER_CLK = 4
 BUS_LIMIT_CYCLES = 16
 # far beyond the trim reach of about 40 mV
 OUT_OF_RANGE_V = 0.2
+# clk cycles from the rise of cal_en to the first data of a far end that starts during the search
+DATA_IN_SEARCH_CYCLES = 20
 
 ID, STATUS, TIMEOUT = 0x00, 0x02, 0x06
 STATE_SWEEP = 4
@@ -143,7 +145,7 @@ class Harness:
     """The line is idle from power-up, as offset calibration needs it, and data starts when align_load
     first falls, as from a far end that sends once the receiver releases its selects."""
 
-    def __init__(self, library, figures, line="idle", data_at_release=True):
+    def __init__(self, library, figures, line="idle", data_at_release=True, data_in_search=None):
         self.library = library
         self.handle = library.rtl_open()
         self.outputs = RtlOutputs()
@@ -151,6 +153,9 @@ class Harness:
         self.slice = Slice(figures, line) if figures is not None else None
         self.data_at_release = data_at_release
         self.loading = True
+        self.data_in_search = data_in_search
+        self.search_steps = 0
+        self.detect_in_search = False
 
     def close(self):
         if self.handle:
@@ -183,9 +188,18 @@ class Harness:
                 self.slice.line = "prbs"
                 self.data_at_release = False
             self.loading = bool(pins["align_load"])
+
+            # a far end that starts during the offset search
+            if self.data_in_search is not None and pins["cal_en"]:
+                if self.search_steps == self.data_in_search * CLK2G_PER_CLK:
+                    self.slice.line = "prbs"
+                self.search_steps += 1
+
             controls = {name: pins[name] for name in ("cal_en", "offset_trim", "phase_offset", "align_load",
                                                       "preset_rising", "preset_falling")}
             bits = self.slice.step(controls)
+            if pins["cal_en"] and self.slice.detect():
+                self.detect_in_search = True
 
             # the sampler and the aligners run on while the demultiplexer is held, but no nibble leaves it
             nibble = 0 if pins["demux_reset"] else sum(bit << index for index, bit in enumerate(bits))
@@ -294,6 +308,7 @@ class Case:
     offset_shift: float = 0.0
     fault: str = None
     live_line: bool = False
+    data_in_search: bool = False
 
 
 def cases(corners):
@@ -302,6 +317,7 @@ def cases(corners):
             [Case("offset_above_range", first, "offset_timeout", offset_shift=OUT_OF_RANGE_V),
              Case("offset_below_range", first, "offset_timeout", offset_shift=-OUT_OF_RANGE_V),
              Case("offset_on_live_line", first, "offset_line_live", live_line=True),
+             Case("data_during_search", first, "offset_line_live", data_in_search=True),
              Case("wrong_id", first, "wrong_id", fault="wrong_id"),
              Case("readback_mismatch", first, "readback_mismatch", fault="dropped_timeout_write"),
              Case("status_never_settles", first, "poll_timeout", fault="status_never_settles")])
@@ -321,12 +337,18 @@ def run_case(case, figures, ctle_trim, rtl, training):
     # a model or bus stop ends this case as a miss and the others still run
     try:
         line = "prbs" if case.live_line else "idle"
-        with Harness(rtl, figures, line) as harness:
+        data_in_search = DATA_IN_SEARCH_CYCLES if case.data_in_search else None
+        with Harness(rtl, figures, line, data_in_search=data_in_search) as harness:
             found, cycles = train(training, harness, ctle_trim, case.fault)
     except (ValueError, TrainingError) as problem:
         return {**result, "found": "stopped", "passed": False, "cycles": 0, "report": None, "problem": str(problem)}
-    return {**result, "found": found["name"], "passed": found["name"] == case.expected, "cycles": cycles,
-            "report": found}
+
+    # data during the search must reach the model's own detect through the short, as on the transistors
+    passed = found["name"] == case.expected
+    if case.data_in_search:
+        result["model_detect"] = harness.detect_in_search
+        passed = passed and harness.detect_in_search
+    return {**result, "found": found["name"], "passed": passed, "cycles": cycles, "report": found}
 
 
 def run(figures_by_corner, ctle_trims, build=BUILD):
@@ -363,6 +385,8 @@ def describe(result):
                   f"read {report['readback_found']:#x}")
     if result["found"] == "wrong_id":
         codes = f"id {report['id']:#010x}, {result['cycles']} cycles"
+    if "model_detect" in result:
+        codes += f", model detect {'high' if result['model_detect'] else 'low'} under cal_en"
     return f"case {result['case']} ({result['corner']}): {result['found']}, expected {result['expected']}, " \
            f"{verdict} ({codes})"
 

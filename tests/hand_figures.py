@@ -13,6 +13,7 @@ FIGURES = {
     "corner": "tt", "vdd": 0.7, "temp": 25, "wire_scale": 1.0, "ui": UI,
     "pulse": {"dt": 1e-12, "t0": 0.0, "v": PULSE},
     "ctle_baseline": 0.004,
+    "ctle_short_pass": 0.96,
     "limiter": {"delay_rise": 20e-12, "delay_fall": 20e-12, "time_constant": 8e-9},
     "path": {"phase0": 6e-12, "decision": 3e-12, "decision_fall": 3e-12, "latency": 150e-12, "selects": [5, 5]},
     "clock": {"duty_pct": 50.0, "phase_error_ui": [0.0, 0.0, 0.0]},

@@ -145,6 +145,17 @@ def test_load_holds_presets_and_clears_the_wants():
     assert selects == [(3, 3), (3, 3), (3, 3), (3, 3), (4, 4), (4, 4)]
 
 
+def test_detect_low_holds_and_clears_the_wants():
+    pair = Pair(3, 3)
+    drive(pair, [(4.5, 4.5)] * 3)
+    assert pair.last == (UP, UP)
+    assert pair.update((column(4.5), column(4.5)), held=True) == (3, 3)
+    assert pair.last == (STAY, STAY)
+    # the first want after the hold is filtered, the second moves
+    assert pair.update((column(4.5), column(4.5))) == (3, 3)
+    assert pair.update((column(4.5), column(4.5))) == (4, 4)
+
+
 @pytest.mark.parametrize("pointers, offset, rotated", [
     ((3, 3), 0, (3, 3)),
     ((3, 3), 4, (5, 5)),

@@ -37,12 +37,17 @@ def test_comparator_reads_the_table_for_each_swap():
 
 @pytest.mark.parametrize("trim, decision", [(5, 0), (9, 0), (11, 1), (15, 1)])
 def test_shorted_input_decides_on_the_trimmed_offset(trim, decision):
-    assert run(hand_slice(), 8, cal_en=1, align_load=1, offset_trim=trim) == [decision] * 32
+    assert run(hand_slice("idle"), 8, cal_en=1, align_load=1, offset_trim=trim) == [decision] * 32
+
+
+def test_short_passes_a_live_line():
+    received = run(hand_slice(), 62, cal_en=1, align_load=1, offset_trim=10)
+    assert bits.compare(received[32:], tx.prbs7(300), 0, 127)["errors"] == 0
 
 
 def test_offset_beyond_the_trim_range_never_changes_sign():
     offsets = [0.05 - 0.001 * code for code in range(-32, 32)]
-    slice_ = hand_slice(sampler__trim_offset=offsets)
+    slice_ = hand_slice("idle", sampler__trim_offset=offsets)
     assert {bit for trim in (-32, 0, 31) for bit in run(slice_, 4, cal_en=1, align_load=1, offset_trim=trim)} == {0}
 
 
@@ -122,6 +127,18 @@ def test_selects_lock_to_the_data_edges():
         run(slice_, 1)
         seen.add(slice_.selects())
     assert {pointer for pair in seen for pointer in pair} <= {4, 5}
+
+
+def test_selects_held_while_the_detect_is_low():
+    from model.detect import Detect
+    slice_ = hand_slice()
+    slice_.receiver.detect = Detect(assert_v=10.0, release_v=5.0)
+    run(slice_, 2, align_load=1, preset_rising=0, preset_falling=0)
+    seen = set()
+    for _ in range(100):
+        run(slice_, 1)
+        seen.add(slice_.selects())
+    assert seen == {(0, 0)}
 
 
 def test_falling_aligner_uses_its_own_decision_time():

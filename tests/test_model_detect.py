@@ -70,7 +70,26 @@ def test_idle_line_never_asserts():
     assert set(levels(Slice(from_dict(figures_dict()), "idle"), 200)) == {0}
 
 
-def test_ideal_short_reads_as_idle():
+def test_short_leaves_a_live_line_live():
     slice_ = Slice(from_dict(figures_dict()), "prbs")
     levels(slice_, 50)
+    assert set(levels(slice_, 200, cal_en=1)) == {1}
+
+
+def test_short_leaves_an_idle_line_idle():
+    assert set(levels(Slice(from_dict(figures_dict()), "idle"), 200, cal_en=1)) == {0}
+
+
+def test_short_scales_the_line_by_its_pass():
+    envelopes = []
+    for short_pass in (1.0, 0.5):
+        slice_ = Slice(from_dict(figures_dict(ctle_short_pass=short_pass)), "prbs")
+        levels(slice_, 60, cal_en=1)
+        envelopes.append(slice_.receiver.detect.envelope)
+    assert envelopes[1] == pytest.approx(envelopes[0] / 2, rel=1e-9)
+
+
+def test_short_without_pass_reads_as_idle():
+    slice_ = Slice(from_dict(figures_dict(ctle_short_pass=0.05)), "prbs")
+    assert levels(slice_, 50)[-1] == 1
     assert levels(slice_, 200, cal_en=1)[-1] == 0

@@ -45,7 +45,8 @@ def without(name):
     return data
 
 
-@pytest.mark.parametrize("name", ["corner", "ui", "pulse", "pulse.v", "ctle_baseline", "limiter.delay_fall",
+@pytest.mark.parametrize("name", ["corner", "ui", "pulse", "pulse.v", "ctle_baseline", "ctle_short_pass",
+                                  "limiter.delay_fall",
                                   "path.latency", "path.decision_fall", "path.selects", "clock.phase_error_ui", "sampler.trim_offset", "sampler.aperture_delay",
                                   "term_cal.cmp_swapped", "energy.pj_per_bit"])
 def test_missing_figure_named(name):
@@ -74,6 +75,9 @@ def test_missing_figure_named(name):
     ({"pulse__v": [0.0, -0.1, 0.0]}, r"pulse\.v has no positive sample"),
     ({"clock__duty_pct": 150.0}, r"clock\.duty_pct must be below 100"),
     ({"sampler__trim_step": 0.0}, r"sampler\.trim_step is zero"),
+    ({"ctle_short_pass": 0.0}, r"ctle_short_pass must be positive"),
+    ({"ctle_short_pass": 1.2}, r"ctle_short_pass must be at most 1"),
+    ({"ctle_short_pass": "0.96"}, r"ctle_short_pass must be a number"),
 ])
 def test_garbled_figure_named(change, message):
     with pytest.raises(FigureError, match=message):

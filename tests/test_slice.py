@@ -111,6 +111,24 @@ def test_collect_marks_its_command(tmp_path):
     assert np.isfinite(data["path"]["latency"])
 
 
+# the part of a live line that the input short leaves
+
+def test_short_pass_known_answer():
+    assert block_stage.short_pass([0.5, 0.4], [0.48, 0.39]) == pytest.approx(0.96)
+
+
+@pytest.mark.parametrize("opened, shorted", [([0.5, 0.5], [0.45, 0.49]), ([0.5, 0.5], [0.49, 0.45])])
+def test_short_pass_keeps_the_least_in_either_order(opened, shorted):
+    assert block_stage.short_pass(opened, shorted) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("opened, shorted", [([0.5, 0.5], [-0.48, 0.48]), ([0.5, 0.5], [0.6, 0.48]),
+                                             ([0.0, 0.5], [0.0, 0.48]), ([0.5], [0.48]), ([0.5, 0.5], [0.48])])
+def test_short_pass_refuses_an_impossible_or_missing_swing(opened, shorted):
+    with pytest.raises(block_stage.BlockError):
+        block_stage.short_pass(opened, shorted)
+
+
 # limiter time constant from din and dinb edges of a PRBS7 run
 
 def track_edges(time_constant, rise=25 * PS, fall=28 * PS, start=0.1e-9):

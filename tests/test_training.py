@@ -46,6 +46,7 @@ def results(build, hand_path):
     ("offset_above_range", "offset_timeout"),
     ("offset_below_range", "offset_timeout"),
     ("offset_on_live_line", "offset_line_live"),
+    ("data_during_search", "offset_line_live"),
     ("wrong_id", "wrong_id"),
     ("readback_mismatch", "readback_mismatch"),
     ("status_never_settles", "poll_timeout"),
@@ -87,6 +88,22 @@ def test_live_line_flags_and_leaves_the_trim(results):
     assert report["status"] & 0x800 and report["status"] & 0x1000
     assert not report["status"] & 0x60
     assert report["offset_trim"] == 0
+
+
+def test_data_during_search_flags_through_the_model_detect(results):
+    result = results["data_during_search"]
+    assert result["model_detect"]
+    assert result["report"]["state"] == 6
+    assert result["report"]["status"] & 0x800 and not result["report"]["status"] & 0x60
+    assert result["report"]["offset_trim"] == 0
+
+
+def test_data_during_search_misses_under_an_ideal_short(build):
+    figures = model_figures.from_dict(figures_dict(ctle_short_pass=0.05))
+    case = next(case for case in train.cases(["tt"]) if case.name == "data_during_search")
+    result = train.run_case(case, figures, CTLE_TRIM, train.rtl_library(build), train.training_library(build))
+    assert not result["model_detect"]
+    assert not result["passed"]
 
 
 def test_faults_give_distinct_codes(results):
@@ -302,7 +319,7 @@ def test_garbled_figures_fail(tmp_path, build, capsys):
 
 def test_bench_step_returns_codes_and_rows(build, hand_path):
     lines, rows, codes = train.bench(hand_path, CTLE_TRIM, build)
-    assert len(lines) == rows["training_cases"] == 7
+    assert len(lines) == rows["training_cases"] == 8
     assert rows["training_failures"] == 0
     assert codes["trim"] == HAND_TRIM and codes["ctle_trim"] == CTLE_TRIM
     assert set(codes) == {"term", "trim", "offset", "ctle_trim", "preset_rising", "preset_falling"}
