@@ -43,6 +43,12 @@ OFFSET_LIMIT_V = 8e-3
 TERM_TOLERANCE = 0.08
 # an offset beyond the trim range, against about 40 mV of reach
 OUT_OF_RANGE_V = 0.2
+# the line of the late idle case goes quiet this many cycles before the idle wait would end at TIMEOUT
+LATE_IDLE_MARGIN = 24
+# a detect high of 1.2 ns, as a 1 ns burst gives at ss_hot, placed between two clk edges
+SHORT_DETECT_PS = (400, 1200)
+# cycles from the rise of cal_en to the first data or detect of the search cases
+SEARCH_CYCLES = 20
 
 
 @dataclasses.dataclass(frozen=True)
@@ -69,6 +75,9 @@ CASES = (
     Case("preset_pair_refused", "tt", "preset_pair"),
     Case("soft_reset_on_live_line", "tt", "live_line"),
     Case("detect_during_search", "tt", "detect_during_search"),
+    Case("late_idle_in_offset", "tt", "late_idle"),
+    Case("short_detect_in_search", "tt", "short_detect"),
+    Case("data_during_search", "tt", "data_during_search"),
 )
 
 
@@ -681,10 +690,111 @@ async def case_detect_during_search(bench, case):
     return problems, f"{STATE_NAMES[status['state']]} after {bench.cycle - start} cycles"
 
 
+async def start_search(bench, case):
+    """Train from an idle line and return at the cycle SEARCH_CYCLES after cal_en rises, or None."""
+    idle_until_release(bench, load_figures(case.corner))
+    dut = bench.dut
+    start = bench.cycle
+    await bench.write("CTRL", start=1)
+    while not int(dut.cal_en.value):
+        if bench.cycle - start > TRAINING_LIMIT:
+            return None
+        await RisingEdge(dut.clk)
+    await ClockCycles(dut.clk, SEARCH_CYCLES)
+    return start
+
+
+async def case_late_idle(bench, case):
+    """A line that goes quiet late in the offset stage gets a whole search, so the stage ends with its own
+    result and never with offset_timeout."""
+    figures = load_figures(case.corner)
+    bench.slice = Slice(figures, line="prbs")
+    dut = bench.dut
+    timeout = (await bench.read("TIMEOUT"))["cycles"]
+    wait = (await bench.read("IDLE_WAIT"))["cycles"]
+    await bench.write("CTRL", start=1)
+    start = bench.cycle
+    while int(dut.u_sequencer.state_code.value) != OFFSET:
+        if bench.cycle - start > TRAINING_LIMIT:
+            return ["the offset stage never began"], ""
+        await RisingEdge(dut.clk)
+
+    # quiet from here, and data again once the selects are released
+    entry = bench.cycle
+    await ClockCycles(dut.clk, timeout - wait - LATE_IDLE_MARGIN)
+    bench.slice.line = "idle"
+    bench.data_at_release = True
+    while not int(dut.cal_en.value):
+        if bench.cycle - entry > 2 * timeout:
+            return ["cal_en never rose"], ""
+        await RisingEdge(dut.clk)
+    search = bench.cycle - entry
+    while int(dut.cal_en.value):
+        await RisingEdge(dut.clk)
+    ended = bench.cycle - entry
+
+    status = await bench.wait_state((LOCKED, FAILED), TRAINING_LIMIT)
+    problems, summary = await check_trained(bench, figures, status, bench.cycle - start)
+    if ended <= timeout:
+        problems.append(f"the search ended {ended} cycles into the stage, inside the first TIMEOUT of {timeout}")
+    return problems, f"search from cycle {search} to {ended} of the stage against TIMEOUT {timeout}; {summary}"
+
+
+async def case_short_detect(bench, case):
+    """A detect high shorter than a clk period, between two clk edges, ends the search with offset_line_live."""
+    dut = bench.dut
+    trim = signed6((await bench.read("OFFSET"))["trim"])
+    start = await start_search(bench, case)
+    if start is None:
+        return ["cal_en never rose"], ""
+    await RisingEdge(dut.clk)
+    sampled = [int(dut.signal_detect.value)]
+    delay, width = SHORT_DETECT_PS
+    await Timer(delay, unit="ps")
+    bench.detect_forced = 1
+    dut.signal_detect.value = 1
+    await Timer(width, unit="ps")
+    bench.detect_forced = None
+    dut.signal_detect.value = bench.slice.detect()
+    await RisingEdge(dut.clk)
+    sampled.append(int(dut.signal_detect.value))
+    await FallingEdge(dut.clk)
+
+    status = await bench.wait_state((LOCKED, FAILED), TRAINING_LIMIT)
+    problems = await expect_line_live(bench, status, trim)
+    if any(sampled):
+        problems.append("a clk edge saw the detect high, so the pulse did not fall between two samples")
+    return problems, f"{width} ps high between two clk edges, {STATE_NAMES[status['state']]} after " \
+                     f"{bench.cycle - start} cycles"
+
+
+async def case_data_during_search(bench, case):
+    """Data that starts during the search reaches the model's detect through the short, and the stage ends
+    with offset_line_live."""
+    dut = bench.dut
+    trim = signed6((await bench.read("OFFSET"))["trim"])
+    start = await start_search(bench, case)
+    if start is None:
+        return ["cal_en never rose"], ""
+    bench.slice.line = "prbs"
+    bench.data_at_release = False
+    model_detect = False
+    while int(dut.cal_en.value):
+        model_detect = model_detect or (bench.slice is not None and bool(bench.slice.detect()))
+        await RisingEdge(dut.clk)
+    status = await bench.wait_state((LOCKED, FAILED), TRAINING_LIMIT)
+    problems = await expect_line_live(bench, status, trim)
+    if not model_detect:
+        problems.append("the model's detect stayed low under cal_en")
+    return problems, f"model detect high under cal_en, {STATE_NAMES[status['state']]} after " \
+                     f"{bench.cycle - start} cycles"
+
+
 CASE_RUNNERS = {"cold": case_cold, "offset_range": case_offset_range, "idle_sweep": case_idle_sweep,
                 "reset": case_reset, "overridden": case_overridden, "demux_held": case_demux_held,
                 "preset_pair": case_preset_pair, "live_line": case_live_line,
-                "detect_during_search": case_detect_during_search}
+                "detect_during_search": case_detect_during_search, "late_idle": case_late_idle,
+                "short_detect": case_short_detect, "data_during_search": case_data_during_search}
 
 
 if cocotb is not None:
