@@ -721,7 +721,10 @@ async def case_late_idle(bench, case):
 
     # quiet from here, and data again once the selects are released
     entry = bench.cycle
+    bench.cal_en_seen = False
     await ClockCycles(dut.clk, timeout - wait - LATE_IDLE_MARGIN)
+    if bench.cal_en_seen:
+        return ["cal_en rose with data on the line"], ""
     bench.slice.line = "idle"
     bench.data_at_release = True
     while not int(dut.cal_en.value):
