@@ -352,3 +352,51 @@ and divider_short_period_checked hold the divider on a 100 ps clock at wire_scal
 ss_cold, met in the whole run of 1484c34. The doubled-wire lane then received all 127 bits with no
 error at both corners; its ss_cold sampling margin of 0.239 UI stays open (signoff/pending,
 wire2x_lane).
+
+Review of the pointer repair, signal detect and idle line
+---------------------------------------------------------
+
+A later review read the pointer repair, the signal detect, the limiter's idle pulls and their
+benches. The rows below are those of its findings that concern the logic, the model and the
+training harness. Each "met" names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R38
+     - The model set its signal to zero under cal_en, where the transistor short (about
+       1.2 kohm across the 100 ohm termination) leaves most of a live line at the CTLE
+       input, so data that started during the offset search was flagged only on the
+       transistors.
+     - minor
+     - The block stage measures the part of the line that the short leaves
+       (ctle_short_pass, the lesser of ac runs at 1 and 4 GHz: 0.953 at tt, 0.964 at ss_hot,
+       0.971 at ss_cold and 0.935 at ff_cold, schematic, make figures at 3357b35), and the
+       model scales its signal under cal_en by it, at the sampler and at the detect.
+     - training case data_during_search (offset_line_live, with the model's detect high
+       under cal_en), met at the four corners in the model bench of make figures at 3357b35
+       and by ``python3 sw/train.py`` at 5219a2d; logic bench case data_during_search, met
+       (cbc2600)
+   * - R39
+     - In OFFSET the wait for an idle line and the search shared one time-out, so a line
+       that went idle late ended with offset_timeout.
+     - minor
+     - The sequencer restarts the time-out when the search starts.
+     - logic bench case late_idle_in_offset (search from cycle 1005 to 1111 of the stage
+       against a TIMEOUT of 1024, then lock), met (cbc2600)
+   * - R40
+     - A detect high shorter than one clk period could fall between two synchroniser
+       samples.
+     - minor
+     - The detect sets a catch flop asynchronously, ahead of the synchroniser, and the flop
+       is cleared on clk once the synchroniser has passed it on. The flow constraints cut the
+       paths from signal_detect, which only sets that flop.
+     - logic bench case short_detect_in_search (1.2 ns between two clk edges), met
+       (cbc2600); reset test, met (cbc2600); flow bench (setup slack 0.0302 ns, hold slack
+       0.022 ns, no violation) on the tree of ad7923d, met

@@ -1710,3 +1710,43 @@ ground for hundreds of microseconds after the supply ramp and the first stage ne
 so the bench leaves the pads to the termination. With a 1 ns step cap the fast ramp stopped with
 'timestep too small' at 21 ns as the loop snapped on, where 20 ps runs through; the fast run keeps
 20 ps and the slow ramp, whose nodes move slowly, 5 ns.
+
+Offset stage ended on a late idle line
+--------------------------------------
+
+The offset stage counted one TIMEOUT from its start for both the wait for an idle line and the
+search. A line that went idle late left the search too few cycles, and the stage ended with
+``offset_timeout``, which the training code reports as a trim that cannot converge (Design
+review, R39). In the logic bench case late_idle_in_offset the search started 1005 cycles into
+the stage, against a TIMEOUT of 1024, and needs about 106. The sequencer now restarts the
+time-out when the search starts, and the search ran to cycle 1111 and the slice locked.
+
+Detect high missed between two clk samples
+------------------------------------------
+
+``signal_detect`` went straight into a two-flop synchroniser, so a high of 1.2 ns placed between
+two ``clk`` edges never reached the sequencer, and the search ran on and wrote OFFSET (Design
+review, R40; logic bench case short_detect_in_search). A catch flop set by the detect now
+feeds the synchroniser. It was first written with an asynchronous reset beside the asynchronous
+set, which the slang front end of Yosys refused ("multiple asynchronous loads unsupported").
+The catch flop is therefore cleared by the reset on ``clk``.
+
+Ideal input short in the model
+------------------------------
+
+The model set its signal to zero under ``cal_en``, so its detect read every line as idle during
+the offset search, while the transistor short (xshort, about 1.2 kohm across the 100 ohm
+termination) leaves most of a live line at the CTLE input. Data that started during the search
+then went unflagged on the model: the training case data_during_search on hand figures with a
+nearly ideal short (5% of the line left) locked at trim 7 against the reference 10 with no
+flag. The model now scales the line under ``cal_en`` by ``ctle_short_pass``, which the block
+stage measures at each corner (Design review, R38).
+
+Short divider from an operating point
+-------------------------------------
+
+The first measurement of ``ctle_short_pass`` held the transmitter at each of its two levels
+and read the CTLE input at the operating point. Both readings were equal at every corner and the
+measurement refused them, because the channel holds the board's 100 nF coupling capacitor, so
+no DC level reaches the pads. The block stage now reads the swing at the CTLE input in two ac
+runs, at 1 and 4 GHz, with and without ``cal_en``.

@@ -116,6 +116,10 @@ All times are in ps, the unit of the asap7 libraries.
    * - ``rst_n``
      - none
      - false path, because it reaches only the clear pins of the two reset synchronisers
+   * - ``signal_detect``
+     - none
+     - false path, because it is asynchronous and only sets the detect catch flop, whose
+       output a two-flop synchroniser retimes
 
 Every input has a 20 ps transition.
 
@@ -184,7 +188,13 @@ the specification that judge the flow were met.
      -
      - 0
 
-The worst setup path runs in ``clk2g`` from bit 1 of the FIFO write pointer to a memory word.
+With the detect catch flop and its false path, the same bench on the tree of commit ad7923d
+gave a worst setup slack of 0.0302 ns (slow; 0.1126 fast), a worst hold slack of 0.022 ns
+(fast; 0.0504 slow), no DRC violation and no unrouted net, in 1075 CPU s. Yosys mapped the
+catch flop to a DFFASRHQNx1 with its set pin driven from ``signal_detect``.
+
+In the a5fc9c7 run the worst setup path ran in ``clk2g`` from bit 1 of the FIFO write pointer
+to a memory word.
 The worst hold path is the write pointer synchroniser in ``clk``, 4.6 ps above the 20 ps repair
 margin.
 The die is 34.9 um square and holds 3468 instances besides the fill cells, of which the
