@@ -336,16 +336,6 @@ for both aligners, and two select latches a phase.
        15 minutes.
      - README's cost table from the whole .ci/run of 1b95796: 334 CPU minutes against about
        175, open (signoff/pending, ci_time and lane_cpu_time)
-   * - R36
-     - A quiet idle line leaves a stale pointer check, and a repair fires when data returns.
-     - serious
-     - While detect is low a plvt device holds the check precharged and an nlvt device clears
-       the repair flop's output, so a quiet idle leaves no judgement behind and the first
-       repair after detect comes from a check taken on data.
-     - idle bench quiet case at every corner (din at the limiter's own idle output, check and
-       repair flop started at their leaked levels, presets two steps from the lock): repairs
-       on return 0 and relock within 16 UI, met at 4 corners (signoff sim, schematic); the
-       pair controller of d5a88a7 fired one repair at tt and at ss_cold
    * - M1
      - Ordinary mismatch draws moved the bias replica's input level and crushed the first
        CTLE stage (ss_cold eye 1.2 mVppd).
@@ -367,8 +357,7 @@ Review of the pointer repair, signal detect and idle line
 ---------------------------------------------------------
 
 A later review read the pointer repair, the signal detect, the limiter's idle pulls and their
-benches. The rows below are those of its findings that concern the logic, the model and the
-training harness. Each "met" names the run that shows it.
+benches. Each "met" below names the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +368,16 @@ training harness. Each "met" names the run that shows it.
      - severity
      - fix, or the reason for none
      - test or run that covers it
+   * - R36
+     - A quiet idle line leaves a stale pointer check, and a repair fires when data returns.
+     - serious
+     - While detect is low a plvt device holds the check precharged and an nlvt device clears
+       the repair flop's output, so a quiet idle leaves no judgement behind and the first
+       repair after detect comes from a check taken on data.
+     - idle bench quiet case at every corner (din at the limiter's own idle output, check and
+       repair flop started at their leaked levels, presets two steps from the lock): repairs
+       on return 0 and relock within 16 UI, met at 4 corners (signoff sim, schematic); the
+       pair controller of d5a88a7 fired one repair at tt and at ss_cold
    * - R38
      - The model set its signal to zero under cal_en, where the transistor short (about
        1.2 kohm across the 100 ohm termination) leaves most of a live line at the CTLE
