@@ -75,12 +75,16 @@ ss_cold in the whole run of b2dac99 (schematic time constants), against 10 years
 signal_detect compares the peak of the CTLE output, after two resistor-loaded gain stages, with
 its common mode, and asserts detect while the line carries data, with hysteresis. While detect
 is low the pair controller clears the stored wants, so noise on an idle line cannot walk the
-pointers, and the first move after data returns needs two agreeing wants. On an idle line the
+pointers, and the first move after data returns needs two agreeing wants. It also holds the
+pointer check precharged and clears the repair flop, so a long idle line with no edge leaves no
+repair to fire when data returns (idle bench, quiet case). On an idle line the
 limiter rests with din low and dinb high, from 15 Mohm pulls on its first-stage gates, which
 also delay rising din edges by 4 to 7 ps and advance falling ones by 4 to 6 ps (limiter_tran at
 3d94979, schematic). The interpolator averages the two aligners, but the lane's sampling margin at
 tt still fell from 0.317 to 0.258 UI with them (doc/failures.rst, signoff/pending). The detect goes
-to the logic, which starts offset calibration only after 64 cycles of idle line.
+to the logic through a catch flop that holds a high shorter than a clock period until the
+synchroniser has seen it, and the logic starts offset calibration only after 64 cycles of idle
+line, restarting the stage's time-out when the search starts.
 
 | part | transistors | plan's budget |
 |---|---|---|
