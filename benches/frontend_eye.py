@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """PRBS7 eye at the CTLE outputs through the transmitter model, channel, termination and both CTLE stages."""
 
+import argparse
 import os
 import pathlib
 import sys
 import tomllib
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -46,12 +49,12 @@ def static_sources(term, trim):
     return lines
 
 
-def deck(sent, stop, trim):
+def deck(sent, stop, trim, swing=tx.SWING):
     lines = ["front end eye through the channel",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/channel/channel.sp"',
-             tx.fragment(tx.levels(sent), LEAD, f"prbs7, {len(sent)} bits"),
+             tx.fragment(tx.levels(sent), LEAD, f"prbs7, {len(sent)} bits", swing),
              *static_sources(TERM_CODE, trim),
              "",
               "* channel and front end",
@@ -81,12 +84,35 @@ def deck(sent, stop, trim):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def swings(time, vdiff, sent, delay, first, last):
+    """Peak-to-peak of the checked bits, and twice their mean magnitude at the eye's delay.
+
+    A clean PRBS7 of swing S gives S for both, the figure that the signal detect bench sets."""
+    start = LEAD + first * UI + delay - UI / 2
+    inside = (time >= start) & (time <= start + (last + 1 - first) * UI)
+    if np.count_nonzero(inside) < 2:
+        raise SystemExit("frontend_eye: no samples over the checked bits")
+    bits = np.arange(first, last + 1)
+    sampled = np.interp(LEAD + bits * UI + delay, time, vdiff)
+    signs = 2 * np.asarray(sent)[bits] - 1
+    return {"swing_mvppd": float(vdiff[inside].max() - vdiff[inside].min()) * 1e3,
+            "level_mvppd": float(2 * np.mean(sampled * signs)) * 1e3}
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="PRBS7 eye at the CTLE outputs")
+    parser.add_argument("--swing", type=float, default=tx.SWING * 1e3,
+                        help="transmitter swing in mVppd into 100 ohm (default %(default)g)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    swing = arguments(argv).swing * 1e-3
     count = SETTLE_BITS + CHECKED_BITS + TAIL_BITS
     sent = tx.prbs7(count)
     stop = LEAD + count * UI
     trim = ctle_trim(os.environ.get("SIGNOFF_CORNER", "tt"))
-    data = spice.simulate(deck(sent, stop, trim), "eye")
+    data = spice.simulate(deck(sent, stop, trim, swing), "eye")
     time = data["time"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     first, last = SETTLE_BITS, SETTLE_BITS + CHECKED_BITS - 1
@@ -102,6 +128,9 @@ def main():
         print(f"{name}eye_width_ui = {opening['width']:.4f}")
         print(f"{name}eye_width_13mv_ui = {inner['width']:.4f}")
         print(f"{name}eye_delay_ps = {opening['delay'] * 1e12:.1f}")
+        if not name:
+            for figure, value in swings(time, vdiff, sent, opening["delay"], first, last).items():
+                print(f"{figure} = {value:.2f}")
 
     # limiter edges over one pattern period
     rises = waveform.crossings(time, data["v(din)"], vdd / 2, "rise")
@@ -114,6 +143,7 @@ def main():
     print(f"checked_bits = {CHECKED_BITS}")
     print(f"term_code = {TERM_CODE}")
     print(f"ctle_trim = {trim}")
+    print(f"tx_swing_mvppd = {swing * 1e3:.2f}")
     print(f"cpu_s = {spice.process_seconds():.1f}")
 
 

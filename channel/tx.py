@@ -71,14 +71,17 @@ def waveform(symbols, lead):
     return points
 
 
-def fragment(symbols, lead, note=""):
+def fragment(symbols, lead, note="", swing=SWING):
+    if not 0 < swing <= 2 * COMMON_MODE:
+        raise ValueError(f"transmitter swing {swing} V ppd is outside 0 to {2 * COMMON_MODE} V")
     points = waveform(symbols, lead)
+    step = swing / 2
     lines = [f"* transmitter model written by channel/tx.py{': ' + note if note else ''}",
              f"* {UI * 1e12:g} ps per bit, first edge centred at {edge_centre(0, lead) * 1e12:.1f} ps, "
-             f"{SWING} vppd into 100 ohm, {EDGE * 1e12:g} ps 20-80% edges, "
+             f"{swing:g} vppd into 100 ohm, {EDGE * 1e12:g} ps 20-80% edges, "
              f"common mode {COMMON_MODE} v"]
     for leg, sign in (("p", 1), ("n", -1)):
-        pairs = [f"{format_value(time, 7)} {COMMON_MODE + sign * level * LEG_STEP:.6g}"
+        pairs = [f"{format_value(time, 7)} {COMMON_MODE + sign * level * step:.6g}"
                  for time, level in points]
         rows = [" ".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4)]
         lines.append(f"vtx{leg} tx_src{leg} 0 pwl(" + rows[0])

@@ -61,3 +61,32 @@ def test_decks_use_the_lane_codes():
             rscale = corner["params"]["rscale"]
             code = high_code if rscale > float(high) else low_code if rscale < float(low) else middle_code
             assert int(code) == table[corner["name"]]["ctle_trim"], (deck, corner["name"])
+
+
+def test_swings_of_a_clean_pattern():
+    import numpy as np
+
+    sent = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    ui = frontend_eye.UI
+    time = frontend_eye.LEAD + np.arange(0, len(sent) * ui, 1e-12)
+    bits = np.floor((time - frontend_eye.LEAD) / ui).astype(int).clip(0, len(sent) - 1)
+    vdiff = 0.03 * (2 * np.array(sent)[bits] - 1)
+    found = frontend_eye.swings(time, vdiff, sent, ui / 2, 1, len(sent) - 2)
+    assert found["swing_mvppd"] == pytest.approx(60.0, rel=1e-6)
+    assert found["level_mvppd"] == pytest.approx(60.0, rel=1e-6)
+
+    # ringing on the ones raises the peak-to-peak, not the mean level at the sampling delay
+    vdiff[(time - frontend_eye.LEAD) % ui < 10e-12] *= 2
+    found = frontend_eye.swings(time, vdiff, sent, ui / 2, 1, len(sent) - 2)
+    assert found["swing_mvppd"] == pytest.approx(120.0, rel=1e-6)
+    assert found["level_mvppd"] == pytest.approx(60.0, rel=1e-6)
+
+    # inverted data gives a negative level, so a swapped polarity cannot pass
+    assert frontend_eye.swings(time, -vdiff, sent, ui / 2, 1, len(sent) - 2)["level_mvppd"] < 0
+
+
+def test_swing_option():
+    assert frontend_eye.arguments([]).swing == pytest.approx(450.0)
+    assert frontend_eye.arguments(["--swing", "105.9"]).swing == pytest.approx(105.9)
+    with pytest.raises(SystemExit):
+        frontend_eye.arguments(["--swing", "big"])

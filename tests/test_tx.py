@@ -72,6 +72,23 @@ def test_levels_and_polarity():
     assert not np.allclose(-level, expected, atol=1e-3)
 
 
+def test_smaller_swing_scales_both_legs():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1]
+    text = tx.fragment(tx.levels(bits), LEAD, swing=0.1)
+    centres = FIRST_EDGE + (np.arange(len(bits)) + 0.5) * UI
+    level, common = differential(text, centres)
+    expected = np.where(np.array(bits) == 1, 0.1, -0.1)
+    assert np.allclose(level, expected, atol=1e-4)
+    assert np.allclose(common, COMMON_MODE, atol=1e-4)
+    assert "0.1 vppd into 100 ohm" in text
+
+
+@pytest.mark.parametrize("swing", [0.0, -0.2, 1.5])
+def test_swing_outside_the_supply_fails(swing):
+    with pytest.raises(ValueError, match="transmitter swing"):
+        tx.fragment(tx.levels([1, 0]), LEAD, swing=swing)
+
+
 def test_lead_in_at_mid_level():
     text = tx.fragment(tx.levels([1, 0]), LEAD)
     level, common = differential(text, np.linspace(0, LEAD, 50))
