@@ -14,18 +14,18 @@ xkn clkn clk vss vss nlvt nfin=4 $ sixteen pass gates and the clkn wire
 * holds in either clock phase with no latch at its trip point, and the slave outputs keep their
 * inverter speed. The counter leaves that state at the first falling clk edge after rst falls,
 * or at the next one when rst falls just before an edge.
-xdaan bb clk dam vss nlvt nfin=1 $ static, minimum
-xdaap bb clkn dam vdd plvt nfin=1 $ static, minimum
-xdarp dar rst vdd vdd plvt nfin=2 $ series pull-up, two fins keep an inverter's rise
-xdabp damb dam dar vdd plvt nfin=2 $ series pull-up, two fins keep an inverter's rise
-xdabn damb dam vss vss nlvt nfin=1 $ static, minimum
+xdaan bbcopy clk dam vss nlvt nfin=1 $ static, minimum
+xdaap bbcopy clkn dam vdd plvt nfin=1 $ static, minimum
+xdarp dar rst vdd vdd plvt nfin=4 $ series pull-up, drives the slave gate within a 31 ps clock phase
+xdabp damb dam dar vdd plvt nfin=4 $ series pull-up, drives the slave gate within a 31 ps clock phase
+xdabn damb dam vss vss nlvt nfin=2 $ drives the two-fin slave gate
 xdarn damb rst vss vss nlvt nfin=1 $ holds damb low in reset
 xdacp daf damb vdd vdd plvt nfin=1 $ static, minimum
 xdacn daf damb vss vss nlvt nfin=1 $ static, minimum
 xdadn daf clkn dam vss nlvt nfin=1 $ static, minimum
 xdadp daf clk dam vdd plvt nfin=1 $ static, minimum
-xdaen damb clkn ab vss nlvt nfin=1 $ static, minimum
-xdaep damb clk ab vdd plvt nfin=1 $ static, minimum
+xdaen damb clkn ab vss nlvt nfin=2 $ slave gate, flips a within a 31 ps clock phase at ss
+xdaep damb clk ab vdd plvt nfin=2 $ slave gate, flips a within a 31 ps clock phase at ss
 xdagp a ab vdd vdd plvt nfin=2 $ the master of b, p2 and the wire
 xdagn a ab vss vss nlvt nfin=2 $ the master of b, p2 and the wire
 xdasp das rst vdd vdd plvt nfin=1 $ feedback only, minimum
@@ -36,27 +36,29 @@ xdain dag clk ab vss nlvt nfin=1 $ static, minimum
 xdaip dag clkn ab vdd plvt nfin=1 $ static, minimum
 xdban a clk dbm vss nlvt nfin=1 $ static, minimum
 xdbap a clkn dbm vdd plvt nfin=1 $ static, minimum
-xdbrp dbr rst vdd vdd plvt nfin=2 $ series pull-up, two fins keep an inverter's rise
-xdbbp dbmb dbm dbr vdd plvt nfin=2 $ series pull-up, two fins keep an inverter's rise
-xdbbn dbmb dbm vss vss nlvt nfin=1 $ static, minimum
+xdbrp dbr rst vdd vdd plvt nfin=4 $ series pull-up, drives the slave gate within a 31 ps clock phase
+xdbbp dbmb dbm dbr vdd plvt nfin=4 $ series pull-up, drives the slave gate within a 31 ps clock phase
+xdbbn dbmb dbm vss vss nlvt nfin=2 $ drives the two-fin slave gate
 xdbrn dbmb rst vss vss nlvt nfin=1 $ holds dbmb low in reset
 xdbcp dbf dbmb vdd vdd plvt nfin=1 $ static, minimum
 xdbcn dbf dbmb vss vss nlvt nfin=1 $ static, minimum
 xdbdn dbf clkn dbm vss nlvt nfin=1 $ static, minimum
 xdbdp dbf clk dbm vdd plvt nfin=1 $ static, minimum
-xdben dbmb clkn bb vss nlvt nfin=1 $ static, minimum
-xdbep dbmb clk bb vdd plvt nfin=1 $ static, minimum
+xdben dbmb clkn bb vss nlvt nfin=2 $ slave gate, flips b within a 31 ps clock phase at ss
+xdbep dbmb clk bb vdd plvt nfin=2 $ slave gate, flips b within a 31 ps clock phase at ss
 xdbgp b bb vdd vdd plvt nfin=2 $ p3, clk2g and the feedback
 xdbgn b bb vss vss nlvt nfin=2 $ p3, clk2g and the feedback
-* bb is also the data of the first flop, whose master opens onto it while this feedback holds it.
-* At minimum size the master's charge pulled bb to mid-rail and the counter divided by five at
-* ss_hot with doubled wire loads, so the feedback path has two fins.
-xdbsp dbs rst vdd vdd plvt nfin=2 $ holds bb against the master of a
-xdbhp dbg b dbs vdd plvt nfin=2 $ holds bb against the master of a
-xdbhn dbg b vss vss nlvt nfin=2 $ holds bb against the master of a
+* the feedback path has two fins from when bb also fed the master of a, whose charge pulled bb to
+* mid-rail at minimum size. On a 62.5 ps clock at ss with doubled wire loads that master still
+* slowed bb until the counter divided by five to ten, so it now reads a copy of bb from b.
+xdbsp dbs rst vdd vdd plvt nfin=2 $ holds bb
+xdbhp dbg b dbs vdd plvt nfin=2 $ holds bb
+xdbhn dbg b vss vss nlvt nfin=2 $ holds bb
 xdbsn dbg rst vss vss nlvt nfin=1 $ holds bb low in reset
-xdbin dbg clk bb vss nlvt nfin=2 $ holds bb against the master of a
-xdbip dbg clkn bb vdd plvt nfin=2 $ holds bb against the master of a
+xdbin dbg clk bb vss nlvt nfin=2 $ holds bb
+xdbip dbg clkn bb vdd plvt nfin=2 $ holds bb
+xdbjp bbcopy b vdd vdd plvt nfin=2 $ data of the master of a, off bb
+xdbjn bbcopy b vss vss nlvt nfin=2 $ data of the master of a, off bb
 
 * 2 GHz phases, one UI apart in the order p0 p1 p2 p3
 xp0p p0 ab vdd vdd plvt nfin=1 $ one capture flop
@@ -246,5 +248,6 @@ cw56 dar vss {0.15f*wire_scale}
 cw57 das vss {0.15f*wire_scale}
 cw58 dbr vss {0.15f*wire_scale}
 cw59 dbs vss {0.15f*wire_scale}
+cw60 bbcopy vss {0.15f*wire_scale}
 
 .ends demux

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ spec.loader.exec_module(divider_period)
 PS = 1e-12
 VDD = 0.665
 PERIOD = 100 * PS
+REPAIR_PERIOD = 62.5 * PS
 STOP = 5.3e-9
 TIME = np.arange(0.0, STOP, 0.5 * PS)
 RAMP = 10 * PS
@@ -45,57 +47,92 @@ def waves(divisions, first=0.9e-9, period=PERIOD):
             "v(clk2g)": square(divided, 2 * period)}
 
 
+def both(divisions, repair_divisions=None):
+    """The 100 ps clock and the 62.5 ps clock, each with its divided clock."""
+    trace = waves(divisions)
+    fast = waves([4] * 40 if repair_divisions is None else repair_divisions, period=REPAIR_PERIOD)
+    trace["v(fast)"] = fast["v(clk)"]
+    trace["v(fastclk2g)"] = fast["v(clk2g)"]
+    return trace
+
+
 def test_divide_by_four():
-    result = divider_period.measure(waves([4] * 20))
-    assert result["slips"] == 0
-    assert result["periods"] == 9
-    assert set(result["counts"]) == {4}
-    assert result["clock_period"] == pytest.approx(PERIOD, rel=1e-3)
+    result = divider_period.measure(both([4] * 20))
+    assert result[""]["slips"] == result["repair_"]["slips"] == 0
+    assert result[""]["periods"] == 9
+    assert result["repair_"]["periods"] == 15
+    assert set(result[""]["counts"]) == set(result["repair_"]["counts"]) == {4}
+    assert result[""]["clock_period"] == pytest.approx(PERIOD, rel=1e-3)
+    assert result["repair_"]["clock_period"] == pytest.approx(REPAIR_PERIOD, rel=1e-3)
 
 
 def test_divide_by_five_every_period():
-    result = divider_period.measure(waves([5] * 20))
-    assert result["slips"] == result["periods"] == 7
-    assert set(result["counts"]) == {5}
+    result = divider_period.measure(both([5] * 20))
+    assert result[""]["slips"] == result[""]["periods"] == 7
+    assert set(result[""]["counts"]) == {5}
+    assert result["repair_"]["slips"] == 0
 
 
 def test_divide_by_two():
-    result = divider_period.measure(waves([2] * 40))
-    assert result["slips"] == result["periods"]
-    assert set(result["counts"]) == {2}
+    result = divider_period.measure(both([2] * 40))
+    assert result[""]["slips"] == result[""]["periods"]
+    assert set(result[""]["counts"]) == {2}
 
 
 def test_one_slip_either_way():
-    longer = divider_period.measure(waves([4, 4, 5, 4, 4, 4, 4, 4, 4, 4]))
-    shorter = divider_period.measure(waves([4, 4, 3, 4, 4, 4, 4, 4, 4, 4]))
-    assert longer["slips"] == shorter["slips"] == 1
-    assert longer["counts"][:2] == [4, 5]
-    assert shorter["counts"][:2] == [4, 3]
+    longer = divider_period.measure(both([4, 4, 5, 4, 4, 4, 4, 4, 4, 4]))
+    shorter = divider_period.measure(both([4, 4, 3, 4, 4, 4, 4, 4, 4, 4]))
+    assert longer[""]["slips"] == shorter[""]["slips"] == 1
+    assert longer[""]["counts"][:2] == [4, 5]
+    assert shorter[""]["counts"][:2] == [4, 3]
+
+
+def test_slip_of_the_repair_clock_is_its_own():
+    fast = divider_period.measure(both([4] * 20, [4] * 5 + [5] + [4] * 30))
+    slow = divider_period.measure(both([4, 4, 5] + [4] * 20))
+    assert (fast[""]["slips"], fast["repair_"]["slips"]) == (0, 1)
+    assert (slow[""]["slips"], slow["repair_"]["slips"]) == (1, 0)
+
+
+def test_repair_clock_divided_by_three():
+    result = divider_period.measure(both([4] * 20, [3] * 60))
+    assert result["repair_"]["slips"] == result["repair_"]["periods"] > 8
+    assert set(result["repair_"]["counts"]) == {3}
 
 
 def test_stopped_divider_slips():
-    result = divider_period.measure(waves([4, 4, 4, 100]))
-    assert result["stopped"]
-    assert result["slips"] == 1
-    assert result["periods"] == 2
+    result = divider_period.measure(both([4, 4, 4, 100]))
+    assert result[""]["stopped"]
+    assert result[""]["slips"] == 1
+    assert result[""]["periods"] == 2
 
 
-def test_missing_column_fails():
-    trace = waves([4] * 20)
-    del trace["v(clk2g)"]
+def test_report_names_both_clocks():
+    text = divider_period.report(divider_period.measure(both([4] * 20, [4] * 5 + [5] + [4] * 30)))
+    assert "\nslips = 0\n" in text
+    assert "\nrepair_slips = 1\n" in text
+    assert "clock_period_ps = 100.00" in text
+    assert "repair_clock_period_ps = 62.50" in text
+
+
+@pytest.mark.parametrize("column", ["v(clk2g)", "v(fastclk2g)", "v(fast)"])
+def test_missing_column_fails(column):
+    trace = both([4] * 20)
+    del trace[column]
     with pytest.raises(ValueError, match="missing column"):
         divider_period.measure(trace)
 
 
-def test_no_divided_clock_fails():
-    trace = waves([4] * 20)
-    trace["v(clk2g)"] = np.zeros(TIME.size)
-    with pytest.raises(ValueError, match="rising edges of clk2g"):
+@pytest.mark.parametrize("clock, divided", [("v(clk)", "v(clk2g)"), ("v(fast)", "v(fastclk2g)")])
+def test_no_divided_clock_fails(clock, divided):
+    trace = both([4] * 20)
+    trace[divided] = np.zeros(TIME.size)
+    with pytest.raises(ValueError, match=rf"{re.escape(clock)}: 0 rising edges"):
         divider_period.measure(trace)
 
 
 def test_supply_outside_a_corner_fails():
-    trace = waves([4] * 20)
+    trace = both([4] * 20)
     trace["v(vddd)"] = np.zeros(TIME.size)
     with pytest.raises(ValueError, match="supply"):
         divider_period.measure(trace)
@@ -103,6 +140,6 @@ def test_supply_outside_a_corner_fails():
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "divider_period.dat"
-    path.write_text("time v(vddd) v(clk) v(clk2g)\n0 0.665 0 0\n1e-12 0.665 x 0\n")
+    path.write_text("time v(vddd) v(clk) v(clk2g) v(fast) v(fastclk2g)\n0 0.665 0 0 0 0\n1e-12 0.665 x 0 0 0\n")
     assert divider_period.main(["divider_period.py", str(path)]) == 1
     assert divider_period.main(["divider_period.py", str(tmp_path / "none.dat")]) == 1
