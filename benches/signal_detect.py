@@ -157,6 +157,11 @@ def report(figures):
     return "\n".join(f"{name} = {figures[name]:.6g}" for name in names)
 
 
+def lane_alters():
+    """The lane's own mismatch draw on the detect's devices, as in the idle bench."""
+    return mismatch.alter_lines(mismatch.draw(top="lane"), {"xdetect": "xdetect"})
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -164,8 +169,8 @@ def main():
     if not header or not netlist:
         print("signal_detect: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
-    alters = mismatch.alter_lines(mismatch.draw(top="signal_detect"), {"xdetect": ""})
     try:
+        alters = lane_alters()
         spice.run(deck(header, netlist, alters), "signal_detect", folder, ["signal_detect.dat"], error=DetectError)
         figures = measure(waveform.read_wrdata(folder / "signal_detect.dat"))
     except (DetectError, ValueError) as problem:

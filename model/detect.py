@@ -1,7 +1,8 @@
 import math
 
 # thresholds on the differential peak at the CTLE output: half the largest assert and release levels of
-# the signal_detect bench over the corners (54.0 and 34.3 mVppd at ss_hot, schematic)
+# the signal_detect bench over the corners (54.0 and 34.3 mVppd at ss_hot, schematic), when that bench
+# drew the detect's mismatch on its own; with the lane's draw it gives 43.6 and 29.2 mVppd there
 ASSERT_V = 0.027
 RELEASE_V = 0.017
 # envelope decay of the detector's peak hold: the bench releases 1.2 to 1.8 ns after 200 mVppd stops,

@@ -121,3 +121,18 @@ def test_deck_has_the_plan_and_the_detect():
     assert "xdetect inp inn detect vdd 0 signal_detect" in text
     assert "alter @n.xdetect.xfirstp.n1[delvtrand]=1e-3" in text
     assert f".tran 2p {signal_detect.STOP:.6e} 0 5p" in text
+
+
+def test_mismatch_is_the_lane_draw():
+    from model import mismatch
+
+    lane = mismatch.draw(top="lane")
+    lines = signal_detect.lane_alters()
+    values = {line.split("[delvtrand]=")[0][len("alter @n."):-len(".n1")]: float(line.split("=")[-1]) for line in lines}
+    expected = {path: value for path, value in lane.items() if path.startswith("xdetect.")}
+    assert len(values) == len(expected) == 16
+    assert values == pytest.approx(expected, rel=1e-5)
+
+    # the detect's own draw, keyed by paths inside the cell, is a different one
+    own = mismatch.draw(top="signal_detect")
+    assert any(abs(values["xdetect." + path] - value) > 1e-3 for path, value in own.items())
