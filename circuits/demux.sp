@@ -46,8 +46,8 @@ xdbdn dbf clkn dbm vss nlvt nfin=1 $ static, minimum
 xdbdp dbf clk dbm vdd plvt nfin=1 $ static, minimum
 xdben dbmb clkn bb vss nlvt nfin=2 $ slave gate, flips b within a 31 ps clock phase at ss
 xdbep dbmb clk bb vdd plvt nfin=2 $ slave gate, flips b within a 31 ps clock phase at ss
-xdbgp b bb vdd vdd plvt nfin=2 $ p3, clk2g and the feedback
-xdbgn b bb vss vss nlvt nfin=2 $ p3, clk2g and the feedback
+xdbgp b bb vdd vdd plvt nfin=2 $ p3, clk2g, the feedback and bbcopy
+xdbgn b bb vss vss nlvt nfin=2 $ p3, clk2g, the feedback and bbcopy
 * the feedback path has two fins from when bb also fed the master of a, whose charge pulled bb to
 * mid-rail at minimum size. On a 62.5 ps clock at ss with doubled wire loads that master still
 * slowed bb until the counter divided by five to ten, so it now reads a copy of bb from b.

@@ -1464,6 +1464,35 @@ The lane at wire_scale 2 then received all 127 bits with no error at both slow c
 clk2g periods of 470 to 508 ps. Its sampling margin at ss_cold was 0.239 UI against the 0.25 UI
 row (lane bench, commit 91117c7, schematic), which is the next failure at doubled wire loads.
 
+Divider on the 62.5 ps clock of a repair
+----------------------------------------
+
+A pointer repair in lock can bring the composed clock's next edge up to 62 ps early, a period
+of 62.5 ps (Design review, R37). The divider_period deck now runs a second sampler and
+demultiplexer on a 62.5 ps clock beside the 100 ps one. With every wire load doubled the divider
+of d5a88a7 held four periods in none of its 12 clk2g periods at tt and none of 5 at ss_cold,
+and at ss_hot clk2g stopped after the release of rst. Only ff_cold held its count (divider_period with
+``--at wire_scale=2.0`` at all four corners, the bench of f08cfdb on the divider of d5a88a7,
+schematic).
+
+Probing the counter at ss_hot showed the second flop's slave too slow for a 31 ps phase. Its
+one-fin pass gate took bb from 0 to only 0.45 V while clk was low, and dbmb sagged from 0.66 to
+0.55 V as it charged bb. When clk rose, the first flop's master opened onto bb and pulled it
+down, and the feedback then restored the old state. The first flop's master sampled the weak bb
+too slowly as well, reaching 0.2 to 0.4 V before it shut.
+
+The trials ran at ss_hot with doubled wires on the bench deck cut to 2.6 ns. Two-fin slave pass
+gates divided by ten, and by eight or nine with a six-fin clkn inverter. Two-fin master and
+slave pass gates with the master output inverters at two fins (four in the series pull-up)
+divided by five with a clkn inverter of six or eight fins. With the first flop's master reading
+a copy of bb from an inverter on b, so that it no longer loads bb, the same sizes divide by four
+at ss_hot and ss_cold, also with the clkn inverter at its four fins and the master pass gates at
+one fin. That copy alone stopped clk2g; the copy with only the stronger master inverters divided
+by six, and with only the two-fin slave gates by seven. The netlist keeps the copy, the two-fin
+slave gates and the stronger master inverters, which add two fins of gate to clk and two to
+clkn. The rows divider_repair_period_slips now read 0 slips in 15 periods at every corner, with
+1x and 2x wires, and demux_check and demux_timing stay met (commit f08cfdb, schematic).
+
 Calibration fault run stopped at ff_cold
 ----------------------------------------
 

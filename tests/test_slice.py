@@ -271,5 +271,5 @@ def test_divider_needs_its_clock(tmp_path):
 def test_clock_places_name_no_dropped_demux_device():
     places = block_stage.clock_places()
     demux = [place for place in places if place.startswith("xdemux")]
-    assert "xdemux" not in places and len(demux) == 52
+    assert "xdemux" not in places and len(demux) == 54
     assert all(place == lane for place, lane in places.items() if place.startswith("xdemux."))
