@@ -14,8 +14,8 @@ xkn clkn clk vss vss nlvt nfin=4 $ sixteen pass gates and the clkn wire
 * holds in either clock phase with no latch at its trip point, and the slave outputs keep their
 * inverter speed. The counter leaves that state at the first falling clk edge after rst falls,
 * or at the next one when rst falls just before an edge.
-xdaan bbcopy clk dam vss nlvt nfin=1 $ static, minimum
-xdaap bbcopy clkn dam vdd plvt nfin=1 $ static, minimum
+xdaan bbcopy clk dam vss nlvt nfin=2 $ master gate, as the slave's
+xdaap bbcopy clkn dam vdd plvt nfin=2 $ master gate, as the slave's
 xdarp dar rst vdd vdd plvt nfin=4 $ series pull-up, drives the slave gate within a 31 ps clock phase
 xdabp damb dam dar vdd plvt nfin=4 $ series pull-up, drives the slave gate within a 31 ps clock phase
 xdabn damb dam vss vss nlvt nfin=2 $ drives the two-fin slave gate
@@ -34,8 +34,8 @@ xdahn dag a vss vss nlvt nfin=1 $ static, minimum
 xdasn dag rst vss vss nlvt nfin=1 $ holds ab low in reset
 xdain dag clk ab vss nlvt nfin=1 $ static, minimum
 xdaip dag clkn ab vdd plvt nfin=1 $ static, minimum
-xdban a clk dbm vss nlvt nfin=1 $ static, minimum
-xdbap a clkn dbm vdd plvt nfin=1 $ static, minimum
+xdban a clk dbm vss nlvt nfin=2 $ master gate, as the slave's
+xdbap a clkn dbm vdd plvt nfin=2 $ master gate, as the slave's
 xdbrp dbr rst vdd vdd plvt nfin=4 $ series pull-up, drives the slave gate within a 31 ps clock phase
 xdbbp dbmb dbm dbr vdd plvt nfin=4 $ series pull-up, drives the slave gate within a 31 ps clock phase
 xdbbn dbmb dbm vss vss nlvt nfin=2 $ drives the two-fin slave gate
