@@ -341,12 +341,13 @@ for both aligners, and two select latches a phase.
        period of 62.5 to 78 ps, and the divider was shown only on a 100 ps clock.
      - moderate
      - The first counter flop's master reads a copy of bb from an inverter on b, so it no
-       longer loads the second flop's slave node, and the slave pass gates and master output
-       inverters are larger. The divider holds its count on a steady 62.5 ps clock.
+       longer loads the second flop's slave node, and the counter's pass gates and master
+       output inverters are larger. The divider holds its count on a steady 62.5 ps clock.
      - divider_period with a second demultiplexer and sampler on a 62.5 ps clock, at every
        corner and with wire_scale 2 at every corner: 0 slips in 15 clk2g periods, met
-       (divider_repair_period rows, signoff sim at f08cfdb, schematic); demux_check,
-       demux_timing and the clock rows at every corner, met on the same commit
+       (divider_repair_period rows, signoff sim at d4c4478, schematic); demux_check,
+       demux_timing and the clock rows at every corner, and the model bench at ss_cold,
+       met on the same commit
    * - R41
      - The detect's assert level was held to 60 mVppd from the 80 mVppd design target, not
        to the swing of the specification's 40 mVppd eye.

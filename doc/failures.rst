@@ -1488,10 +1488,20 @@ divided by five with a clkn inverter of six or eight fins. With the first flop's
 a copy of bb from an inverter on b, so that it no longer loads bb, the same sizes divide by four
 at ss_hot and ss_cold, also with the clkn inverter at its four fins and the master pass gates at
 one fin. That copy alone stopped clk2g; the copy with only the stronger master inverters divided
-by six, and with only the two-fin slave gates by seven. The netlist keeps the copy, the two-fin
-slave gates and the stronger master inverters, which add two fins of gate to clk and two to
-clkn. The rows divider_repair_period_slips now read 0 slips in 15 periods at every corner, with
-1x and 2x wires, and demux_check and demux_timing stay met (commit f08cfdb, schematic).
+by six, and with only the two-fin slave gates by seven. The first netlist kept (f08cfdb) had the
+copy, the two-fin slave gates and the stronger master inverters.
+
+With that netlist the model bench's clock-path deck found no operating point at ss_cold, at
+wire_scale 1 and 2 ('timestep too small' in the transient operating point), where the divider of
+d5a88a7 converges in the same deck and the other three corners passed (model bench at f08cfdb,
+schematic). The same deck converged with either the slave gates or the master inverters at their
+old sizes, and with the master pass gates at two fins, with or without a six-fin clkn inverter,
+so the failure follows Newton's path through the half-open counter rather than one device. The
+netlist now also has two-fin master gates, which add four fins of gate to clk and four to clkn
+in all. The model bench at ss_cold then met its rows at wire_scale 1 and 2, and the rows
+divider_repair_period_slips read 0 slips in 15 periods at every corner with 1x and 2x wires
+(commit d4c4478, schematic). The model bench at tt, ss_hot and ff_cold and the lane were not run
+on d4c4478.
 
 Calibration fault run stopped at ff_cold
 ----------------------------------------
