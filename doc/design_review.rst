@@ -336,31 +336,6 @@ for both aligners, and two select latches a phase.
        15 minutes.
      - README's cost table from the whole .ci/run of 1b95796: 334 CPU minutes against about
        175, open (signoff/pending, ci_time and lane_cpu_time)
-   * - R37
-     - A pointer repair in lock can bring the next composed-clock edge 47 to 62 ps early, a
-       period of 62.5 to 78 ps, and the divider was shown only on a 100 ps clock.
-     - moderate
-     - The first counter flop's master reads a copy of bb from an inverter on b, so it no
-       longer loads the second flop's slave node, and the counter's pass gates and master
-       output inverters are larger. The divider holds its count on a steady 62.5 ps clock.
-     - divider_period with a second demultiplexer and sampler on a 62.5 ps clock, at every
-       corner and with wire_scale 2 at every corner: 0 slips in 15 clk2g periods, met
-       (divider_repair_period rows, signoff sim at d4c4478, schematic); demux_check,
-       demux_timing and the clock rows at every corner, and the model bench at ss_cold,
-       met on the same commit
-   * - R41
-     - The detect's assert level was held to 60 mVppd from the 80 mVppd design target, not
-       to the swing of the specification's 40 mVppd eye.
-     - minor
-     - With the transmitter scaled until the CTLE-output eye is 40 mVppd, the CTLE output
-       stands at a mean sampled level of 59.4 mVppd at ss_hot (105.9 mVppd sent, peak-to-peak
-       80.6 mVppd) and 64.1 mVppd at ss_cold (93.1 mVppd sent), from frontend_eye with
-       --swing at 6365012 (schematic, runs/eye40.txt). signal_detect_assert_level holds the
-       smaller level, 59 mVppd, and the signal_detect bench runs with the lane's own mismatch
-       draw. The detect circuit is unchanged.
-     - signal_detect at every corner with the lane's draw: assert at 15.3 to 43.6 mVppd
-       (ss_hot), release at 8.6 (ff_cold) to 29.2 mVppd, met (signoff sim at 7594810,
-       schematic)
    * - M1
      - Ordinary mismatch draws moved the bias replica's input level and crushed the first
        CTLE stage (ss_cold eye 1.2 mVppd).
@@ -403,6 +378,18 @@ benches. Each "met" below names the run that shows it.
        repair flop started at their leaked levels, presets two steps from the lock): repairs
        on return 0 and relock within 16 UI, met at 4 corners (signoff sim, schematic); the
        pair controller of d5a88a7 fired one repair at tt and at ss_cold
+   * - R37
+     - A pointer repair in lock can bring the next composed-clock edge 47 to 62 ps early, a
+       period of 62.5 to 78 ps, and the divider was shown only on a 100 ps clock.
+     - moderate
+     - The first counter flop's master reads a copy of bb from an inverter on b, so it no
+       longer loads the second flop's slave node, and the counter's pass gates and master
+       output inverters are larger. The divider holds its count on a steady 62.5 ps clock.
+     - divider_period with a second demultiplexer and sampler on a 62.5 ps clock, at every
+       corner and with wire_scale 2 at every corner: 0 slips in 15 clk2g periods, met
+       (divider_repair_period rows, signoff sim at d4c4478, schematic); demux_check,
+       demux_timing and the clock rows at every corner, and the model bench at ss_cold,
+       met on the same commit
    * - R38
      - The model set its signal to zero under cal_en, where the transistor short (about
        1.2 kohm across the 100 ohm termination) leaves most of a live line at the CTLE
@@ -434,3 +421,16 @@ benches. Each "met" below names the run that shows it.
      - logic bench case short_detect_in_search (1.2 ns between two clk edges), met
        (cbc2600); reset test, met (cbc2600); flow bench (setup slack 0.0302 ns, hold slack
        0.022 ns, no violation) on the tree of ad7923d, met
+   * - R41
+     - The detect's assert level was held to 60 mVppd from the 80 mVppd design target, not
+       to the swing of the specification's 40 mVppd eye.
+     - minor
+     - With the transmitter scaled until the CTLE-output eye is 40 mVppd, the CTLE output
+       stands at a mean sampled level of 59.4 mVppd at ss_hot (105.9 mVppd sent, peak-to-peak
+       80.6 mVppd) and 64.1 mVppd at ss_cold (93.1 mVppd sent), from frontend_eye with
+       --swing at 6365012 (schematic, runs/eye40.txt). signal_detect_assert_level holds the
+       smaller level, 59 mVppd, and the signal_detect bench runs with the lane's own mismatch
+       draw. The detect circuit is unchanged.
+     - signal_detect at every corner with the lane's draw: assert at 15.3 to 43.6 mVppd
+       (ss_hot), release at 8.6 (ff_cold) to 29.2 mVppd, met (signoff sim at 7594810,
+       schematic)
