@@ -138,6 +138,17 @@ def eye_bounds(time, vdiff, sent, first, last):
     return voltage.summary(delays, opening, UI)
 
 
+def centred_instant(instants, opening):
+    """Mean sampling instant against the middle of the plus and minus 13 mV eye, as a distance and a
+    signed offset in UI, and its time modulo UI on the axis of the first transmitted bit."""
+    if not opening["open_13mv"]:
+        return {"instant_ui": math.inf, "instant_offset_ui": math.inf, "instant_ps": math.inf}
+    centre = timing.eye_centre(opening["left_13mv"], opening["right_13mv"])
+    offset = timing.mean_instant(instants, centre, UI)
+    return {"instant_ui": abs(offset), "instant_offset_ui": offset,
+            "instant_ps": (centre + offset * UI) % UI * 1e12}
+
+
 def run(corner, vdd, code, alters=()):
     """One transistor lane run at the given codes, with the mismatch alters applied before it."""
     check_from, stop, first, last = window()
@@ -177,6 +188,7 @@ def run(corner, vdd, code, alters=()):
         margin = timing.sampling_margin(strobes - LEAD, opening["left_13mv"], opening["right_13mv"], UI)
     else:
         margin = -np.inf
+    instant = centred_instant(strobes - LEAD, opening)
 
     # energy over the checked bits
     checked = (check_from, check_from + CHECKED_BITS * UI)
@@ -192,5 +204,5 @@ def run(corner, vdd, code, alters=()):
             "select_falling": bits.onehot_index(final[8:], vdd / 2), "bit_lag": result["lag"],
             "sampling_phase_ui": float(np.mean(placement)),
             "sampling_phase_spread_ui": float(np.max(placement) - np.min(placement)),
-            "sampling_margin_ui": margin, "lane_cpu_s": cpu, "lane_solver": solver,
+            "sampling_margin_ui": margin, **instant, "lane_cpu_s": cpu, "lane_solver": solver,
             "lane_first_stop_ns": stopped * 1e9}

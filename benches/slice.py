@@ -18,7 +18,7 @@ import lane  # noqa: E402
 from channel import tx  # noqa: E402
 from modalyn import bits as onehot  # noqa: E402
 from modalyn import blocks, energy, spice, waveform  # noqa: E402
-from model import aligner, budget, mismatch, voltage  # noqa: E402
+from model import aligner, budget, mismatch, timing, voltage  # noqa: E402
 from model import edges as model_edges  # noqa: E402
 from model import figures as figure_file  # noqa: E402
 
@@ -1189,8 +1189,9 @@ def lane_rows(setting, path, code):
     rows = {**{f"model_{name}": value for name, value in training.items()}, **measured}
     rows["eye_agreement_pct"] = agreement(predicted["eye_height_mv"], measured["eye_height_mv"])
     rows["margin_agreement_pct"] = agreement(predicted["sampling_margin_ui"], measured["sampling_margin_ui"])
+    rows["instant_agreement_ui"] = timing.distance(measured["instant_ps"] * 1e-12, predicted["instant_ps"] * 1e-12, UI)
     for name in ("eye_height_mv", "eye_width_13mv_ui", "sampling_phase_ui", "sampling_margin_ui", "timing_margin_ui",
-                 "select_rising", "select_falling", "errors"):
+                 "instant_offset_ui", "instant_ps", "select_rising", "select_falling", "errors"):
         rows[f"model_{name}"] = predicted[name]
     for name in ("term", "trim", "offset", "ctle_trim", "preset_rising", "preset_falling"):
         rows[f"code_{name}"] = codes[name]

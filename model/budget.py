@@ -80,8 +80,12 @@ def run(figures, codes):
     phase = timing.placement(strobes, eye["delay"], ui)
     if eye["open_13mv"]:
         margin = timing.sampling_margin(strobes, eye["left_13mv"], eye["right_13mv"], ui)
+        centre = timing.eye_centre(eye["left_13mv"], eye["right_13mv"])
+        offset = timing.mean_instant(strobes, centre, ui)
+        instant = (centre + offset * ui) % ui
     else:
         margin = -np.inf
+        offset, instant = np.inf, np.inf
     return {
         "eye_height_mv": eye["height"] * 1e3,
         "eye_width_ui": eye["width"],
@@ -96,6 +100,9 @@ def run(figures, codes):
         "sampling_phase_ui": float(np.mean(phase)),
         "sampling_phase_spread_ui": float(np.max(phase) - np.min(phase)),
         "sampling_margin_ui": margin,
+        "instant_ui": abs(offset),
+        "instant_offset_ui": offset,
+        "instant_ps": instant * 1e12,
         "timing_margin_ui": timing.timing_margin(margin, ui, figures.sampler.aperture),
         "errors": result["errors"],
         "checked_bits": result["checked_bits"],
