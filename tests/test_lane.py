@@ -56,3 +56,34 @@ def test_agreement_in_percent_of_the_lane():
 def test_agreement_of_a_shut_eye_fails():
     assert bench.agreement(float("-inf"), 0.1) == float("inf")
     assert bench.agreement(0.1, 0.0) == float("inf")
+
+
+def opening(left, right, shut=False):
+    return {"left_13mv": left, "right_13mv": right, "open_13mv": not shut}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_centred_instant_against_the_13mv_eye(sign):
+    # eye from 120 to 210 ps, middle 165 ps; edges 5 and 15 ps off it on one side
+    edges = [165e-12 + sign * 5e-12, 165e-12 + sign * 15e-12 + UI]
+    found = lane.centred_instant(edges, opening(120e-12, 210e-12))
+    assert found["instant_ui"] == pytest.approx(10 / 125)
+    assert found["instant_offset_ui"] == pytest.approx(sign * 10 / 125)
+    # the time is taken modulo UI
+    assert found["instant_ps"] == pytest.approx((165 + sign * 10) % 125)
+
+
+def test_centred_instant_is_taken_from_the_middle_not_the_left_boundary():
+    found = lane.centred_instant([175e-12], opening(120e-12, 210e-12))
+    assert found["instant_offset_ui"] == pytest.approx(10 / 125)
+
+
+def test_centred_instant_of_a_shut_eye_fails_the_rows():
+    found = lane.centred_instant([165e-12], opening(120e-12, 210e-12, shut=True))
+    assert found["instant_ui"] == float("inf")
+    assert found["instant_ps"] == float("inf")
+
+
+def test_centred_instant_without_edges_fails():
+    with pytest.raises(ValueError):
+        lane.centred_instant([], opening(120e-12, 210e-12))

@@ -3,14 +3,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from channel import tx  # noqa: E402
 from hand_figures import figures_dict  # noqa: E402
-from model import budget  # noqa: E402
+from model import budget, voltage  # noqa: E402
 from model.figures import from_dict  # noqa: E402
 
 CODES = {"offset": 4, "trim": 10, "preset_rising": 5, "preset_falling": 5}
@@ -92,3 +94,30 @@ def test_record_starting_before_the_bit_changes_nothing():
     early = from_dict(figures_dict(pulse__t0=-50e-12, pulse__v=[0.0] * 50 + figures_dict()["pulse"]["v"]))
     late = from_dict(figures_dict())
     assert budget.run(early, CODES) == pytest.approx(budget.run(late, CODES), abs=1e-9)
+
+
+def test_instant_against_the_13mv_eye_moves_with_the_offset_code():
+    figures = from_dict(figures_dict())
+    low = budget.run(figures, CODES)
+    high = budget.run(figures, {**CODES, "offset": 6})
+    assert high["instant_offset_ui"] - low["instant_offset_ui"] == pytest.approx(0.125, abs=2e-3)
+    assert low["instant_ui"] == pytest.approx(abs(low["instant_offset_ui"]))
+    assert (high["instant_ps"] - low["instant_ps"]) % 125 == pytest.approx(15.625, abs=0.25)
+
+
+def test_instant_is_the_phase_moved_to_the_13mv_centre():
+    # the hand eye's height is flat on top, so its peak lies before the middle of its 13 mV span
+    figures = from_dict(figures_dict())
+    _, stop, first, last = budget.lane_window(figures.ui)
+    symbols = np.array(tx.levels(tx.prbs7(int(stop / figures.ui) + budget.EXTRA_BITS)), dtype=float)
+    eye = voltage.prbs_eye(figures.pulse, figures.ui, symbols, np.arange(first, last + 1), periodic=False)
+    shift = (eye["delay"] - (eye["left_13mv"] + eye["right_13mv"]) / 2) / figures.ui
+    assert shift < -0.02
+    result = budget.run(figures, CODES)
+    assert result["instant_offset_ui"] == pytest.approx(result["sampling_phase_ui"] + shift, abs=2e-3)
+
+
+def test_later_latency_makes_a_later_instant():
+    early = budget.run(from_dict(figures_dict()), CODES)
+    late = budget.run(from_dict(figures_dict(path__latency=155e-12)), CODES)
+    assert late["instant_offset_ui"] - early["instant_offset_ui"] == pytest.approx(0.04, abs=2e-3)
