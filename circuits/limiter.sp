@@ -15,13 +15,11 @@ rfeedn gaten firstn {1meg*rscale}
 xfirstnn firstn gaten vss vss nslvt nfin=3 $ about 2 ff seen by the ctle
 xfirstnp firstn gaten vdd vdd pslvt nfin=4 $ near equal drive at the trip point
 
-* idle state, din and dinb both low
+* idle state, din low and dinb high
 * the pulls shift each first-stage output by about vdd/2 times rfeed over rpull, which beats the
-* stage-to-stage trip mismatch that otherwise leaves din and dinb at mid-rail or at random rails.
-* Both gates are pulled towards ground, so the offset delays din rising and dinb rising alike.
-* Pulls in opposite directions skewed the two aligners' edges by about 10 ps.
+* stage-to-stage trip mismatch that otherwise leaves din and dinb at mid-rail or at random rails
 rpullp gatep vss {15meg*rscale}
-rpulln gaten vss {15meg*rscale}
+rpulln gaten vdd {15meg*rscale}
 
 * second stage, also self-biased
 rsecondp firstp secondp {100k*rscale}
