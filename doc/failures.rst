@@ -1710,3 +1710,124 @@ ground for hundreds of microseconds after the supply ramp and the first stage ne
 so the bench leaves the pads to the termination. With a 1 ns step cap the fast ramp stopped with
 'timestep too small' at 21 ns as the loop snapped on, where 20 ps runs through; the fast run keeps
 20 ps and the slow ramp, whose nodes move slowly, 5 ns.
+
+Sampling instant against the eye's peak
+---------------------------------------
+
+The lane and the model printed the sampling instant (sampling_phase_ui) from the delay at which
+the CTLE-output eye is highest. That eye is flat on top and leans, so its highest point lies 15
+to 26 ps before the middle of the plus and minus 13 mV eye, about which the margin is taken, and
+on a flat top the highest point moves with a few tenths of a mV: at ss_hot the lane's lay at
+149 ps and the model's at 160 ps, while the two middles were 0.4 ps apart (lane bench at
+d5a88a7, schematic and model). The +0.10 (tt) and +0.20 UI (ss_hot) of sampling_phase_ui are
+-0.065 and -0.004 UI from the middle of the 13 mV eye, and most of the difference between the
+lane's and the model's sampling_phase_ui came from the two peaks, not from the instants. The
+lane and the model now also print the mean instant against that middle (instant_ui,
+instant_offset_ui), and the lane bench the distance between the two instants on the axis of the
+first transmitted bit (instant_agreement_ui), for the rows lane_instant and
+lane_instant_agreement (0.05 UI each).
+
+The clock path's latency in the model is the loaded path run's (23.17 ps at tt). Taken edge by
+edge with the same pointers, the model's sampling edges lay within 0.003 UI (0.4 ps) of the
+lane's at tt and within 0.002 to 0.014 UI at ss_hot, so the model's latency is not in error. The
+mean instants differed by 2.9 ps (tt) and 2.3 ps (ss_hot) because the pointers differ: at tt
+the model's rising pointer spent 34 of the 127 checked bits on 0, where the lane's stayed on 6
+and 7. Taking the limiter delays from the PRBS tracking run (33.1 and 27.5 ps at tt) in place of
+the path run's 1010 delays (29.0 and 22.7 ps) put the model's instant 13 ps after the lane's at
+tt and ss_hot, so the path run's delays stay.
+
+Training centres the model's instant, and the lane's follows it within those few ps. At tt
+on 1c8ff13 the sweep took code 2, where the model's instant lies -0.038 UI from the middle and
+code 3 would put it at +0.017 UI. The sweep's mask is not read out, but the model's latest edge
+at code 8 lies 0.418 UI after the middle and its earliest at code 13 0.457 UI before it, both
+beyond the zero-volt eye (plus and minus 0.41 UI), which fits a clean run from 14 to 7 whose
+centre is rounded to the earlier middle code. With code 3 at d5a88a7, the exact middle of a run
+of nine, the model sat at -0.044 UI, because the ends of the clean run are set by the single
+worst strobes against the bits they meet, not by the mean instant. The sweep's residue
+(1/32 UI) and this end effect together reach the 0.05 UI aim at tt.
+
+Limiter idle pulls towards ground
+---------------------------------
+
+Pulling both first-stage gates towards ground, in place of gatep to ground and gaten to vdd,
+leaves din and dinb both low on an idle line (operating point of the limiter alone with 100
+draws of 10 mV over the square root of the fins at each corner, every draw within 1 mV of
+ground) and delays
+din rising and dinb rising alike: 35.6 and 35.2 ps from the input crossing in limiter_tran at tt,
+against 35.6 and 26.0 ps with the opposite pulls, and 28.9 and 29.2 ps in the path run against
+29.0 and 22.7 ps (1c8ff13, schematic). The idle bench met every row at the four corners, and
+frontend_eye, signal_detect and clock met theirs at tt. The lane did worse (lane bench at
+3b6db58, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - margin (UI)
+     - instant, lane and model (UI)
+     - instant agreement (UI)
+     - margin agreement
+   * - tt
+     - 0.1909
+     - -0.1185, -0.0385
+     - 0.0825
+     - 21.6%
+   * - ss_hot
+     - 0.2922
+     - +0.0065, +0.0176
+     - 0.0075
+     - 3.3%
+   * - ss_cold
+     - 0.2536
+     - -0.0795, -0.0031
+     - 0.0823
+     - 16.5%
+
+At ff_cold the block stage's flop deck stopped with 'timestep too small' at 0.26 ns on din. At tt
+and ss_cold the lane sampled about 10 ps before the model, where the opposite pulls had left
+2 to 3 ps, and the cause in the lane's pointers was not found. The pulls also moved
+limiter_self_bias from the average of two opposite offsets to their sum, 27.9 to 36.3 mV
+against 9.5 (frontend_op), although each first stage sits 22.8 mV off its trip point with either
+pair of pulls (operating point at tt). Pulls of 50 to 200 kohm from the second-stage outputs to
+ground, which would leave the first stages alone, left din or dinb high in up to 40 of 40 draws
+at ss_hot and ff_cold. The opposite pulls are back. A pull switched off by detect is not built:
+it needs a limiter port, and a pull on the coupled gates leaves an offset on the coupling
+capacitors that decays with the limiter's time constant (9.8 to 16 ns) after detect rises.
+
+Instant rows with the opposite pulls
+------------------------------------
+
+With the opposite pulls restored, the lane received all 127 bits at every corner with these
+instants (lane bench at 36f18e1, schematic; model at the same codes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset code
+     - margin (UI)
+     - instant, lane and model (UI)
+     - instant agreement (UI)
+   * - tt
+     - 3
+     - 0.2573
+     - -0.0649, -0.0440
+     - 0.0234
+   * - ss_hot
+     - 0
+     - 0.2921
+     - -0.0042, +0.0175
+     - 0.0182
+   * - ss_cold
+     - 1
+     - 0.2529
+     - -0.0493, +0.0411
+     - 0.0963
+   * - ff_cold
+     - 6
+     - 0.2790
+     - -0.0722, +0.0197
+     - 0.0914
+
+At ss_cold and ff_cold the lane samples 12.0 and 11.4 ps before the model, while at tt and
+ss_hot the two agree within 3 ps. The cause at the cold corners was not found.

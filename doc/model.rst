@@ -106,11 +106,18 @@ present selects nearest one UI after the last, so a select move shifts the clock
 adds or drops an edge.
 
 The sampling margin is the smallest distance, over the 127 checked bits, from a sampling edge
-to the nearer boundary of the plus and minus 13 mV eye. The timing margin at 1e-12 takes the
-sampler aperture and 7.03 times 1 ps of rms random jitter from that margin. The drift after
-training is the change of the sampling instant when the codes trained on one figures file
-are run on another, for example the same corner at the other end of the temperature range.
-The latency change between the two files is printed beside it.
+to the nearer boundary of the plus and minus 13 mV eye. The instant is the mean of those edges,
+taken modulo one UI about their circular mean, against the middle of the same eye. That middle,
+not the delay of the eye's greatest height, is the reference: the CTLE output's eye is flat on
+top and leans, so its greatest height lies 15 to 26 ps before the middle at tt and ss_hot
+(lane bench at d5a88a7, model and schematic), and an instant at the middle gives the largest
+margin. The lane bench prints the same figures for the transistor lane and the distance between
+the two instants (instant_agreement_ui), both on the axis of the first transmitted bit.
+
+The timing margin at 1e-12 takes the sampler aperture and 7.03 times 1 ps of rms random jitter
+from the sampling margin. The drift after training is the change of the sampling instant
+when the codes trained on one figures file are run on another, for example the same corner at
+the other end of the temperature range. The latency change between the two files is printed beside it.
 
 Block figures
 -------------
@@ -252,6 +259,11 @@ the command line instead, ``--sweep`` adds the sampling margin at every phase of
      - mean sampling edge from the eye's best delay over the checked bits, and its spread
    * - sampling_margin_ui
      - margin to the plus and minus 13 mV eye
+   * - instant_ui, instant_offset_ui
+     - mean sampling instant over the checked bits from the middle of the plus and minus 13 mV
+       eye, as a distance and with its sign (positive is late)
+   * - instant_ps
+     - that instant modulo one UI, from the start of the first transmitted bit
    * - timing_margin_ui
      - margin at 1e-12 with 1 ps rms random jitter and the aperture taken off
    * - errors, checked_bits
