@@ -16,7 +16,7 @@ RELEASE = idle.IDLE_START + 600e-12
 ASSERT = idle.DATA_RETURN + 300e-12
 
 
-def level(edges, first=0.0):
+def level(edges, first=0.0, time=TIME):
     """A rail-to-rail signal starting at first (0 or VDD) that toggles at each edge."""
     points_t, points_v = [0.0], [first]
     now = first
@@ -24,12 +24,12 @@ def level(edges, first=0.0):
         points_t += [edge - RAMP / 2, edge + RAMP / 2]
         points_v += [now, VDD - now]
         now = VDD - now
-    points_t.append(TIME[-1])
+    points_t.append(time[-1])
     points_v.append(now)
-    return np.interp(TIME, points_t, points_v)
+    return np.interp(time, points_t, points_v)
 
 
-def pointer(changes, start):
+def pointer(changes, start, time=TIME):
     """One-hot pointer bits: index start, then each (time, index) of changes, with a 20 ps overlap of
     both bits at every move."""
     bits = {k: [] for k in range(8)}
@@ -37,11 +37,11 @@ def pointer(changes, start):
     for when, index in changes:
         bits[current].append((since, when + 10e-12))
         current, since = index, when - 10e-12
-    bits[current].append((since, TIME[-1] + 1e-12))
+    bits[current].append((since, time[-1] + 1e-12))
     waves = {}
     for k in range(8):
-        edges = [edge for span in bits[k] for edge in span if 0 < edge < TIME[-1]]
-        waves[k] = level(edges, VDD if bits[k] and bits[k][0][0] == 0.0 else 0.0)
+        edges = [edge for span in bits[k] for edge in span if 0 < edge < time[-1]]
+        waves[k] = level(edges, VDD if bits[k] and bits[k][0][0] == 0.0 else 0.0, time)
     return waves
 
 
@@ -147,40 +147,13 @@ QUIET_TIME = np.arange(0.0, idle.QUIET_STOP + 1e-12, 1e-12)
 QUIET_ASSERT = idle.QUIET_RETURN + 300e-12
 
 
-def quiet_level(edges, first=0.0):
-    points_t, points_v = [0.0], [first]
-    now = first
-    for edge in edges:
-        points_t += [edge - RAMP / 2, edge + RAMP / 2]
-        points_v += [now, VDD - now]
-        now = VDD - now
-    points_t.append(QUIET_TIME[-1])
-    points_v.append(now)
-    return np.interp(QUIET_TIME, points_t, points_v)
-
-
-def quiet_pointer(changes, start):
-    """One-hot bits on QUIET_TIME: index start, then each (time, index) of changes, moves overlapping 20 ps."""
-    spans = {k: [] for k in range(8)}
-    current, since = start, 0.0
-    for when, index in changes:
-        spans[current].append((since, when + 10e-12))
-        current, since = index, when - 10e-12
-    spans[current].append((since, QUIET_TIME[-1] + 1e-12))
-    waves = {}
-    for k in range(8):
-        edges = [edge for span in spans[k] for edge in span if 0 < edge < QUIET_TIME[-1]]
-        waves[k] = quiet_level(edges, VDD if spans[k] and spans[k][0][0] == 0.0 else 0.0)
-    return waves
-
-
 def quiet_waves(repairs=(), rising=(), falling=(), detect=QUIET_ASSERT):
     loading_edges = [idle.LOAD_RELEASE] + [edge for start in repairs for edge in (start, start + 200e-12)]
     result = {"time": QUIET_TIME, "v(vdd)": np.full(QUIET_TIME.size, VDD),
-              "v(load)": quiet_level([idle.LOAD_RELEASE], VDD), "v(detect)": quiet_level([detect]),
-              "v(loading)": quiet_level(loading_edges, VDD)}
+              "v(load)": level([idle.LOAD_RELEASE], VDD, QUIET_TIME), "v(detect)": level([detect], time=QUIET_TIME),
+              "v(loading)": level(loading_edges, VDD, QUIET_TIME)}
     for side, changes in (("r", rising), ("f", falling)):
-        for k, bit in quiet_pointer(changes, idle.PRESET).items():
+        for k, bit in pointer(changes, idle.PRESET, QUIET_TIME).items():
             result[f"v(sel{side}{k})"] = bit
     return result
 
