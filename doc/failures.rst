@@ -1932,3 +1932,30 @@ instants (lane bench at 36f18e1, schematic; model at the same codes):
 
 At ss_cold and ff_cold the lane samples 12.0 and 11.4 ps before the model, while at tt and
 ss_hot the two agree within 3 ps. The cause at the cold corners was not found.
+
+Whole run of 0107db9
+--------------------
+
+The whole .ci/run of 0107db9 (clean clone, empty HOME) ended SIGNOFF FAIL on two items that had
+passed in the run of b2dac99.
+
+lane_sampling_margin fell to 0.228 UI at ss_cold against 0.25 (0.253 in the run of b2dac99, and
+0.2529 on the lane of 36f18e1), from the same trained codes (termination 4, trim -3, offset 1,
+CTLE 0, presets 0 and 7) and the same eye (170.9 mVppd, 0.796 UI at 13 mV). The sampling edges
+spread over 0.313 UI against 0.190. On 36f18e1 both pointers stepped from their presets 1.22 ns
+into the run and came back within 40 ps; on 0107db9 they stayed one step on until 2.72 ns, came
+back to the presets as the checked bits began, and the falling pointer was still one step off
+until 4.22 ns, so the first checked bits were sampled from other selects. The pair controller's
+idle hold of the check and the repair flop is the suspect, because it acts only while detect is
+low and the difference lies in the first nanoseconds after load. A lane run at ss_cold with the
+pair controller of d5a88a7 and everything else of 0107db9 was started to separate it. No mend is
+in place.
+
+The fault trim_pair_on_one_ladder was not decided: on its patched copy the model bench at ss_cold
+stopped in the operating point of its clock_1 deck ('timestep too small'). The divider's two-fin
+master gates had mended the same stop on the unpatched netlist (Divider on the 62.5 ps clock of a
+repair), so that deck's operating point still hangs on the Newton path at ss_cold. No mend is in
+place.
+
+The run also took about 75 minutes, with lane runs of 1584 to 2537 CPU s against 780 to 1238 in
+the run of b2dac99 at the same number of time points (signoff/pending, ci_time and lane_cpu_time).

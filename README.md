@@ -89,15 +89,15 @@ line, restarting the stage's time-out when the search starts.
 | part | transistors | plan's budget |
 |---|---|---|
 | aligner, each (circuits/aligner.sp) | 796 | 800 |
-| pair controller (circuits/aligner_pair.sp) | 306 | 150 |
+| pair controller (circuits/aligner_pair.sp) | 310 | 150 |
 | signal detect (circuits/signal_detect.sp) | 16 | |
-| whole lane (circuits/lane.sp) | 2239 | about 2000 |
+| whole lane (circuits/lane.sp) | 2245 | about 2000 |
 
 The counts are instances of the device wrappers in circuits/, counted through the
 hierarchy. The pointer register's next-pointer multiplexer is four NMOS pass gates whose
 weak high the master's keeper restores when the master closes, which brings the aligner under
-its budget. The pair controller is 156 over its own, of which the pointer check, its flop and
-the repair's load gate take 56.
+its budget. The pair controller is 160 over its own, of which the pointer check, its flop, its
+idle hold and the repair's load gate take 60.
 
 ## Results
 
@@ -123,7 +123,10 @@ distance from a sampling edge to the plus and minus 13 mV eye.
 | ff_cold | 28, -5, 6, 3, 6 7 | 0 / 127 | 164.4 / 163.5 | 0.781 / 0.727 | 6 6 / 6 7 | +0.04, 0.13 | 0.279 / 0.297 | 0.5 / 6.3 | 0.343 | 1238 |
 
 Every corner carries PRBS7 without error from the trained codes, samples at least 0.25 UI from
-the plus and minus 13 mV eye, and agrees with the model within 9.7%. The presets are the selects
+the plus and minus 13 mV eye, and agrees with the model within 9.7%. The later whole run of 0107db9
+(clean clone, schematic) ended SIGNOFF FAIL: the lane still received all 127 bits at every
+corner, but sampled only 0.228 UI from the eye at ss_cold, and one fault was left undecided
+(Design failures, whole run of 0107db9). The presets are the selects
 that training read most often after lock. The lane CPU seconds are those of the corner's ngspice
 lane run alone, with gear integration at a 3 ps step (Design failures, on the sampler's decision),
 while the whole sign-off shared the 8 cores.
