@@ -1687,7 +1687,8 @@ rewritten two steps from the lock after load. On the pair controller of d5a88a7 
 data fired one repair at tt and at ss_cold (both pointers to the presets and back within 11.9 and
 12.0 UI, signoff sim, schematic). A plvt device now holds check precharged and an nlvt device
 clears mend while detect is low, so the first repair after detect comes from a check taken on
-data. With them the quiet case fired no repair at any corner and both pointers stayed at the lock.
+data. With them the quiet case fired no repair at any corner and both pointers stayed at the lock. The hold
+was taken back because it moved the lane's start-up at ss_cold (Whole run of 0107db9).
 
 Lane margin with the limiter's idle pulls
 -----------------------------------------
@@ -1948,8 +1949,11 @@ back to the presets as the checked bits began, and the falling pointer was still
 until 4.22 ns, so the first checked bits were sampled from other selects. The pair controller's
 idle hold of the check and the repair flop is the suspect, because it acts only while detect is
 low and the difference lies in the first nanoseconds after load. A lane run at ss_cold with the
-pair controller of d5a88a7 and everything else of 0107db9 was started to separate it. No mend is
-in place.
+pair controller of d5a88a7 and everything else of 0107db9 received all 127 bits at 0.2558 UI of
+margin, with both pointers back at their presets 40 ps after their step (lane bench at ss_cold,
+schematic), so the hold is the cause. The pair controller is back to that of d5a88a7, and the
+quiet idle case stands unmet (signoff/pending, review_r36). A hold that leaves the start-up repair
+alone was not found in the time.
 
 The fault trim_pair_on_one_ladder was not decided: on its patched copy the model bench at ss_cold
 stopped in the operating point of its clock_1 deck ('timestep too small'). The divider's two-fin
