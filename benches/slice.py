@@ -949,6 +949,15 @@ def divider(netlist=None):
     return [*lines, f"xdemux {' '.join(nets[port] for port in ports)} demux_divider"], kept
 
 
+def divider_start(vdd, netlist=None):
+    """The divider's reset state a = b = 1 as the Newton start of a clock deck's operating point."""
+    lines, _ = divider(netlist)
+    found = {node for line in lines[1:-2] if line[0].lower() == "x" for node in nodes(line)}
+    if not {"a", "b"} <= found:
+        raise BlockError("the demux's divider no longer has the counter nodes a and b that reset sets")
+    return f".nodeset v(xdemux.a)={vdd:.6g} v(xdemux.b)={vdd:.6g}"
+
+
 def clock_case(setting, number, rising, falling, phases):
     nets = {"vss": "0"}
     lines = []
@@ -980,8 +989,11 @@ def clock_case(setting, number, rising, falling, phases):
         "* sampler input held a little above its trip point",
         "vdatap data_sourcep 0 0.455", "vdatan data_sourcen 0 0.445",
         "rdatap data_sourcep datap 1k", "rdatan data_sourcen datan 1k",
-        "* divider held in reset until the clock runs",
+        "* divider held in reset until the clock runs. Reset forces a = b = 1, and the operating point",
+        "* starts its Newton search there: from zero, gmin and source stepping both failed at ss_cold with",
+        "* the sampler's trim pair on one ladder output (doc/failures.rst, clock deck operating point)",
         "vreset reset_source 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)", "rreset reset_source reset 1k",
+        divider_start(setting["vdd"], setting["netlist"]),
         *phases, *lines])
     return text
 

@@ -1963,3 +1963,20 @@ place.
 
 The run also took about 75 minutes, with lane runs of 1584 to 2537 CPU s against 780 to 1238 in
 the run of b2dac99 at the same number of time points (signoff/pending, ci_time and lane_cpu_time).
+
+Clock deck operating point
+--------------------------
+
+Cause: the model bench's clock decks start their operating point from zero on every node. With
+the clock supply at zero the divider's counter is held only by its reset, and at ss_cold gmin
+stepping fails on every deck (singular matrix at the counter's node a); source stepping then
+carried the unpatched netlist through, but on the copy with the sampler's trim pair on one ladder
+output (fault trim_pair_on_one_ladder) source stepping and the transient operating point failed
+too, so the fault was not decided (whole run of c5714b8).
+
+Fix: each clock deck names the state that reset forces, a = b = 1, as a .nodeset, so the Newton
+search starts there. On that patched copy the clock_1 deck at ss_cold then went through dynamic
+gmin stepping alone, and the model bench at ss_cold counted the cold-training failure
+(cold_training 1 against 0, model bench at ss_cold, schematic). On the unpatched netlist the
+model bench at ss_cold gave the same figures to the printed digits, and within 0.04 ps of latency
+with doubled wires (model bench at ss_cold, schematic, before and after).

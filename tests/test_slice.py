@@ -291,3 +291,18 @@ def test_clock_places_name_no_dropped_demux_device():
     demux = [place for place in places if place.startswith("xdemux")]
     assert "xdemux" not in places and len(demux) == 54
     assert all(place == lane for place, lane in places.items() if place.startswith("xdemux."))
+
+
+def test_divider_start_sets_both_counter_nodes_at_the_supply():
+    assert block_stage.divider_start(0.665) == ".nodeset v(xdemux.a)=0.665 v(xdemux.b)=0.665"
+    assert block_stage.divider_start(0.7).endswith("v(xdemux.b)=0.7")
+
+
+def test_divider_start_needs_the_counter_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt demux d clk q0 rst vdd vss\n"
+                       "xkp clkn clk vdd vdd plvt nfin=4\n"
+                       "xdagp x ab vdd vdd plvt nfin=2\n"
+                       ".ends demux\n")
+    with pytest.raises(block_stage.BlockError, match="counter nodes"):
+        block_stage.divider_start(0.7, netlist)
