@@ -223,7 +223,7 @@ rtrim1 code_low trim1 1k
 rtrim0 code_low trim0 1k
 xsampler datap datan clk d db trim5 trim4 trim3 trim2 trim1 trim0 vdd_receiver 0 sampler
 
-* the divider is released at 0.75 ns, as load releases it in the lane
+* the divider is held in reset until 0.75 ns, after the clock supply has come up at 50 ps
 vreset reset_source 0 pwl(0 {vdd} 750p {vdd} 770p 0)
 rreset reset_source reset 1k
 xdemux d clk q3 q2 q1 q0 clk2g reset vdd_receiver 0 demux

@@ -20,9 +20,14 @@ STEP = UI / 8
 LEAD = 0.25e-9
 # the channel's pure delay (2 ns, the lossless line of channel/channel.sp) shifts every bit alike,
 # so the deck takes the channel without it and the data reaches the pads right after LEAD
-RELEASE = 0.75e-9
-# the aligners leave their presets until about 3.4 ns at ff_cold and then keep stepping by one select,
-# so the ff_cold margin and the selects read at the end of the run both move with this window
+# load and the demultiplexer reset are released into live data, as the logic releases them after
+# training: the pattern's first run of zeros keeps din low until 1.13 ns, and after two rising din
+# edges (1.13 and 1.88 ns at ss_cold) the pair controller has judged its pointers on data. Released
+# at 0.75 ns, before any din edge, the lane started tracking from the check's operating-point level
+# and the first edges after that run (doc/failures.rst, lane released into live data)
+RELEASE = 2.0e-9
+# the aligners step by one select now and then through the run, so the margin and the selects read
+# at the end of the run both move with this window
 SETTLE_BITS = 16
 CHECKED_BITS = 127
 VREF = 0.2

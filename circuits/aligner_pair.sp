@@ -96,6 +96,14 @@ xemptyf5 emptyf5 pfb5 emptyf6 vss nslvt nfin=2 $ as xemptyr0
 xemptyf6 emptyf6 pfb6 emptyf7 vss nslvt nfin=2 $ as xemptyr0
 xemptyf7 emptyf7 pfb7 checkfoot vss nslvt nfin=2 $ as xemptyr0
 
+* idle hold of the check and the repair flop. On a quiet idle line check and mend float and leak
+* towards a repair, so check is held precharged and mend cleared while detect is low; the first
+* repair after detect then comes from a check taken on data
+xcheckidle check detect vdd vdd plvt nfin=1 $ minimum, outweighs the leak of every empty chain
+xdetectbn detectb detect vss vss nlvt nfin=1 $ minimum
+xdetectbp detectb detect vdd vdd plvt nfin=1 $ minimum
+xmendclear mend detectb vss vss nlvt nfin=1 $ minimum, mend agrees with it while check is held
+
 * repair flop: the check at the end of the din-low phase, held for one update period
 xmendmn check updateb mendm vss nlvt nfin=1 $ minimum
 xmendmp check uclk mendm vdd plvt nfin=1 $ minimum
@@ -368,6 +376,7 @@ cw75 checkfoot vss {0.15f*wire_scale}
 cw76 mend vss {0.15f*wire_scale}
 cw101 mendm vss {0.15f*wire_scale}
 cw102 mendb vss {0.15f*wire_scale}
+cw105 detectb vss {0.15f*wire_scale}
 cw77 loadf1 vss {0.15f*wire_scale}
 cw78 loadf2 vss {0.15f*wire_scale}
 cw79 neighbourr1 vss {0.15f*wire_scale}

@@ -371,13 +371,16 @@ benches. Each "met" below names the run that shows it.
    * - R36
      - A quiet idle line leaves a stale pointer check, and a repair fires when data returns.
      - serious
-     - A hold of the check (plvt precharge) and of the repair flop (nlvt clear) while detect is
-       low met the quiet case at every corner, but delayed the lane's start-up repair at
-       ss_cold, and was taken back. No fix is in place.
+     - While detect is low a plvt device holds the check precharged and an nlvt device clears
+       the repair flop's output, so a quiet idle leaves no judgement behind and the first
+       repair after detect comes from a check taken on data. The lane bench now releases load
+       into live data, as the logic does, because the lane's margin at ss_cold had rested on a
+       repair fired by the check's operating-point level (Design failures, lane released into
+       live data).
      - idle bench quiet case at every corner (din at the limiter's own idle output, check and
-       repair flop started at their leaked levels, presets two steps from the lock): one repair
-       at tt and at ss_cold on the pair controller of d5a88a7, none with the hold of c03e953;
-       open (signoff/pending, review_r36)
+       repair flop started at their leaked levels, presets two steps from the lock): repairs
+       on return 0 and relock within 16 UI, met at 4 corners (signoff sim, schematic); the
+       pair controller of d5a88a7 fired one repair at tt and at ss_cold
    * - R37
      - A pointer repair in lock can bring the next composed-clock edge 47 to 62 ps early, a
        period of 62.5 to 78 ps, and the divider was shown only on a 100 ps clock.

@@ -1980,3 +1980,59 @@ gmin stepping alone, and the model bench at ss_cold counted the cold-training fa
 (cold_training 1 against 0, model bench at ss_cold, schematic). On the unpatched netlist the
 model bench at ss_cold gave the same figures to the printed digits, and within 0.04 ps of latency
 with doubled wires (model bench at ss_cold, schematic, before and after).
+
+Lane released into live data
+----------------------------
+
+Cause: the lane bench let go of load and the demultiplexer reset at 0.75 ns, but the pattern's
+first run of zeros kept din low until 1.13 ns, so no data edge had reached the pair controller.
+A 5 ns lane run at ss_cold with the pair controller of d5a88a7 and probes on its check, repair
+flop and load gate (schematic, same deck as the lane bench) showed detect high from 0.55 ns,
+load low from 0.76 ns, and the pointer check low from the operating point until the first rising
+din at 1.13 ns, with the repair flop's master following it. That edge passed the operating-point
+level to the repair flop, and a repair rose at 1.18 ns and held both pointers at their presets,
+with the wants cleared, until 2.67 ns, 80 ps before the checked bits. The ss_cold margin of that
+pair controller (0.2529 to 0.2558 UI) was thus taken at presets that the aligners had not yet
+tracked. The idle hold of the check starts the check precharged, because detect is low at the
+operating point, so no repair fired, the aligners tracked from the first din edges after the
+run of zeros, and a pointer stood one step off into the checked bits: 0.228 UI (whole run of
+0107db9). The quiet idle case of the idle bench is the same mechanism at the return of data.
+
+Fix: the idle hold of the check and repair flop stays, and the lane bench releases load at
+2.0 ns, after two rising din edges (1.13 and 1.88 ns at ss_cold), as the logic releases it into
+live data after training. The model's window moves with it, so both still check the same bits.
+With the hold and this release every corner received all 127 bits without error (lane bench,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - margin (UI)
+     - instant (UI)
+     - instant agreement (UI)
+     - margin agreement
+   * - tt
+     - 0.2585
+     - 0.0642
+     - 0.0261
+     - 10.1%
+   * - ss_hot
+     - 0.2904
+     - 0.0057
+     - 0.0207
+     - 3.6%
+   * - ss_cold
+     - 0.2525
+     - 0.0529
+     - 0.0963
+     - 2.9%
+   * - ff_cold
+     - 0.2804
+     - 0.0734
+     - 0.0937
+     - 5.5%
+
+The instant rows stay open as before (signoff/pending). The lane runs cost 1876 (tt), 1399
+(ss_hot), 1656 (ss_cold) and 2241 CPU s (ff_cold) with the longer window, beside up to seven other
+runs on the 8 cores.

@@ -289,8 +289,9 @@ is not modelled. Neither are the sampler's kickback and the CTLE's common-mode m
 the single-ended limiter halves see. Against a 6 ns cut of the tt lane, the model's din edges
 came 0.8 ps and its dinb edges 3.5 ps late on average, so its pointers sit a fraction of a step
 later than the lane's and visit one more value. The pair controller makes no move until both
-columns hold a data edge, whereas the lane's first updates after its release at 0.75 ns act on
-the columns' power-up state and on captures of the limiter's start-up edges. The phases are
+columns hold a data edge, whereas the lane releases load at 2.0 ns, after two rising din edges,
+so its first updates act on captures of the limiter's first edges after the pattern's opening run
+of zeros. The phases are
 taken to have 50% duty, and select handover is taken as one UI. A change of the line between
 idle and PRBS7 takes effect at the first bit that the transmitter has not yet generated, which
 is a few bits ahead of the sampler.

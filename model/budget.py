@@ -18,7 +18,7 @@ from model.receiver import Receiver  # noqa: E402
 
 # the lane's run, counted from its first bit (the lane has 0.25 ns of lead-in before it)
 LEAD = 0.25e-9
-RELEASE = 0.75e-9
+RELEASE = 2.0e-9  # as the lane bench: load released into live data
 SETTLE_BITS = 16
 CHECKED_BITS = 127
 EXTRA_BITS = 8

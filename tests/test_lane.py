@@ -87,3 +87,11 @@ def test_centred_instant_of_a_shut_eye_fails_the_rows():
 def test_centred_instant_without_edges_fails():
     with pytest.raises(ValueError):
         lane.centred_instant([], opening(120e-12, 210e-12))
+
+
+def test_lane_and_model_check_the_same_bits():
+    # the model's window is the lane's less its lead-in, so both judge the same eye bits
+    from model import budget
+    check_from, stop, first, last = lane.window()
+    assert budget.lane_window(UI) == pytest.approx((check_from - lane.LEAD, stop - lane.LEAD, first, last))
+    assert budget.RELEASE == lane.RELEASE and budget.SETTLE_BITS == lane.SETTLE_BITS

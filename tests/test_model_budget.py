@@ -19,11 +19,11 @@ CODES = {"offset": 4, "trim": 10, "preset_rising": 5, "preset_falling": 5}
 
 
 def test_lane_window_matches_the_lane():
-    # bits 21 to 142 of the lane's eye, checked bits from 2.5 ns after its first bit
+    # bits 31 to 152 of the lane's eye, checked bits from 3.75 ns after its first bit
     check_from, stop, first, last = budget.lane_window(125e-12)
-    assert (first, last) == (21, 142)
-    assert check_from == pytest.approx(2.5e-9)
-    assert stop == pytest.approx(2.5e-9 + 135 * 125e-12)
+    assert (first, last) == (31, 152)
+    assert check_from == pytest.approx(3.75e-9)
+    assert stop == pytest.approx(3.75e-9 + 135 * 125e-12)
 
 
 def test_hand_figures_budget():

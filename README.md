@@ -75,9 +75,9 @@ ss_cold in the whole run of b2dac99 (schematic time constants), against 10 years
 signal_detect compares the peak of the CTLE output, after two resistor-loaded gain stages, with
 its common mode, and asserts detect while the line carries data, with hysteresis. While detect
 is low the pair controller clears the stored wants, so noise on an idle line cannot walk the
-pointers, and the first move after data returns needs two agreeing wants. A long idle line with
-no edge can still leave a repair to fire when data returns (idle bench, quiet case, open in
-signoff/pending). On an idle line the
+pointers, and the first move after data returns needs two agreeing wants. It also holds the
+pointer check precharged and clears the repair flop, so a long idle line with no edge leaves no
+repair to fire when data returns (idle bench, quiet case). On an idle line the
 limiter rests with din low and dinb high, from 15 Mohm pulls on its first-stage gates, which
 also delay rising din edges by 4 to 7 ps and advance falling ones by 4 to 6 ps (limiter_tran at
 3d94979, schematic). The interpolator averages the two aligners, but the lane's sampling margin at
@@ -89,15 +89,15 @@ line, restarting the stage's time-out when the search starts.
 | part | transistors | plan's budget |
 |---|---|---|
 | aligner, each (circuits/aligner.sp) | 796 | 800 |
-| pair controller (circuits/aligner_pair.sp) | 306 | 150 |
+| pair controller (circuits/aligner_pair.sp) | 310 | 150 |
 | signal detect (circuits/signal_detect.sp) | 16 | |
-| whole lane (circuits/lane.sp) | 2241 | about 2000 |
+| whole lane (circuits/lane.sp) | 2245 | about 2000 |
 
 The counts are instances of the device wrappers in circuits/, counted through the
 hierarchy. The pointer register's next-pointer multiplexer is four NMOS pass gates whose
 weak high the master's keeper restores when the master closes, which brings the aligner under
-its budget. The pair controller is 156 over its own, of which the pointer check, its flop and
-the repair's load gate take 56.
+its budget. The pair controller is 160 over its own, of which the pointer check, its flop, its
+idle hold and the repair's load gate take 60.
 
 ## Results
 
@@ -126,8 +126,10 @@ Every corner carries PRBS7 without error from the trained codes, samples at leas
 the plus and minus 13 mV eye, and agrees with the model within 9.7%. The later whole run of 0107db9
 (clean clone, schematic) ended SIGNOFF FAIL: the lane still received all 127 bits at every
 corner, but sampled only 0.228 UI from the eye at ss_cold, and one fault was left undecided
-(Design failures, whole run of 0107db9). The pair controller's idle hold that caused the first is
-taken back. The presets are the selects
+(Design failures, whole run of 0107db9). The first came from the lane bench, which let go of load
+before the first din edge, so the pointer check kept its operating-point level until data came;
+the bench now releases load into live data, as the logic does after training (Design failures,
+lane released into live data). The presets are the selects
 that training read most often after lock. The lane CPU seconds are those of the corner's ngspice
 lane run alone, with gear integration at a 3 ps step (Design failures, on the sampler's decision),
 while the whole sign-off shared the 8 cores.
