@@ -949,9 +949,9 @@ def divider(netlist=None):
     return [*lines, f"xdemux {' '.join(nets[port] for port in ports)} demux_divider"], kept
 
 
-def divider_start(vdd, netlist=None):
-    """The divider's reset state a = b = 1 as the Newton start of a clock deck's operating point."""
-    lines, _ = divider(netlist)
+def divider_start(vdd, lines):
+    """The reset state a = b = 1 of the divider whose lines divider() gave, as the Newton start of a
+    clock deck's operating point."""
     found = {node for line in lines[1:-2] if line[0].lower() == "x" for node in nodes(line)}
     if not {"a", "b"} <= found:
         raise BlockError("the demux's divider no longer has the counter nodes a and b that reset sets")
@@ -959,6 +959,7 @@ def divider_start(vdd, netlist=None):
 
 
 def clock_case(setting, number, rising, falling, phases):
+    counter = divider(setting["netlist"])[0]
     nets = {"vss": "0"}
     lines = []
     for k in range(8):
@@ -976,7 +977,7 @@ def clock_case(setting, number, rising, falling, phases):
                                                    "vdd": "vdd_ck"}),
               place("xsampler", "sampler", {**nets, "inp": "datap", "inn": "datan", "clk": "clk", "q": "d", "qb": "db",
                                             **{f"trim{k}": "0" for k in range(6)}, "vdd": "vdd_rx"}),
-              *divider(setting["netlist"])[0]]
+              *counter]
     lines += [f"cw{k} c{k} 0 {{1f*wire_scale}}" for k in range(8)]
     lines += [f"cw{net} {net} 0 {{1f*wire_scale}}" for net in ("ccr", "ccrb", "ccf", "ccfb", "clkp", "clkn", "clk", "clkb")]
     lines += [f"cw{net} {net} 0 {{0.15f*wire_scale}}" for net in ("d", "db", "clk2g")]
@@ -993,7 +994,7 @@ def clock_case(setting, number, rising, falling, phases):
         "* starts its Newton search there: from zero, gmin and source stepping both failed at ss_cold with",
         "* the sampler's trim pair on one ladder output (doc/failures.rst, clock deck operating point)",
         "vreset reset_source 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)", "rreset reset_source reset 1k",
-        divider_start(setting["vdd"], setting["netlist"]),
+        divider_start(setting["vdd"], counter),
         *phases, *lines])
     return text
 

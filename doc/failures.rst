@@ -2001,8 +2001,8 @@ run of zeros, and a pointer stood one step off into the checked bits: 0.228 UI (
 Fix: the idle hold of the check and repair flop stays, and the lane bench releases load at
 2.0 ns, after two rising din edges (1.13 and 1.88 ns at ss_cold), as the logic releases it into
 live data after training. The model's window moves with it, so both still check the same bits.
-With the hold and this release every corner received all 127 bits without error (lane bench,
-schematic):
+With the hold and this release every corner received all 127 bits without error (lane bench
+runs before the commit and the whole .ci/run of b40640d gave the same figures, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -2036,3 +2036,13 @@ schematic):
 The instant rows stay open as before (signoff/pending). The lane runs cost 1876 (tt), 1399
 (ss_hot), 1656 (ss_cold) and 2241 CPU s (ff_cold) with the longer window, beside up to seven other
 runs on the 8 cores.
+
+Pending key of the quiet idle row
+---------------------------------
+
+Cause: the quiet idle row stood in signoff/pending under idle:spec:idle_quiet_repairs, but pending
+keys name the configuration, and the idle bench's rows belong to signoff/lane.toml. The key
+matched nothing, so the row's miss failed the spec check of the whole run of c5714b8.
+
+Fix: the key became lane:spec:idle_quiet_repairs, and the row left pending once the idle hold
+met it at every corner (whole run of b40640d).

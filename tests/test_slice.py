@@ -276,12 +276,14 @@ def test_divider_keeps_every_device_on_clk():
     assert clocked and clocked <= set(kept)
 
 
+def demux_netlist(folder, *devices):
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join([".subckt demux d clk q0 rst vdd vss", *devices, ".ends demux"]) + "\n")
+    return netlist
+
+
 def test_divider_needs_its_clock(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt demux d clk q0 rst vdd vss\n"
-                       "xc0an d clk q0 vss nlvt nfin=1\n"
-                       "xr0an q0 rst vss vss nlvt nfin=1\n"
-                       ".ends demux\n")
+    netlist = demux_netlist(tmp_path, "xc0an d clk q0 vss nlvt nfin=1", "xr0an q0 rst vss vss nlvt nfin=1")
     with pytest.raises(block_stage.BlockError, match="divider"):
         block_stage.divider(netlist)
 
@@ -294,15 +296,12 @@ def test_clock_places_name_no_dropped_demux_device():
 
 
 def test_divider_start_sets_both_counter_nodes_at_the_supply():
-    assert block_stage.divider_start(0.665) == ".nodeset v(xdemux.a)=0.665 v(xdemux.b)=0.665"
-    assert block_stage.divider_start(0.7).endswith("v(xdemux.b)=0.7")
+    counter = block_stage.divider()[0]
+    assert block_stage.divider_start(0.665, counter) == ".nodeset v(xdemux.a)=0.665 v(xdemux.b)=0.665"
+    assert block_stage.divider_start(0.7, counter).endswith("v(xdemux.b)=0.7")
 
 
 def test_divider_start_needs_the_counter_nodes(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt demux d clk q0 rst vdd vss\n"
-                       "xkp clkn clk vdd vdd plvt nfin=4\n"
-                       "xdagp x ab vdd vdd plvt nfin=2\n"
-                       ".ends demux\n")
+    netlist = demux_netlist(tmp_path, "xkp clkn clk vdd vdd plvt nfin=4", "xdagp x ab vdd vdd plvt nfin=2")
     with pytest.raises(block_stage.BlockError, match="counter nodes"):
-        block_stage.divider_start(0.7, netlist)
+        block_stage.divider_start(0.7, block_stage.divider(netlist)[0])
