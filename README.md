@@ -318,10 +318,11 @@ no unknown output among 79. The logic routes on asap7 with 0.0247 ns of setup an
 hold slack over the slow and fast corners with a 5% derate and no routing violation
 (doc/flow.rst, doc/layout.png).
 
-The whole `.ci/run` of that run took 31.7 minutes on 8 cores and 182.9 CPU minutes by the
-shell's times, with nothing else on the machine. It ended SIGNOFF PASS: the specification check
-passed 127 of 127 items in 1374 s, and the six planted faults were each caught in 458 s. The lane
-takes 73.5 of the 183 CPU minutes (Simulation cost).
+The whole `.ci/run` of that run took about 69 minutes on 8 cores and 395.1 CPU minutes by the
+shell's times, with nothing else on the machine. It ended SIGNOFF OPEN: the specification check
+passed 135 of 137 items in 2686 s, and the two that failed (lane_instant and
+lane_instant_agreement) stand in signoff/pending; the six planted faults were each caught, in
+1236 s. The lane takes 142.4 of the 395.1 CPU minutes (Simulation cost).
 
 The lane is noiseless, as ngspice devices are in transient, so a clean count proves the
 bits that were checked and no error rate.
